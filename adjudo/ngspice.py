@@ -1,0 +1,225 @@
+"""Batch ngspice 45 runner.
+
+A deck is plain ngspice text (netlist plus a `.control` block). The runner puts the kit's model
+library for the asked corner and the temperature in front of it, runs it in its own directory under
+`build/runs/` with a `.spiceinit` (`ngbehavior=hsa`, see shared/KIT-NOTES.md), and collects the
+figures the deck prints as lines of the form
+
+    @@ name value
+
+(`echo "@@ delay $&tdel"` in the control block). The deck's last act must be `echo "@@ done 1"`:
+a run that does not reach it, exits non-zero, times out, prints an ngspice error, fails a
+`meas`, or prints a non-finite figure raises `SimError` naming the deck and corner. A figure
+is never returned from a run that failed.
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import env
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+MM_CORNERS = tuple(c + "_mm" for c in CORNERS)
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Lines of ngspice output that mean the run cannot be trusted.
+_FATAL = [
+    re.compile(p, re.I) for p in (
+        r"^\s*error\b", r"\berror:", r"simulation\(s\) aborted", r"timestep too small",
+        r"singular matrix", r"no convergence", r"unknown subckt", r"could not find",
+        r"measure .*failed", r"meas.*failed", r"\bfatal\b", r"cannot open", r"no such vector",
+        r"unable to find definition of model", r"gmin stepping failed", r"source stepping failed",
+        r"unknown model", r"too few nodes", r"is not a valid", r"can't find model",
+    )
+]
+# Lines that look alarming but are harmless (kit noise).
+_BENIGN = [re.compile(p, re.I) for p in (r"warning", r"^note:", r"unrecognized parameter \(nf\)")]
+_FIG = re.compile(r"^@@\s+(\S+)\s+(\S+)\s*$")
+
+
+class SimError(RuntimeError):
+    """A simulation failed, did not converge, timed out or printed no figure."""
+
+
+@dataclass
+class SimResult:
+    name: str
+    corner: str
+    temp: float
+    figures: dict = field(default_factory=dict)   # name -> float or list of floats
+    workdir: Path | None = None
+    seconds: float = 0.0
+    stdout: str = ""
+
+    def __getitem__(self, k):
+        return self.figures[k]
+
+
+def fast_lib() -> Path:
+    """A copy of the combined library without the legacy `corners/<c>.spice` includes.
+
+    Loads in ~0.1 s instead of ~3 s and is identical for nfet/pfet, res and cap (KIT-NOTES); NOT
+    valid for the pnp at non-tt corners, so decks that use a pnp get the kit's library.
+    Generated into build/ at run time from the kit, regenerated when the kit's file changes.
+    """
+    src = env.combined_lib()
+    out = env.BUILD / "pdk" / "sky130_fast.lib.spice"
+    stamp = f"* from {src} mtime {src.stat().st_mtime_ns}\n"
+    if out.is_file() and out.read_text().startswith(stamp):
+        return out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    base = src.parent
+    lines = [stamp]
+    for ln in src.read_text().splitlines():
+        m = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", ln, re.I)
+        if m:
+            inc = m.group(1)
+            if inc.startswith("corners/"):
+                continue
+            ln = f'.include "{(base / inc).resolve()}"'
+        lines.append(ln)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.replace(out)
+    return out
+
+
+def lib_line(corner: str, deck: str = "") -> str:
+    base = corner.replace("_mm", "")
+    if base not in CORNERS and base not in ("ll", "hh", "hl", "lh") and corner != "mc":
+        raise ValueError(f"unknown corner {corner!r}")
+    lib = env.combined_lib() if "pnp_05v5" in deck.lower() else fast_lib()
+    return f'.lib "{lib}" {corner}'
+
+
+def _check_output(text: str, name: str, corner: str, temp: float) -> None:
+    for ln in text.splitlines():
+        if ln.startswith("@@"):
+            continue
+        if any(p.search(ln) for p in _FATAL) and not any(p.search(ln) for p in _BENIGN[1:]):
+            raise SimError(f"{name} [{corner}, {temp} C]: ngspice reports: {ln.strip()}")
+
+
+def parse_figures(text: str) -> dict:
+    figs: dict = {}
+    for ln in text.splitlines():
+        m = _FIG.match(ln.strip())
+        if not m:
+            continue
+        k, v = m.group(1), m.group(2)
+        try:
+            x = float(v)
+        except ValueError:
+            figs.setdefault("_bad", []).append(f"{k}={v}")
+            continue
+        if k in figs:
+            if not isinstance(figs[k], list):
+                figs[k] = [figs[k]]
+            figs[k].append(x)
+        else:
+            figs[k] = x
+    return figs
+
+
+def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
+             timeout: float = 900, workdir: Path | None = None, keep: bool = True,
+             extra_header: str = "") -> SimResult:
+    """Run one deck at one corner and temperature; return its figures or raise SimError."""
+    header = f"* {name} corner={corner} temp={temp}\n{lib_line(corner, deck)}\n.temp {temp}\n{extra_header}"
+    full = header + deck
+    if workdir is None:
+        h = hashlib.sha1(full.encode()).hexdigest()[:10]
+        workdir = env.BUILD / "runs" / name / f"{corner}_{temp:g}_{h}"
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deckfile = workdir / "deck.sp"
+    deckfile.write_text(full if full.rstrip().endswith(".end") else full + "\n.end\n")
+    t0 = time.time()
+    try:
+        p = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir, capture_output=True,
+                           text=True, timeout=timeout, errors="replace")
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{name} [{corner}, {temp} C]: timed out after {timeout} s (deck {deckfile})") from e
+    except FileNotFoundError as e:
+        raise SimError("ngspice is not on PATH") from e
+    dt = time.time() - t0
+    out = p.stdout + "\n" + p.stderr
+    (workdir / "ngspice.log").write_text(out)
+    if p.returncode != 0:
+        tail = "\n".join(out.strip().splitlines()[-5:])
+        raise SimError(f"{name} [{corner}, {temp} C]: ngspice exited {p.returncode} (deck {deckfile}):\n{tail}")
+    _check_output(out, name, corner, temp)
+    figs = parse_figures(p.stdout)
+    if "_bad" in figs:
+        raise SimError(f"{name} [{corner}, {temp} C]: non-numeric figures {figs['_bad'][:5]} (deck {deckfile})")
+    if "done" not in figs:
+        raise SimError(f"{name} [{corner}, {temp} C]: the deck did not reach its end (no '@@ done 1'); "
+                       f"see {workdir / 'ngspice.log'}")
+    figs.pop("done")
+    for k, v in figs.items():
+        vals = v if isinstance(v, list) else [v]
+        if any(not math.isfinite(x) for x in vals):
+            raise SimError(f"{name} [{corner}, {temp} C]: figure {k} is not finite (deck {deckfile})")
+    res = SimResult(name=name, corner=corner, temp=temp, figures=figs, workdir=workdir,
+                    seconds=dt, stdout=p.stdout)
+    if not keep:
+        shutil.rmtree(workdir, ignore_errors=True)
+    return res
+
+
+def run_many(jobs: list[dict], *, label: str = "", workers: int | None = None,
+             progress: bool = True) -> list[SimResult]:
+    """Run many `run_deck(**job)` in parallel on nproc workers, in order; show progress.
+
+    The first failure is raised (as SimError naming the deck and corner) after the other running
+    jobs finish; no partial list is returned.
+    """
+    workers = workers or env.nworkers()
+    n = len(jobs)
+    results: list = [None] * n
+    errors: list[str] = []
+    done = 0
+    t0 = time.time()
+    with cf.ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(run_deck, **j): i for i, j in enumerate(jobs)}
+        for f in cf.as_completed(futs):
+            i = futs[f]
+            done += 1
+            j = jobs[i]
+            try:
+                results[i] = f.result()
+                tag = "ok"
+            except SimError as e:
+                errors.append(str(e))
+                tag = "FAILED"
+            if progress:
+                print(f"  [{done}/{n}] {label or j['name']} {j.get('corner', 'tt')} "
+                      f"{j.get('temp', 27)} C {tag} ({time.time() - t0:.0f} s)", file=sys.stderr, flush=True)
+    if errors:
+        raise SimError(f"{len(errors)} of {n} simulations failed; first: {errors[0]}")
+    return results
+
+
+def pdk_env_ok() -> None:
+    """Raise a clear KitError when the kit or ngspice is missing."""
+    env.pdk_root()
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice is not on PATH")
+
+
+if __name__ == "__main__":  # tiny smoke run
+    r = run_deck("V1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@ i $&v1#branch\"\necho \"@@ done 1\"\n.endc\n",
+                 name="smoke")
+    print(r.figures, f"{r.seconds:.2f} s")

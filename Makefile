@@ -1,0 +1,46 @@
+# Adjudo: every step is a target. `make` runs the main flow, `make test` the CI regression.
+SHELL := /bin/bash
+VENV  ?= .venv
+PY    := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all install lut size mismatch check check-full test plots clean help
+
+all: install lut size mismatch check          ## the main job: install, tables, sizing, benches, spec table
+
+help:
+	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
+
+$(STAMP): pyproject.toml
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "ERROR: PDK_ROOT=$(PDK_ROOT) has no $(PDK): install the sky130A kit or set PDK_ROOT" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ERROR: ngspice is not on PATH" >&2; exit 1; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+install: $(STAMP)                             ## project venv with what the project imports
+
+lut: $(STAMP)                                 ## gm/ID lookup tables, swept in ngspice (cached in build/lut)
+	$(PY) -m adjudo.lut build
+	$(PY) -m adjudo.lut plots
+
+size: lut                                     ## gm/ID sizing -> design/sizes.spice, reports/sizing.md
+	$(PY) -m adjudo.sizing
+
+mismatch: $(STAMP)                            ## sigma(Vth) against W*L (Pelgrom), reports/mismatch.md
+	$(PY) -m adjudo.mismatch
+
+check: $(STAMP)                               ## hold build/results/*.json against spec/spec.yaml
+	$(PY) -m adjudo.spec --form short
+
+check-full: $(STAMP)
+	$(PY) -m adjudo.spec --form full
+
+test: $(STAMP)                                ## the CI regression: short benches, planted faults
+	$(PY) -m pytest -q -n $$(nproc) --dist loadfile tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,542 @@
+"""gm/ID lookup tables of the sky130 1.8 V MOSFETs, swept in ngspice, with an interpolating API.
+
+Build (cached; regenerates only the tables whose stamp is stale):
+
+    python -m adjudo.lut build [--force]     # or `make lut`
+    python -m adjudo.lut plots               # reports/lut_gmid_idw_<dev>.png, lut_gmgds_<dev>.png
+    python -m adjudo.lut summary             # gm/ID ceilings and VGS at gm/ID = 25, 30
+
+What is stored
+--------------
+One compressed .npz per (device, corner, temperature) in build/lut/, e.g.
+build/lut/nfet_01v8_tt_27.npz. Each holds, on the grid L x VBS x VDS x VGS, the model's own
+operating-point figures (`@m.xmN.m<model>[gm]` ...; never finite differences) of one device of
+W = 5 um, nf = 1, divided by W, so every quantity is per um of width:
+
+    id  A/um     gm, gds, gmb  S/um     cgg, cgs, cgd  F/um     vth, vdsat  V
+
+The capacitances are the gate's totals: BSIM4's intrinsic figures plus its bias-dependent overlap
+capacitances (cgg = cgg_i + cgso + cgdo + cgbo, cgs = -dQg/dVs + cgso, cgd = -dQg/dVd + cgdo; all
+positive). Junction capacitances (which depend on the layout's AD/AS) are not included.
+Per-unit-width scaling is exact only for W near 5 um (narrow-width effects); that is the usual
+gm/ID-method approximation.
+
+PMOS tables use magnitudes so the API is symmetric: `vgs` means VSG, `vds` means VSD, id, vth and
+the capacitances are positive. The body argument keeps the NMOS sign convention for both types:
+`vbs` = 0 .. -0.8 V is reverse body bias (NMOS: bulk below source; PMOS: bulk above source,
+i.e. VSB = VS - VB = `vbs`).
+
+Interpolation: local 4-point (cubic Lagrange) along log L, VBS and VDS, then a cubic spline along
+VGS (25 mV grid); id, gm, gds and gmb are interpolated as logarithms. Off-grid accuracy against
+direct ngspice operating points is checked by tests/test_lut.py.
+"""
+from __future__ import annotations
+
+import argparse
+import functools
+import hashlib
+import json
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from . import env
+from .ngspice import SimError, run_many
+
+LUT_DIR = env.BUILD / "lut"
+TEMPLATE = env.BENCHES / "lut_sweep.sp"
+FORMAT_VERSION = 1
+
+W_UM = 5.0                     # simulated width (um), nf = 1; every figure is divided by it
+DEVICES = {
+    # name: (polarity, lengths um)
+    "nfet_01v8": ("n", (0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5,
+                        2.0, 2.5, 3.0, 4.0)),
+    "pfet_01v8": ("p", (0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5,
+                        2.0, 2.5, 3.0, 4.0)),
+    # The continuous models bin nfet_01v8_lvt from L = 0.15 um; pfet_01v8_lvt from 0.35 um.
+    "nfet_01v8_lvt": ("n", (0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25,
+                            1.5, 2.0, 2.5, 3.0, 4.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)),
+}
+CORNERS = ("tt", "ss", "ff")
+TEMPS = (-40, 27, 125)
+VGS_START, VGS_STOP, VGS_STEP = -0.2, 1.8, 0.025     # magnitudes for PMOS
+VDS = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8)
+VBS = (0.0, -0.2, -0.4, -0.6, -0.8)
+QUANTS = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
+# Raw BSIM4 operating-point figures read per sweep point (cgso/cgdo/cgbo are the bias-dependent
+# overlap capacitances, which the intrinsic cgg/cgs/cgd do not include).
+RAW = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat")
+LOGQ = ("id", "gm", "gds", "gmb")      # interpolated as log(|x|)
+_TINY = 1e-30
+DERIVED = ("gm_id", "gm_gds", "ft")
+
+
+class LutError(RuntimeError):
+    """A table is missing or stale."""
+
+
+def model_name(dev: str) -> str:
+    return f"sky130_fd_pr__{dev}"
+
+
+def _vgs_grid() -> np.ndarray:
+    n = int(round((VGS_STOP - VGS_START) / VGS_STEP)) + 1
+    return np.round(VGS_START + VGS_STEP * np.arange(n), 6)
+
+
+def sweep_definition(dev: str) -> dict:
+    pol, lengths = DEVICES[dev]
+    return {"format": FORMAT_VERSION, "device": dev, "pol": pol, "L": list(lengths), "W": W_UM,
+            "vgs": [VGS_START, VGS_STOP, VGS_STEP], "vds": list(VDS), "vbs": list(VBS),
+            "quants": list(QUANTS), "raw": list(RAW), "template": TEMPLATE.read_text()}
+
+
+def kit_stamp() -> str:
+    """mtimes of the kit files the tables depend on."""
+    lib = env.combined_lib()
+    parts = [lib, lib.parent / "continuous" / "models_fet.spice"]
+    parts += sorted((lib.parent / "continuous").glob("parameters_fet_*.spice"))
+    return ";".join(f"{p.name}:{p.stat().st_mtime_ns}" for p in parts if p.exists())
+
+
+def stamp(dev: str, corner: str, temp: float) -> str:
+    d = json.dumps(sweep_definition(dev), sort_keys=True)
+    h = hashlib.sha1(d.encode()).hexdigest()[:16]
+    return f"{kit_stamp()}|sweep:{h}|{corner}|{temp:g}"
+
+
+def table_path(dev: str, corner: str, temp: float) -> Path:
+    return LUT_DIR / f"{dev}_{corner}_{temp:g}.npz"
+
+
+def _read_stamp(path: Path) -> str | None:
+    try:
+        with np.load(path) as z:
+            return str(z["stamp"])
+    except (OSError, KeyError, ValueError):
+        return None
+
+
+def is_fresh(dev: str, corner: str, temp: float) -> bool:
+    p = table_path(dev, corner, temp)
+    return p.is_file() and _read_stamp(p) == stamp(dev, corner, temp)
+
+
+# ----------------------------------------------------------------------------------- building
+def make_deck(dev: str, outfile: str = "lut.txt") -> str:
+    pol, lengths = DEVICES[dev]
+    m = model_name(dev)
+    sgn = 1.0 if pol == "n" else -1.0
+    inst = "\n".join(f"XM{i} d g 0 b {m} W={W_UM:g} L={L:g} nf=1" for i, L in enumerate(lengths))
+    saves = "\n".join("save " + " ".join(f"@m.xm{i}.m{m}[{q}]" for q in RAW)
+                      for i in range(len(lengths)))
+    vb = " ".join(f"{sgn * v:g}" for v in VBS)      # NMOS: VB = VBS; PMOS: VB = -VSB (>= 0)
+    vd = " ".join(f"{sgn * v:g}" for v in VDS)
+    fields = {"DEVICE": m, "NL": str(len(lengths)), "INSTANCES": inst, "SAVES": saves,
+              "VB_LIST": vb, "VD_LIST": vd, "VG_START": f"{sgn * VGS_START:g}",
+              "VG_STOP": f"{sgn * VGS_STOP:g}", "VG_STEP": f"{sgn * VGS_STEP:g}",
+              "OUTFILE": outfile}
+    deck = TEMPLATE.read_text()
+    for k, v in fields.items():
+        deck = deck.replace(f"%%{k}%%", v)
+    left = re.findall(r"%%\w+%%", deck)
+    if left:
+        raise RuntimeError(f"{TEMPLATE}: unfilled fields {sorted(set(left))}")
+    return deck
+
+
+def parse_sweep(path: Path, dev: str) -> dict:
+    """Read the wrdata file into {quantity: array[L, VBS, VDS, VGS]} (per um, magnitudes)."""
+    pol, lengths = DEVICES[dev]
+    m = model_name(dev)
+    vg = _vgs_grid()
+    nL, nb, nd, ng = len(lengths), len(VBS), len(VDS), len(vg)
+    header = None
+    rows = []
+    with open(path) as f:
+        for ln in f:
+            s = ln.split()
+            if not s:
+                continue
+            if s[0][0].isalpha() or s[0][0] == "@":
+                if header is None:
+                    header = s
+                continue
+            rows.append(s)
+    if header is None:
+        raise SimError(f"LUT sweep {dev}: no header in {path}")
+    a = np.array(rows, dtype=float)
+    if a.shape != (nb * nd * ng, len(header)):
+        raise SimError(f"LUT sweep {dev}: {path} holds {a.shape} values, expected "
+                       f"{(nb * nd * ng, len(header))} ({nb}x{nd} sweeps of {ng} points)")
+    col = {h: i for i, h in enumerate(header)}
+    sweep = a[:, 0].reshape(nb, nd, ng)
+    sgn = 1.0 if pol == "n" else -1.0
+    if not np.allclose(sweep * sgn, vg[None, None, :], atol=1e-6):
+        raise SimError(f"LUT sweep {dev}: VG sweep points differ from the grid")
+    raw = {}
+    for q in RAW:
+        arr = np.empty((nL, nb, nd, ng))
+        for i in range(nL):
+            key = f"@m.xm{i}.m{m}[{q}]"
+            if key not in col:
+                raise SimError(f"LUT sweep {dev}: column {key} missing in {path}")
+            arr[i] = a[:, col[key]].reshape(nb, nd, ng)
+        raw[q] = arr
+    out = {
+        "id": np.abs(raw["id"]) if pol == "p" else raw["id"],
+        "gm": raw["gm"], "gds": raw["gds"], "gmb": raw["gmbs"],
+        # total gate capacitances = intrinsic (BSIM4 reports cgs, cgd as -dQg/dV) + overlap
+        "cgg": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
+        "cgs": -raw["cgs"] + raw["cgso"],
+        "cgd": -raw["cgd"] + raw["cgdo"],
+        "vth": np.abs(raw["vth"]) if pol == "p" else raw["vth"],
+        "vdsat": np.abs(raw["vdsat"]) if pol == "p" else raw["vdsat"],
+    }
+    for q in out:
+        if q not in ("vth", "vdsat"):
+            out[q] = out[q] / W_UM
+    return out
+
+
+def build(force: bool = False, devices=None, corners=None, temps=None, workers: int | None = None,
+          progress: bool = True) -> dict:
+    """(Re)build every stale table; returns {'built': n, 'fresh': n, 'seconds': s}."""
+    env.pdk_root()
+    devices = devices or tuple(DEVICES)
+    corners = corners or CORNERS
+    temps = temps or TEMPS
+    todo = [(d, c, t) for d in devices for c in corners for t in temps
+            if force or not is_fresh(d, c, t)]
+    t0 = time.time()
+    nfresh = len(devices) * len(corners) * len(temps) - len(todo)
+    if progress:
+        print(f"lut: {len(todo)} table(s) to build, {nfresh} fresh, in {LUT_DIR}", file=sys.stderr)
+    if not todo:
+        return {"built": 0, "fresh": nfresh, "seconds": 0.0}
+    LUT_DIR.mkdir(parents=True, exist_ok=True)
+    jobs = [dict(deck=make_deck(d), name=f"lut_{d}", corner=c, temp=float(t), timeout=600)
+            for d, c, t in todo]
+    results = run_many(jobs, workers=workers, progress=progress)
+    for (d, c, t), r in zip(todo, results):
+        f = r.workdir / "lut.txt"
+        data = parse_sweep(f, d)
+        f.unlink()
+        pol, lengths = DEVICES[d]
+        p = table_path(d, c, t)
+        tmp = p.with_suffix(".tmp.npz")
+        np.savez_compressed(tmp, stamp=np.array(stamp(d, c, t)), device=np.array(d),
+                            corner=np.array(c), temp=np.array(float(t)), pol=np.array(pol),
+                            W=np.array(W_UM), L=np.array(lengths, float), vbs=np.array(VBS, float),
+                            vds=np.array(VDS, float), vgs=_vgs_grid(),
+                            **{q: v.astype(np.float32) for q, v in data.items()})
+        tmp.replace(p)
+    dt = time.time() - t0
+    if progress:
+        print(f"lut: built {len(todo)} table(s) in {dt:.1f} s", file=sys.stderr)
+    return {"built": len(todo), "fresh": nfresh, "seconds": dt}
+
+
+# ------------------------------------------------------------------------------ interpolation
+def _lagrange_weights(grid: np.ndarray, x: float) -> tuple[int, np.ndarray]:
+    """Start index and weights of the (up to) 4-point Lagrange interpolant around x."""
+    n = len(grid)
+    if n == 1:
+        return 0, np.ones(1)
+    k = int(np.searchsorted(grid, x, side="right")) - 1
+    k = min(max(k, 0), n - 2)
+    if n >= 4:
+        s = min(max(k - 1, 0), n - 4)
+        pts = grid[s:s + 4]
+    else:
+        s = 0
+        pts = grid
+    hit = np.isclose(pts, x, rtol=0, atol=1e-12)
+    if hit.any():
+        w = hit.astype(float)
+        return s, w / w.sum()
+    w = np.ones(len(pts))
+    for j in range(len(pts)):
+        for m in range(len(pts)):
+            if m != j:
+                w[j] *= (x - pts[m]) / (pts[j] - pts[m])
+    return s, w
+
+
+@dataclass
+class _Curves:
+    vgs: np.ndarray
+    splines: dict
+
+
+class Lut:
+    """One device at one corner and temperature; see the module docstring."""
+
+    def __init__(self, path: Path):
+        with np.load(path) as z:
+            self.device = str(z["device"])
+            self.corner = str(z["corner"])
+            self.temp = float(z["temp"])
+            self.pol = str(z["pol"])
+            self.W = float(z["W"])
+            self.L = np.array(z["L"], float)
+            self.vbs_grid = np.array(z["vbs"], float)
+            self.vds_grid = np.array(z["vds"], float)
+            self.vgs_grid = np.array(z["vgs"], float)
+            self.data = {}
+            for q in QUANTS:
+                a = np.array(z[q], float)
+                if q in LOGQ:
+                    a = np.log(np.maximum(np.abs(a), _TINY))
+                self.data[q] = a
+        self._logL = np.log(self.L)
+        # VBS grid ascending for searchsorted
+        self._vb_order = np.argsort(self.vbs_grid)
+        self._vb_sorted = self.vbs_grid[self._vb_order]
+        self._curves = functools.lru_cache(maxsize=4096)(self._curves_uncached)
+
+    def __repr__(self):
+        return f"Lut({self.device}, {self.corner}, {self.temp:g} C)"
+
+    # -- loading
+    @classmethod
+    def load(cls, device: str, corner: str = "tt", temp: float = 27) -> "Lut":
+        dev = device.removeprefix("sky130_fd_pr__")
+        if dev not in DEVICES:
+            raise ValueError(f"no LUT for device {device!r}; known: {', '.join(DEVICES)}")
+        if corner not in CORNERS or float(temp) not in [float(t) for t in TEMPS]:
+            raise ValueError(f"no LUT for {dev} at corner {corner!r}, {temp} C; tables exist for "
+                             f"corners {CORNERS} and temperatures {TEMPS} C")
+        return _load_cached(dev, corner, float(temp))
+
+    # -- helpers
+    def _where(self) -> str:
+        return f"{self.device} [{self.corner}, {self.temp:g} C]"
+
+    def _check(self, what: str, x: float, lo: float, hi: float) -> float:
+        x = float(x)
+        if not math.isfinite(x) or x < lo - 1e-9 or x > hi + 1e-9:
+            raise ValueError(f"{self._where()}: {what} = {x:g} is outside the table "
+                             f"[{lo:g}, {hi:g}]")
+        return min(max(x, lo), hi)
+
+    def _curves_uncached(self, L: float, vds: float, vbs: float) -> _Curves:
+        iL, wL = _lagrange_weights(self._logL, math.log(L))
+        ib, wb = _lagrange_weights(self._vb_sorted, vbs)
+        ib_idx = self._vb_order[ib:ib + len(wb)]
+        idd, wd = _lagrange_weights(self.vds_grid, vds)
+        spl = {}
+        for q, a in self.data.items():
+            blk = a[iL:iL + len(wL)][:, ib_idx][:, :, idd:idd + len(wd)]
+            c = np.einsum("i,j,k,ijkg->g", wL, wb, wd, blk)
+            spl[q] = CubicSpline(self.vgs_grid, c)
+        return _Curves(self.vgs_grid, spl)
+
+    def _point(self, L, vds, vbs) -> _Curves:
+        L = self._check("L (um)", L, self.L[0], self.L[-1])
+        vds = self._check("VDS" if self.pol == "n" else "VSD", vds, self.vds_grid[0],
+                          self.vds_grid[-1])
+        vbs = self._check("VBS" if self.pol == "n" else "VSB", vbs, self._vb_sorted[0],
+                          self._vb_sorted[-1])
+        return self._curves(round(L, 12), round(vds, 12), round(vbs, 12))
+
+    def _eval(self, cv: _Curves, name: str, vgs):
+        if name in QUANTS:
+            v = cv.splines[name](vgs)
+            return np.exp(v) if name in LOGQ else v
+        if name == "gm_id":
+            return np.exp(cv.splines["gm"](vgs) - cv.splines["id"](vgs))
+        if name == "gm_gds":
+            return np.exp(cv.splines["gm"](vgs) - cv.splines["gds"](vgs))
+        if name == "ft":
+            return np.exp(cv.splines["gm"](vgs)) / (2 * math.pi * cv.splines["cgg"](vgs))
+        raise ValueError(f"unknown LUT quantity {name!r}; known: {', '.join(QUANTS + DERIVED)}")
+
+    # -- public API
+    def lookup(self, name: str, L, vgs, vds, vbs=0.0):
+        """Per-um quantity `name` at (L um, VGS, VDS, VBS); PMOS: VSG, VSD, VSB (see module doc).
+
+        Names: id (A/um), gm, gds, gmb (S/um), cgg, cgs, cgd (F/um), vth, vdsat (V),
+        gm_id (1/V), gm_gds, ft (Hz). Scalars give a float; arrays broadcast.
+        """
+        if name not in QUANTS and name not in DERIVED:
+            raise ValueError(f"unknown LUT quantity {name!r}; known: {', '.join(QUANTS + DERIVED)}")
+        args = np.broadcast_arrays(*(np.asarray(x, float) for x in (L, vgs, vds, vbs)))
+        out = np.empty(args[0].shape)
+        for idx in np.ndindex(out.shape):
+            l_, g_, d_, b_ = (a[idx] for a in args)
+            cv = self._point(l_, d_, b_)
+            g_ = self._check("VGS" if self.pol == "n" else "VSG", g_, self.vgs_grid[0],
+                             self.vgs_grid[-1])
+            out[idx] = self._eval(cv, name, g_)
+        return float(out) if out.ndim == 0 else out
+
+    def _gmid_curve(self, cv: _Curves, n: int = 2001):
+        vg = np.linspace(self.vgs_grid[0], self.vgs_grid[-1], n)
+        return vg, self._eval(cv, "gm_id", vg)
+
+    def gmid_max(self, L, vds, vbs=0.0) -> float:
+        """Highest gm/ID reachable at (L, VDS, VBS): the weak-inversion ceiling (1/V)."""
+        cv = self._point(L, vds, vbs)
+        vg, g = self._gmid_curve(cv)
+        return float(g.max())
+
+    def vgs_for_gmid(self, gmid, L, vds, vbs=0.0) -> float:
+        """VGS (PMOS: VSG) giving gm/ID = gmid on the side above the weak-inversion peak, where
+        gm/ID falls monotonically with VGS."""
+        gmid = float(gmid)
+        cv = self._point(L, vds, vbs)
+        vg, g = self._gmid_curve(cv)
+        k = int(np.argmax(g))
+        if not math.isfinite(gmid) or gmid > g[k]:
+            raise ValueError(f"{self._where()}: gm/ID = {gmid:g} /V is unreachable at L = {L:g} um,"
+                             f" VDS = {vds:g}, VBS = {vbs:g} (ceiling {g[k]:.2f} /V)")
+        if gmid < g[-1]:
+            raise ValueError(f"{self._where()}: gm/ID = {gmid:g} /V is below the table's strongest "
+                             f"inversion ({g[-1]:.2f} /V at VGS = {vg[-1]:g} V), L = {L:g} um")
+        if gmid == g[k]:
+            return float(vg[k])
+        tail = g[k:] - gmid
+        j = int(np.argmax(tail <= 0))           # first point at or below the target
+        a, b = vg[k + j - 1], vg[k + j]
+        if tail[j] == 0:
+            return float(b)
+        return float(brentq(lambda v: float(self._eval(cv, "gm_id", v)) - gmid, a, b,
+                            xtol=1e-7))
+
+    def at_gmid(self, gmid, L, vds, vbs=0.0) -> dict:
+        """All per-um figures at gm/ID = gmid (strong side), with the VGS that gives it."""
+        vgs = self.vgs_for_gmid(gmid, L, vds, vbs)
+        cv = self._point(L, vds, vbs)
+        e = lambda q: float(self._eval(cv, q, vgs))
+        return {"vgs": vgs, "id_w": e("id"), "gm_w": e("gm"), "gds_w": e("gds"),
+                "gmb_w": e("gmb"), "cgg_w": e("cgg"), "cgs_w": e("cgs"), "cgd_w": e("cgd"),
+                "vth": e("vth"), "vdsat": e("vdsat"), "gm_gds": e("gm_gds"), "ft": e("ft"),
+                "gmid": e("gm_id")}
+
+
+@functools.lru_cache(maxsize=64)
+def _load_cached(dev: str, corner: str, temp: float) -> Lut:
+    p = table_path(dev, corner, temp)
+    if not p.is_file():
+        raise LutError(f"gm/ID table for {dev} [{corner}, {temp:g} C] is missing ({p}): "
+                       f"run `make lut` (python -m adjudo.lut build)")
+    if _read_stamp(p) != stamp(dev, corner, temp):
+        raise LutError(f"gm/ID table {p} is stale (kit or sweep definition changed): "
+                       f"run `make lut` (python -m adjudo.lut build)")
+    return Lut(p)
+
+
+# ------------------------------------------------------------------------------------ reports
+PLOT_L = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0)
+
+
+def plots(devices=("nfet_01v8", "pfet_01v8"), vds=0.9) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    env.REPORTS.mkdir(parents=True, exist_ok=True)
+    out = []
+    for dev in devices:
+        lut = Lut.load(dev, "tt", 27)
+        vg = np.linspace(0.0, 1.8, 721)
+        vlab = "VDS" if lut.pol == "n" else "VSD"
+        curves = []
+        for L in PLOT_L:
+            if L < lut.L[0]:
+                continue
+            cv = lut._point(L, vds, 0.0)
+            curves.append((L, lut._eval(cv, "id", vg), lut._eval(cv, "gm_id", vg),
+                           lut._eval(cv, "gm_gds", vg)))
+        fig, ax = plt.subplots(figsize=(6, 4.2))
+        for L, idw, gmid, _ in curves:
+            ax.semilogx(idw * 1e6, gmid, label=f"L = {L:g} um")
+        ax.set_xlabel("ID/W (uA/um)")
+        ax.set_ylabel("gm/ID (1/V)")
+        ax.set_title(f"{dev}, tt 27 C, {vlab} = {vds} V, VBS = 0")
+        ax.set_xlim(1e-5, None)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=8)
+        fig.tight_layout()
+        p = env.REPORTS / f"lut_gmid_idw_{dev}.png"
+        fig.savefig(p, dpi=100)
+        plt.close(fig)
+        out.append(p)
+        fig, ax = plt.subplots(figsize=(6, 4.2))
+        for L, idw, gmid, gmgds in curves:
+            sel = idw > 1e-11
+            ax.semilogy(gmid[sel], gmgds[sel], label=f"L = {L:g} um")
+        ax.set_xlabel("gm/ID (1/V)")
+        ax.set_ylabel("gm/gds")
+        ax.set_title(f"{dev}, tt 27 C, {vlab} = {vds} V, VBS = 0")
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=8)
+        fig.tight_layout()
+        p = env.REPORTS / f"lut_gmgds_{dev}.png"
+        fig.savefig(p, dpi=100)
+        plt.close(fig)
+        out.append(p)
+    return out
+
+
+def summary(L=1.0, vds=0.9) -> str:
+    lines = [f"gm/ID ceiling (1/V), L = {L:g} um, VDS = {vds:g} V, VBS = 0, tt:"]
+    lines.append(f"  {'device':16s}" + "".join(f"{t:>9g} C" for t in TEMPS))
+    for dev in DEVICES:
+        vals = [Lut.load(dev, "tt", t).gmid_max(L, vds) for t in TEMPS]
+        lines.append(f"  {dev:16s}" + "".join(f"{v:11.2f}" for v in vals))
+    lines.append(f"VGS (|VGS| PMOS) at gm/ID = 25 and 30, L = {L:g} um, VDS = {vds:g} V, VBS = 0:")
+    pts = (("ss", -40), ("tt", 27), ("ff", 125))
+    lines.append(f"  {'device':16s}" + "".join(f"{c + '/' + str(t):>16s}" for c, t in pts))
+    for dev in DEVICES:
+        row = f"  {dev:16s}"
+        for c, t in pts:
+            lut = Lut.load(dev, c, t)
+            cells = []
+            for g in (25, 30):
+                try:
+                    cells.append(f"{lut.vgs_for_gmid(g, L, vds):.3f}")
+                except ValueError:
+                    cells.append("  -  ")
+            row += f"{' / '.join(cells):>16s}"
+        lines.append(row)
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m adjudo.lut", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="(re)build stale tables")
+    b.add_argument("--force", action="store_true", help="rebuild every table")
+    sub.add_parser("plots", help="write reports/lut_*.png")
+    sub.add_parser("summary", help="print gm/ID ceilings and VGS at gm/ID = 25, 30")
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "build":
+            r = build(force=a.force)
+            total = sum(p.stat().st_size for p in LUT_DIR.glob("*.npz"))
+            print(f"lut: {r['built']} built, {r['fresh']} already fresh, {r['seconds']:.1f} s; "
+                  f"{total / 1e6:.1f} MB in {LUT_DIR}")
+        elif a.cmd == "plots":
+            for p in plots():
+                print(p)
+        elif a.cmd == "summary":
+            print(summary())
+    except (LutError, SimError, env.KitError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,294 @@
+"""gm/ID sizing as code (`make size`): the paper's method on our own SKY130 lookup tables.
+
+Reads spec/sizing.yaml, dimensions every device of the WTA cell (M1..M8), its steering cell
+(Ms1..Ms5), the array bias branch, and the full NMOS/PMOS dual for the LTA, and writes
+design/sizes.spice (.param lines the netlists use) and reports/sizing.md.
+
+Method (reference 000, section 4.3): GBW and C_L fix gm1; gm/ID of M1 fixes I_D1; the topology fixes
+every other current as a multiple of I_D1; each device's gm/ID and L then give ID/W from the LUT and
+so W. L is not taken from the paper's 3 um SOI W/L ratios (shown for comparison only) but from:
+  - 'gain':   the output devices, shortest L whose Early voltage meets the precision gain (paper eq. 1);
+  - 'offset': the input and mirror devices, shortest L whose area meets the offset budget (Pelgrom);
+  - a number: fixed (cascodes, switches);
+  - 'same:<dev>': matched to another device (mirrors share L);
+and W of a mirror output is 'ratio:<dev>' times its input's W, as a designer draws it.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import env
+from .lut import Lut
+
+# Paper's W/L for comparison only (3 um SOI): Tables 2, 3 and 5.
+PAPER_WL = {
+    "wta": {"m1": 128, "m2": 85, "m3": 85, "m4": 85, "m5": 85, "m6": 35, "m7": 35, "m8": 35,
+            "ms1": 200, "ms2": 85, "ms3": 85, "ms4": 170, "ms5": 35},
+    "lta": {"m1": 300, "m2": 35, "m3": 35, "m4": 35, "m5": 35, "m6": 85, "m7": 85, "m8": 85},
+}
+
+# Our reading of the cascoded WTA cell (paper Fig. 3) and its steering cell (Fig. 2); see
+# design/wta_cell.spice for the connections. `cur` is the drain current in units of I_D1 (the
+# per-cell tail current) at balance (all inputs equal); `steer` means times the steering ratio.
+# vds/vbs: magnitudes for the LUT at the bias point (vbs='input' derives it from the input level).
+WTA_DEVICES = [
+    # name  model           role                                   gmid      cur      vds   vbs      L            W
+    ("m1", "nfet_01v8_lvt", "input",                             "m1",     1.0,     0.6, "input", "offset",    "lut"),
+    ("m8", "nfet_01v8",     "bias diode VBN (IBIAS/8)",          "other",  1.0,     0.5, 0.0,     "gain",      "lut"),
+    ("m6", "nfet_01v8",     "tail on CN",                        "other",  1.0,     0.3, 0.0,     "same:m8",   "ratio:m8:1"),
+    ("m7", "nfet_01v8",     "output sink",                       "other",  1.0,     0.9, 0.0,     "same:m8",   "ratio:m8:1"),
+    ("m2", "pfet_01v8",     "mirror input (low-headroom cascode)", "other", 1.0,    0.25, 0.0,    "offset_mirror", "lut"),
+    ("m3", "pfet_01v8",     "mirror output",                     "other",  1.0,     0.25, 0.0,    "same:m2",   "ratio:m2:1"),
+    ("m4", "pfet_01v8",     "cascode, mirror input side",        "other",  1.0,     0.4, 0.25,    0.5,         "lut"),
+    ("m5", "pfet_01v8",     "cascode, output side",              "other",  1.0,     0.6, 0.25,    "same:m4",   "ratio:m4:1"),
+    ("ms1", "nfet_01v8",    "steering input (gate OUT)",         "other",  "steer", 0.6, 0.3,     0.5,         "lut"),
+    ("ms2", "pfet_01v8",    "steering mirror diode",             "other",  "steer", 0.6, 0.0,     0.5,         "lut"),
+    ("ms3", "pfet_01v8",    "steering mirror output into CN",    "other",  "steer", 0.9, 0.0,     "same:ms2",  "ratio:ms2:1"),
+    ("ms4", "nfet_01v8",    "steering tail on SN (sets steering)", "other", "steer", 0.3, 0.0,    "same:m8",   "ratio:m8:steer"),
+    ("ms5", "nfet_01v8",    "steering keep-alive on P",          "other",  0.05,    0.6, 0.0,     "same:m8",   "ratio:m8:0.05"),
+    ("mb1", "nfet_01v8",    "array bias: VCP branch sink",       "other",  1.0,     0.9, 0.0,     "same:m8",   "ratio:m8:1"),
+    ("mb2", "pfet_01v8",    "array bias: VCP diode",             "vcp",    1.0,     0.6, 0.0,     "same:m4",   "lut"),
+]
+
+SWAP = {"nfet_01v8": "pfet_01v8", "pfet_01v8": "nfet_01v8",
+        "nfet_01v8_lvt": "pfet_01v8_lvt", "pfet_01v8_lvt": "nfet_01v8_lvt"}
+
+
+@dataclass
+class Device:
+    array: str
+    name: str
+    model: str
+    role: str
+    gmid: float
+    ids: float
+    vds: float
+    vbs: float
+    L: float = 0.0
+    W: float = 0.0
+    nf: int = 1
+    op: dict = field(default_factory=dict)
+    why_l: str = ""
+
+    @property
+    def param(self) -> str:
+        return f"{self.array}_{self.name}"
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def load_inputs(path: Path | None = None) -> dict:
+    path = Path(path or env.SPEC / "sizing.yaml")
+    try:
+        d = yaml.safe_load(path.read_text())
+        p = d["paper"]
+        for k in ("gbw", "cl", "gmid_m1", "gmid_other"):
+            if not (isinstance(p[k], (int, float)) and p[k] > 0):
+                raise SizingError(f"{path}: paper.{k} must be a positive number, not {p[k]!r}")
+        corner, temp = d["sizing_corner"]
+        float(temp)
+        for k in ("supply", "vin_mid", "bits", "gain_margin", "offset_sigma", "steer_ratio"):
+            float(d[k])
+        d["l_grid"] = sorted(float(x) for x in d["l_grid"])
+    except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as e:
+        raise SizingError(f"{path}: malformed sizing inputs: {e!r}") from e
+    return d
+
+
+def _round_w(w: float) -> float:
+    return max(0.42, math.ceil(w * 200.0 - 1e-6) / 200.0)   # 5 nm grid, kit minimum 0.42 um
+
+
+def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
+    p = inp["paper"]
+    gm1 = 2 * math.pi * p["gbw"] * p["cl"]
+    id1 = gm1 / p["gmid_m1"]
+    gmid = {"m1": p["gmid_m1"], "other": p["gmid_other"], "vcp": p["gmid_other"] / 2.5}
+    steer = float(inp["steer_ratio"])
+    vdd = float(inp["supply"])
+    swing = 0.9 * vdd
+    a_need = inp["gain_margin"] * 2 ** inp["bits"] * swing / (inp["input_range"][1] - inp["input_range"][0])
+    devs: dict[str, Device] = {}
+    notes = {"gm1": gm1, "id1": id1, "a_need": a_need}
+
+    def lut_of(model):
+        if model not in luts:
+            corner, temp = inp["sizing_corner"]
+            luts[model] = Lut.load(model, corner=corner, temp=float(temp))
+        return luts[model]
+
+    for (name, model, role, gk, cur, vds, vbs, lrule, wrule) in WTA_DEVICES:
+        if array == "lta":
+            model = SWAP[model]
+        ids = id1 * (steer if cur == "steer" else float(cur))
+        d = Device(array, name, model, role, gmid[gk], ids, vds, 0.0)
+        lut = lut_of(model)
+        # body bias of the input: nfet input sits on CN = vin - vgs (body at VSS); the LTA's pfet
+        # input has its own n-well tied to its source, so no body effect.
+        if vbs == "input":
+            if model.startswith("pfet"):
+                d.vbs = 0.0
+            else:
+                v = 0.0
+                for _ in range(4):
+                    vgs = lut.vgs_for_gmid(d.gmid, 1.0, vds, v)
+                    v = max(0.0, inp["vin_mid"] - vgs)
+                d.vbs = v
+        else:
+            d.vbs = float(vbs)
+        # channel length
+        if isinstance(lrule, (int, float)):
+            d.L, d.why_l = float(lrule), "fixed (cascode/steering: speed over gain)"
+        elif lrule.startswith("same:"):
+            ref = devs[lrule[5:]]
+            d.L, d.why_l = ref.L, f"matched to {ref.name.upper()}"
+        elif lrule == "gain":
+            # A_v0 ~ (gm/ID)_1 * V_ea,out * (N-1)/N with the cascoded output: V_ea,out ~ V_ea of the sink
+            vea_need = a_need / (p["gmid_m1"] * 7 / 8)
+            for L in inp["l_grid"]:
+                o = lut.at_gmid(d.gmid, L, vds, d.vbs)
+                if o["gm_gds"] / o["gmid"] >= vea_need:
+                    d.L, d.why_l = L, f"gain: V_ea {o['gm_gds'] / o['gmid']:.1f} V >= {vea_need:.1f} V needed"
+                    break
+            else:
+                raise SizingError(f"{array}.{name}: no L in {inp['l_grid']} gives V_ea >= {vea_need:.1f} V")
+        elif lrule in ("offset", "offset_mirror"):
+            # half the offset variance each to the input pair and to the mirror (referred by gm ratio)
+            avt = inp["avt_mv_um"][model] * 1e-3
+            budget = inp["offset_sigma"] / math.sqrt(2)
+            # a pair: two devices, sigma of the difference = sqrt(2) * sigma(one)
+            need = budget / math.sqrt(2)
+            if lrule == "offset_mirror":
+                need *= p["gmid_m1"] / d.gmid
+            area_need = (avt / need) ** 2
+            for L in inp["l_grid"]:
+                o = lut.at_gmid(d.gmid, L, vds, d.vbs)
+                w = ids / o["id_w"]
+                if w * L >= area_need and w >= 0.42:
+                    d.L, d.why_l = L, f"offset: W*L {w * L:.1f} um^2 >= {area_need:.1f} needed"
+                    break
+            else:
+                raise SizingError(f"{array}.{name}: no L in {inp['l_grid']} meets the offset area {area_need:.1f} um^2")
+        else:
+            raise SizingError(f"unknown L rule {lrule!r}")
+        # width
+        if wrule == "lut":
+            o = lut.at_gmid(d.gmid, d.L, vds, d.vbs)
+            d.W = _round_w(ids / o["id_w"])
+        else:
+            _, ref, k = wrule.split(":")
+            k = steer if k == "steer" else float(k)
+            d.W = _round_w(devs[ref].W * k)
+        d.nf = max(1, math.ceil(d.W / 8.0 - 1e-9))
+        # operating point at the drawn size: the gm/ID the drawn W actually gives at I_D
+        idw = ids / d.W
+        vg = _vgs_for_idw(lut, idw, d.L, vds, d.vbs)
+        q = {k: lut.lookup(k, d.L, vg, vds, d.vbs) for k in ("id", "gm", "gds", "cgg", "vth")}
+        d.op = {"vgs": vg, "gm": q["gm"] * d.W, "gds": q["gds"] * d.W, "gmid": q["gm"] / q["id"],
+                "ft": q["gm"] / (2 * math.pi * q["cgg"]), "vth": q["vth"], "gm_gds": q["gm"] / q["gds"],
+                "ceiling": lut.gmid_max(d.L, vds, d.vbs)}
+        devs[name] = d
+    return list(devs.values()), notes
+
+
+def _vgs_for_idw(lut, idw: float, L: float, vds: float, vbs: float) -> float:
+    lo, hi = 0.0, 1.8
+    for _ in range(60):
+        m = 0.5 * (lo + hi)
+        if lut.lookup("id", L, m, vds, vbs) < idw:
+            lo = m
+        else:
+            hi = m
+    return 0.5 * (lo + hi)
+
+
+def region(d: Device) -> str:
+    r = d.op["gmid"] / d.op["ceiling"]
+    return "weak" if r > 0.8 else ("moderate" if r > 0.35 else "strong")
+
+
+def write_params(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
+    lines = ["* Device sizes generated by `make size` (adjudo/sizing.py) from spec/sizing.yaml and our",
+             "* gm/ID lookup tables. Do not edit: change spec/sizing.yaml and re-run `make size`.",
+             f"* sizing corner {inp['sizing_corner'][0]} {inp['sizing_corner'][1]} C; "
+             f"gm1 = {notes['gm1'] * 1e6:.2f} uS, I_D1 = {notes['id1'] * 1e6:.3f} uA",
+             f".param id1 = {notes['id1']:.6e}",
+             f".param steer_ratio = {inp['steer_ratio']}"]
+    for arr, devs in arrays.items():
+        lines.append(f"* {arr.upper()}")
+        for d in devs:
+            lines.append(f".param {d.param}_w = {d.W:.3f} {d.param}_l = {d.L:.3f} {d.param}_nf = {d.nf}")
+        lines.append(f".param {arr}_ibias = {8 * notes['id1']:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_report(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
+    p = inp["paper"]
+    c, t = inp["sizing_corner"]
+    out = ["# Sizing (generated by `make size`)", "",
+           f"Commit {env.git_commit()}, sizing corner **{c}, {t} C**, supply {inp['supply']} V, "
+           f"common input level {inp['vin_mid']} V.", "",
+           f"- GBW = {p['gbw'] / 1e6:g} MHz, C_L = {p['cl'] * 1e12:g} pF -> gm1 = 2 pi GBW C_L = "
+           f"**{notes['gm1'] * 1e6:.2f} uS**",
+           f"- (gm/ID)_1 = {p['gmid_m1']:g} -> I_D1 = **{notes['id1'] * 1e6:.3f} uA** (the per-cell tail current); "
+           f"other devices gm/ID = {p['gmid_other']:g}",
+           f"- precision gain needed (paper eq. 1, {inp['bits']} bits, margin {inp['gain_margin']}): "
+           f"A_v0 >= {notes['a_need']:.0f}",
+           f"- steering ratio Is4 / I_D1 = {inp['steer_ratio']}", ""]
+    for arr, devs in arrays.items():
+        out += [f"## {arr.upper()}", "",
+                "| device | model | role | gm/ID target | gm/ID drawn | I_D (uA) | W (um) | L (um) | nf | "
+                "gm (uS) | gds (nS) | gm/gds | fT (MHz) | VGS (V) | region | L chosen by | paper W/L |",
+                "|" + "---|" * 17]
+        for d in devs:
+            out.append(
+                f"| {d.name.upper()} | {d.model} | {d.role} | {d.gmid:.1f} | {d.op['gmid']:.1f} | "
+                f"{d.ids * 1e6:.3f} | {d.W:.2f} | {d.L:.2f} | {d.nf} | {d.op['gm'] * 1e6:.2f} | "
+                f"{d.op['gds'] * 1e9:.2f} | {d.op['gm_gds']:.0f} | {d.op['ft'] / 1e6:.0f} | {d.op['vgs']:.3f} | "
+                f"{region(d)} | {d.why_l} | {PAPER_WL.get(arr, {}).get(d.name, '-')} |")
+        out.append("")
+    out += ["The paper's W/L belong to a 3 um SOI process and are shown for comparison only.",
+            "VGS is |VGS| for pfets; gm, gds, fT are read from our LUT at the drawn W and I_D.", ""]
+    path.write_text("\n".join(out))
+
+
+def run(inputs: Path | None = None, out_params: Path | None = None, out_report: Path | None = None) -> dict:
+    inp = load_inputs(inputs)
+    luts: dict = {}
+    arrays, notes = {}, {}
+    for arr in ("wta", "lta"):
+        arrays[arr], notes = size_array(inp, arr, luts)
+    out_params = Path(out_params or env.DESIGN / "sizes.spice")
+    out_report = Path(out_report or env.REPORTS / "sizing.md")
+    write_params(arrays, notes, inp, out_params)
+    write_report(arrays, notes, inp, out_report)
+    return {"arrays": arrays, "notes": notes, "inputs": inp}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="gm/ID sizing")
+    ap.add_argument("--inputs", type=Path)
+    ap.add_argument("--params", type=Path)
+    ap.add_argument("--report", type=Path)
+    a = ap.parse_args(argv)
+    try:
+        r = run(a.inputs, a.params, a.report)
+    except (SizingError, ValueError, FileNotFoundError, RuntimeError) as e:
+        print(f"size: ERROR: {e}", file=sys.stderr)
+        return 1
+    n = r["notes"]
+    print(f"gm1 = {n['gm1'] * 1e6:.2f} uS, I_D1 = {n['id1'] * 1e6:.3f} uA; "
+          f"{sum(len(v) for v in r['arrays'].values())} devices sized -> design/sizes.spice, reports/sizing.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

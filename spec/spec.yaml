@@ -1,0 +1,109 @@
+# Adjudo specification table, as data. Read by adjudo/spec.py (`make check`).
+#
+# Every row of the brief's table stays, with the brief's figure word for word beside our limit.
+# Limits were set at the first milestone from hand analysis (reports/hand-analysis.md) and are now
+# FROZEN: tests/test_spec.py fails if a row is removed, a brief figure altered or a limit changed.
+#
+# kind: max -> PASS when measured <= limit; min -> PASS when measured >= limit.
+# corners: the (corner, temperature C) pairs a form must cover; every one must have a measurement,
+#          a missing one is MISSING, never a pass. vdd is 1.8 V unless a record says otherwise.
+# blocks:  the blocks each corner must be measured on.
+# bench:   the bench that measures it (benches/<bench>*, results in build/results/<bench>.json).
+supply: 1.8
+forms:
+  short: [[tt, 27], [ss, -40], [ff, 125]]
+  full:  [[tt, 27], [tt, -40], [tt, 125], [ss, 27], [ss, -40], [ss, 125], [ff, 27], [ff, -40], [ff, 125],
+          [sf, 27], [fs, 27]]
+rows:
+  - id: input_range_low
+    blocks: [wta, lta]
+    what: lowest common input level at which the 1-LSB decision is correct (WTA and LTA)
+    brief: "Input range 0.5 to 1.3 V"
+    limit: 0.5
+    unit: V
+    kind: max
+    condition: 1.8 V, every form corner; seven inputs equal at the level, one 1 LSB above (WTA) / below (LTA)
+    bench: step
+    reason: confirmed by hand analysis (LVT input devices, pfet inputs in their own n-well)
+  - id: input_range_high
+    blocks: [wta, lta]
+    what: highest common input level at which the 1-LSB decision is correct (WTA and LTA)
+    brief: "Input range 0.5 to 1.3 V"
+    limit: 1.3
+    unit: V
+    kind: min
+    condition: as input_range_low
+    bench: step
+    reason: confirmed by hand analysis
+  - id: lsb
+    blocks: [wta, lta]
+    what: LSB of the 6-bit input range (range / 64)
+    brief: "6-bit precision gives an LSB of 12.5 mV"
+    limit: 0.0125
+    unit: V
+    kind: max
+    condition: definition; the step benches apply exactly this step
+    bench: step
+    reason: confirmed; (1.3 - 0.5) V / 64 = 12.5 mV
+  - id: lsb_correct
+    blocks: [wta, lta]
+    what: fraction of 1-LSB step patterns with the correct single winner (loser) and no other output past the logic threshold
+    brief: "The correct single winner or loser must appear for a 1-LSB step"
+    limit: 1.0
+    unit: ""
+    kind: min
+    condition: every form corner, WTA and LTA, levels near 0.5 V, mid-range and near 1.3 V
+    bench: step
+    reason: confirmed
+  - id: power_per_cell
+    blocks: [wta, lta]
+    what: supply power of an array divided by its 8 cells, bias included
+    brief: "Power at most 50 uW per cell"
+    limit: 50.0e-6
+    unit: W
+    kind: max
+    condition: every form corner, 1.8 V, WTA and LTA
+    bench: power
+    reason: confirmed; the sized cell needs far less (hand analysis), the brief's figure stays the bound
+  - id: delay_1lsb
+    blocks: [wta, lta]
+    what: time from a 1-LSB input step to the new winner (loser) output reaching 90 % of its range
+    brief: "Delay at a 1-LSB step at most 1 us"
+    limit: 1.0e-6
+    unit: s
+    kind: max
+    condition: every form corner, WTA and LTA, worst pattern (one input 1 LSB above seven equal)
+    bench: step
+    reason: confirmed by hand analysis (slew of the 1-LSB current difference into 0.1 pF)
+  - id: t_valid_powerup
+    blocks: [core]
+    what: time from supply/PD release to a valid decision at the core outputs
+    brief: "From power-up, the decision is valid within 5 us"
+    limit: 5.0e-6
+    unit: s
+    kind: max
+    condition: every form corner including ss/-40 C, supply ramps 1 ns .. 100 us measured from the end of the ramp
+    bench: startup
+    reason: confirmed by hand analysis (start-up kick plus bias settling plus one decision)
+  - id: i_off
+    blocks: [core]
+    what: supply current with PD high (everything off)
+    brief: "Off-state current at most 50 nA at tt, 27 C"
+    limit: 50.0e-9
+    unit: A
+    kind: max
+    condition: tt, 27 C, 1.8 V (other corners reported, not judged)
+    corners: [[tt, 27]]
+    bench: offstate
+    reason: confirmed; leakage of the off core estimated well below (hand analysis)
+  - id: offset_sigma
+    blocks: [wta, lta]
+    what: Monte Carlo input-referred offset sigma of the decision (WTA and LTA)
+    brief: "Monte Carlo input-referred offset sigma at most 4 mV"
+    limit: 4.0e-3
+    unit: V
+    kind: max
+    condition: tt_mm, 27 C, fixed seeds; 40 runs in the short form
+    corners: [[tt, 27]]
+    bench: offset
+    reason: confirmed by Pelgrom hand analysis on the sized M1 and mirror areas

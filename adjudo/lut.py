@@ -26,8 +26,10 @@ the capacitances are positive. The body argument keeps the NMOS sign convention 
 `vbs` = 0 .. -0.8 V is reverse body bias (NMOS: bulk below source; PMOS: bulk above source,
 i.e. VSB = VS - VB = `vbs`).
 
-Interpolation: local 4-point (cubic Lagrange) along log L, VBS and VDS, then a cubic spline along
-VGS (25 mV grid); id, gm, gds and gmb are interpolated as logarithms. Off-grid accuracy against
+Interpolation: local 4-point cubic Lagrange in 1/L inside the model's L bin (the models are
+binned and not always continuous at bin edges, so a query never mixes two bins), 4-point Lagrange
+along VBS, a cubic spline in sqrt(VDS), then a cubic spline along VGS (25 mV grid); id, gm, gds and
+gmb are interpolated as logarithms. Off-grid accuracy against
 direct ngspice operating points is checked by tests/test_lut.py.
 """
 from __future__ import annotations
@@ -56,21 +58,34 @@ TEMPLATE = env.BENCHES / "lut_sweep.sp"
 FORMAT_VERSION = 1
 
 W_UM = 5.0                     # simulated width (um), nf = 1; every figure is divided by it
+# The models are binned in L, and at some corners they are DIScontinuous at the bin edges (nfet_01v8
+# ss -40 C: id jumps 14 % from L = 0.245 to 0.25 um). A bin holds lmin <= L < lmax, so the grid
+# holds each edge (first point of the upper bin) and edge - 1 nm (last point of the lower bin), and
+# >= 4 points per bin; the interpolation along L never crosses a bin edge (see model_bins()).
+# Just above each lower edge the figures change fast (gds of nfet_01v8 falls 30 % from L = 0.5 to
+# 0.55 um), hence the points at about 1.04 and 1.1 x each edge.
+_L_STD = (0.15, 0.155, 0.16, 0.17, 0.179,
+          0.18, 0.185, 0.19, 0.2, 0.22, 0.249,
+          0.25, 0.26, 0.275, 0.3, 0.35, 0.4, 0.499,
+          0.5, 0.52, 0.55, 0.6, 0.75, 0.999,
+          1.0, 1.04, 1.1, 1.25, 1.5, 1.999,
+          2.0, 2.08, 2.2, 2.5, 3.0, 3.999, 4.0)
 DEVICES = {
     # name: (polarity, lengths um)
-    "nfet_01v8": ("n", (0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5,
-                        2.0, 2.5, 3.0, 4.0)),
-    "pfet_01v8": ("p", (0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5,
-                        2.0, 2.5, 3.0, 4.0)),
+    "nfet_01v8": ("n", _L_STD),
+    "pfet_01v8": ("p", _L_STD),
     # The continuous models bin nfet_01v8_lvt from L = 0.15 um; pfet_01v8_lvt from 0.35 um.
-    "nfet_01v8_lvt": ("n", (0.15, 0.18, 0.22, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25,
-                            1.5, 2.0, 2.5, 3.0, 4.0)),
-    "pfet_01v8_lvt": ("p", (0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)),
+    "nfet_01v8_lvt": ("n", _L_STD),
+    "pfet_01v8_lvt": ("p", (0.35, 0.365, 0.385, 0.42, 0.499,
+                            0.5, 0.52, 0.55, 0.6, 0.75, 0.999,
+                            1.0, 1.04, 1.1, 1.25, 1.499,
+                            1.5, 1.56, 1.65, 1.8, 1.999,
+                            2.0, 2.08, 2.2, 2.5, 3.0, 3.999, 4.0)),
 }
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 VGS_START, VGS_STOP, VGS_STEP = -0.2, 1.8, 0.025     # magnitudes for PMOS
-VDS = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8)
+VDS = (0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1, 1.3, 1.55, 1.8)
 VBS = (0.0, -0.2, -0.4, -0.6, -0.8)
 QUANTS = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
 # Raw BSIM4 operating-point figures read per sweep point (cgso/cgdo/cgbo are the bias-dependent
@@ -99,6 +114,21 @@ def sweep_definition(dev: str) -> dict:
     return {"format": FORMAT_VERSION, "device": dev, "pol": pol, "L": list(lengths), "W": W_UM,
             "vgs": [VGS_START, VGS_STOP, VGS_STEP], "vds": list(VDS), "vbs": list(VBS),
             "quants": list(QUANTS), "raw": list(RAW), "template": TEMPLATE.read_text()}
+
+
+def model_bins(dev: str) -> tuple[float, ...]:
+    """The L bin edges (um) of the device's model in the kit's continuous library."""
+    f = env.combined_lib().parent / "continuous" / "models_fet.spice"
+    text = f.read_text()
+    m = re.search(rf"^\.subckt\s+{model_name(dev)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise env.KitError(f"{model_name(dev)} not found in {f}")
+    edges = set()
+    for lo, hi in re.findall(r"lmin\s*=\s*([0-9.eE+-]+)\s+lmax\s*=\s*([0-9.eE+-]+)", m.group(0)):
+        edges.update((round(float(lo) * 1e6, 6), round(float(hi) * 1e6, 6)))
+    if not edges:
+        raise env.KitError(f"no L bins found for {model_name(dev)} in {f}")
+    return tuple(sorted(edges))
 
 
 def kit_stamp() -> str:
@@ -209,6 +239,14 @@ def parse_sweep(path: Path, dev: str) -> dict:
     return out
 
 
+def _quantize(a: np.ndarray) -> np.ndarray:
+    """float32 with the mantissa rounded to 12 bits (relative precision 1.2e-4, far below the
+    interpolation error): the zeroed low bits compress."""
+    b = np.ascontiguousarray(a, dtype=np.float32).view(np.uint32)
+    b = (b + np.uint32(0x400)) & np.uint32(0xFFFFF800)
+    return b.view(np.float32)
+
+
 def build(force: bool = False, devices=None, corners=None, temps=None, workers: int | None = None,
           progress: bool = True) -> dict:
     """(Re)build every stale table; returns {'built': n, 'fresh': n, 'seconds': s}."""
@@ -218,6 +256,15 @@ def build(force: bool = False, devices=None, corners=None, temps=None, workers: 
     temps = temps or TEMPS
     todo = [(d, c, t) for d in devices for c in corners for t in temps
             if force or not is_fresh(d, c, t)]
+    for d in devices:
+        lengths = DEVICES[d][1]
+        edges = [e for e in model_bins(d) if lengths[0] - 1e-9 <= e <= lengths[-1] + 1e-9]
+        missing = [x for e in edges for x in (e, round(e - 0.001, 6))
+                   if not any(abs(x - y) < 1e-9 for y in lengths)
+                   and lengths[0] - 1e-9 <= x <= lengths[-1] + 1e-9]
+        if lengths[0] < model_bins(d)[0] - 1e-9 or missing:
+            raise RuntimeError(f"LUT grid of {d} must start at or above the model's minimum L "
+                               f"{model_bins(d)[0]} um and hold every bin edge (missing {missing})")
     t0 = time.time()
     nfresh = len(devices) * len(corners) * len(temps) - len(todo)
     if progress:
@@ -237,9 +284,10 @@ def build(force: bool = False, devices=None, corners=None, temps=None, workers: 
         tmp = p.with_suffix(".tmp.npz")
         np.savez_compressed(tmp, stamp=np.array(stamp(d, c, t)), device=np.array(d),
                             corner=np.array(c), temp=np.array(float(t)), pol=np.array(pol),
-                            W=np.array(W_UM), L=np.array(lengths, float), vbs=np.array(VBS, float),
+                            W=np.array(W_UM), L=np.array(lengths, float),
+                            lbins=np.array(model_bins(d), float), vbs=np.array(VBS, float),
                             vds=np.array(VDS, float), vgs=_vgs_grid(),
-                            **{q: v.astype(np.float32) for q, v in data.items()})
+                            **{q: _quantize(v) for q, v in data.items()})
         tmp.replace(p)
     dt = time.time() - t0
     if progress:
@@ -248,8 +296,13 @@ def build(force: bool = False, devices=None, corners=None, temps=None, workers: 
 
 
 # ------------------------------------------------------------------------------ interpolation
-def _lagrange_weights(grid: np.ndarray, x: float) -> tuple[int, np.ndarray]:
-    """Start index and weights of the (up to) 4-point Lagrange interpolant around x."""
+def _lagrange_weights(grid: np.ndarray, x: float, lo: int = 0,
+                      hi: int | None = None) -> tuple[int, np.ndarray]:
+    """Start index and weights of the (up to) 4-point Lagrange interpolant around x, using only
+    grid[lo:hi]."""
+    if hi is not None or lo:
+        s, w = _lagrange_weights(grid[lo:hi], x)
+        return s + lo, w
     n = len(grid)
     if n == 1:
         return 0, np.ones(1)
@@ -293,14 +346,19 @@ class Lut:
             self.vbs_grid = np.array(z["vbs"], float)
             self.vds_grid = np.array(z["vds"], float)
             self.vgs_grid = np.array(z["vgs"], float)
+            z_bins = np.array(z["lbins"], float)
             self.data = {}
             for q in QUANTS:
                 a = np.array(z[q], float)
                 if q in LOGQ:
                     a = np.log(np.maximum(np.abs(a), _TINY))
                 self.data[q] = a
-        self._logL = np.log(self.L)
+        # interpolate along L in 1/L (the BSIM binning variable), inside one model bin at a time
+        self._invL = 1.0 / self.L[::-1]          # ascending
+        self._bins = [e for e in np.array(z_bins, float)]
         # VBS grid ascending for searchsorted
+        # along VDS: a not-a-knot cubic spline in sqrt(VDS), as linear weights on the grid
+        self._vds_spline = CubicSpline(np.sqrt(self.vds_grid), np.eye(len(self.vds_grid)))
         self._vb_order = np.argsort(self.vbs_grid)
         self._vb_sorted = self.vbs_grid[self._vb_order]
         self._curves = functools.lru_cache(maxsize=4096)(self._curves_uncached)
@@ -330,11 +388,22 @@ class Lut:
                              f"[{lo:g}, {hi:g}]")
         return min(max(x, lo), hi)
 
+    def _L_weights(self, L: float) -> tuple[int, np.ndarray]:
+        """Weights along L from the grid points of the model bin that holds L (lmin <= L < lmax)
+        only, Lagrange in 1/L (the BSIM binning variable)."""
+        lo_e = max([e for e in self._bins if e <= L + 1e-9], default=self.L[0])
+        hi_e = min([e for e in self._bins if e > L + 1e-9], default=np.inf)
+        inbin = np.nonzero((self.L >= lo_e - 1e-9) & (self.L < hi_e - 1e-9))[0]
+        n = len(self.L)
+        rlo, rhi = n - 1 - inbin[-1], n - inbin[0]          # on the reversed (ascending 1/L) axis
+        s, w = _lagrange_weights(self._invL, 1.0 / L, rlo, rhi)
+        return n - (s + len(w)), w[::-1]
+
     def _curves_uncached(self, L: float, vds: float, vbs: float) -> _Curves:
-        iL, wL = _lagrange_weights(self._logL, math.log(L))
+        iL, wL = self._L_weights(L)
         ib, wb = _lagrange_weights(self._vb_sorted, vbs)
         ib_idx = self._vb_order[ib:ib + len(wb)]
-        idd, wd = _lagrange_weights(self.vds_grid, vds)
+        idd, wd = 0, self._vds_spline(np.sqrt(vds))
         spl = {}
         for q, a in self.data.items():
             blk = a[iL:iL + len(wL)][:, ib_idx][:, :, idd:idd + len(wd)]

@@ -53,6 +53,7 @@ DEVICES = {
     "pfet_01v8_lvt": dict(seed=40001, p=True, j1=0.1e-6),
 }
 J2_OVER_J1 = 10.0
+CHUNK = 100   # samples per ngspice process
 
 
 def model_avt(dev: str) -> float:
@@ -108,7 +109,7 @@ def make_deck(dev: str, sizes: list, *, seed0: int, n: int, vgs_nom: list | None
     text = BENCH.read_text()
     for k, v in rep.items():
         text = text.replace(f"%%{k}%%", v)
-    if re.search(r"%%[A-Z0-9_]+%%", text.split(".control")[1] if ".control" in text else text) or any(f"%%{k}%%" in text for k in rep):
+    if re.search(r"%%[A-Z0-9_]+%%", text):
         raise ValueError("unfilled placeholder in " + str(BENCH))
     if seed0 < 1:
         raise ValueError("ngspice ignores seeds < 1 (the run would be random)")
@@ -186,8 +187,8 @@ def analyse(dev: str, sizes: list, data: dict, nom: dict) -> list:
         did = g("idf") / n0("idf") - 1
         a1, a2 = 1 / n0("gmid1"), 1 / n0("gmid2")
         dbeta = (dv1 - dv2) / (a2 - a1)
-        if DEVICES[dev]["p"]:   # report |VGS|, |Vth| shifts (sign of a shift of the magnitude)
-            dv1, dv2, dvth, dvthf = -dv1, -dv2, -dvth, -dvthf
+        if DEVICES[dev]["p"]:   # report shifts of |VGS|; ngspice already prints a pmos [vth] as |Vth|
+            dv1, dv2 = -dv1, -dv2
         row = dict(W=w, L=l, WL=w * l, n=len(dv1),
                    vgs1_nom=n0("vgs1"), vgs2_nom=n0("vgs2"), vth_nom=n0("vth1"),
                    gmid1=n0("gmid1"), gmid2=n0("gmid2"), id1=abs(n0("idf")))
@@ -200,6 +201,11 @@ def analyse(dev: str, sizes: list, data: dict, nom: dict) -> list:
         # consistency: dId/Id at fixed VGS ~ -(gm/Id) dVth
         row["did_pred"] = row["gmid1"] * row["sigma_dvth_op_f"] / 10  # mV * 1/V -> %
         row["corr_vgs_vth"] = float(np.corrcoef(dv1, dvth)[0, 1])
+        # dVGS(J1) per unit of d[vth] (1 for a pure threshold shift) and how much of the apparent
+        # dbeta/beta is tied to dVth (|corr| ~ 1: a Vth-dependent effect, not an independent term)
+        row["slope_vgs1_vth"] = float(np.polyfit(dvth, dv1, 1)[0])
+        row["slope_vgs2_vth"] = float(np.polyfit(dvth, dv2, 1)[0])
+        row["corr_beta_vth"] = float(np.corrcoef(dbeta, dvth)[0, 1])
         out.append(row)
     return out
 
@@ -207,12 +213,13 @@ def analyse(dev: str, sizes: list, data: dict, nom: dict) -> list:
 def run(quick: bool = False, samples: int | None = None, progress: bool = True) -> dict:
     env.pdk_root()
     t0 = time.time()
-    n = samples or (30 if quick else 400)
+    n = samples or (30 if quick else 1000)
     sizes = SIZES + ASPECT
     devs = list(DEVICES)
     vnom = nominal_vgs(devs, sizes)
     nw = env.nworkers()
-    nchunks = max(1, min(math.ceil(n / 5), math.ceil(nw * 2 / len(devs))))
+    # chunks of at most CHUNK samples, at least enough to keep the workers busy
+    nchunks = max(1, min(math.ceil(n / 5), max(math.ceil(n / CHUNK), math.ceil(nw * 2 / len(devs)))))
     bounds = np.linspace(0, n, nchunks + 1).astype(int)
     jobs, meta = [], []
     for dev in devs:
@@ -241,7 +248,9 @@ def run(quick: bool = False, samples: int | None = None, progress: bool = True) 
         zero_spread = max(float(np.ptp(nom[k])) for k in nom if k != "seed")
         zero_vs_nom = max(abs(float(nom[f"vgs1_{k}"][0]) - vnom[dev][k]) for k in range(len(sizes)))
         replay_diff = max(float(np.max(np.abs(rep[k] - mc[k][:2]))) for k in rep)
-        distinct = len(np.unique(mc["vgs1_0"])) == n
+        # every sample differs (rows of all sizes' VGS: one 6-digit figure alone can collide)
+        rows = np.stack([mc[f"vgs1_{k}"] for k in range(len(sizes))], axis=1)
+        distinct = len(np.unique(rows, axis=0)) == n
         stats = analyse(dev, sizes, mc, nom)
         main = [s for s in stats if (s["W"], s["L"]) in SIZES]
         fits = {}
@@ -249,6 +258,10 @@ def run(quick: bool = False, samples: int | None = None, progress: bool = True) 
             fits[q] = fit_pelgrom(np.array([s["WL"] for s in main]),
                                   np.array([s[f"sigma_{q}"] for s in main]),
                                   np.array([s[f"sigma_{q}_err"] for s in main]))
+        big = [s for s in main if s["WL"] >= 2]
+        fits["dvgs1_wl_ge_2"] = fit_pelgrom(np.array([s["WL"] for s in big]),
+                                            np.array([s["sigma_dvgs1"] for s in big]),
+                                            np.array([s["sigma_dvgs1_err"] for s in big]))
         a = fits["dvgs1"]["A"]
         for s in stats:
             s["pelgrom_pred_dvgs1"] = a / math.sqrt(s["WL"])
@@ -328,27 +341,30 @@ def report_md(out: dict) -> str:
          "VGS(J1), VDS = VGS. Δβ/β from the two currents: Δβ/β = (ΔVGS1 − ΔVGS2)/(Id/gm|2 − Id/gm|1). "
          "Fits: σ = A/√(WL) through the origin, weighted, over the main sizes (W·L 0.25–40 µm²).", "",
          "## Pelgrom coefficients", "",
-         "| device | J1 (A/sq) | gm/Id @J1 (1 µm²) | A_VT ΔVGS@J1 (mV·µm) | χ²/dof | A ΔVGS@10·J1 | "
-         "A_VT [vth] | kit sw_mm_vth0 | A ΔId/Id @VGS(J1) (%·µm) | A_β (%·µm) |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "| device | J1 (A/sq) | gm/Id @J1 (1 µm²) | A_VT ΔVGS@J1 (mV·µm) | χ²/dof | A_VT, W·L ≥ 2 (χ²/dof) | A ΔVGS@10·J1 | "
+         "A_VT [vth] | kit sw_mm_vth0 | A ΔId/Id @VGS(J1) (%·µm) | A_β (%·µm) | W·L for σ(pair) = 4 mV |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for dev, d in out["devices"].items():
         f = d["fits"]
+        fb = f["dvgs1_wl_ge_2"]
         s1 = next(s for s in d["sizes"] if s["W"] == 1 and s["L"] == 1)
         L.append(f"| {dev} | {d['j1_per_sq']:.2g} | {s1['gmid1']:.1f} | "
                  f"**{f['dvgs1']['A']:.2f} ± {f['dvgs1']['A_err']:.2f}** | {f['dvgs1']['chi2_dof']:.1f} | "
+                 f"{fb['A']:.2f} ({fb['chi2_dof']:.1f}) | "
                  f"{f['dvgs2']['A']:.2f} | {f['dvth_op']['A']:.2f} | {d['kit_sw_mm_vth0_mV_um']:.2f} | "
-                 f"{f['did_id']['A']:.1f} | {f['dbeta']['A']:.3f} |")
+                 f"{f['did_id']['A']:.1f} | {f['dbeta']['A']:.3f} | {2 * (max(f['dvgs1']['A'], fb['A']) / 4) ** 2:.1f} µm² |")
     L += ["", "## Per size (σ of ΔVGS at J1 in mV; dev = deviation from the fit; model = kit formula)", "",
           "| device | W/L | W·L | σ ΔVGS@J1 | σ ΔVGS@10J1 | σ Δ[vth] | model σVth | dev from fit | "
-          "σ ΔId/Id (%) | gm/Id·σVth (%) |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
+          "σ ΔId/Id (%) | gm/Id·σVth (%) | ΔVGS@J1/Δ[vth] | σ Δβ/β (%) | corr(Δβ, ΔVth) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for dev, d in out["devices"].items():
         for s in d["sizes"]:
             tag = "" if (s["W"], s["L"]) in [tuple(x) for x in SIZES] else " *"
             L.append(f"| {dev} | {s['W']:g}/{s['L']:g}{tag} | {s['WL']:.3g} | "
                      f"{s['sigma_dvgs1']:.2f} ± {s['sigma_dvgs1_err']:.2f} | {s['sigma_dvgs2']:.2f} | "
                      f"{s['sigma_dvth_op']:.2f} | {s['model_sigma_vth']:.2f} | {100 * s['dev_from_fit']:+.0f} % | "
-                     f"{s['sigma_did_id']:.2f} | {s['did_pred']:.2f} |")
+                     f"{s['sigma_did_id']:.2f} | {s['did_pred']:.2f} | {s['slope_vgs1_vth']:.3f} | "
+                     f"{s['sigma_dbeta']:.3f} | {s['corr_beta_vth']:+.2f} |")
     L += ["", "`*` off-aspect (narrow 0.42/2.4, short 2.5/0.4), not in the fit.", "", "## Checks", "",
           "| device | seeds | mmf=0 spread (V/A) | replay max diff | all samples distinct | "
           "max \\|corr\\| between instances |", "|---|---|---|---|---|---|"]
@@ -365,23 +381,30 @@ NOTES = """## Notes
 
 - The kit models mismatch of the 1.8 V devices as a threshold shift only: `delvto` gets
   `sw_mm_vth0_<dev> * mismatch_factor * AGAUSS(0,1,1) / sqrt(l*w*mult)` (models_fet.spice); there is no
-  mobility/current-factor mismatch term. The measured A_β is therefore ~0 (what remains is the
-  second-order Vth-dependence of the mobility model), and ΔId/Id at a fixed VGS is gm/Id · ΔVth.
-- nfet_01v8 multiplies the mismatch term by the geometry factor
-  (0.008·8/L+0.992)(0.035·7/W+0.965)(0.001·56/(WL)+0.999) (1.35 at 1/1, 1.13 at 8/4): its σ is not
-  exactly Pelgrom, larger for narrow and small devices (see the `dev from fit` column); the other three
-  follow A/√(WL) exactly with A = sw_mm_vth0.
+  mobility/current-factor mismatch term. The measured Δβ/β is therefore not an independent term: it
+  is ~100 % correlated with ΔVth (last column), i.e. the Vth-dependence of the mobility model, and
+  ΔId/Id at a fixed VGS equals gm/Id · ΔVGS. Treat A_β as 0 for hand analysis.
+- pfet_01v8_lvt: a constant-current ΔVGS is only ~0.88-0.90 of its Δ[vth] (0.82-0.84 at the short
+  and smallest devices, less again at 10·J1), so the offset an input pair sees follows A ≈ 9.7 mV·µm,
+  not the kit's 10.9. The other three have ΔVGS/Δ[vth] = 0.98-1.01.
+- nfet_01v8 multiplies its mismatch term by the geometry factor
+  (0.008·8/L+0.992)(0.035·7/W+0.965)(0.001·56/(WL)+0.999) (1.99 at 0.5/0.5, 1.35 at 1/1, 1.00 at 8/4):
+  its σ is not Pelgrom (large χ²): small and narrow devices are worse (`dev from fit`; 0.42/2.4 is
+  +52 %), and the `model σVth` column (kit formula) matches the measurement at every size. For
+  nfet_01v8 use σ = 3.36 mV·µm × factor / √(WL); the plain fits give 3.8 (all sizes) and 3.6 (W·L ≥ 2).
+  The other three follow A/√(WL) within the sampling error (χ² ≈ 1-2), narrow/short included
+  (pfet_01v8_lvt short 2.5/0.4: −8 %, from its lower ΔVGS/Δ[vth]).
+- The last table column is W·L per device for σ(ΔVGS) = 4 mV of a *pair* (two devices:
+  σ = √2·A/√(WL)), with the larger of the two fits; the offset of the whole WTA is out of scope here.
 - ngspice silently ignores `setseed 0` and negative seeds (warning "Cannot use 0 as seed!") and the
   run is random: the module refuses such logs.
-- For hand analysis of a differential pair: σ(ΔVos) = √2 · A_VT / √(WL) per pair (two devices);
-  the offset of the whole WTA is out of scope here.
 """
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--quick", action="store_true", help="30 samples per size")
-    ap.add_argument("--samples", type=int, help="samples per size (default 400, quick 30)")
+    ap.add_argument("--samples", type=int, help="samples per size (default 1000, quick 30)")
     a = ap.parse_args(argv)
     out = run(quick=a.quick, samples=a.samples)
     write_outputs(out)

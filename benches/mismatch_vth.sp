@@ -24,6 +24,8 @@ dowhile k < %%N%%
 %%ALTER_J2%%
   op
 %%ECHO_J2%%
+* drop this sample's plots: without it the loop slows down as it goes (250 samples: 32 s instead of 5 s)
+  destroy all
   let k = k + 1
   let seed = seed + 1
 end

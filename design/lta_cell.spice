@@ -13,7 +13,7 @@ XM5  OUT VCN Y   VSS sky130_fd_pr__nfet_01v8_lvt W={lta_m5_w} L={lta_m5_l}
 XM6  CN  VBP VDD VDD sky130_fd_pr__pfet_01v8 W={lta_m6_w} L={lta_m6_l}
 XM7  OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 W={lta_m7_w} L={lta_m7_l}
 XM8  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W={lta_m8_w} L={lta_m8_l}
-XMS1 P   OUT SN  VDD sky130_fd_pr__pfet_01v8 W={lta_ms1_w} L={lta_ms1_l}
+XMS1 P   OUT SN  VDD sky130_fd_pr__pfet_01v8_lvt W={lta_ms1_w} L={lta_ms1_l}
 XMS2 P   P   VSS VSS sky130_fd_pr__nfet_01v8_lvt W={lta_ms2_w} L={lta_ms2_l}
 XMS3 CN  P   VSS VSS sky130_fd_pr__nfet_01v8_lvt W={lta_ms3_w} L={lta_ms3_l}
 XMS4 SN  VBP VDD VDD sky130_fd_pr__pfet_01v8 W={lta_ms4_w} L={lta_ms4_l}

@@ -26,7 +26,7 @@ gain_margin: 2.0
 # Offset budget: sigma(offset) at most 4 mV (spec). M1 takes half of the variance and the
 # PMOS (WTA) / NMOS (LTA) mirror the other half, referred by gm2/gm1; A_VT from reports/mismatch.md.
 offset_sigma: 4.0e-3
-avt_mv_um: {nfet_01v8: 5.0, pfet_01v8: 5.0, nfet_01v8_lvt: 5.0, pfet_01v8_lvt: 5.0}
+avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt: 9.67}   # measured, reports/mismatch.md
 # The steering tail current per cell as a fraction of the per-cell tail current (Ms4 sizing); the
 # window that gives exactly one high output is measured in reports/steering.md.
 steer_ratio: 0.5

@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import env
+from . import results, env
 from .ngspice import SimError, run_deck, run_many
 
 BENCH = env.BENCHES / "mismatch_vth.sp"
@@ -283,8 +283,8 @@ def run(quick: bool = False, samples: int | None = None, progress: bool = True) 
 
 
 def write_outputs(out: dict) -> None:
-    env.RESULTS.mkdir(parents=True, exist_ok=True)
-    (env.RESULTS / "mismatch.json").write_text(json.dumps(out, indent=1))
+    # a characterisation, not a spec row: no records, the figures ride in `info`
+    results.write("mismatch", [], form="quick" if out.get("quick") else "full", info=out)
     env.REPORTS.mkdir(parents=True, exist_ok=True)
     plot(out, env.REPORTS / "mismatch_pelgrom.png")
     (env.REPORTS / "mismatch.md").write_text(report_md(out))

@@ -127,3 +127,21 @@ def test_vector_lookup():
     v = lut.lookup("id", 1.0, np.array([0.6, 0.8, 1.0]), 0.9)
     assert v.shape == (3,) and np.all(np.diff(v) > 0)
     assert isinstance(lut.lookup("gm", 0.5, 0.7, 0.9), float)
+
+
+@pytest.mark.parametrize("dev", ["nfet_01v8", "pfet_01v8"])
+def test_cgg_matches_ac_gate_capacitance(dev):
+    """The stored cgg (intrinsic + overlap) is the small-signal gate capacitance: compare it with
+    Im(Ig)/(2 pi f) of an ac run at an off-grid point (3 %)."""
+    lut = L_.Lut.load(dev, "tt", 27)
+    s = 1.0 if L_.DEVICES[dev][0] == "n" else -1.0
+    Lx, vgs, vds = 0.83, 0.93 if s > 0 else 1.13, 0.77
+    m = L_.model_name(dev)
+    deck = (f"Vg g 0 dc {s * vgs:g} ac 1\nVd d 0 {s * vds:g}\nVb b 0 0\n"
+            f"XM1 d g 0 b {m} W={L_.W_UM:g} L={Lx:g} nf=1\n"
+            ".control\nac lin 1 1e6 1e6\nlet c = abs(imag(vg#branch))/(2*pi*1e6)\n"
+            'echo "@@ cgg $&c"\necho "@@ done 1"\n.endc\n')
+    r = run_deck(deck, name=f"lut_cgg_{dev}", corner="tt", temp=27)
+    got = lut.lookup("cgg", Lx, vgs, vds) * L_.W_UM
+    print(dev, got, r["cgg"])
+    assert abs(got / r["cgg"] - 1) < 0.03, (got, r["cgg"])

@@ -461,8 +461,10 @@ class Lut:
         return float(g.max())
 
     def vgs_for_gmid(self, gmid, L, vds, vbs=0.0) -> float:
-        """VGS (PMOS: VSG) giving gm/ID = gmid on the side above the weak-inversion peak, where
-        gm/ID falls monotonically with VGS."""
+        """VGS (PMOS: VSG) giving gm/ID = gmid on the strong-inversion side of the weak-inversion
+        peak, where gm/ID falls with VGS (the highest VGS that still reaches gmid).
+
+        Close to the ceiling the weak-inversion plateau is flat and VGS is ill-conditioned."""
         gmid = float(gmid)
         cv = self._point(L, vds, vbs)
         vg, g = self._gmid_curve(cv)
@@ -473,13 +475,12 @@ class Lut:
         if gmid < g[-1]:
             raise ValueError(f"{self._where()}: gm/ID = {gmid:g} /V is below the table's strongest "
                              f"inversion ({g[-1]:.2f} /V at VGS = {vg[-1]:g} V), L = {L:g} um")
-        if gmid == g[k]:
-            return float(vg[k])
-        tail = g[k:] - gmid
-        j = int(np.argmax(tail <= 0))           # first point at or below the target
-        a, b = vg[k + j - 1], vg[k + j]
-        if tail[j] == 0:
-            return float(b)
+        # the highest VGS that still gives gmid: robust to the flat, slightly rippled
+        # weak-inversion plateau (its VGS is ill-defined within ~0.5 /V of the ceiling)
+        j = int(np.nonzero(g >= gmid)[0][-1])
+        if j == len(g) - 1:
+            return float(vg[j])
+        a, b = vg[j], vg[j + 1]
         return float(brentq(lambda v: float(self._eval(cv, "gm_id", v)) - gmid, a, b,
                             xtol=1e-7))
 
@@ -543,7 +544,7 @@ def plots(devices=("nfet_01v8", "pfet_01v8"), vds=0.9) -> list[Path]:
         out.append(p)
         fig, ax = plt.subplots(figsize=(6, 4.2))
         for L, idw, gmid, gmgds in curves:
-            sel = idw > 1e-11
+            sel = np.arange(len(gmid)) >= int(np.argmax(gmid))    # strong side of the peak only
             ax.semilogy(gmid[sel], gmgds[sel], label=f"L = {L:g} um")
         ax.set_xlabel("gm/ID (1/V)")
         ax.set_ylabel("gm/gds")
@@ -566,7 +567,7 @@ def summary(L=1.0, vds=0.9) -> str:
         lines.append(f"  {dev:16s}" + "".join(f"{v:11.2f}" for v in vals))
     lines.append(f"VGS (|VGS| PMOS) at gm/ID = 25 and 30, L = {L:g} um, VDS = {vds:g} V, VBS = 0:")
     pts = (("ss", -40), ("tt", 27), ("ff", 125))
-    lines.append(f"  {'device':16s}" + "".join(f"{c + '/' + str(t):>16s}" for c, t in pts))
+    lines.append(f"  {'device':16s}" + "".join(f"{c + '/' + str(t):>26s}" for c, t in pts))
     for dev in DEVICES:
         row = f"  {dev:16s}"
         for c, t in pts:
@@ -577,7 +578,8 @@ def summary(L=1.0, vds=0.9) -> str:
                     cells.append(f"{lut.vgs_for_gmid(g, L, vds):.3f}")
                 except ValueError:
                     cells.append("  -  ")
-            row += f"{' / '.join(cells):>16s}"
+            cells.append(f"(max {lut.gmid_max(L, vds):.1f})")
+            row += f"{' / '.join(cells[:2]) + ' ' + cells[2]:>26s}"
         lines.append(row)
     return "\n".join(lines)
 

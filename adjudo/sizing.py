@@ -33,27 +33,31 @@ PAPER_WL = {
     "lta": {"m1": 300, "m2": 35, "m3": 35, "m4": 35, "m5": 35, "m6": 85, "m7": 85, "m8": 85},
 }
 
-# Our reading of the cascoded WTA cell (paper Fig. 3) and its steering cell (Fig. 2); see
-# design/wta_cell.spice for the connections. `cur` is the drain current in units of I_D1 (the
-# per-cell tail current) at balance (all inputs equal); `steer` means times the steering ratio.
-# vds/vbs: magnitudes for the LUT at the bias point (vbs='input' derives it from the input level).
-WTA_DEVICES = [
-    # name  model           role                                   gmid      cur      vds   vbs      L            W
-    ("m1", "nfet_01v8_lvt", "input",                             "m1",     1.0,     0.6, "input", "offset",    "lut"),
-    ("m8", "nfet_01v8",     "bias diode VBN (IBIAS/8)",          "other",  1.0,     0.5, 0.0,     "gain",      "lut"),
-    ("m6", "nfet_01v8",     "tail on CN",                        "other",  1.0,     0.3, 0.0,     "same:m8",   "ratio:m8:1"),
-    ("m7", "nfet_01v8",     "output sink",                       "other",  1.0,     0.9, 0.0,     "same:m8",   "ratio:m8:1"),
-    ("m2", "pfet_01v8",     "mirror input (low-headroom cascode)", "other", 1.0,    0.25, 0.0,    "offset_mirror", "lut"),
-    ("m3", "pfet_01v8",     "mirror output",                     "other",  1.0,     0.25, 0.0,    "same:m2",   "ratio:m2:1"),
-    ("m4", "pfet_01v8",     "cascode, mirror input side",        "other",  1.0,     0.4, 0.25,    0.5,         "lut"),
-    ("m5", "pfet_01v8",     "cascode, output side",              "other",  1.0,     0.6, 0.25,    "same:m4",   "ratio:m4:1"),
-    ("ms1", "nfet_01v8",    "steering input (gate OUT)",         "other",  "steer", 0.6, 0.3,     0.5,         "lut"),
-    ("ms2", "pfet_01v8",    "steering mirror diode",             "other",  "steer", 0.6, 0.0,     0.5,         "lut"),
-    ("ms3", "pfet_01v8",    "steering mirror output into CN",    "other",  "steer", 0.9, 0.0,     "same:ms2",  "ratio:ms2:1"),
-    ("ms4", "nfet_01v8",    "steering tail on SN (sets steering)", "other", "steer", 0.3, 0.0,    "same:m8",   "ratio:m8:steer"),
-    ("ms5", "nfet_01v8",    "steering keep-alive on P",          "other",  0.05,    0.6, 0.0,     "same:m8",   "ratio:m8:0.05"),
-    ("mb1", "nfet_01v8",    "array bias: VCP branch sink",       "other",  1.0,     0.9, 0.0,     "same:m8",   "ratio:m8:1"),
-    ("mb2", "pfet_01v8",    "array bias: VCP diode",             "vcp",    1.0,     0.6, 0.0,     "same:m4",   "lut"),
+# Our reading of the cascoded WTA cell (paper Fig. 3) and its steering cell (Fig. 2); connections in
+# design/wta_cell.spice and design/lta_cell.spice (the N/P dual). `cur` is the drain current in units
+# of I_D1 (the per-cell tail current, M1's current at balance): a number, or a key of `ratios` in
+# spec/sizing.yaml. vds is a magnitude; vbs is signed as for an nfet (reverse bias < 0) for both types,
+# the LUT's convention ('input': derived from the input level).
+# L rules: 'gain' (precision, eq. 1), 'offset'/'offset_mirror' (Pelgrom budget), a number, 'same:<dev>'.
+# W rules: 'lut' (from ID/W at the device's gm/ID and L), 'ratio:<dev>:<k>' (a mirror leg, k a number
+# or a key of `ratios`), as a designer draws mirrors from one unit.
+DEVICES = [
+    # name  WTA model        LTA model        role                                     gmid     cur      vds   vbs      L                W
+    ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: body on its own source/CN)", "m1",   1.0,     0.6,  "input", "offset",        "lut"),
+    ("m8", "nfet_01v8",     "pfet_01v8",     "bias diode VBN/VBP (takes IBIAS/8)",     "other", 1.0,    0.5,  0.0,     "gain",          "lut"),
+    ("m6", "nfet_01v8",     "pfet_01v8",     "tail on CN",                             "other", 1.0,    0.2,  0.0,     "same:m8",       "ratio:m8:1"),
+    ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA)",              "other", "alpha", 0.9, 0.0,     "same:m8",       "ratio:m8:alpha"),
+    ("mb2", "nfet_01v8",    "pfet_01v8",     "feeds the cascode-bias diode MB1",       "other", 1.0,    0.9,  0.0,     "same:m8",       "ratio:m8:1"),
+    ("ms4", "nfet_01v8",    "pfet_01v8",     "steering tail on SN (sets the steering)", "other", "steer", 0.3, 0.0,    "same:m8",       "ratio:m8:steer"),
+    ("ms5", "nfet_01v8",    "pfet_01v8",     "steering keep-alive on P",               "other", "keep", 0.6,  0.0,     "same:m8",       "ratio:m8:keep"),
+    ("m2", "pfet_01v8_lvt", "nfet_01v8_lvt", "mirror input (low-headroom cascode)",    "other", 1.0,    0.25, 0.0,     "offset_mirror", "lut"),
+    ("m3", "pfet_01v8_lvt", "nfet_01v8_lvt", "mirror output",                          "other", 1.0,    0.25, 0.0,     "same:m2",       "ratio:m2:1"),
+    ("m4", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, mirror input side",             "other", 1.0,    0.4,  -0.25,    1.0,             "lut"),
+    ("m5", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, output side",                   "other", 1.0,    0.6,  -0.25,    "same:m4",       "ratio:m4:1"),
+    ("mb1", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode-bias diode: VCP = VDD - VSG",   "vcp",   1.0,    0.9,  0.0,     4.0,             "lut"),
+    ("ms1", "nfet_01v8",    "pfet_01v8_lvt", "steering input (gate OUT)",              "other", "steer", 0.6, -0.3,     1.0,             "lut"),
+    ("ms2", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror diode",                 "other", "steer", 0.6, 0.0,     1.0,             "lut"),
+    ("ms3", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror output into CN",        "other", "steer", 0.9, 0.0,     "same:ms2",      "ratio:ms2:1"),
 ]
 
 SWAP = {"nfet_01v8": "pfet_01v8", "pfet_01v8": "nfet_01v8",
@@ -95,8 +99,16 @@ def load_inputs(path: Path | None = None) -> dict:
                 raise SizingError(f"{path}: paper.{k} must be a positive number, not {p[k]!r}")
         corner, temp = d["sizing_corner"]
         float(temp)
-        for k in ("supply", "vin_mid", "bits", "gain_margin", "offset_sigma", "steer_ratio"):
+        for k in ("supply", "vin_mid", "bits", "gain_margin", "offset_sigma"):
             float(d[k])
+        for k in ("m1", "other", "vcp"):
+            v = d["gmid"][k]
+            for x in (v.values() if isinstance(v, dict) else [v]):
+                if not float(x) > 0:
+                    raise SizingError(f"{path}: gmid.{k} must be positive, not {x!r}")
+        for arr in ("wta", "lta"):
+            for k in ("alpha", "steer", "keep"):
+                float(d["ratios"][arr][k])
         d["l_grid"] = sorted(float(x) for x in d["l_grid"])
     except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise SizingError(f"{path}: malformed sizing inputs: {e!r}") from e
@@ -110,9 +122,13 @@ def _round_w(w: float) -> float:
 def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
     p = inp["paper"]
     gm1 = 2 * math.pi * p["gbw"] * p["cl"]
-    id1 = gm1 / p["gmid_m1"]
-    gmid = {"m1": p["gmid_m1"], "other": p["gmid_other"], "vcp": p["gmid_other"] / 2.5}
-    steer = float(inp["steer_ratio"])
+    def gmid_of(key, model):
+        v = inp["gmid"][key]
+        return float(v[model] if isinstance(v, dict) else v)
+
+    m1_model = DEVICES[0][1 if array == "wta" else 2]
+    gm1_m1 = gmid_of("m1", m1_model)
+    id1 = gm1 / gm1_m1
     vdd = float(inp["supply"])
     swing = 0.9 * vdd
     a_need = inp["gain_margin"] * 2 ** inp["bits"] * swing / (inp["input_range"][1] - inp["input_range"][0])
@@ -125,11 +141,15 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             luts[model] = Lut.load(model, corner=corner, temp=float(temp))
         return luts[model]
 
-    for (name, model, role, gk, cur, vds, vbs, lrule, wrule) in WTA_DEVICES:
-        if array == "lta":
-            model = SWAP[model]
-        ids = id1 * (steer if cur == "steer" else float(cur))
-        d = Device(array, name, model, role, gmid[gk], ids, vds, 0.0)
+    ratios = {k: float(v) for k, v in inp["ratios"][array].items()}
+
+    def factor(k):
+        return ratios[k] if isinstance(k, str) and k in ratios else float(k)
+
+    for (name, wmodel, lmodel, role, gk, cur, vds, vbs, lrule, wrule) in DEVICES:
+        model = wmodel if array == "wta" else lmodel
+        ids = id1 * factor(cur)
+        d = Device(array, name, model, role, gmid_of(gk, model), ids, vds, 0.0)
         lut = lut_of(model)
         # body bias of the input: nfet input sits on CN = vin - vgs (body at VSS); the LTA's pfet
         # input has its own n-well tied to its source, so no body effect.
@@ -139,9 +159,9 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             else:
                 v = 0.0
                 for _ in range(4):
-                    vgs = lut.vgs_for_gmid(d.gmid, 1.0, vds, v)
+                    vgs = lut.vgs_for_gmid(d.gmid, 1.0, vds, -v)
                     v = max(0.0, inp["vin_mid"] - vgs)
-                d.vbs = v
+                d.vbs = -v   # LUT convention: reverse body bias is negative (nfet sense)
         else:
             d.vbs = float(vbs)
         # channel length
@@ -152,7 +172,7 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             d.L, d.why_l = ref.L, f"matched to {ref.name.upper()}"
         elif lrule == "gain":
             # A_v0 ~ (gm/ID)_1 * V_ea,out * (N-1)/N with the cascoded output: V_ea,out ~ V_ea of the sink
-            vea_need = a_need / (p["gmid_m1"] * 7 / 8)
+            vea_need = a_need / (gm1_m1 * 7 / 8)
             for L in inp["l_grid"]:
                 o = lut.at_gmid(d.gmid, L, vds, d.vbs)
                 if o["gm_gds"] / o["gmid"] >= vea_need:
@@ -167,7 +187,7 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             # a pair: two devices, sigma of the difference = sqrt(2) * sigma(one)
             need = budget / math.sqrt(2)
             if lrule == "offset_mirror":
-                need *= p["gmid_m1"] / d.gmid
+                need *= gm1_m1 / d.gmid
             area_need = (avt / need) ** 2
             for L in inp["l_grid"]:
                 o = lut.at_gmid(d.gmid, L, vds, d.vbs)
@@ -185,8 +205,7 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             d.W = _round_w(ids / o["id_w"])
         else:
             _, ref, k = wrule.split(":")
-            k = steer if k == "steer" else float(k)
-            d.W = _round_w(devs[ref].W * k)
+            d.W = _round_w(devs[ref].W * factor(k))
         d.nf = max(1, math.ceil(d.W / 8.0 - 1e-9))
         # operating point at the drawn size: the gm/ID the drawn W actually gives at I_D
         idw = ids / d.W
@@ -219,14 +238,14 @@ def write_params(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
     lines = ["* Device sizes generated by `make size` (adjudo/sizing.py) from spec/sizing.yaml and our",
              "* gm/ID lookup tables. Do not edit: change spec/sizing.yaml and re-run `make size`.",
              f"* sizing corner {inp['sizing_corner'][0]} {inp['sizing_corner'][1]} C; "
-             f"gm1 = {notes['gm1'] * 1e6:.2f} uS, I_D1 = {notes['id1'] * 1e6:.3f} uA",
-             f".param id1 = {notes['id1']:.6e}",
-             f".param steer_ratio = {inp['steer_ratio']}"]
+             f"gm1 = {notes['gm1'] * 1e6:.2f} uS",
+             ]
     for arr, devs in arrays.items():
         lines.append(f"* {arr.upper()}")
         for d in devs:
             lines.append(f".param {d.param}_w = {d.W:.3f} {d.param}_l = {d.L:.3f} {d.param}_nf = {d.nf}")
-        lines.append(f".param {arr}_ibias = {8 * notes['id1']:.6e}")
+        lines.append(f".param {arr}_id1 = {notes['id1_' + arr]:.6e} {arr}_ibias = {8 * notes['id1_' + arr]:.6e}")
+        lines.append(f".param {arr}_cl_w = {inp['cl_mim'][0]} {arr}_cl_l = {inp['cl_mim'][1]}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -238,11 +257,15 @@ def write_report(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
            f"common input level {inp['vin_mid']} V.", "",
            f"- GBW = {p['gbw'] / 1e6:g} MHz, C_L = {p['cl'] * 1e12:g} pF -> gm1 = 2 pi GBW C_L = "
            f"**{notes['gm1'] * 1e6:.2f} uS**",
-           f"- (gm/ID)_1 = {p['gmid_m1']:g} -> I_D1 = **{notes['id1'] * 1e6:.3f} uA** (the per-cell tail current); "
-           f"other devices gm/ID = {p['gmid_other']:g}",
+           "- I_D1 = gm1 / (gm/ID)_1, the per-cell tail current: " + ", ".join(
+               f"{a.upper()} **{notes['id1_' + a] * 1e6:.3f} uA**" for a in arrays) +
+           f" (the paper's gm/ID {p['gmid_m1']:g} would give {notes['gm1'] / p['gmid_m1'] * 1e6:.2f} uA)",
            f"- precision gain needed (paper eq. 1, {inp['bits']} bits, margin {inp['gain_margin']}): "
            f"A_v0 >= {notes['a_need']:.0f}",
-           f"- steering ratio Is4 / I_D1 = {inp['steer_ratio']}", ""]
+           f"- gm/ID used at the sizing corner (the paper's {p['gmid_m1']:g} / {p['gmid_other']:g} mapped onto "
+           f"SKY130, why in spec/sizing.yaml): M1 {inp['gmid']['m1']}, others {inp['gmid']['other']}",
+           f"- current ratios to I_D1 (sink alpha, steering tail s, keep-alive): "
+           + "; ".join(f"{a.upper()} {r['alpha']}/{r['steer']}/{r['keep']}" for a, r in inp['ratios'].items()), ""]
     for arr, devs in arrays.items():
         out += [f"## {arr.upper()}", "",
                 "| device | model | role | gm/ID target | gm/ID drawn | I_D (uA) | W (um) | L (um) | nf | "
@@ -265,7 +288,8 @@ def run(inputs: Path | None = None, out_params: Path | None = None, out_report: 
     luts: dict = {}
     arrays, notes = {}, {}
     for arr in ("wta", "lta"):
-        arrays[arr], notes = size_array(inp, arr, luts)
+        arrays[arr], n = size_array(inp, arr, luts)
+        notes.update({"gm1": n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"]})
     out_params = Path(out_params or env.DESIGN / "sizes.spice")
     out_report = Path(out_report or env.REPORTS / "sizing.md")
     write_params(arrays, notes, inp, out_params)
@@ -285,7 +309,7 @@ def main(argv=None) -> int:
         print(f"size: ERROR: {e}", file=sys.stderr)
         return 1
     n = r["notes"]
-    print(f"gm1 = {n['gm1'] * 1e6:.2f} uS, I_D1 = {n['id1'] * 1e6:.3f} uA; "
+    print(f"gm1 = {n['gm1'] * 1e6:.2f} uS, I_D1 = {n['id1_wta'] * 1e6:.3f} uA (WTA), {n['id1_lta'] * 1e6:.3f} uA (LTA); "
           f"{sum(len(v) for v in r['arrays'].values())} devices sized -> design/sizes.spice, reports/sizing.md")
     return 0
 

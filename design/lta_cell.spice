@@ -2,7 +2,7 @@
 * (Donckers et al., section 7 / Fig. 7). PMOS input M1 in its own n-well tied to its source (CN,
 * no body effect); low-voltage NMOS cascode mirror M2/M4 -> M3/M5; PMOS source M7 on OUT; PMOS
 * tail M6; PMOS bias diode M8 (VBP). Convention: the loser's OUT goes LOW, the others high.
-* Steering: Ms1 PMOS senses OUT (source on shared SN), Ms2/Ms3 NMOS mirror pull the sensed
+* Steering: Ms1 PMOS senses OUT (source on its SN, one per cell in lta8), Ms2/Ms3 NMOS mirror pull the sensed
 * current out of CN, Ms4 PMOS steering tail on SN, Ms5 PMOS keep-alive on the steering mirror.
 .subckt lta_cell VDD VSS IN OUT CN SN VBP VCN
 XM1  A   IN  CN  CN  sky130_fd_pr__pfet_01v8_lvt W={lta_m1_w} L={lta_m1_l}

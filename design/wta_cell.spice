@@ -2,9 +2,10 @@
 * Basic cell: NMOS input M1 on the shared common node CN, low-voltage PMOS cascode mirror
 * (M2/M4 input side, gate of M2 taken at the cascode drain A; M3/M5 output side), NMOS sink M7,
 * NMOS tail M6, NMOS bias diode M8 (VBN). Steering cell: Ms1 senses OUT with its source on the
-* shared steering node SN, Ms2/Ms3 mirror the sensed current into CN (it is taken from the tails,
+* steering node SN (one per cell in wta8, see there), Ms2/Ms3 mirror the sensed current into CN (it is taken from the tails,
 * so the M1 currents of all cells drop), Ms4 is this cell's share of the steering tail on SN,
-* Ms5 is a keep-alive sink on the steering mirror (see design notes).
+* Ms5 is a keep-alive sink (1/8 of the tail) on the steering mirror: Ms2/Ms3 never fully cut
+* off, so the steering answers without a cold start.
 * Sizes (um) are parameters wta_<dev>_w / wta_<dev>_l from sizes.spice.
 .subckt wta_cell VDD VSS IN OUT CN SN VBN VCP
 XM1  A   IN  CN  VSS sky130_fd_pr__nfet_01v8_lvt W={wta_m1_w} L={wta_m1_l}

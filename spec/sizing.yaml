@@ -4,17 +4,33 @@
 # The paper's method (reference 000, section 4): gm/ID of 30 for M1 and 25 elsewhere, C_L = 0.1 pF,
 # GBW = 100 MHz -> gm1 = 2 pi GBW C_L = 62.8 uS and I_D1 = gm1 / 30 = 2.09 uA.
 paper:
-  gbw: 100.0e6          # Hz
+  gbw: 1.0e+8           # Hz
   cl: 0.1e-12           # F, the buffer input, drawn as cap_mim_m3_1
   gmid_m1: 30.0         # 1/V
   gmid_other: 25.0      # 1/V
-# The corner at which the gm/ID figures are taken. SKY130's weak-inversion ceiling of gm/ID is
-# about 35 at -40 C, 27 at 27 C and 20 at 125 C (nfet_01v8 L=1, KIT-NOTES; our LUT confirms):
-# gm/ID = 30 exists only when cold. We size at tt/-40 C, where the paper's figures are reachable
-# and give the paper's inversion levels; the same devices at 27 and 125 C are evaluated from the
-# LUT in reports/sizing.md. The bias is PTAT, so the current rises with T as gm/ID falls (~1/T in
-# weak inversion), which holds gm1 (and GBW) roughly constant: see reports/hand-analysis.md.
-sizing_corner: [tt, -40]
+# The corner at which the gm/ID figures are taken, and the figures we use there.
+# SKY130's weak-inversion ceiling of gm/ID is about 35 at -40 C, 27 at 27 C and 20 at 125 C
+# (nfet_01v8 L=1, KIT-NOTES; our LUT confirms it for every device we use): the paper's 30 exists
+# only when cold. We size at the nominal corner tt/27 C, where the bias reference is defined (it is
+# PTAT: its current rises with T as gm/ID falls ~1/T, holding gm1 roughly constant), and keep the
+# paper's gm1 = 62.8 uS there.
+# Revised gm/ID, with reason: the paper's figures are inversion levels in a 3 um SOI process whose
+# slope factor n ~ 1.05 gives a weak-inversion ceiling of about 37 /V: 30/37 = 0.81 for M1 and
+# 25/37 = 0.68 elsewhere. 30 is above SKY130's 27 C ceiling for every device (unreachable at any
+# current), so we map the paper's inversion levels onto our measured ceilings at tt/27 C
+# (reports/sizing.md, `make lut`): nfet_01v8_lvt L=0.5 28.5 -> M1 23; nfet_01v8 27 -> 18;
+# pfet_01v8 30 -> 16 (lower than 0.68 x 30: the pfet's moderate-inversion density is ~4x lower and
+# 20 would make the LTA tails ~0.7 mm wide); pfet_01v8_lvt 27.4, but that ceiling sits at pA/um
+# (its slope is poor, n ~ 1.6 in moderate inversion): 0.68 of it needs ~20 nA/um, so the lvt pfets
+# use 14 (~0.15 uA/um) and the LTA's pfet_lvt input 18. Hence I_D1 = 62.8 uS / 23 = 2.73 uA (WTA)
+# and 62.8 uS / 18 = 3.49 uA (LTA) instead of 2.09 uA.
+# vcp: the cascode-bias diode MB1 works in strong inversion so that its VSG exceeds the mirror's
+# VSG by about one saturation voltage (low-headroom cascode).
+sizing_corner: [tt, 27]
+gmid:
+  m1: {nfet_01v8_lvt: 23.0, pfet_01v8_lvt: 18.0}
+  other: {nfet_01v8: 18.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}
+  vcp: 6.0
 supply: 1.8
 vin_mid: 0.9            # V, common input level at which bias points are evaluated
 # Precision (paper eq. 1): 6 bits over a 0.8 V range, the output swinging 0.9 * VDD, with a
@@ -27,8 +43,14 @@ gain_margin: 2.0
 # PMOS (WTA) / NMOS (LTA) mirror the other half, referred by gm2/gm1; A_VT from reports/mismatch.md.
 offset_sigma: 4.0e-3
 avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt: 9.67}   # measured, reports/mismatch.md
-# The steering tail current per cell as a fraction of the per-cell tail current (Ms4 sizing); the
-# window that gives exactly one high output is measured in reports/steering.md.
-steer_ratio: 0.5
+# Current ratios to the per-cell tail I_D1, per array. alpha: output sink M7; steer: steering tail
+# Ms4 (flows only through the cell whose output is high); keep: keep-alive Ms5 on the steering mirror.
+# The window of (steer, alpha) that gives exactly one high output over corners is measured in
+# reports/steering.md; too little steering gives several winners, too much holds the winner low.
+ratios:
+  wta: {alpha: 0.38, steer: 3.4, keep: 0.125}
+  lta: {alpha: 0.35, steer: 3.5, keep: 0.125}
+# the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
+cl_mim: [7, 7]
 # L grid the sizing may choose from (um)
 l_grid: [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]

@@ -143,5 +143,4 @@ def test_cgg_matches_ac_gate_capacitance(dev):
             'echo "@@ cgg $&c"\necho "@@ done 1"\n.endc\n')
     r = run_deck(deck, name=f"lut_cgg_{dev}", corner="tt", temp=27)
     got = lut.lookup("cgg", Lx, vgs, vds) * L_.W_UM
-    print(dev, got, r["cgg"])
     assert abs(got / r["cgg"] - 1) < 0.03, (got, r["cgg"])

@@ -29,20 +29,31 @@ i.e. VSB = VS - VB = `vbs`).
 Interpolation: local 4-point cubic Lagrange in 1/L inside the model's L bin (the models are
 binned and not always continuous at bin edges, so a query never mixes two bins), 4-point Lagrange
 along VBS, a cubic spline in sqrt(VDS), then a cubic spline along VGS (25 mV grid); id, gm, gds and
-gmb are interpolated as logarithms. Off-grid accuracy against
-direct ngspice operating points is checked by tests/test_lut.py.
+gmb are interpolated as logarithms.
+
+Grid: VGS -0.2 .. 1.8 V in 25 mV (negative VGS so the weak-inversion plateau is inside the table),
+16 VDS from 0.05 to 1.8 V, VBS 0, -0.2 .. -0.8 V, 37 lengths 0.15 .. 4 um (28 from 0.35 um for
+pfet_01v8_lvt), corners tt/ss/ff at -40/27/125 C: 36 tables, one ngspice process each (all lengths
+as parallel instances, one dc sweep of VG per (VBS, VDS), results in a binary rawfile).
+Measured against direct ngspice operating points at 900 random off-grid points in moderate/strong
+inversion (6 device/corner/temperature cases): id <= 0.8 %, gm <= 0.7 %, gds <= 2.1 %; weak
+inversion: id, gm <= 0.5 %, gm/ID <= 0.3 %. tests/test_lut.py repeats this at 36 points.
+gmid_max is the highest gm/ID for VGS >= -0.2 V; the plateau is flat to ~0.05 /V there.
+The figures are the channel's: drain-bulk junction leakage (which matters at 125 C in deep weak
+inversion) is not in id.
 """
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import functools
 import hashlib
 import json
 import math
-import os
 import re
 import sys
 import time
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -163,7 +174,7 @@ def is_fresh(dev: str, corner: str, temp: float) -> bool:
 
 
 # ----------------------------------------------------------------------------------- building
-def make_deck(dev: str, outfile: str = "lut.txt") -> str:
+def make_deck(dev: str, outfile: str = "lut.raw") -> str:
     pol, lengths = DEVICES[dev]
     m = model_name(dev)
     sgn = 1.0 if pol == "n" else -1.0
@@ -185,30 +196,46 @@ def make_deck(dev: str, outfile: str = "lut.txt") -> str:
     return deck
 
 
+def read_raw_plots(path: Path) -> list[tuple[list[str], np.ndarray]]:
+    """The plots of an ngspice binary rawfile (real data): [(names, array[points, vars])]."""
+    buf = Path(path).read_bytes()
+    plots, pos = [], 0
+    while pos < len(buf):
+        k = buf.find(b"Binary:\n", pos)
+        if k < 0:
+            break
+        head = buf[pos:k].decode(errors="replace")
+        nv = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+        npt = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+        if "complex" in re.search(r"Flags:\s*(.*)", head).group(1):
+            raise SimError(f"{path}: complex rawfile not expected")
+        names = [ln.split()[1] for ln in head.split("Variables:")[-1].strip().splitlines()]
+        # the rawfile writes current/voltage vectors as i(...)/v(...)
+        names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", x) for x in names]
+        if len(names) != nv:
+            raise SimError(f"{path}: {len(names)} variable names for {nv} variables")
+        start = k + len(b"Binary:\n")
+        n = nv * npt
+        data = np.frombuffer(buf, dtype="<f8", count=n, offset=start).reshape(npt, nv)
+        plots.append((names, data))
+        pos = start + 8 * n
+    return plots
+
+
 def parse_sweep(path: Path, dev: str) -> dict:
-    """Read the wrdata file into {quantity: array[L, VBS, VDS, VGS]} (per um, magnitudes)."""
+    """Read the sweep's rawfile into {quantity: array[L, VBS, VDS, VGS]} (per um, magnitudes)."""
     pol, lengths = DEVICES[dev]
     m = model_name(dev)
     vg = _vgs_grid()
     nL, nb, nd, ng = len(lengths), len(VBS), len(VDS), len(vg)
-    header = None
-    rows = []
-    with open(path) as f:
-        for ln in f:
-            s = ln.split()
-            if not s:
-                continue
-            if s[0][0].isalpha() or s[0][0] == "@":
-                if header is None:
-                    header = s
-                continue
-            rows.append(s)
-    if header is None:
-        raise SimError(f"LUT sweep {dev}: no header in {path}")
-    a = np.array(rows, dtype=float)
-    if a.shape != (nb * nd * ng, len(header)):
-        raise SimError(f"LUT sweep {dev}: {path} holds {a.shape} values, expected "
-                       f"{(nb * nd * ng, len(header))} ({nb}x{nd} sweeps of {ng} points)")
+    plots = read_raw_plots(path)
+    if len(plots) != nb * nd or any(p[1].shape[0] != ng for p in plots):
+        raise SimError(f"LUT sweep {dev}: {path} holds {len(plots)} sweeps of "
+                       f"{sorted({p[1].shape[0] for p in plots})} points, expected {nb * nd} of {ng}")
+    header = plots[0][0]
+    if any(p[0] != header for p in plots):
+        raise SimError(f"LUT sweep {dev}: the sweeps in {path} differ in their vectors")
+    a = np.concatenate([p[1] for p in plots], axis=0)
     col = {h: i for i, h in enumerate(header)}
     sweep = a[:, 0].reshape(nb, nd, ng)
     sgn = 1.0 if pol == "n" else -1.0
@@ -237,6 +264,16 @@ def parse_sweep(path: Path, dev: str) -> dict:
         if q not in ("vth", "vdsat"):
             out[q] = out[q] / W_UM
     return out
+
+
+def _save_npz(path: Path, **arrays) -> None:
+    """np.savez_compressed at zlib level 1 (4x faster, 7 % larger), written atomically."""
+    tmp = path.with_name(path.name + ".tmp")
+    with zipfile.ZipFile(tmp, "w", compression=zipfile.ZIP_DEFLATED, compresslevel=1) as zf:
+        for k, v in arrays.items():
+            with zf.open(k + ".npy", "w", force_zip64=True) as f:
+                np.lib.format.write_array(f, np.asanyarray(v), allow_pickle=False)
+    tmp.replace(path)
 
 
 def _quantize(a: np.ndarray) -> np.ndarray:
@@ -272,23 +309,29 @@ def build(force: bool = False, devices=None, corners=None, temps=None, workers: 
     if not todo:
         return {"built": 0, "fresh": nfresh, "seconds": 0.0}
     LUT_DIR.mkdir(parents=True, exist_ok=True)
-    jobs = [dict(deck=make_deck(d), name=f"lut_{d}", corner=c, temp=float(t), timeout=600)
-            for d, c, t in todo]
+    jobs = []
+    for d, c, t in todo:
+        wd = env.BUILD / "runs" / f"lut_{d}" / f"{c}_{t:g}"
+        (wd / "lut.raw").unlink(missing_ok=True)       # the deck appends to it
+        jobs.append(dict(deck=make_deck(d), name=f"lut_{d}", corner=c, temp=float(t),
+                         timeout=600, workdir=wd))
     results = run_many(jobs, workers=workers, progress=progress)
-    for (d, c, t), r in zip(todo, results):
-        f = r.workdir / "lut.txt"
+
+    def store(job):
+        (d, c, t), r = job
+        f = r.workdir / "lut.raw"
         data = parse_sweep(f, d)
         f.unlink()
         pol, lengths = DEVICES[d]
-        p = table_path(d, c, t)
-        tmp = p.with_suffix(".tmp.npz")
-        np.savez_compressed(tmp, stamp=np.array(stamp(d, c, t)), device=np.array(d),
-                            corner=np.array(c), temp=np.array(float(t)), pol=np.array(pol),
-                            W=np.array(W_UM), L=np.array(lengths, float),
-                            lbins=np.array(model_bins(d), float), vbs=np.array(VBS, float),
-                            vds=np.array(VDS, float), vgs=_vgs_grid(),
-                            **{q: _quantize(v) for q, v in data.items()})
-        tmp.replace(p)
+        _save_npz(table_path(d, c, t), stamp=np.array(stamp(d, c, t)), device=np.array(d),
+                  corner=np.array(c), temp=np.array(float(t)), pol=np.array(pol),
+                  W=np.array(W_UM), L=np.array(lengths, float),
+                  lbins=np.array(model_bins(d), float), vbs=np.array(VBS, float),
+                  vds=np.array(VDS, float), vgs=_vgs_grid(),
+                  **{q: _quantize(v) for q, v in data.items()})
+
+    with cf.ThreadPoolExecutor(max_workers=workers or env.nworkers()) as ex:
+        list(ex.map(store, zip(todo, results)))     # zlib releases the GIL
     dt = time.time() - t0
     if progress:
         print(f"lut: built {len(todo)} table(s) in {dt:.1f} s", file=sys.stderr)

@@ -7,7 +7,8 @@ design/sizes.spice (.param lines the netlists use) and reports/sizing.md.
 Method (reference 000, section 4.3): GBW and C_L fix gm1; gm/ID of M1 fixes I_D1; the topology fixes
 every other current as a multiple of I_D1; each device's gm/ID and L then give ID/W from the LUT and
 so W. L is not taken from the paper's 3 um SOI W/L ratios (shown for comparison only) but from:
-  - 'gain':   the output devices, shortest L whose Early voltage meets the precision gain (paper eq. 1);
+  - 'tail':   the tail mirror family (tail, sink, steering tail, bias diode), L from l_tail in
+              spec/sizing.yaml: headroom at the ends of the input range (Early voltage reported);
   - 'offset': the input and mirror devices, shortest L whose area meets the offset budget (Pelgrom);
   - a number: fixed (cascodes, switches);
   - 'same:<dev>': matched to another device (mirrors share L);
@@ -38,23 +39,23 @@ PAPER_WL = {
 # of I_D1 (the per-cell tail current, M1's current at balance): a number, or a key of `ratios` in
 # spec/sizing.yaml. vds is a magnitude; vbs is signed as for an nfet (reverse bias < 0) for both types,
 # the LUT's convention ('input': derived from the input level).
-# L rules: 'gain' (precision, eq. 1), 'offset'/'offset_mirror' (Pelgrom budget), a number, 'same:<dev>'.
+# L rules: 'tail' (l_tail in sizing.yaml), 'offset'/'offset_mirror' (Pelgrom budget), a number, 'same:<dev>'.
 # W rules: 'lut' (from ID/W at the device's gm/ID and L), 'ratio:<dev>:<k>' (a mirror leg, k a number
 # or a key of `ratios`), as a designer draws mirrors from one unit.
 DEVICES = [
     # name  WTA model        LTA model        role                                     gmid     cur      vds   vbs      L                W
     ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: body on its own source/CN)", "m1",   1.0,     0.6,  "input", "offset",        "lut"),
-    ("m8", "nfet_01v8",     "pfet_01v8",     "bias diode VBN/VBP (takes IBIAS/8)",     "other", 1.0,    0.5,  0.0,     "gain",          "lut"),
-    ("m6", "nfet_01v8",     "pfet_01v8",     "tail on CN",                             "other", 1.0,    0.2,  0.0,     "same:m8",       "ratio:m8:1"),
-    ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA)",              "other", "alpha", 0.9, 0.0,     "same:m8",       "ratio:m8:alpha"),
-    ("mb2", "nfet_01v8",    "pfet_01v8",     "feeds the cascode-bias diode MB1",       "other", 1.0,    0.9,  0.0,     "same:m8",       "ratio:m8:1"),
-    ("ms4", "nfet_01v8",    "pfet_01v8",     "steering tail on SN (sets the steering)", "other", "steer", 0.3, 0.0,    "same:m8",       "ratio:m8:steer"),
-    ("ms5", "nfet_01v8",    "pfet_01v8",     "steering keep-alive on P",               "other", "keep", 0.6,  0.0,     "same:m8",       "ratio:m8:keep"),
+    ("m6", "nfet_01v8",     "pfet_01v8",     "tail on CN (low-Vdsat: works at |VDS| ~ 0.05 V)", "other", 1.0, 0.1, 0.0,    "tail",          "lut"),
+    ("m8", "nfet_01v8",     "pfet_01v8",     "bias diode VBN/VBP (takes IBIAS/8)",     "other", "diode", 0.6, 0.0,     "same:m6",       "ratio:m6:diode"),
+    ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA)",              "other", "alpha", 0.9, 0.0,     "same:m6",       "ratio:m6:alpha"),
+    ("mb2", "nfet_01v8",    "pfet_01v8",     "feeds the cascode-bias diode MB1",       "other", "diode", 0.9, 0.0,     "same:m6",       "ratio:m6:diode"),
+    ("ms4", "nfet_01v8",    "pfet_01v8",     "steering tail on SN (sets the steering)", "other", "steer", 0.6, 0.0,    "same:m6",       "ratio:m6:steer"),
+    ("ms5", "nfet_01v8",    "pfet_01v8",     "steering keep-alive on P",               "other", "keep", 0.6,  0.0,     "same:m6",       "ratio:m6:keep"),
     ("m2", "pfet_01v8_lvt", "nfet_01v8_lvt", "mirror input (low-headroom cascode)",    "other", 1.0,    0.25, 0.0,     "offset_mirror", "lut"),
     ("m3", "pfet_01v8_lvt", "nfet_01v8_lvt", "mirror output",                          "other", 1.0,    0.25, 0.0,     "same:m2",       "ratio:m2:1"),
     ("m4", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, mirror input side",             "other", 1.0,    0.4,  -0.25,    1.0,             "lut"),
     ("m5", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, output side",                   "other", 1.0,    0.6,  -0.25,    "same:m4",       "ratio:m4:1"),
-    ("mb1", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode-bias diode: VCP = VDD - VSG",   "vcp",   1.0,    0.9,  0.0,     4.0,             "lut"),
+    ("mb1", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode-bias diode: VCP = VDD - VSG",   "vcp",   "diode",    0.9,  0.0,     4.0,             "lut"),
     ("ms1", "nfet_01v8",    "pfet_01v8_lvt", "steering input (gate OUT)",              "other", "steer", 0.6, -0.3,     1.0,             "lut"),
     ("ms2", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror diode",                 "other", "steer", 0.6, 0.0,     1.0,             "lut"),
     ("ms3", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror output into CN",        "other", "steer", 0.9, 0.0,     "same:ms2",      "ratio:ms2:1"),
@@ -107,8 +108,10 @@ def load_inputs(path: Path | None = None) -> dict:
                 if not float(x) > 0:
                     raise SizingError(f"{path}: gmid.{k} must be positive, not {x!r}")
         for arr in ("wta", "lta"):
-            for k in ("alpha", "steer", "keep"):
-                float(d["ratios"][arr][k])
+            for k in ("alpha", "steer", "keep", "diode"):
+                if not float(d["ratios"][arr][k]) > 0:
+                    raise SizingError(f"{path}: ratios.{arr}.{k} must be positive")
+            float(d["l_tail"][arr])
         d["l_grid"] = sorted(float(x) for x in d["l_grid"])
     except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise SizingError(f"{path}: malformed sizing inputs: {e!r}") from e
@@ -170,24 +173,25 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
         elif lrule.startswith("same:"):
             ref = devs[lrule[5:]]
             d.L, d.why_l = ref.L, f"matched to {ref.name.upper()}"
-        elif lrule == "gain":
-            # A_v0 ~ (gm/ID)_1 * V_ea,out * (N-1)/N with the cascoded output: V_ea,out ~ V_ea of the sink
+        elif lrule == "tail":
+            # the tail group (tail, sink, steering tail, bias diodes: one mirror family, one L) takes
+            # the L set per array in spec/sizing.yaml (l_tail): the tail must stay saturated at
+            # |VDS| ~ 0.05 V (CN at the ends of the input range, ss/-40 C), which wants weak inversion
+            # and a long L (low DIBL). Its Early voltage against the precision need is reported.
+            d.L = float(inp["l_tail"][array])
             vea_need = a_need / (gm1_m1 * 7 / 8)
-            for L in inp["l_grid"]:
-                o = lut.at_gmid(d.gmid, L, vds, d.vbs)
-                if o["gm_gds"] / o["gmid"] >= vea_need:
-                    d.L, d.why_l = L, f"gain: V_ea {o['gm_gds'] / o['gmid']:.1f} V >= {vea_need:.1f} V needed"
-                    break
-            else:
-                raise SizingError(f"{array}.{name}: no L in {inp['l_grid']} gives V_ea >= {vea_need:.1f} V")
+            o = lut.at_gmid(d.gmid, d.L, 0.9, d.vbs)
+            vea = o["gm_gds"] / o["gmid"]
+            d.why_l = (f"l_tail (headroom); V_ea {vea:.1f} V "
+                       f"{'>=' if vea >= vea_need else '<'} {vea_need:.1f} V of the uncascoded-sink gain estimate")
         elif lrule in ("offset", "offset_mirror"):
-            # half the offset variance each to the input pair and to the mirror (referred by gm ratio)
+            # Offset between two cells: sigma^2 = 2 (s1^2 + 2 sm^2 + s7^2), s1 of M1, sm of each mirror
+            # device (M2, M3) referred by gm2/gm1, s7 of the sink referred by gm7/gm1. Budget: M1 half
+            # of the per-cell variance (s1 = sigma/2), each mirror device a tenth (sm = sigma/sqrt(10)),
+            # the sink what is left (checked in reports/hand-analysis.md).
             avt = inp["avt_mv_um"][model] * 1e-3
-            budget = inp["offset_sigma"] / math.sqrt(2)
-            # a pair: two devices, sigma of the difference = sqrt(2) * sigma(one)
-            need = budget / math.sqrt(2)
-            if lrule == "offset_mirror":
-                need *= gm1_m1 / d.gmid
+            sig = inp["offset_sigma"]
+            need = sig / 2 if lrule == "offset" else sig / math.sqrt(10) * gm1_m1 / d.gmid
             area_need = (avt / need) ** 2
             for L in inp["l_grid"]:
                 o = lut.at_gmid(d.gmid, L, vds, d.vbs)
@@ -244,7 +248,7 @@ def write_params(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
         lines.append(f"* {arr.upper()}")
         for d in devs:
             lines.append(f".param {d.param}_w = {d.W:.3f} {d.param}_l = {d.L:.3f} {d.param}_nf = {d.nf}")
-        lines.append(f".param {arr}_id1 = {notes['id1_' + arr]:.6e} {arr}_ibias = {8 * notes['id1_' + arr]:.6e}")
+        lines.append(f".param {arr}_id1 = {notes['id1_' + arr]:.6e} {arr}_ibias = {notes['ibias_' + arr]:.6e}")
         lines.append(f".param {arr}_cl_w = {inp['cl_mim'][0]} {arr}_cl_l = {inp['cl_mim'][1]}")
     path.write_text("\n".join(lines) + "\n")
 
@@ -264,8 +268,9 @@ def write_report(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
            f"A_v0 >= {notes['a_need']:.0f}",
            f"- gm/ID used at the sizing corner (the paper's {p['gmid_m1']:g} / {p['gmid_other']:g} mapped onto "
            f"SKY130, why in spec/sizing.yaml): M1 {inp['gmid']['m1']}, others {inp['gmid']['other']}",
-           f"- current ratios to I_D1 (sink alpha, steering tail s, keep-alive): "
-           + "; ".join(f"{a.upper()} {r['alpha']}/{r['steer']}/{r['keep']}" for a, r in inp['ratios'].items()), ""]
+           f"- current ratios to I_D1 (sink alpha, steering tail s, keep-alive k, bias diode d): "
+           + "; ".join(f"{a.upper()} {r['alpha']}/{r['steer']}/{r['keep']}/{r['diode']}" for a, r in inp['ratios'].items()),
+           "- IBIAS per array = 8 d I_D1: " + ", ".join(f"{a.upper()} {notes['ibias_' + a] * 1e6:.2f} uA" for a in arrays), ""]
     for arr, devs in arrays.items():
         out += [f"## {arr.upper()}", "",
                 "| device | model | role | gm/ID target | gm/ID drawn | I_D (uA) | W (um) | L (um) | nf | "
@@ -289,7 +294,8 @@ def run(inputs: Path | None = None, out_params: Path | None = None, out_report: 
     arrays, notes = {}, {}
     for arr in ("wta", "lta"):
         arrays[arr], n = size_array(inp, arr, luts)
-        notes.update({"gm1": n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"]})
+        notes.update({"gm1": n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"],
+                      "ibias_" + arr: 8 * float(inp["ratios"][arr]["diode"]) * n["id1"]})
     out_params = Path(out_params or env.DESIGN / "sizes.spice")
     out_report = Path(out_report or env.REPORTS / "sizing.md")
     write_params(arrays, notes, inp, out_params)

@@ -4,14 +4,14 @@
 * NMOS: the sources carry VGS, VDS, VBS directly. PMOS: they carry -VSG, -VSD and -VSB (the
 * Python side passes the signed values and stores magnitudes).
 * Per (VBS, VDS) pair one dc sweep of VG; the figures are the devices' own operating-point
-* parameters (@m.xmN.m<model>[gm] ...), computed by the model at every sweep point.
+* parameters (@m.xmN.m<model>[gm] ...), computed by the model at every sweep point, appended to
+* one binary rawfile (one plot per sweep).
 Vg g 0 0
 Vd d 0 0
 Vb b 0 0
 %%INSTANCES%%
 .control
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
 set appendwrite
 %%SAVES%%
 foreach vbv %%VB_LIST%%
@@ -19,7 +19,7 @@ foreach vbv %%VB_LIST%%
   foreach vdv %%VD_LIST%%
     alter vd dc = $vdv
     dc vg %%VG_START%% %%VG_STOP%% %%VG_STEP%%
-    wrdata %%OUTFILE%% all
+    write %%OUTFILE%%
     destroy all
   end
 end

@@ -39,17 +39,19 @@ vin_mid: 0.9            # V, common input level at which bias points are evaluat
 bits: 6
 input_range: [0.5, 1.3]
 gain_margin: 2.0
-# Offset budget: sigma(offset) at most 4 mV (spec). M1 takes half of the variance and the
-# PMOS (WTA) / NMOS (LTA) mirror the other half, referred by gm2/gm1; A_VT from reports/mismatch.md.
-offset_sigma: 4.0e-3
+# Offset budget (Pelgrom, A_VT measured in reports/mismatch.md): between two cells
+# sigma^2 = 2 (s1^2 + 2 sm^2 + s7^2); M1 gets half of the per-cell variance, each mirror device a
+# tenth (referred to the input by gm2/gm1), the sink the rest; see adjudo/sizing.py.
+offset_sigma: 3.0e-3    # design target: 25 % margin under the 4 mV spec limit
 avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt: 9.67}   # measured, reports/mismatch.md
 # Current ratios to the per-cell tail I_D1, per array. alpha: output sink M7; steer: steering tail
 # Ms4 (flows only through the cell whose output is high); keep: keep-alive Ms5 on the steering mirror.
 # The window of (steer, alpha) that gives exactly one high output over corners is measured in
 # reports/steering.md; too little steering gives several winners, too much holds the winner low.
 ratios:
-  wta: {alpha: 0.38, steer: 3.4, keep: 0.125}
-  lta: {alpha: 0.35, steer: 3.5, keep: 0.125}
+  wta: {alpha: 0.35, steer: 2.9, keep: 0.0625, diode: 0.25}
+  lta: {alpha: 0.35, steer: 2.9, keep: 0.0625, diode: 0.25}
+l_tail: {wta: 2.0, lta: 2.0}
 # the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
 cl_mim: [7, 7]
 # L grid the sizing may choose from (um)

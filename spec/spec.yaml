@@ -107,3 +107,25 @@ rows:
     corners: [[tt, 27]]
     bench: offset
     reason: confirmed by Pelgrom hand analysis on the sized M1 and mirror areas
+  # Rows the issues add (no brief figure of their own; they refine the brief's acceptance list).
+  - id: ties_multiple_winners
+    blocks: [wta, lta]
+    what: largest number of outputs judged winners (WTA high / LTA low) with 2, 3 or 8 inputs tied at the top (or within 0.25 LSB)
+    brief: "A ties bench checks for multiple-winner failure (acceptance list)"
+    limit: 1
+    unit: ""
+    kind: max
+    condition: every form corner; threshold VDD/2 (the restoring inverter that follows); criterion in spec/ties.md
+    bench: ties
+    reason: an exact tie cannot be decided by a symmetric circuit; the failure the brief names is several winners
+  - id: mc_correct_2lsb
+    blocks: [wta, lta]
+    what: fraction of Monte Carlo runs with the correct single winner (loser) at a 2-LSB step
+    brief: "A 40-run fixed-seed Monte Carlo gives winner correctness at 2 LSB (acceptance list)"
+    limit: 1.0
+    unit: ""
+    kind: min
+    condition: tt_mm, 27 C, 40 fixed seeds in the short form (make mc500 runs 500)
+    corners: [[tt, 27]]
+    bench: mc
+    reason: 2 LSB = 25 mV is more than 6 sigma of the 4 mV offset limit

@@ -144,3 +144,16 @@ def test_cgg_matches_ac_gate_capacitance(dev):
     r = run_deck(deck, name=f"lut_cgg_{dev}", corner="tt", temp=27)
     got = lut.lookup("cgg", Lx, vgs, vds) * L_.W_UM
     assert abs(got / r["cgg"] - 1) < 0.03, (got, r["cgg"])
+
+
+def test_missing_table_says_make_lut(tmp_path, monkeypatch):
+    monkeypatch.setattr(L_, "LUT_DIR", tmp_path)
+    L_._load_cached.cache_clear()
+    try:
+        with pytest.raises(L_.LutError, match="make lut"):
+            L_.Lut.load("nfet_01v8", "tt", 27)
+        (tmp_path / "nfet_01v8_tt_27.npz").write_bytes(b"not a table")
+        with pytest.raises(L_.LutError, match="stale"):
+            L_.Lut.load("nfet_01v8", "tt", 27)
+    finally:
+        L_._load_cached.cache_clear()

@@ -23,6 +23,8 @@ FROZEN = {
     "t_valid_powerup": ("From power-up, the decision is valid within 5 us", 5e-6),
     "i_off": ("Off-state current at most 50 nA at tt, 27 C", 50e-9),
     "offset_sigma": ("Monte Carlo input-referred offset sigma at most 4 mV", 4e-3),
+    "ties_multiple_winners": ("A ties bench checks for multiple-winner failure (acceptance list)", 1),
+    "mc_correct_2lsb": ("A 40-run fixed-seed Monte Carlo gives winner correctness at 2 LSB (acceptance list)", 1.0),
 }
 
 

@@ -1,0 +1,92 @@
+"""Sizing as code: the paper's numbers, a round trip through ngspice, and re-dimensioning."""
+import math
+
+import pytest
+import yaml
+
+from adjudo import ngspice, sizing
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    d = tmp_path_factory.mktemp("size")
+    r = sizing.run(out_params=d / "sizes.spice", out_report=d / "sizing.md")
+    return r, d
+
+
+def test_gm1_and_id1(sized):
+    r, _ = sized
+    n, inp = r["notes"], r["inputs"]
+    assert n["gm1"] == pytest.approx(62.83e-6, rel=1e-3)        # 2 pi 100 MHz 0.1 pF
+    # the revised figure: I_D1 = gm1 / (gm/ID)_1 at the sizing corner (reason in spec/sizing.yaml)
+    for arr, model in (("wta", "nfet_01v8_lvt"), ("lta", "pfet_01v8_lvt")):
+        assert n["id1_" + arr] == pytest.approx(n["gm1"] / inp["gmid"]["m1"][model], rel=0.05)
+        m1 = next(d for d in r["arrays"][arr] if d.name == "m1")
+        assert m1.op["gm"] == pytest.approx(62.83e-6, rel=0.05)
+
+
+def _servo_deck(d: sizing.Device) -> str:
+    """Bench-top servo: an ideal current source forces I_D, a high-gain VCVS sets the gate so the
+    drain sits at the sizing VDS; the body at the sizing VBS. pfet: everything mirrored below 0."""
+    model = f"sky130_fd_pr__{d.model}"
+    s = -1 if d.model.startswith("pfet") else 1
+    return f"""* round trip of {d.array}.{d.name}
+XM1 d g 0 b {model} W={d.W} L={d.L}
+Vb b 0 {s * d.vbs}
+Vref r 0 {s * d.vds}
+Id 0 d {s * d.ids}
+E1 g 0 d r {s * 200}
+.control
+op
+echo "@@ id {'$&@m.xm1.m' + model + '[id]'}"
+echo "@@ gm {'$&@m.xm1.m' + model + '[gm]'}"
+echo "@@ vd $&v(d)"
+echo "@@ done 1"
+.endc
+"""
+
+
+@pytest.mark.parametrize("arr,dev", [("wta", "m1"), ("wta", "m8"), ("wta", "m2"), ("lta", "m1"), ("lta", "m6"),
+                                     ("lta", "m2")])
+def test_round_trip(sized, arr, dev):
+    """Size, simulate the device at its bias in ngspice, get gm/ID back within 5 %."""
+    r, _ = sized
+    d = next(x for x in r["arrays"][arr] if x.name == dev)
+    c, t = r["inputs"]["sizing_corner"]
+    fig = ngspice.run_deck(_servo_deck(d), name=f"roundtrip_{arr}_{dev}", corner=c, temp=t).figures
+    assert abs(fig["id"]) == pytest.approx(d.ids, rel=0.02)
+    assert abs(fig["vd"]) == pytest.approx(d.vds, abs=0.02)
+    gmid = fig["gm"] / abs(fig["id"])
+    assert gmid == pytest.approx(d.gmid, rel=0.05), f"{arr}.{dev}: gm/ID {gmid:.2f} vs target {d.gmid}"
+
+
+def test_respecify_redimensions(tmp_path):
+    """Doubling GBW doubles gm1 and I_D1, and the input device widens accordingly."""
+    base = sizing.run(out_params=tmp_path / "a.spice", out_report=tmp_path / "a.md")
+    inp = yaml.safe_load(open(sizing.env.SPEC / "sizing.yaml"))
+    inp["paper"]["gbw"] = 2 * inp["paper"]["gbw"]
+    f = tmp_path / "in.yaml"
+    f.write_text(yaml.safe_dump(inp))
+    new = sizing.run(inputs=f, out_params=tmp_path / "b.spice", out_report=tmp_path / "b.md")
+    assert new["notes"]["id1_wta"] == pytest.approx(2 * base["notes"]["id1_wta"], rel=1e-9)
+    w0 = next(d.W for d in base["arrays"]["wta"] if d.name == "m1")
+    w1 = next(d.W for d in new["arrays"]["wta"] if d.name == "m1")
+    assert w1 > 1.5 * w0
+    assert (tmp_path / "a.spice").read_text() != (tmp_path / "b.spice").read_text()
+
+
+def test_malformed_inputs_are_clear_errors(tmp_path):
+    inp = yaml.safe_load(open(sizing.env.SPEC / "sizing.yaml"))
+    inp["paper"]["gbw"] = "fast"
+    f = tmp_path / "bad.yaml"
+    f.write_text(yaml.safe_dump(inp))
+    with pytest.raises(sizing.SizingError, match="gbw"):
+        sizing.run(inputs=f, out_params=tmp_path / "x.spice", out_report=tmp_path / "x.md")
+    assert not (tmp_path / "x.spice").exists()
+
+
+def test_committed_sizes_are_current(sized):
+    """design/sizes.spice must be what `make size` writes from spec/sizing.yaml (no hand edits)."""
+    _, d = sized
+    strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("*")]
+    assert strip((d / "sizes.spice").read_text()) == strip((sizing.env.DESIGN / "sizes.spice").read_text())

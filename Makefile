@@ -6,9 +6,9 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all install lut size mismatch check check-full test plots clean help
+.PHONY: all install lut size hand mismatch check check-full test clean help
 
-all: install lut size mismatch check          ## the main job: install, tables, sizing, benches, spec table
+all: install lut size hand mismatch check     ## the main job: install, tables, sizing, benches, spec table
 
 help:
 	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
@@ -30,6 +30,9 @@ lut: $(STAMP)                                 ## gm/ID lookup tables, swept in n
 size: lut                                     ## gm/ID sizing -> design/sizes.spice, reports/sizing.md
 	$(PY) -m adjudo.sizing
 
+hand: size                                    ## hand-analysis figures -> reports/hand-figures.md
+	$(PY) -m adjudo.hand > /dev/null
+
 mismatch: $(STAMP)                            ## sigma(Vth) against W*L (Pelgrom), reports/mismatch.md
 	$(PY) -m adjudo.mismatch
 
@@ -39,7 +42,7 @@ check: $(STAMP)                               ## hold build/results/*.json again
 check-full: $(STAMP)
 	$(PY) -m adjudo.spec --form full
 
-test: $(STAMP)                                ## the CI regression: short benches, planted faults
+test: lut                                     ## the CI regression: short benches, planted faults
 	$(PY) -m pytest -q -n $$(nproc) --dist loadfile tests
 
 clean:

@@ -6,9 +6,9 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all install lut size hand mismatch check check-full test clean help
+.PHONY: all install lut size hand mismatch arrays arrays-full mc500 check check-full test clean help
 
-all: install lut size hand mismatch check     ## the main job: install, tables, sizing, benches, spec table
+all: install lut size hand mismatch arrays check  ## the main job: install, tables, sizing, benches, spec table
 
 help:
 	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
@@ -35,6 +35,16 @@ hand: size                                    ## hand-analysis figures -> report
 
 mismatch: $(STAMP)                            ## sigma(Vth) against W*L (Pelgrom), reports/mismatch.md
 	$(PY) -m adjudo.mismatch
+
+ARRAY_BENCHES := step ties power offset mc
+arrays: size                                  ## short form of every array bench (step, ties, power, offset, mc)
+	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || exit 1; done
+
+arrays-full: size                             ## full form: ss/tt/ff x -40/27/125 + sf/fs
+	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (full)"; $(PY) -m adjudo.benches.$$b --form full || exit 1; done
+
+mc500: size                                   ## 500-run Monte Carlo at 2 LSB (parallel, seeded by run index)
+	$(PY) -m adjudo.benches.mc --n 500
 
 check: $(STAMP)                               ## hold build/results/*.json against spec/spec.yaml
 	$(PY) -m adjudo.spec --form short

@@ -1,9 +1,9 @@
 * lta_cell: one cell of the 8-input loser-take-all, the full NMOS/PMOS dual of wta_cell
 * (Donckers et al., section 7 / Fig. 7). PMOS input M1 in its own n-well tied to its source (CN,
 * no body effect); low-voltage NMOS cascode mirror M2/M4 -> M3/M5; PMOS source M7 on OUT; PMOS
-* tail M6; PMOS bias diode M8 (VBP). Convention: the loser's OUT goes LOW, the others high.
+* tail M6 (weak inversion, L = l_tail); PMOS bias diode M8 (VBP, 1:4 into the tail: diode x I_D1). Convention: the loser's OUT goes LOW, the others high.
 * Steering: Ms1 PMOS senses OUT (source on its SN, one per cell in lta8), Ms2/Ms3 NMOS mirror pull the sensed
-* current out of CN, Ms4 PMOS steering tail on SN, Ms5 PMOS keep-alive on the steering mirror.
+* current out of CN (Ms1 small: its gate loads OUT), Ms4 PMOS steering tail on SN, Ms5 PMOS keep-alive on the steering mirror.
 .subckt lta_cell VDD VSS IN OUT CN SN VBP VCN
 XM1  A   IN  CN  CN  sky130_fd_pr__pfet_01v8_lvt W={lta_m1_w} L={lta_m1_l}
 XM2  X   A   VSS VSS sky130_fd_pr__nfet_01v8_lvt W={lta_m2_w} L={lta_m2_l}

@@ -1,10 +1,12 @@
 * wta_cell: one cell of the 8-input winner-take-all (after Donckers et al., Fig. 2/3), sky130A.
 * Basic cell: NMOS input M1 on the shared common node CN, low-voltage PMOS cascode mirror
 * (M2/M4 input side, gate of M2 taken at the cascode drain A; M3/M5 output side), NMOS sink M7,
-* NMOS tail M6, NMOS bias diode M8 (VBN). Steering cell: Ms1 senses OUT with its source on the
+* NMOS tail M6 (weak inversion, L = l_tail: stays saturated at CN ~ 0.05 V), NMOS bias diode M8 (VBN,
+* a 1:4 mirror into the tail: it carries diode x I_D1, see spec/sizing.yaml). Steering cell: Ms1 senses OUT with its source on the
 * steering node SN (one per cell in wta8, see there), Ms2/Ms3 mirror the sensed current into CN (it is taken from the tails,
 * so the M1 currents of all cells drop), Ms4 is this cell's share of the steering tail on SN,
-* Ms5 is a keep-alive sink (1/8 of the tail) on the steering mirror: Ms2/Ms3 never fully cut
+* Ms1 is small (strong inversion): its gate is on OUT and its Cgs adds to the 0.1 pF load.
+* Ms5 is a keep-alive sink (keep x tail) on the steering mirror: Ms2/Ms3 never fully cut
 * off, so the steering answers without a cold start.
 * Sizes (um) are parameters wta_<dev>_w / wta_<dev>_l from sizes.spice.
 .subckt wta_cell VDD VSS IN OUT CN SN VBN VCP

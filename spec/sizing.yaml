@@ -22,15 +22,26 @@ paper:
 # pfet_01v8 30 -> 16 (lower than 0.68 x 30: the pfet's moderate-inversion density is ~4x lower and
 # 20 would make the LTA tails ~0.7 mm wide); pfet_01v8_lvt 27.4, but that ceiling sits at pA/um
 # (its slope is poor, n ~ 1.6 in moderate inversion): 0.68 of it needs ~20 nA/um, so the lvt pfets
-# use 14 (~0.15 uA/um) and the LTA's pfet_lvt input 18. Hence I_D1 = 62.8 uS / 23 = 2.73 uA (WTA)
-# and 62.8 uS / 18 = 3.49 uA (LTA) instead of 2.09 uA.
+# use 14 (~0.15 uA/um). Revised again for headroom and speed (reports/steering.md): M1 25 (nfet_lvt) / 20
+# (pfet_lvt, L = 0.35: lowest VSG at ss/-40 C), tail family nfet_01v8 22, with GBW 320 MHz:
+# I_D1 = 201 uS / 25 = 8.0 uA (WTA), 201 uS / 20 = 10.1 uA (LTA).
 # vcp: the cascode-bias diode MB1 works in strong inversion so that its VSG exceeds the mirror's
 # VSG by about one saturation voltage (low-headroom cascode).
 sizing_corner: [tt, 27]
+# The shipped design point. The paper's GBW = 100 MHz sizes M1 for the amplifier alone; our cell's
+# 1-LSB delay is set by the steering loop and the output node it loads (reports/steering.md): at the
+# paper's point (I_D1 ~ 2.5-3 uA) the measured 1-LSB delay was 1.1-1.6 us at the short-form corners
+# (> the 1 us limit), so the design point raises GBW to 320 MHz (I_D1 ~ 8-10 uA, 34-43 uW per cell,
+# still under the 50 uW limit). `make size` prints both points.
+design:
+  gbw: 3.2e+8           # Hz
 gmid:
-  m1: {nfet_01v8_lvt: 23.0, pfet_01v8_lvt: 18.0}
-  other: {nfet_01v8: 18.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}
+  m1: {nfet_01v8_lvt: 25.0, pfet_01v8_lvt: 20.0}   # deep weak inversion: low VGS = headroom for the tail at the range ends
+  other: {nfet_01v8: 22.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}   # nfet tail family in weak inversion (saturated at VDS ~ 0.05 V)
   vcp: 6.0
+  # steering input Ms1: its gate is on OUT, so its Cgs adds to the 0.1 pF load (a weak-inversion Ms1 at
+  # gm/ID 22 was ~1 pF and tripled the delay); its VGS sets the clamp level of tied outputs (must stay < VDD/2)
+  ms1: {nfet_01v8: 17.3, pfet_01v8_lvt: 8.0}
 supply: 1.8
 vin_mid: 0.9            # V, common input level at which bias points are evaluated
 # Precision (paper eq. 1): 6 bits over a 0.8 V range, the output swinging 0.9 * VDD, with a
@@ -49,8 +60,12 @@ avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt
 # The window of (steer, alpha) that gives exactly one high output over corners is measured in
 # reports/steering.md; too little steering gives several winners, too much holds the winner low.
 ratios:
-  wta: {alpha: 0.35, steer: 2.9, keep: 0.0625, diode: 0.25}
-  lta: {alpha: 0.35, steer: 2.9, keep: 0.0625, diode: 0.25}
+# diode: the bias diode M8 (and the VCP/VCN branch) carries diode * I_D1, so IBIAS = 8 diode I_D1
+# (a 1:4 mirror into the tail saves ~0.75 I_D1 per cell for speed).
+  wta: {alpha: 0.35, steer: 3.4, keep: 0.0625, diode: 0.25}
+  lta: {alpha: 0.25, steer: 3.4, keep: 0.0625, diode: 0.25}
+# L of the tail mirror family (M6 tail, M7 sink, Ms4, Ms5, M8, MB2): long enough for low DIBL at
+# |VDS| ~ 0.05 V (CN at 0.5 V input for the WTA, 1.3 V for the LTA, ss/-40 C), short enough for area.
 l_tail: {wta: 2.0, lta: 2.0}
 # the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
 cl_mim: [7, 7]

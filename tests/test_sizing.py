@@ -17,12 +17,18 @@ def sized(tmp_path_factory):
 def test_gm1_and_id1(sized):
     r, _ = sized
     n, inp = r["notes"], r["inputs"]
-    assert n["gm1"] == pytest.approx(62.83e-6, rel=1e-3)        # 2 pi 100 MHz 0.1 pF
-    # the revised figure: I_D1 = gm1 / (gm/ID)_1 at the sizing corner (reason in spec/sizing.yaml)
+    # the paper's point: gm1 = 2 pi 100 MHz 0.1 pF; I_D1 = gm1 / (gm/ID)_1 with the revised gm/ID
+    assert n["gm1_paper"] == pytest.approx(62.83e-6, rel=1e-3)
     for arr, model in (("wta", "nfet_01v8_lvt"), ("lta", "pfet_01v8_lvt")):
-        assert n["id1_" + arr] == pytest.approx(n["gm1"] / inp["gmid"]["m1"][model], rel=0.05)
+        assert n["id1_paper_" + arr] == pytest.approx(62.83e-6 / inp["gmid"]["m1"][model], rel=1e-3)
+        assert 2.0e-6 < n["id1_paper_" + arr] < 3.5e-6
+    # the shipped point (reason in spec/sizing.yaml `design`): the drawn M1 gives its gm1
+    gm1 = 2 * math.pi * inp["design"]["gbw"] * inp["paper"]["cl"]
+    assert n["gm1"] == pytest.approx(gm1, rel=1e-9)
+    for arr, model in (("wta", "nfet_01v8_lvt"), ("lta", "pfet_01v8_lvt")):
+        assert n["id1_" + arr] == pytest.approx(gm1 / inp["gmid"]["m1"][model], rel=1e-6)
         m1 = next(d for d in r["arrays"][arr] if d.name == "m1")
-        assert m1.op["gm"] == pytest.approx(62.83e-6, rel=0.05)
+        assert m1.op["gm"] == pytest.approx(gm1, rel=0.05)
 
 
 def _servo_deck(d: sizing.Device) -> str:
@@ -64,7 +70,7 @@ def test_respecify_redimensions(tmp_path):
     """Doubling GBW doubles gm1 and I_D1, and the input device widens accordingly."""
     base = sizing.run(out_params=tmp_path / "a.spice", out_report=tmp_path / "a.md")
     inp = yaml.safe_load(open(sizing.env.SPEC / "sizing.yaml"))
-    inp["paper"]["gbw"] = 2 * inp["paper"]["gbw"]
+    inp["design"]["gbw"] = 2 * inp["design"]["gbw"]
     f = tmp_path / "in.yaml"
     f.write_text(yaml.safe_dump(inp))
     new = sizing.run(inputs=f, out_params=tmp_path / "b.spice", out_report=tmp_path / "b.md")
@@ -77,7 +83,7 @@ def test_respecify_redimensions(tmp_path):
 
 def test_malformed_inputs_are_clear_errors(tmp_path):
     inp = yaml.safe_load(open(sizing.env.SPEC / "sizing.yaml"))
-    inp["paper"]["gbw"] = "fast"
+    inp["design"]["gbw"] = "fast"
     f = tmp_path / "bad.yaml"
     f.write_text(yaml.safe_dump(inp))
     with pytest.raises(sizing.SizingError, match="gbw"):

@@ -1,0 +1,312 @@
+"""Shared machinery of the array benches: deck assembly, instruments, fault variants, thresholds,
+corners, waveform reading and the command line every bench takes.
+
+Instruments (ideal, bench-top): the supply VDD per array, the array bias current (IBIAS, see below),
+the input voltage sources. Nothing ideal is put inside a block.
+
+IBIAS direction (design/wta8.spice, design/lta8.spice): the WTA's IBIAS is its VBN diode, a current
+`wta_ibias` sunk INTO the pin; the bench feeds it from the array's own VDD, so the supply current
+counts it (in the chip the bias block delivers it from VDD). The LTA's IBIAS is its VBP diode, a
+current `lta_ibias` sourced OUT of the pin to VSS; it comes from VDD through the array's pfet diode,
+so the supply current counts it too.
+
+Logic threshold: an output is judged "high" / "low" against the switching threshold VM of the
+restoring buffer that follows it, the kit's standard cell `sky130_fd_sc_hd__inv_1` (nfet_01v8
+0.65/0.15, pfet_01v8_hvt 1/0.15). Every deck measures VM at its own corner, temperature and supply
+with a self-biased copy of that inverter (input tied to output: the node settles exactly at VM);
+the subcircuit is copied at run time from the kit into build/pdk/, never committed. A WTA output is
+a winner when it is above VM, an LTA output a loser when it is below VM.
+
+Planted faults (`--fault`), applied to copies of the netlists written under build/, never to
+design/:  `ms4_half` halves Ms4's width in every cell of both arrays;  `m1_half:K` halves M1's
+width in cell K (1..8) of both arrays.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import env, results
+from ..ngspice import SimError
+
+LSB = 0.0125           # V: (1.3 - 0.5) V / 64
+VLO, VHI = 0.5, 1.3    # V: input range
+VDD = 1.8
+BLOCKS = ("wta", "lta")
+BUFFER = "sky130_fd_sc_hd__inv_1"
+T_STEP = 100e-9        # s: input step time in transient decks (settled initial state from the op)
+T_EDGE = 1e-9          # s: input edge
+
+
+def polarity(block: str) -> int:
+    """+1: the WTA's winner has the highest input and a high output; -1: the LTA's loser the lowest, low."""
+    return {"wta": 1, "lta": -1}[block]
+
+
+# ---------------------------------------------------------------------------------------------
+# corners and command line
+
+def form_corners(form: str) -> list[tuple[str, float]]:
+    from ..spec import load_spec
+    return [(c, float(t)) for c, t in load_spec()["forms"][form]]
+
+
+def parse_corner(s: str) -> tuple[str, float]:
+    m = re.fullmatch(r"([a-z]{2})/(-?\d+(?:\.\d+)?)", s.strip())
+    if not m:
+        raise argparse.ArgumentTypeError(f"corner {s!r}: write it as tt/27, ss/-40, ff/125")
+    return m.group(1), float(m.group(2))
+
+
+def arg_parser(doc: str, *, mc: bool = False) -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--form", choices=("short", "full"), default="short")
+    ap.add_argument("--blocks", nargs="+", choices=BLOCKS, default=list(BLOCKS))
+    ap.add_argument("--fault", default=None, help="planted fault: ms4_half | m1_half:K")
+    ap.add_argument("--results", type=Path, default=None,
+                    help="results directory (default build/results; build/results/fault_<f> with --fault)")
+    ap.add_argument("--reports", type=Path, default=None, help="directory for PNGs (default reports/)")
+    ap.add_argument("--no-plots", action="store_true")
+    if not mc:
+        ap.add_argument("--corners", nargs="+", type=parse_corner, default=None,
+                        help="override the form's corners, e.g. tt/27 ss/-40")
+    return ap
+
+
+def corners_of(a) -> list[tuple[str, float]]:
+    return list(a.corners) if getattr(a, "corners", None) else form_corners(a.form)
+
+
+def results_dir(a) -> Path:
+    if a.results:
+        return Path(a.results)
+    return env.RESULTS / f"fault_{fault_tag(a.fault)}" if a.fault else env.RESULTS
+
+
+def reports_dir(a) -> Path | None:
+    if a.no_plots:
+        return None
+    if a.reports:
+        return Path(a.reports)
+    return None if (a.fault or a.results) else env.REPORTS
+
+
+def write_results(bench: str, a, recs: list[dict], info: dict) -> Path:
+    info = dict(info, fault=a.fault, blocks=list(a.blocks))
+    out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a))
+    print(f"{bench}: {len(recs)} records -> {out}", file=sys.stderr)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# netlists, faults
+
+def fault_tag(fault: str | None) -> str:
+    return "none" if not fault else re.sub(r"[^A-Za-z0-9]+", "_", fault)
+
+
+def _half_w(line: str, what: str) -> str:
+    new, n = re.subn(r"\bW\s*=\s*\{([^}]*)\}", r"W={(\1)/2}", line, count=1, flags=re.I)
+    if n != 1:
+        new, n = re.subn(r"\bW\s*=\s*([0-9.eE+-]+)", lambda m: f"W={float(m.group(1)) / 2:g}", line,
+                         count=1, flags=re.I)
+    if n != 1:
+        raise SimError(f"fault {what}: no W= on the line {line.strip()!r}")
+    return new
+
+
+def apply_fault(block: str, cell: str, array: str, fault: str | None) -> tuple[str, str]:
+    """Return (cell text, array text) with the planted fault applied."""
+    if not fault:
+        return cell, array
+    if fault == "ms4_half":
+        lines, n = [], 0
+        for ln in cell.splitlines():
+            if re.match(r"\s*XMS4\s", ln, re.I):
+                ln, n = _half_w(ln, fault), n + 1
+            lines.append(ln)
+        if n == 0:
+            raise SimError(f"fault ms4_half: no XMS4 in {block}_cell")
+        return "\n".join(lines) + "\n", array
+    m = re.fullmatch(r"m1_half:([1-8])", fault)
+    if m:
+        k = int(m.group(1))
+        sub = re.search(rf"^\.subckt\s+{block}_cell\b.*?^\.ends\b[^\n]*", cell, re.I | re.M | re.S)
+        if not sub:
+            raise SimError(f"fault {fault}: no .subckt {block}_cell")
+        body, n = [], 0
+        for ln in sub.group(0).splitlines():
+            if re.match(r"\s*XM1\s", ln, re.I):
+                ln, n = _half_w(ln, fault), n + 1
+            body.append(ln)
+        if n != 1:
+            raise SimError(f"fault {fault}: expected one XM1 in {block}_cell, found {n}")
+        copy = re.sub(rf"\b{block}_cell\b", f"{block}_cell_m1half", "\n".join(body))
+        arr, n = re.subn(rf"^(XC{k}\s.*\s){block}_cell\s*$", rf"\g<1>{block}_cell_m1half", array,
+                         flags=re.I | re.M)
+        if n != 1:
+            raise SimError(f"fault {fault}: no instance line XC{k} ... {block}_cell in {block}8")
+        return cell + "\n* planted fault " + fault + "\n" + copy + "\n", arr
+    raise SimError(f"unknown fault {fault!r} (ms4_half | m1_half:K)")
+
+
+def netlist(blocks, fault: str | None = None) -> str:
+    """.include lines for sizes.spice and the cells/arrays of `blocks` (fault variants under build/)."""
+    lines = [f'.include "{env.DESIGN / "sizes.spice"}"']
+    for b in blocks:
+        cell, arr = env.DESIGN / f"{b}_cell.spice", env.DESIGN / f"{b}8.spice"
+        if fault:
+            c, a = apply_fault(b, cell.read_text(), arr.read_text(), fault)
+            d = env.BUILD / "variants" / fault_tag(fault)
+            d.mkdir(parents=True, exist_ok=True)
+            cell, arr = d / cell.name, d / arr.name
+            for p, t in ((cell, c), (arr, a)):
+                if not p.is_file() or p.read_text() != t:
+                    p.write_text(t)
+        lines += [f'.include "{cell}"', f'.include "{arr}"']
+    return "\n".join(lines)
+
+
+def buffer_subckt() -> str:
+    """The kit's sky130_fd_sc_hd__inv_1, copied from the kit into build/pdk/ at run time."""
+    out = env.BUILD / "pdk" / f"{BUFFER}.spice"
+    if not out.is_file():
+        src = env.pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+        m = re.search(rf"^\.subckt\s+{BUFFER}\s.*?^\.ends", src.read_text(), re.M | re.S)
+        if not m:
+            raise SimError(f"{BUFFER} not found in {src}")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(f"* copied at run time from {src}\n{m.group(0)}\n")
+    return f'.include "{out}"'
+
+
+def threshold_probe(vdd: float = VDD) -> str:
+    """Self-biased buffer inverter: node `vth` sits at its switching threshold VM (own supply)."""
+    return (f"{buffer_subckt()}\nVDDTH vddth 0 {vdd}\n"
+            f"XTH vth 0 0 vddth vddth vth {BUFFER}")
+
+
+def supply(block: str, tag: str, vdd: float = VDD) -> str:
+    """Supply and bias instruments of one array instance `tag` (nodes vdd_<tag>, ib_<tag>)."""
+    ib = (f"IB_{tag} vdd_{tag} ib_{tag} DC {{wta_ibias}}" if block == "wta"
+          else f"IB_{tag} ib_{tag} 0 DC {{lta_ibias}}")
+    return f"VDD_{tag} vdd_{tag} 0 {vdd}\n{ib}"
+
+
+def array(block: str, tag: str, inputs: list[str]) -> str:
+    outs = " ".join(f"o{tag}_{i}" for i in range(1, 9))
+    return f"X{tag} vdd_{tag} 0 ib_{tag} {' '.join(inputs)} {outs} {block}8"
+
+
+def outs(tag: str) -> list[str]:
+    return [f"o{tag}_{i}" for i in range(1, 9)]
+
+
+# ---------------------------------------------------------------------------------------------
+# transient patterns
+
+@dataclass
+class Pattern:
+    name: str
+    kind: str                 # "1lsb", "fs", "tie"
+    before: list[float]       # 8 input levels before T_STEP
+    after: list[float]        # 8 input levels after
+    new: int | None = None    # 0-based index of the expected winner/loser after the step
+    old: int | None = None    # the one before (must switch away)
+    info: dict = field(default_factory=dict)
+
+
+def pattern_netlist(block: str, tag: str, p: Pattern, vdd: float = VDD) -> str:
+    lines = [supply(block, tag, vdd)]
+    ins = []
+    for i, (v0, v1) in enumerate(zip(p.before, p.after)):
+        node = f"i{tag}_{i + 1}"
+        ins.append(node)
+        if abs(v0 - v1) < 1e-12:
+            lines.append(f"VI{tag}_{i + 1} {node} 0 {v0:.6f}")
+        else:
+            lines.append(f"VI{tag}_{i + 1} {node} 0 PWL(0 {v0:.6f} {T_STEP:.4g} {v0:.6f} "
+                         f"{T_STEP + T_EDGE:.4g} {v1:.6f})")
+    lines.append(array(block, tag, ins))
+    return "\n".join(lines)
+
+
+def fill(template: Path, **rep) -> str:
+    text = template.read_text()
+    for k, v in rep.items():
+        text = text.replace(f"%%{k}%%", str(v))
+    left = re.findall(r"%%[A-Z0-9_]+%%", text)
+    if left:
+        raise ValueError(f"unfilled placeholders {left} in {template}")
+    return text
+
+
+def tran_deck(template: Path, block: str, patterns: list[Pattern], tstop: float,
+              fault: str | None, vdd: float = VDD) -> str:
+    """A transient deck with one array instance per pattern; waveforms go to waves.dat."""
+    inst = "\n".join(pattern_netlist(block, f"p{j}", p, vdd) for j, p in enumerate(patterns))
+    vecs = " ".join(f"v({o})" for j in range(len(patterns)) for o in outs(f"p{j}")) + " v(vth)"
+    return fill(template, NETLIST=netlist([block], fault), PROBE=threshold_probe(vdd),
+                INSTANCES=inst, TSTOP=f"{tstop:.4g}", TMAX=f"{tstop / 400:.3g}", VECTORS=vecs)
+
+
+def read_waves(workdir: Path, npat: int) -> tuple[np.ndarray, np.ndarray, float]:
+    """time, outputs [npat, 8, nt] and the threshold VM from waves.dat (wr_singlescale, vecnames)."""
+    f = Path(workdir) / "waves.dat"
+    if not f.is_file():
+        raise SimError(f"no waveform file {f}")
+    d = np.loadtxt(f, skiprows=1, ndmin=2)
+    if d.shape[1] != 2 + 8 * npat:
+        raise SimError(f"{f}: {d.shape[1]} columns, expected {2 + 8 * npat}")
+    t = d[:, 0]
+    o = d[:, 1:1 + 8 * npat].T.reshape(npat, 8, -1)
+    return t, o, float(np.median(d[:, -1]))
+
+
+def judged(block: str, final: np.ndarray, vm: float) -> list[int]:
+    """Indices of outputs past the threshold: above VM (WTA winners), below VM (LTA losers)."""
+    return [i for i, v in enumerate(final) if (v > vm if block == "wta" else v < vm)]
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, last: bool) -> float | None:
+    """First (or last) time after t0 at which v crosses `level` (linear interpolation)."""
+    m = t >= t0
+    tt, vv = t[m], v[m] - level
+    idx = np.nonzero(np.sign(vv[:-1]) * np.sign(vv[1:]) <= 0)[0]
+    idx = [i for i in idx if vv[i] != vv[i + 1]]
+    if not idx:
+        return None
+    i = idx[-1] if last else idx[0]
+    return float(tt[i] + (tt[i + 1] - tt[i]) * (0 - vv[i]) / (vv[i + 1] - vv[i]))
+
+
+def transition(t, v, t0: float) -> dict:
+    """v0 at t0, v1 at the end, t10 (first crossing of 10 %), t90 (last crossing of 90 %) after t0."""
+    v0 = float(np.interp(t0, t, v))
+    v1 = float(v[-1])
+    r = dict(v0=v0, v1=v1, t10=None, t90=None)
+    if abs(v1 - v0) < 1e-3:
+        return r
+    r["t10"] = crossing(t, v, v0 + 0.1 * (v1 - v0), t0, last=False)
+    r["t90"] = crossing(t, v, v0 + 0.9 * (v1 - v0), t0, last=True)
+    return r
+
+
+def check_seed_log(res) -> None:
+    """ngspice ignores an invalid seed with only a warning: refuse such a run (KIT-NOTES)."""
+    log = (Path(res.workdir) / "ngspice.log").read_text(errors="replace")
+    if re.search(r"cannot use .* as seed|setseed.*ignored", log, re.I):
+        raise SimError(f"{res.name}: ngspice ignored a seed (see {res.workdir}/ngspice.log)")
+
+
+def chunks(n: int, parts: int) -> list[tuple[int, int]]:
+    """Split runs 0..n-1 into at most `parts` contiguous (first, count) chunks."""
+    parts = max(1, min(parts, n))
+    size = math.ceil(n / parts)
+    return [(i, min(size, n - i)) for i in range(0, n, size)]

@@ -1,0 +1,163 @@
+"""Monte Carlo winner correctness of the WTA and LTA at a 2-LSB step (issue 3), tt_mm, 27 C.
+
+    python -m adjudo.benches.mc [--n 40|500] [--run K] [--blocks ...] [--fault ...]
+                                [--results DIR] [--reports DIR]
+
+Sample k (seed SEED0 + k, the kit's tt_mm mismatch models: setseed; mc_source) sees the hardest
+pattern at mid-range: seven inputs at 0.9 V, the winner 2 LSB (25 mV) above (LTA: the loser 2 LSB
+below). The winner cell rotates with k (cell k mod 8 + 1) and takes over at 100 ns from the cell
+(k+3) mod 8 + 1, which held the odd input before, so the output must switch. Run 4 us after the
+step, judged at the end: correct when the new winner (loser) is the only output past the buffer
+threshold VM (sky130_fd_sc_hd__inv_1, measured in the same deck, its own mismatch included). The
+same die is then tested at 1 LSB (informative; the project aims to reach it later).
+Samples are unrolled into ngspice processes (one process per chunk, several in parallel); any run
+replays alone with --run K. Short form 40 runs (`make test`), `--n 500` for `make mc500`.
+Records per block at tt/27: mc_correct_2lsb (fraction), mc_correct_1lsb (informative), with the
+counts; histogram of the winner margin (the smaller of the winner's distance past VM and the
+nearest other output's distance short of it) in reports/mc_<block>.png.
+"""
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+from .. import env
+from ..ngspice import run_deck, run_many
+from ..results import record
+from . import common as C
+
+BENCH = "mc"
+TEMPLATE = env.BENCHES / "mc.sp"
+SEED0 = 7001
+LEVEL, WIN = 0.9, 4e-6
+
+
+def cells(k: int) -> tuple[int, int]:
+    """(new, old) winner cell of run k, 0-based."""
+    return k % 8, (k + 3) % 8
+
+
+def pulse(v0, v1) -> str:
+    return f"{v0:.6f} {v1:.6f} {C.T_STEP:.4g} {C.T_EDGE:.4g} {C.T_EDGE:.4g} 1 2"
+
+
+def alters(blocks, k: int, nlsb: int) -> list[str]:
+    new, old = cells(k)
+    out = []
+    for b in blocks:
+        s = C.polarity(b)
+        for i in range(8):
+            v0 = LEVEL + (s * nlsb * C.LSB if i == old else 0)
+            v1 = LEVEL + (s * nlsb * C.LSB if i == new else 0)
+            out.append(f"alter @vi{b}_{i + 1}[pulse] = [ {pulse(v0, v1)} ]")
+    return out
+
+
+def deck(blocks, first: int, n: int, fault) -> str:
+    inst = []
+    for b in blocks:
+        inst += [C.supply(b, b)] + [f"VI{b}_{i + 1} i{b}_{i + 1} 0 PULSE({pulse(LEVEL, LEVEL)})" for i in range(8)]
+        inst.append(C.array(b, b, [f"i{b}_{i + 1}" for i in range(8)]))
+    lines = []
+    for k in range(first, first + n):
+        seed = SEED0 + k
+        if seed < 1:
+            raise ValueError("ngspice ignores seeds < 1")
+        lines += [f"setseed {seed}", "mc_source"]
+        for nlsb in (2, 1):
+            lines += alters(blocks, k, nlsb) + [f"tran 1n {C.T_STEP + WIN:.4g} 0 {WIN / 400:.3g}",
+                                                "let vm = v(vth)[0]", f'echo "@@ vm{nlsb} $&vm"']
+            for b in blocks:
+                for i in range(8):
+                    lines += [f"let f = v(o{b}_{i + 1})[length(time)-1]", f'echo "@@ {b}{nlsb}_{i + 1} $&f"']
+            lines.append("destroy all")
+        lines.append(f'echo "@@ run {k}"')
+    return C.fill(TEMPLATE, NETLIST=C.netlist(blocks, fault), PROBE=C.threshold_probe(),
+                  INSTANCES="\n".join(inst), SAMPLES="\n".join(lines))
+
+
+def analyse(res, blocks) -> dict:
+    out = {b: {1: [], 2: []} for b in blocks}
+    for r in res:
+        C.check_seed_log(r)
+        ks = np.atleast_1d(r["run"]).astype(int)
+        for nlsb in (1, 2):
+            vm = np.atleast_1d(r[f"vm{nlsb}"])
+            for b in blocks:
+                s = C.polarity(b)
+                fin = np.array([np.atleast_1d(r[f"{b}{nlsb}_{i + 1}"]) for i in range(8)]).T  # [n, 8]
+                for j, k in enumerate(ks):
+                    new, _ = cells(k)
+                    past = C.judged(b, fin[j], vm[j])
+                    others = np.delete(fin[j], new)
+                    margin = min(s * (fin[j][new] - vm[j]), float(np.min(s * (vm[j] - others))))
+                    out[b][nlsb].append(dict(run=int(k), ok=past == [new], margin=float(margin),
+                                             past=[p + 1 for p in past]))
+    return out
+
+
+def run(a) -> list[dict]:
+    if a.run is not None:
+        r = run_deck(deck(a.blocks, a.run, 1, a.fault), name=f"{BENCH}_run{a.run}", corner="tt_mm", temp=27)
+        st = analyse([r], a.blocks)
+        for b in a.blocks:
+            for nlsb in (2, 1):
+                m = st[b][nlsb][0]
+                print(f"run {a.run} (seed {SEED0 + a.run}) {b} {nlsb} LSB: cell {cells(a.run)[0] + 1} expected, "
+                      f"past VM {m['past']}, {'correct' if m['ok'] else 'WRONG'}, margin {m['margin'] * 1e3:.0f} mV")
+        return [dict(block=b, nlsb=k, **st[b][k][0]) for b in a.blocks for k in (2, 1)]  # replay: nothing written
+    n = a.n
+    jobs = [dict(deck=deck(a.blocks, first, cnt, a.fault), name=f"{BENCH}_{first}", corner="tt_mm", temp=27)
+            for first, cnt in C.chunks(n, 2 * env.nworkers())]
+    st = analyse(run_many(jobs, label=BENCH), a.blocks)
+    recs = []
+    for b in a.blocks:
+        for nlsb in (2, 1):
+            ms = st[b][nlsb]
+            if len(ms) != n:
+                raise RuntimeError(f"mc: {len(ms)} runs read, expected {n}")
+            good = sum(m["ok"] for m in ms)
+            bad = [m["run"] for m in ms if not m["ok"]]
+            recs.append(record(f"mc_correct_{nlsb}lsb", good / n, "tt", 27, block=b, seed=SEED0, n=n, correct=good,
+                               mc_corner="tt_mm", note=f"{good}/{n} correct at {nlsb} LSB; wrong runs {bad[:20]}"
+                               + (" (informative)" if nlsb == 1 else "")))
+            print(f"  {b} {nlsb} LSB: {good}/{n} correct; min margin {min(m['margin'] for m in ms) * 1e3:.0f} mV"
+                  + (f"; wrong runs {bad[:20]}" if bad else ""), file=sys.stderr)
+    out = C.reports_dir(a)
+    if out:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        out.mkdir(parents=True, exist_ok=True)
+        for b in a.blocks:
+            fig, ax = plt.subplots(figsize=(5.5, 3.2))
+            for nlsb in (2, 1):
+                mg = np.array([m["margin"] for m in st[b][nlsb]]) * 1e3
+                ax.hist(mg, bins=max(10, n // 10), alpha=0.6,
+                        label=f"{nlsb} LSB: {int(sum(m['ok'] for m in st[b][nlsb]))}/{n} correct")
+            ax.axvline(0, color="k", lw=0.8)
+            ax.set_xlabel("winner margin past the buffer threshold VM (mV); < 0: wrong")
+            ax.set_ylabel("runs")
+            ax.set_title(f"{b.upper()} Monte Carlo, tt_mm 27 C, seeds {SEED0}..{SEED0 + n - 1}", fontsize=8)
+            ax.legend(fontsize=7)
+            fig.tight_layout()
+            fig.savefig(out / f"mc_{b}.png", dpi=90)
+            plt.close(fig)
+    C.write_results(BENCH, a, recs, dict(seed0=SEED0, n=n, level=LEVEL, window=WIN,
+                                         detail={b: {f"{k}lsb": v for k, v in st[b].items()} for b in a.blocks}))
+    return recs
+
+
+def main(argv=None) -> int:
+    ap = C.arg_parser(__doc__, mc=True)
+    ap.add_argument("--n", type=int, default=None, help="runs (default 40; 500 for make mc500)")
+    ap.add_argument("--run", type=int, default=None, help="replay run K alone (seed SEED0 + K); writes nothing")
+    a = ap.parse_args(argv)
+    a.n = a.n or (40 if a.form == "short" else 500)
+    run(a)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+* Adjudo -- ties bench of an 8-input array (WTA or LTA), filled in by adjudo/benches/ties.py.
+* One array instance per pattern, each with its own supply and bias instruments and PWL inputs that
+* step at T_STEP (1 ns edge). The runner prepends `.lib ... <corner>` and `.temp`.
+* XTH is the self-biased restoring buffer (sky130_fd_sc_hd__inv_1): v(vth) is its threshold VM.
+* All outputs and v(vth) are written to waves.dat; adjudo/benches/ties.py measures from them.
+%%NETLIST%%
+%%PROBE%%
+%%INSTANCES%%
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1n %%TSTOP%% 0 %%TMAX%%
+wrdata waves.dat %%VECTORS%%
+let vm = v(vth)[0]
+echo "@@ vm $&vm"
+echo "@@ done 1"
+.endc

@@ -116,20 +116,28 @@ def power(r: dict, vdd: float = 1.8) -> list[dict]:
     for arr in ("wta", "lta"):
         i1 = r["notes"]["id1_" + arr]
         q = r["inputs"]["ratios"][arr]
-        # per cell: tail 1, sink alpha, bias diode 1 (IBIAS/8), VCP branch 1/8, keep-alive, and the
-        # steering current s of the one high cell shared by 8 cells
-        per = i1 * (1 + q["alpha"] + 1 + 1 / 8 + q["keep"] + q["steer"] / 8)
+        # per cell: tail 1, sink alpha, bias diode d (IBIAS/8), cascode-bias branch d/8, keep-alive,
+        # and the steering current s of the one high cell shared by 8 cells
+        dio = float(q.get("diode", 1.0))
+        per = i1 * (1 + q["alpha"] + dio + dio / 8 + q["keep"] + q["steer"] / 8)
         out.append({"array": arr, "i_cell": per, "p_cell": per * vdd})
     return out
 
 
+BIAS_GATED = ("m6", "m7", "ms4", "ms5", "mb2")   # current sources whose gate is the bias rail
+
+
 def leakage(r: dict, vdd: float = 1.8) -> float:
-    """Off-state: every device with VGS = 0 and the full supply across it (pessimistic upper bound)."""
+    """Off-state bound: with PD the bias rail (VBN / VBP) sits at its supply rail, and every path from
+    VDD to VSS in an array runs through one of the bias-gated current sources (tail, sink, steering
+    tail, keep-alive, cascode-bias feed). Bound: each at VGS = 0 with the full supply across it."""
     tot = 0.0
     for arr in ("wta", "lta"):
         for d in r["arrays"][arr]:
+            if d.name not in BIAS_GATED:
+                continue
             lut = _lut(d.model, "tt", 27)
-            n = 8 if not d.name.startswith("mb") else 1
+            n = 1 if d.name.startswith("mb") else 8
             tot += n * d.W * lut.lookup("id", d.L, 0.0, vdd, 0.0)
     return tot
 
@@ -164,9 +172,10 @@ def tables(r: dict) -> str:
           "| array | current per cell | power per cell |", "|---|---|---|"]
     for p in power(r):
         L.append(f"| {p['array'].upper()} | {p['i_cell'] * 1e6:.2f} uA | {p['p_cell'] * 1e6:.1f} uW |")
-    L += ["", f"## Off-state leakage bound, both arrays, tt/27 C: **{leakage(r) * 1e9:.1f} nA**", "",
-          "Every device at VGS = 0 with the full supply across it (an upper bound: in the off core most "
-          "devices have far less than VDD across them).", ""]
+    L += ["", f"## Off-state leakage bound, both arrays, tt/27 C: **{leakage(r) * 1e9:.2f} nA**", "",
+          "Every VDD-to-VSS path of an array runs through a bias-gated current source (tail, sink, steering "
+          "tail, keep-alive, cascode-bias feed); with PD their gates sit at the rail. Bound: each at VGS = 0 "
+          "with the full supply across it, channel current from our LUT (junction leakage not included).", ""]
     return "\n".join(L)
 
 

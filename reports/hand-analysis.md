@@ -27,19 +27,26 @@ brief's gm/ID = 30 at -40/27/125 C does **not** hold. The paper's figures are *i
 map them onto SKY130's measured ceilings at the nominal corner tt/27 C, where the bias reference is
 defined (spec/sizing.yaml gives the figure per device and the reason):
 
-- M1 nfet_01v8_lvt (WTA): 23; M1 pfet_01v8_lvt (LTA): 18; the other nfets 18, pfets 16, lvt pfets 14
-  (their ceiling sits at pA/um: the lvt pfet's moderate-inversion slope is poor, n ~ 1.6).
-- gm1 = 62.8 uS is kept at tt/27 C, so I_D1 = 62.8 uS / 23 = **2.73 uA** (WTA) and 62.8 / 18 =
-  **3.49 uA** (LTA) instead of the paper's 2.09 uA. `make size` reproduces gm1 = 62.83 uS and these
-  currents (tests/test_sizing.py holds gm1 within 0.1 % and the round trip within 5 %).
+- M1 nfet_01v8_lvt (WTA): 25 (deep weak inversion, for the headroom below); M1 pfet_01v8_lvt (LTA,
+  L = 0.35 um: the lowest VSG at ss/-40 C): 20; the tail family (nfet_01v8) 22, other nfets 18, pfets 16,
+  lvt pfets 14 (their ceiling sits at pA/um: the lvt pfet's moderate-inversion slope is poor, n ~ 1.6).
+- **The paper's point**, reproduced by `make size`: gm1 = **62.83 uS**, I_D1 = 62.8 uS / 25 =
+  **2.51 uA** (WTA) and 62.8 / 20 = **3.14 uA** (LTA), instead of the paper's 2.09 uA (revised because
+  gm/ID = 30 does not exist at 27 C). tests/test_sizing.py holds these figures and the round trip
+  (size a device, bias it in ngspice, read its gm/ID back) within 5 %.
+- **The shipped design point** raises GBW to 320 MHz: gm1 = 201 uS, I_D1 = **8.0 uA** (WTA) and
+  **10.1 uA** (LTA). Reason (measured, reports/steering.md): at the paper's point the 1-LSB delay of the
+  cell with its steering loop was 1.1-1.6 us at the short-form corners, over the 1 us limit. The power
+  row (50 uW) has room for it. spec/sizing.yaml carries both, `make size` prints both.
 - The sizing corner is tt/27 C. Hot, gm/ID falls roughly as 1/T; the reference (issue 4) is PTAT, so its
-  current rises roughly as T and gm1 = I (gm/ID) stays near 62.8 uS over temperature. The array benches
-  drive IBIAS from an ideal source at the nominal value (the worst case for the hot corner: no PTAT help).
+  current rises roughly as T and gm1 = I (gm/ID) stays near its 27 C value. The array benches drive
+  IBIAS from an ideal source at the nominal value (the worst case for the hot corner: no PTAT help).
 - Channel lengths come from the precision gain, not from the paper's SOI W/L: 6 bits over 0.8 V with
   the output swinging 0.9 VDD needs A_v0 >= 64 x 1.62 / 0.8 = 130; with a margin of 2, 259. With M1 at
   gm/ID 23 and the output node set by the sink (the cascoded PMOS side is far higher), eq. 1 asks for
-  V_ea >= 259 / (23 x 7/8) = 12.9 V of the sink, which our LUT gives at L >= 2-4 um (nfet) and 0.75-1 um
-  (pfet); the input pair and mirrors take L from their Pelgrom area (below).
+  V_ea >= 259 / (25 x 7/8) = 11.8 V of the sink, which our LUT gives at L >= 2-4 um (nfet) and 0.75-1 um
+  (pfet); the tail family takes L = 2 um (headroom at |VDS| ~ 0.05 V with low DIBL, reports/sizing.md
+  prints its V_ea against the need); the input pair and mirrors take L from their Pelgrom area (below).
 
 ## Row by row
 
@@ -83,17 +90,21 @@ Confirmed; the judge is VDD/2, the switching threshold of the restoring inverter
 
 ### Power at most 50 uW per cell — confirmed
 
-Per cell at balance: tail I_D1, sink alpha I_D1, bias diode I_D1 (IBIAS/8), cascode-bias branch
-I_D1/8, keep-alive, and one cell's steering s I_D1 shared by eight: about 8 uA (WTA) and 10 uA (LTA), i.e.
-**14-18 uW per cell** at 1.8 V (hand-figures). The brief's 50 uW stays as the bound: it leaves room to
+Per cell at balance: tail I_D1, sink alpha I_D1, bias diode d I_D1 (IBIAS/8, d = 1/4), cascode-bias branch
+d I_D1/8, keep-alive, and one cell's steering s I_D1 shared by eight. At the paper's point (I_D1 ~ 2.5-3 uA)
+that is ~10-12 uW per cell; at the shipped point (8-10 uA) **31 uW (WTA) and 37 uW (LTA)** (hand-figures;
+the power bench measured 34-43 uW). The brief's 50 uW stays as the bound: it is what leaves room to
 buy speed with current (the Pareto search of issue 6 trades exactly that).
 
 ### Delay at a 1-LSB step at most 1 us — confirmed
 
-The 1-LSB current difference between the winner and a loser, 8 I_D1 (r - 1)/(7 + r) with r = 1.33, is
-~0.87 uA at tt/27 (0.55 uA once the steering has taken s I_D1); it slews 1.15 x 0.1 pF over 90 % of VDD
-in **~0.2-0.35 us** (tt), 0.27-0.42 us at ff/125 where gm/ID is lowest (hand-figures). The steering loop and
-the mirror pole add to this; the 1 us limit leaves a factor ~2.5. Confirmed.
+The 1-LSB current difference between the winner and a loser, 8 I_D1 (r - 1)/(7 + r) with r = exp((gm/ID)_1
+x 12.5 mV) = 1.37, slews 1.15 x 0.1 pF over 90 % of VDD. At the paper's point (I_D1 = 2.5 uA, tt/27) that
+is ~0.2-0.35 us; at the shipped point 67-116 ns at tt/27 and up to 183 ns at ff/125 where gm/ID is
+lowest (hand-figures). **This estimate proved optimistic by 3-5x**: it ignores the steering loop, which
+first lets several outputs rise and then pulls all but one back, and the capacitance Ms1's gate adds to
+the output node (reports/steering.md). The limit is confirmed (a physical 1 us is well within reach: the
+full-scale step takes 16-117 ns); the design point was moved (above) to meet it.
 
 ### Valid from power-up within 5 us — confirmed
 
@@ -105,11 +116,13 @@ ss/-40 where currents are lowest. 5 us is a factor 2.5-5 away. Confirmed (measur
 
 ### Off-state current at most 50 nA at tt, 27 C — confirmed
 
-With PD high every bias gate is pulled to its rail, so every device sits at VGS = 0. Bounding each
-device's channel leakage at VGS = 0 with the full supply across it, from our LUT at tt/27 C, gives
-**~17 nA for both arrays** (hand-figures; a pessimistic bound: in the off core most devices have far
-less than VDD across them; junction leakage is below it at 27 C). The reference and switches add little.
-Confirmed; 50 nA stays.
+With PD high the bias rails sit at their supply rails, and every VDD-to-VSS path of an array runs
+through one bias-gated current source (tail, sink, steering tail, keep-alive, cascode-bias feed).
+Bounding each of those at VGS = 0 with the full supply across it, from our LUT at tt/27 C, gives
+**< 1 nA for both arrays** (hand-figures; channel current; junction leakage of the ~0.1 mm^2 of
+diffusion adds of order 1 nA at 27 C). The reference, its trim switches and the mirrors add devices of
+the same kind. Confirmed; 50 nA stays, with a wide margin at 27 C (not at 125 C, where it is only
+reported).
 
 ### Monte Carlo input-referred offset sigma at most 4 mV — confirmed
 
@@ -117,7 +130,8 @@ Measured mismatch (tt_mm, reports/mismatch.md): A_VT = 5.35 mV um (nfet_01v8_lvt
 3.81 (nfet_01v8), 5.82 (pfet_01v8). The offset between two cells is
 sigma^2 = 2 (s1^2 + 2 sm^2 + s7^2): M1, the two mirror devices referred by gm2/gm1, and the sink referred
 by gm7/gm1. `make size` sizes M1 and the mirror areas for a 3.0 mV design target (25 % under the limit);
-the estimate for the drawn sizes is **~2.4-2.6 mV** (hand-figures). Confirmed.
+the estimate for the drawn sizes is **~2.4 mV** (hand-figures; the offset bench measured 3.3-3.6 mV over 40
+samples: the steering devices add mismatch the estimate leaves out). Confirmed.
 
 ## The frozen table
 

@@ -23,8 +23,12 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make lut` | gm/ID lookup tables of nfet/pfet_01v8 (and `_lvt`) swept in ngspice, tt/ss/ff x -40/27/125 C (cached) | `build/lut/`, `reports/lut_*.png` |
 | `make size` | gm/ID sizing of the WTA/LTA cells from `spec/sizing.yaml` | `design/sizes.spice`, `reports/sizing.md` |
 | `make mismatch` | sigma(Vth) against W*L from the kit's `tt_mm` models (Pelgrom A_VT) | `build/results/mismatch.json`, `reports/mismatch.md` |
+| `make hand` | hand-analysis figures from the sized devices and the LUTs | `reports/hand-figures.md` |
+| `make arrays` | short form of every array bench: step (1 LSB, full scale), ties, power, offset (MC), mc (40 runs at 2 LSB) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
+| `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs | |
+| `make mc500` | 500-run Monte Carlo (`python -m adjudo.benches.mc --run K` replays run K alone) | |
 | `make check` | holds every `build/results/*.json` against `spec/spec.yaml` (short-form corners) | one table: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
-| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors | |
+| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`) | |
 
 Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: every core `nproc` gives).
 
@@ -49,4 +53,10 @@ runner passes `ngbehavior=kiltpsa`, which breaks the kit's `.lib`, see `../share
 
 ## Status
 
-See `reports/hand-analysis.md` for the first-milestone specification table and its reasons.
+- `reports/hand-analysis.md`: the first-milestone specification table (frozen) and its reasons.
+- `reports/sizing.md`: the paper's point and the shipped design point, device by device.
+- `reports/steering.md`: the WTA/LTA cell as we read the paper, the steering window, what still fails.
+- Rows that still FAIL at the short-form corners are listed, with their issue, in
+  `tests/cases/known_failures.yaml`; `make check` prints them as FAIL, `make test` fails on any other.
+- The bench's logic threshold is the switching point of a restoring inverter measured in every deck
+  (`spec/ties.md`); the benches drive IBIAS from an ideal source (a bench-top instrument).

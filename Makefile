@@ -6,9 +6,9 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: layout drc lvs rules signoff-cells all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
-all: install lut size hand mismatch arrays bias verdict  ## the main job: install, tables, sizing, benches, spec table
+all: install lut size hand mismatch arrays bias signoff-cells verdict  ## the main job: install, tables, sizing, benches, spec table
 
 help:
 	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
@@ -55,6 +55,21 @@ mc500: size                                   ## 500-run Monte Carlo at 2 LSB (p
 
 check: $(STAMP)                               ## hold build/results/*.json against spec/spec.yaml
 	$(PY) -m adjudo.spec --form short
+
+CELLS := wta_cell lta_cell
+layout: size                                  ## Magic layout of the cells (Python writes Magic Tcl) -> build/layout/
+	@for c in $(CELLS); do $(PY) -m adjudo.signoff layout $$c || exit 1; done
+
+rules: layout                                 ## layout rule script: closed guard ring around every block
+	@for c in $(CELLS); do $(PY) -m adjudo.signoff rules $$c || exit 1; done
+
+drc: layout                                   ## Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid): zero errors
+	@for c in $(CELLS); do $(PY) -m adjudo.signoff drc $$c || exit 1; done
+
+lvs: layout                                   ## netgen LVS against design/ (match, pins, no property errors)
+	@for c in $(CELLS); do $(PY) -m adjudo.signoff lvs $$c || exit 1; done
+
+signoff-cells: rules drc lvs                  ## cell-level sign-off (the core top, PEX and post-layout benches: issue 5)
 
 verdict: $(STAMP)                             ## the spec table at the end of `make`: prints FAIL rows, does not stop the flow
 	@$(PY) -m adjudo.spec --form short || echo "== the specification table above has FAIL or MISSING rows (make check exits non-zero on them; open ones: tests/cases/known_failures.yaml)"

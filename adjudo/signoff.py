@@ -1,0 +1,233 @@
+"""Sign-off wrappers: layout, DRC (Magic drc(full) + KLayout sky130A_mr.drc), LVS (Magic ext2spice + netgen).
+
+CLI (from the repository root, PDK_ROOT=/opt/pdk):
+  python -m adjudo.signoff layout [CELL] [--fault F]
+  python -m adjudo.signoff drc    [CELL] [--fault F]      # both decks, zero errors each
+  python -m adjudo.signoff lvs    [CELL] [--fault F]
+  python -m adjudo.signoff all    [CELL]                  # layout, rules, drc, lvs
+Exit 0 = pass, 1 = check failed, 2 = a tool failed (message names the tool and its log).
+Everything is written under build/layout/<cell>/ (or <--out>/<cell>/).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from layout import cellgen  # noqa: E402
+from layout.netlist import reference_netlist  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+TECH = Path(PDK_ROOT) / "sky130A" / "libs.tech"
+
+
+class ToolError(RuntimeError):
+    """A sign-off tool did not run to completion (not a failed check)."""
+
+
+@dataclass
+class Result:
+    name: str
+    ok: bool
+    detail: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+    def line(self) -> str:
+        return f"{self.name}: {'PASS' if self.ok else 'FAIL'} {json.dumps(self.detail)} ({self.seconds:.1f} s)"
+
+
+def _run(cmd, cwd: Path, log: Path, timeout=1800, tool=None):
+    tool = tool or cmd[0]
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                           stdin=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=PDK_ROOT))
+    except FileNotFoundError:
+        raise ToolError(f"{tool}: not found on PATH")
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"{tool}: timed out after {timeout} s ({' '.join(map(str, cmd))})")
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    return p
+
+
+def outdir(cell: str, out: Path | None, fault: str | None) -> Path:
+    """build/layout/<cell>/ (or <out>/<cell>/), with fault_<name>/ below it for planted faults.
+    One directory per cell: the generator clears its .mag/.gds before drawing."""
+    base = (Path(out) if out else ROOT / "build" / "layout") / cell
+    return (base / f"fault_{fault}" if fault else base).resolve()
+
+
+def _magic(tcl: Path, cwd: Path, log: Path, tool: str):
+    rc = TECH / "magic/sky130A.magicrc"
+    if not rc.exists():
+        raise ToolError(f"{tool}: kit magicrc not found: {rc} (PDK_ROOT={PDK_ROOT})")
+    p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd, log, tool=tool)
+    both = p.stdout + p.stderr
+    if "technology sky130A" not in both and 'technology "sky130A"' not in both or "MAGIC_DONE" not in both:
+        raise ToolError(f"{tool}: magic did not run to the end with the sky130A tech (log {log})")
+    return p
+
+
+def layout(cell="wta_cell", fault=None, out=None) -> Result:
+    t = time.time()
+    try:
+        b = cellgen.build(cell, outdir(cell, out, fault), fault)
+    except RuntimeError as e:
+        raise ToolError(f"magic (layout): {e}")
+    return Result("layout", b.gds.exists(), {"gds": str(b.gds), **b.times}, time.time() - t)
+
+
+def drc_magic(cell="wta_cell", fault=None, out=None) -> Result:
+    t = time.time()
+    d = outdir(cell, out, fault)
+    rpt = d / f"{cell}.magic_drc.txt"
+    tcl = d / f"{cell}_drc.tcl"
+    tcl.write_text(f"""addpath [pwd]
+load {cell}
+select top cell
+puts "NCHILD [llength [cellname list children {cell}]]"
+drc style drc(full)
+drc on
+box grow c 2um
+drc check
+drc catchup
+set n 0
+set f [open {rpt} w]
+foreach {{why boxes}} [drc listall why] {{
+  foreach b $boxes {{ incr n; puts $f "$why :: $b" }}
+}}
+close $f
+puts "DRC_COUNT $n"
+puts "MAGIC_DONE"
+quit -noprompt
+""")
+    p = _magic(tcl, d, d / f"{cell}.magic_drc.log", "magic drc")
+    if "NCHILD 0" in p.stdout:
+        raise ToolError(f"magic drc: {cell} has no device instances (not loaded?)")
+    m = re.search(r"^DRC_COUNT (\d+)", p.stdout, re.M)
+    if not m:
+        raise ToolError(f"magic drc: no count (log {d / (cell + '.magic_drc.log')})")
+    n = int(m.group(1))
+    whys = sorted({ln.split(" :: ")[0] for ln in rpt.read_text().splitlines()})
+    return Result("drc_magic", n == 0, {"errors": n, "rules": whys[:10]}, time.time() - t)
+
+
+def drc_klayout(cell="wta_cell", fault=None, out=None) -> Result:
+    t = time.time()
+    d = outdir(cell, out, fault)
+    gds = d / f"{cell}.gds"
+    rep = d / f"{cell}.klayout_drc.lyrdb"
+    if rep.exists():
+        rep.unlink()
+    deck = TECH / "klayout/drc/sky130A_mr.drc"
+    if not deck.exists() or not gds.exists():
+        raise ToolError(f"klayout drc: missing {deck if not deck.exists() else gds}")
+    p = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={rep}",
+              "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={os.cpu_count() or 2}",
+              "-rd", f"topcell={cell}"],
+             d, d / f"{cell}.klayout_drc.log", tool="klayout drc")
+    if p.returncode != 0 or not rep.exists():
+        raise ToolError(f"klayout drc: rc={p.returncode}, no report (log {d / (cell + '.klayout_drc.log')})")
+    root = ET.parse(rep).getroot()
+    cats: dict[str, int] = {}
+    for it in root.iter("item"):
+        c = (it.findtext("category") or "?").strip("'")
+        cats[c] = cats.get(c, 0) + 1
+    n = sum(cats.values())
+    return Result("drc_klayout", n == 0, {"errors": n, "rules": cats}, time.time() - t)
+
+
+def lvs(cell="wta_cell", fault=None, out=None) -> Result:
+    t = time.time()
+    d = outdir(cell, out, fault)
+    ext = d / "ext"
+    ext.mkdir(exist_ok=True)
+    lay = ext / f"{cell}.spice"
+    if lay.exists():
+        lay.unlink()
+    tcl = ext / f"{cell}_ext.tcl"
+    tcl.write_text(f"""addpath {d}
+load {cell}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o {lay}
+puts "MAGIC_DONE"
+quit -noprompt
+""")
+    _magic(tcl, ext, ext / f"{cell}.ext.log", "magic extract")
+    if not lay.exists():
+        raise ToolError(f"magic extract: no netlist written (log {ext / (cell + '.ext.log')})")
+    ref = reference_netlist(cell, d / f"{cell}.ref.spice")
+    rpt = d / f"{cell}.lvs.txt"
+    js = d / f"{cell}.lvs.json"
+    for f in (rpt, js):
+        if f.exists():
+            f.unlink()
+    setup = TECH / "netgen/sky130A_setup.tcl"
+    if not setup.exists():
+        raise ToolError(f"netgen: kit setup not found: {setup}")
+    _run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}",
+          str(TECH / "netgen/sky130A_setup.tcl"), str(rpt), "-json"],
+         d, d / f"{cell}.netgen.log", tool="netgen")
+    if not rpt.exists():
+        raise ToolError(f"netgen: no report (log {d / (cell + '.netgen.log')})")
+    txt = rpt.read_text()
+    match = "Circuits match uniquely." in txt
+    prop = "Property errors were found." in txt
+    bad = {}
+    if js.exists():
+        data = json.loads(js.read_text())
+        for c in data if isinstance(data, list) else [data]:
+            for k in ("badnets", "badelements", "properties"):
+                if c.get(k):
+                    bad[k] = bad.get(k, 0) + len(c[k])
+    else:
+        raise ToolError(f"netgen: no JSON report ({js})")
+    ok = match and not prop and not bad
+    return Result("lvs", ok, {"match": match, "property_errors": prop, "bad": bad,
+                              "report": str(rpt)}, time.time() - t)
+
+
+def rules(cell="wta_cell", fault=None, out=None) -> Result:
+    from layout import rules as lr
+    t = time.time()
+    d = outdir(cell, out, fault)
+    missing = lr.check(d / f"{cell}.gds", [cell])
+    return Result("rules", not missing, {"missing_guard_ring": missing}, time.time() - t)
+
+
+STEPS = {"layout": layout, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "rules": rules}
+GROUPS = {"layout": ["layout"], "drc": ["drc_magic", "drc_klayout"], "lvs": ["lvs"],
+          "rules": ["rules"], "drc_magic": ["drc_magic"], "drc_klayout": ["drc_klayout"], "all": ["layout", "rules", "drc_magic", "drc_klayout", "lvs"]}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=sorted(GROUPS))
+    ap.add_argument("cell", nargs="?", default="wta_cell")
+    ap.add_argument("--fault", choices=cellgen.FAULTS)
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    ok = True
+    for s in GROUPS[a.step]:
+        try:
+            r = STEPS[s](a.cell, a.fault, a.out)
+        except ToolError as e:
+            print(f"{s}: TOOL FAILED: {e}", file=sys.stderr)
+            return 2
+        print(r.line(), flush=True)
+        ok &= r.ok
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Layout generators (Python writing Magic Tcl) and the layout rule script."""

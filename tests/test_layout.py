@@ -1,0 +1,112 @@
+"""Layout sign-off of the cells (wta_cell, lta_cell) and planted layout faults.
+
+Every layout is generated here from the generators into a temporary build
+directory; no GDS is committed. Needs magic, netgen, klayout and the sky130A kit.
+"""
+import shutil
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from adjudo import signoff
+from layout import rules
+
+pytestmark = pytest.mark.skipif(
+    any(shutil.which(t) is None for t in ("magic", "netgen", "klayout"))
+    or not Path(signoff.TECH).exists(),
+    reason="magic/netgen/klayout or the sky130A kit missing")
+
+CELLS = ["wta_cell", "lta_cell"]
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    return tmp_path_factory.mktemp("layout")
+
+
+def _layout(cell, out, fault=None):
+    r = signoff.layout(cell, fault, out)
+    assert r.ok, r.line()
+    return signoff.outdir(cell, out, fault) / f"{cell}.gds"
+
+
+@pytest.fixture(scope="module")
+def clean(out):
+    return {c: _layout(c, out) for c in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_magic_zero(cell, clean, out):
+    r = signoff.drc_magic(cell, None, out)
+    assert r.ok and r.detail["errors"] == 0, r.line()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_klayout_zero(cell, clean, out):
+    r = signoff.drc_klayout(cell, None, out)
+    assert r.ok and r.detail["errors"] == 0, r.line()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_match(cell, clean, out):
+    r = signoff.lvs(cell, None, out)
+    assert r.ok, r.line()
+    assert r.detail["match"] and not r.detail["property_errors"] and not r.detail["bad"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_guard_ring_present(cell, clean):
+    assert rules.check(clean[cell], [cell]) == []
+    assert rules.main([str(clean[cell]), cell]) == 0
+
+
+def test_rules_flag_open_ring(clean, tmp_path):
+    """A ring with one side cut open is not a guard ring (checks the rule, not just 'any tap')."""
+    lib = gdstk.read_gds(str(clean["wta_cell"]))
+    top = next(c for c in lib.cells if c.name == "wta_cell")
+    taps = [p for p in top.polygons if (p.layer, p.datatype) == rules.TAP]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    cut = gdstk.rectangle(((x0 + x1) / 2 - 1, y0 - 1), ((x0 + x1) / 2 + 1, y1 + 1))
+    opened = gdstk.boolean(taps, cut, "not", layer=rules.TAP[0], datatype=rules.TAP[1])
+    for p in taps:
+        top.remove(p)
+    top.add(*opened)
+    g = tmp_path / "open.gds"
+    lib.write_gds(str(g))
+    assert rules.check(g, ["wta_cell"]) == ["wta_cell"]
+
+
+# ---- planted faults, each generated from the generator
+def test_fault_no_guard(out):
+    g = _layout("wta_cell", out, "no_guard")
+    assert rules.main([str(g), "wta_cell"]) == 1
+    r = signoff.rules("wta_cell", "no_guard", out)
+    assert not r.ok and r.detail["missing_guard_ring"] == ["wta_cell"]
+
+
+def test_fault_spacing(out):
+    _layout("wta_cell", out, "spacing")
+    m = signoff.drc_magic("wta_cell", "spacing", out)
+    k = signoff.drc_klayout("wta_cell", "spacing", out)
+    assert not m.ok and any("met2.2" in w for w in m.detail["rules"]), m.line()
+    assert not k.ok and "m2.2" in k.detail["rules"], k.line()
+
+
+def test_fault_short(out):
+    _layout("wta_cell", out, "short")
+    r = signoff.lvs("wta_cell", "short", out)
+    assert not r.ok and not r.detail["match"], r.line()
+
+
+def test_fault_m1_narrow(out):
+    _layout("wta_cell", out, "m1_narrow")
+    r = signoff.lvs("wta_cell", "m1_narrow", out)
+    assert not r.ok and r.detail["property_errors"], r.line()
+
+
+def test_tool_failure_is_clear(out, monkeypatch):
+    monkeypatch.setattr(signoff, "TECH", Path("/nonexistent"))
+    with pytest.raises(signoff.ToolError, match="magic"):
+        signoff.drc_magic("wta_cell", None, out)

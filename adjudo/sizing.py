@@ -39,12 +39,12 @@ PAPER_WL = {
 # of I_D1 (the per-cell tail current, M1's current at balance): a number, or a key of `ratios` in
 # spec/sizing.yaml. vds is a magnitude; vbs is signed as for an nfet (reverse bias < 0) for both types,
 # the LUT's convention ('input': derived from the input level).
-# L rules: 'tail' (l_tail in sizing.yaml), 'offset'/'offset_mirror' (Pelgrom budget), a number, 'same:<dev>'.
+# L rules: 'knob:<dev>' (per array, l_rules in sizing.yaml), 'tail' (l_tail in sizing.yaml), 'offset'/'offset_mirror' (Pelgrom budget), a number, 'same:<dev>'.
 # W rules: 'lut' (from ID/W at the device's gm/ID and L), 'ratio:<dev>:<k>' (a mirror leg, k a number
 # or a key of `ratios`), as a designer draws mirrors from one unit.
 DEVICES = [
     # name  WTA model        LTA model        role                                     gmid     cur      vds   vbs      L                W
-    ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: body on its own source/CN)", "m1",   1.0,     0.6,  "input", "offset",        "lut"),
+    ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: body on its own source/CN)", "m1",   1.0,     0.6,  "input", "knob:m1",     "lut"),
     ("m6", "nfet_01v8",     "pfet_01v8",     "tail on CN (low-Vdsat: works at |VDS| ~ 0.05 V)", "other", 1.0, 0.1, 0.0,    "tail",          "lut"),
     ("m8", "nfet_01v8",     "pfet_01v8",     "bias diode VBN/VBP (takes IBIAS/8)",     "other", "diode", 0.6, 0.0,     "same:m6",       "ratio:m6:diode"),
     ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA)",              "other", "alpha", 0.9, 0.0,     "same:m6",       "ratio:m6:alpha"),
@@ -57,7 +57,7 @@ DEVICES = [
     ("m5", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, output side",                   "other", 1.0,    0.6,  -0.25,    "same:m4",       "ratio:m4:1"),
     ("mb1", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode-bias diode: VCP = VDD - VSG",   "vcp",   "diode",    0.9,  0.0,     4.0,             "lut"),
     ("ms1", "nfet_01v8",     "pfet_01v8_lvt", "steering input (gate OUT: small, its Cgs loads OUT)", "ms1", "steer", 0.6, -0.3, 0.5,         "lut"),
-    ("ms2", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror diode",                 "other", "steer", 0.6, 0.0,     1.0,             "lut"),
+    ("ms2", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror diode",                 "other", "steer", 0.6, 0.0,     "knob:ms2",      "lut"),
     ("ms3", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror output into CN",        "other", "steer", 0.9, 0.0,     "same:ms2",      "ratio:ms2:1"),
 ]
 
@@ -171,7 +171,9 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
                 d.vbs = -v   # LUT convention: reverse body bias is negative (nfet sense)
         else:
             d.vbs = float(vbs)
-        # channel length
+        # channel length ('knob:<dev>': per-array rule from l_rules in spec/sizing.yaml)
+        if isinstance(lrule, str) and lrule.startswith("knob:"):
+            lrule = inp["l_rules"][lrule[5:]][array]
         if isinstance(lrule, (int, float)):
             d.L, d.why_l = float(lrule), "fixed (cascode/steering: speed over gain)"
         elif lrule.startswith("same:"):

@@ -62,7 +62,7 @@ avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt
 ratios:
 # diode: the bias diode M8 (and the VCP/VCN branch) carries diode * I_D1, so IBIAS = 8 diode I_D1
 # (a 1:4 mirror into the tail saves ~0.75 I_D1 per cell for speed).
-  wta: {alpha: 0.35, steer: 3.4, keep: 0.0625, diode: 0.25}
+  wta: {alpha: 0.35, steer: 4.0, keep: 0.0625, diode: 0.25}
   lta: {alpha: 0.25, steer: 3.4, keep: 0.0625, diode: 0.25}
 # L of the tail mirror family (M6 tail, M7 sink, Ms4, Ms5, M8, MB2): long enough for low DIBL at
 # |VDS| ~ 0.05 V (CN at 0.5 V input for the WTA, 1.3 V for the LTA, ss/-40 C), short enough for area.
@@ -71,3 +71,11 @@ l_tail: {wta: 2.0, lta: 2.0}
 cl_mim: [7, 7]
 # L grid the sizing may choose from (um)
 l_grid: [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+# Per-array L rules (a number in um, or 'offset' for the Pelgrom rule). WTA M1 at L = 1 (and gm/ID 25,
+# W ~109 um): deeper weak inversion and less reverse-short-channel Vt lift give ~30-50 mV lower VGS at
+# ss/-40 C, so CN at 0.5 V input rises and the tail starves less. Ms2/Ms3 (steering mirror) at L = 2 in
+# the WTA: at L = 1 the lvt pfet mirror gained 1.3x (winner) to 3x (keep-alive) from DIBL at
+# VSD(Ms3) ~ 1.6 V, which over-steered at 0.5 V input (reports/steering.md).
+l_rules:
+  m1: {wta: 1.0, lta: offset}
+  ms2: {wta: 2.0, lta: 1.0}

@@ -1,3 +1,52 @@
+# Steering: update (helper, WTA M1 L = 1, steering mirror L = 2, s = 4.0)
+
+**Changed.** WTA M1 L 0.35 -> 1.0 (W 61 -> 109 um at gm/ID 25) and WTA Ms2/Ms3 L 1 -> 2. These are per-array
+`l_rules` in spec/sizing.yaml, read by the new `knob:<dev>` L rule in adjudo/sizing.py. The WTA steering tail
+s goes from 3.4 to 4.0; alpha stays 0.35. The LTA is unchanged (its sizes are bit-identical).
+
+**Why the WTA failed at 0.5 V (operating points, scratch build/scratch/w/op.py):**
+- ff/125: the tail is saturated (CN 0.21 V, x = 0.97). The over-steering comes from the lvt pfet
+  Ms2/Ms3 mirror at L = 1. DIBL at VSD(Ms3) ~ 1.6 V against the diode's 0.27 V gives it a gain of 1.31
+  (34.4 uA out of CN for Ms4 = 26.2 uA). Each loser's keep-alive comes out 3x (1.45 uA for 0.48 uA): its
+  Ms2 diode sits at VSG = 43 mV, below 4 UT. Only 17.4 of the 62 uA of tail current was left for the
+  M1s: winner 2.70 uA, sink 2.94 uA. The winner then sits at the clamp, 0.83 V, just under VM.
+- ss/-40: CN is 0.023 V, so the tail delivers x = 0.55 (4.4 of 8 uA). Ms4 is also out of saturation,
+  with SN1 at 0.012 V.
+- The 1-LSB decision is a current comparison, I_M1 against alpha I. The winner-to-loser ratio is fixed
+  by the step: exp(LSB / n UT), 1.28 at 125 C and about 1.6 at -40 C. So the current R left for the
+  M1s must lie in [alpha (7 + r) / r, alpha (7 + r)], a window of only +-12 % at 125 C.
+- M1 at L = 1 raises CN at ss/-40 by about 50 mV (less reverse-short-channel Vt, deeper weak
+  inversion). L = 2 on the mirror removes most of the gain error. After both changes every WTA 1-LSB
+  pattern passes at the short corners for s = 4.0. For s 3.4-4.0 it passed at alpha 0.35; s = 4.3,
+  or alpha 0.45, fails at 0.5 V.
+
+**Ties remain unsolved.** Exact ties stay in the symmetric state: the simulator never breaks the
+symmetry. Each tied OUT settles where its Ms1 steers (T - R)/k, at V(SN) + VGS(Ms1). Measured,
+that level spans 0.04 V to 1.03 V over the patterns and corners, and VM is 0.76-0.84 V. With the
+small Ms1, a 25 uA diode needs VGS = 0.68 V at ss/-40; with lvt, W x4 it is 0.63 V. Neither has
+margin. The failures move erratically with s:
+
+| s (alpha 0.35) | WTA 1-LSB fails | WTA tie patterns failing (tt, ss/-40, ff/125) |
+|---|---|---|
+| 3.4 | 0 (tt 1.29 V delay 5.9 us) | 8 |
+| 3.7 | 0 | 12 |
+| 4.0 | 0 | 3 (tt tie2_exact 0.9; ss tie3_exact 0.9; ff tie2_exact 1.3) |
+| 4.3 | 1 (ff/125 0.5 V) | 11 |
+| 4.6 | 3 (0.5 V, all corners) | 4 |
+| 4.0, Ms1 nfet_01v8_lvt | 1 (ss/-40 0.5 V) | 3 |
+
+Short form at the shipped point (build/scratch/res_final): every row PASSes except three.
+- WTA ties_multiple_winners: 2 / 3 / 2 at tt/27, ss/-40, ff/125.
+- LTA delay_1lsb at ff/125: 1.92 us (LTA unchanged).
+- WTA figures: delay_1lsb 480 / 369 / 746 ns; power 31.9 / 31.3 / 32.2 uW per cell; offset sigma 2.31 mV; MC 2-LSB 1.0.
+
+Next: make the symmetric tie state sit well below VM. Two ways were not tried. One: give Ms1 a
+threshold-shifted clamp, such as a diode-connected device in series at its source, so the tie clamp
+is near 0.4 V. Two: add real hysteresis, a cross-coupled pull-down on OUT. The x-tracking bias (idea
+a) was not built.
+
+---
+
 # Steering window (Ms4 = s x tail, sink M7 = alpha x tail): WORK IN PROGRESS, no clean window yet
 
 Scratch measurements (build/scratch/h.py, grid.py). This page is not a sign-off. The official benches are in adjudo/benches/.

@@ -43,8 +43,8 @@ arrays: size                                  ## short form of every array bench
 arrays-full: size                             ## full form: ss/tt/ff x -40/27/125 + sf/fs
 	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (full)"; $(PY) -m adjudo.benches.$$b --form full || exit 1; done
 
-BIAS_BENCHES := startup trim offstate refcurve
-bias: size                                    ## short form of the bias benches (start-up, trim, off-state, line/temperature)
+BIAS_BENCHES := startup trim offstate refcurve core_startup core_step sequence
+bias: size                                    ## short form of the bias and core benches (start-up, trim, off-state, line/temperature, core decision, duty cycle)
 	@for b in $(BIAS_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || exit 1; done
 
 bias-full: size
@@ -56,7 +56,7 @@ mc500: size                                   ## 500-run Monte Carlo at 2 LSB (p
 check: $(STAMP)                               ## hold build/results/*.json against spec/spec.yaml
 	$(PY) -m adjudo.spec --form short
 
-CELLS := wta_cell lta_cell
+CELLS := wta_cell lta_cell wta8 lta8
 layout: size                                  ## Magic layout of the cells (Python writes Magic Tcl) -> build/layout/
 	@for c in $(CELLS); do $(PY) -m adjudo.signoff layout $$c || exit 1; done
 
@@ -69,7 +69,7 @@ drc: layout                                   ## Magic drc(full) and KLayout sky
 lvs: layout                                   ## netgen LVS against design/ (match, pins, no property errors)
 	@for c in $(CELLS); do $(PY) -m adjudo.signoff lvs $$c || exit 1; done
 
-signoff-cells: rules drc lvs                  ## cell-level sign-off (the core top, PEX and post-layout benches: issue 5)
+signoff-cells: rules drc lvs                  ## cell- and array-level sign-off (the core top, PEX and post-layout benches: issue 5)
 
 verdict: $(STAMP)                             ## the spec table at the end of `make`: prints FAIL rows, does not stop the flow
 	@$(PY) -m adjudo.spec --form short || echo "== the specification table above has FAIL or MISSING rows (make check exits non-zero on them; open ones: tests/cases/known_failures.yaml)"

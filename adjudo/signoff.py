@@ -5,6 +5,7 @@ CLI (from the repository root, PDK_ROOT=/opt/pdk):
   python -m adjudo.signoff drc    [CELL] [--fault F]      # both decks, zero errors each
   python -m adjudo.signoff lvs    [CELL] [--fault F]
   python -m adjudo.signoff all    [CELL]                  # layout, rules, drc, lvs
+CELL: wta_cell, lta_cell (layout/cellgen.py) or the arrays wta8, lta8 (layout/arraygen.py).
 Exit 0 = pass, 1 = check failed, 2 = a tool failed (message names the tool and its log).
 Everything is written under build/layout/<cell>/ (or <--out>/<cell>/).
 """
@@ -23,7 +24,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from layout import cellgen  # noqa: E402
+from layout import arraygen, cellgen  # noqa: E402
 from layout.netlist import reference_netlist  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -79,7 +80,8 @@ def _magic(tcl: Path, cwd: Path, log: Path, tool: str):
 def layout(cell="wta_cell", fault=None, out=None) -> Result:
     t = time.time()
     try:
-        b = cellgen.build(cell, outdir(cell, out, fault), fault)
+        gen = arraygen if cell in arraygen.ARRAYS else cellgen
+        b = gen.build(cell, outdir(cell, out, fault), fault)
     except RuntimeError as e:
         raise ToolError(f"magic (layout): {e}")
     return Result("layout", b.gds.exists(), {"gds": str(b.gds), **b.times}, time.time() - t)
@@ -166,7 +168,10 @@ quit -noprompt
     _magic(tcl, ext, ext / f"{cell}.ext.log", "magic extract")
     if not lay.exists():
         raise ToolError(f"magic extract: no netlist written (log {ext / (cell + '.ext.log')})")
-    ref = reference_netlist(cell, d / f"{cell}.ref.spice")
+    if cell in arraygen.ARRAYS:   # flat reference of the array and its cells (+ tie-off dummies)
+        ref = arraygen.reference_netlist(cell, d / f"{cell}.ref.spice")
+    else:
+        ref = reference_netlist(cell, d / f"{cell}.ref.spice")
     rpt = d / f"{cell}.lvs.txt"
     js = d / f"{cell}.lvs.json"
     for f in (rpt, js):

@@ -172,6 +172,72 @@ class Built:
     times: dict[str, float] = field(default_factory=dict)
 
 
+def place_device(t: "Tcl", d: Device, g: DevGeom, cursor: int, oy: int, gap: int,
+                 inst: str | None = None):
+    """Place one generated device with its left edge at `cursor` (row origin y `oy`),
+    strap sources/drains on met2, gate on met1, and bring G/S/D/B up to met3 stubs.
+    Returns (stubs, next cursor, top y, bottom y)."""
+    xG_rel = g.guard_x0 - u(1.6)
+    left = min(g.ext[0], xG_rel - u(0.19))
+    right = max(g.ext[2], g.guard_x1 + u(0.8) + u(0.19))
+    ox = cursor - left
+    cursor = ox + right + gap
+    # place: getcell puts the FIXED_BBOX lower-left at the box lower-left
+    t.box(ox + g.fbbox[0], oy + g.fbbox[1], ox + g.fbbox[0], oy + g.fbbox[1])
+    t(f"getcell {g.cell}")
+    t(f"identify {inst or d.name}")
+    fx = [ox + f[0] for f in g.fingers]
+    fy0 = oy + max(f[1] for f in g.fingers)
+    fy1 = oy + min(f[2] for f in g.fingers)
+    yS = fy1 - u(0.45)
+    yD = fy0 + u(0.45)
+    xS = ox + g.guard_x0 - u(0.8)
+    xG = ox + xG_rel
+    xD = ox + g.guard_x1 + u(0.8)
+    xB = ox + g.guard_rx
+    yB = oy + g.guard_by
+    s_f = fx[0::2]
+    d_f = fx[1::2]
+    h = u(0.19)
+    narrow = yS - yD < u(0.6)
+    if narrow:
+        # finger too short for two straps (one finger only): take source and drain
+        # down on met2 columns below the device's tap ring, stubs rise from there
+        if len(fx) != 2:
+            raise ValueError(f"{d.name}: finger too short for straps")
+        ym = (fy0 + fy1) // 2
+        yb = oy + g.guard_by - u(1.2)
+        for xf, xo in ((s_f[0], xS), (d_f[0], xD)):   # L-shaped met2: down, then out of the ring
+            t.via1(xf, ym)
+            t.paint("metal2", xf - h, yb - h, xf + h, ym)
+            t.paint("metal2", min(xf, xo) - h, yb - h, max(xf, xo) + h, yb + h)
+            t.via2(xo, yb)
+        yS = yD = yb
+    else:
+        for x in s_f:
+            t.via1(x, yS)
+        for x in d_f:
+            t.via1(x, yD)
+        t.paint("metal2", xS - h, yS - h, max(s_f) + h, yS + h)
+        t.paint("metal2", min(d_f) - h, yD - h, xD + h, yD + h)
+        t.via2(xS, yS)
+        t.via2(xD, yD)
+    # gate: met1 bar over the top row of gate pads, out to the left stub
+    gx0, gy0, gx1, gy1 = (ox + g.gate[0], oy + g.gate[1], ox + g.gate[2], oy + g.gate[3])
+    yG = (gy0 + gy1) // 2
+    t.paint("metal1", xG - h, gy0, gx1, gy1)
+    t.via1(xG, yG)
+    t.via2(xG, yG)
+    # bulk: on the device's own tap ring (bottom-right corner)
+    t.viali(xB, yB)
+    t.via1(xB, yB)
+    t.via2(xB, yB)
+    stubs = [Stub(d.g, xG, yG), Stub(d.s, xS, yS), Stub(d.d, xD, yD), Stub(d.b, xB, yB)]
+    bot = oy + g.ext[1] if not narrow else min(oy + g.ext[1], yb - u(0.4))
+    return stubs, cursor, oy + g.ext[3], bot
+
+
+
 def build(cell: str = "wta_cell", out: Path | None = None, fault: str | None = None,
           netlist: Path | None = None) -> Built:
     if fault not in (None, *FAULTS):
@@ -191,9 +257,6 @@ def build(cell: str = "wta_cell", out: Path | None = None, fault: str | None = N
     t = Tcl()
     t("set outdir [pwd]")
     for d in devs:
-        for side_min in (1.2,):
-            if d.wf < side_min + 0.3:
-                raise ValueError(f"{cell}/{d.name}: finger width {d.wf} um too narrow for two met2 straps")
         t(f"load scr_{d.name}")
         t("box 0um 0um 0um 0um")
         t(f"magic::gencell sky130::{d.model} {d.name} {gencell_args(d, fault)}")
@@ -222,53 +285,10 @@ def build(cell: str = "wta_cell", out: Path | None = None, fault: str | None = N
     bot_y = 10 ** 9
     GAP = u(0.6)
     for d in devs:
-        g = geoms[d.name]
-        xG_rel = g.guard_x0 - u(1.6)
-        left = min(g.ext[0], xG_rel - u(0.19))
-        right = max(g.ext[2], g.guard_x1 + u(0.8) + u(0.19))
-        ox = cursor - left
-        cursor = ox + right + GAP
-        oy = 0
-        # place: getcell puts the FIXED_BBOX lower-left at the box lower-left
-        t.box(ox + g.fbbox[0], oy + g.fbbox[1], ox + g.fbbox[0], oy + g.fbbox[1])
-        t(f"getcell {g.cell}")
-        t(f"identify {d.name}")
-        top_y = max(top_y, oy + g.ext[3])
-        bot_y = min(bot_y, oy + g.ext[1])
-        fx = [ox + f[0] for f in g.fingers]
-        fy0 = oy + max(f[1] for f in g.fingers)
-        fy1 = oy + min(f[2] for f in g.fingers)
-        yS = fy1 - u(0.45)
-        yD = fy0 + u(0.45)
-        if yS - yD < u(0.6):
-            raise ValueError(f"{d.name}: finger too short for straps")
-        xS = ox + g.guard_x0 - u(0.8)
-        xG = ox + xG_rel
-        xD = ox + g.guard_x1 + u(0.8)
-        xB = ox + g.guard_rx
-        yB = oy + g.guard_by
-        s_f = fx[0::2]
-        d_f = fx[1::2]
-        for x in s_f:
-            t.via1(x, yS)
-        for x in d_f:
-            t.via1(x, yD)
-        h = u(0.19)
-        t.paint("metal2", xS - h, yS - h, max(s_f) + h, yS + h)
-        t.paint("metal2", min(d_f) - h, yD - h, xD + h, yD + h)
-        t.via2(xS, yS)
-        t.via2(xD, yD)
-        # gate: met1 bar over the top row of gate pads, out to the left stub
-        gx0, gy0, gx1, gy1 = (ox + g.gate[0], oy + g.gate[1], ox + g.gate[2], oy + g.gate[3])
-        yG = (gy0 + gy1) // 2
-        t.paint("metal1", xG - h, gy0, gx1, gy1)
-        t.via1(xG, yG)
-        t.via2(xG, yG)
-        # bulk: on the device's own tap ring (bottom-right corner)
-        t.viali(xB, yB)
-        t.via1(xB, yB)
-        t.via2(xB, yB)
-        stubs += [Stub(d.g, xG, yG), Stub(d.s, xS, yS), Stub(d.d, xD, yD), Stub(d.b, xB, yB)]
+        st, cursor, top, bot = place_device(t, d, geoms[d.name], cursor, 0, GAP)
+        stubs += st
+        top_y = max(top_y, top)
+        bot_y = min(bot_y, bot)
     x_lo = -u(1.5)
     x_hi = cursor + u(1.0)
 

@@ -117,3 +117,78 @@ def reference_netlist(name: str, out: Path, path: Path | None = None) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+@dataclass
+class Cap:
+    name: str          # CL1 ...
+    c0: str            # top plate (met4)
+    c1: str            # bottom plate (met3)
+    model: str
+    w: float
+    l: float
+
+
+@dataclass
+class Inst:
+    name: str          # C1 ...
+    cell: str          # wta_cell ...
+    nodes: list[str]
+
+
+def read_array(name: str, path: Path | None = None, params: dict[str, float] | None = None):
+    """Return (ports, [Inst], [Device], [Cap]) of an array subckt (cells + own devices + MiM caps)."""
+    path = path or DESIGN / f"{name}.spice"
+    params = read_params() if params is None else params
+    ports = None
+    insts: list[Inst] = []
+    caps: list[Cap] = []
+    fets: list[str] = []
+    for ln in _lines(path.read_text()):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            ports = tok[2:]
+            continue
+        if ports is None:
+            continue
+        if tok[0].lower() == ".ends":
+            break
+        if tok[0][0].upper() != "X":
+            raise ValueError(f"{name}: element not supported by the array generator: {ln}")
+        if "sky130_fd_pr__cap_mim" in ln:
+            kv = {k.upper(): v for k, v in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", " ".join(tok[4:]))}
+            caps.append(Cap(tok[0][1:], tok[1], tok[2], tok[3], _value(kv["W"], params), _value(kv["L"], params)))
+        elif "sky130_fd_pr__" in ln:
+            fets.append(ln)
+        else:
+            kv_free = [x for x in tok[1:] if "=" not in x]
+            insts.append(Inst(tok[0][1:], kv_free[-1], kv_free[:-1]))
+    if ports is None:
+        raise KeyError(f"subckt {name} not found in {path}")
+    # the array's own transistors: reuse the subckt reader on a one-subckt text
+    devs: list[Device] = []
+    if fets:
+        tmp = "\n".join([f".subckt __own {' '.join(ports)}", *fets, ".ends"])
+        import tempfile
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as f:
+            f.write(tmp)
+        try:
+            devs = read_subckt("__own", Path(f.name), params)[1]
+        finally:
+            Path(f.name).unlink()
+    return ports, insts, devs, caps
+
+
+def flatten_array(name: str, path: Path | None = None):
+    """Flatten an array: returns (ports, {cell_index: [Device with array nets]}, own devices, caps).
+    Cell-internal nets become <net>_<i> (i = instance number, 1-based order of the netlist)."""
+    ports, insts, own, caps = read_array(name, path)
+    cells: dict[int, list[Device]] = {}
+    for i, inst in enumerate(insts, 1):
+        cports, cdevs = read_subckt(inst.cell)
+        if len(cports) != len(inst.nodes):
+            raise ValueError(f"{name}/{inst.name}: {len(inst.nodes)} nodes for {len(cports)} ports of {inst.cell}")
+        m = dict(zip(cports, inst.nodes))
+        f = lambda n: m.get(n, f"{n}_{i}")  # noqa: E731
+        cells[i] = [Device(d.name, f(d.d), f(d.g), f(d.s), f(d.b), d.model, d.w, d.l, d.nf) for d in cdevs]
+    return ports, cells, own, caps

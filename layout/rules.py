@@ -6,6 +6,11 @@ reach the block's devices (the bounding box of its device instances, grown by
 0.1 um). Device-level tap rings inside the gencell devices do not count, only
 the block's own top-level tap shapes are used.
 
+Blocks: the cells (wta_cell, lta_cell) and the arrays (wta8, lta8) are each checked
+as one block: for an array the devices are all its top-level instances (transistors,
+dummies and the MiM load caps), so one ring must enclose the whole array; the
+cells' or devices' own rings inside it do not count.
+
 Usage: python -m layout.rules GDS [CELL ...]     (default cell: the GDS top cell)
 Exit 1 naming each block without a closed guard ring; 0 when all have one.
 """

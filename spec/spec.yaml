@@ -83,7 +83,7 @@ rows:
     unit: s
     kind: max
     condition: every form corner including ss/-40 C, supply ramps 1 ns .. 100 us measured from the end of the ramp
-    bench: startup
+    bench: core_startup
     reason: confirmed by hand analysis (start-up kick plus bias settling plus one decision)
   - id: i_off
     blocks: [core]

@@ -57,9 +57,10 @@ def test_startup_open_fault_dead_at_ss_m40(tmp_path):
 
 def test_pd_off_current_tt27(tmp_path):
     offstate.run(_args(offstate, tmp_path, "--corners", "tt/27"))
-    r = _recs(tmp_path, "offstate", "i_off")[("tt", 27.0)]
-    assert r["block"] == "core" and "bias only" in r["note"]
+    r = _recs(tmp_path, "offstate", "i_off_bias")[("tt", 27.0)]
+    assert r["block"] == "bias" and "bias only" in r["note"]
     assert r["value"] < 50e-9
+    # i_off (block core) is now the whole core: tests/test_core.py
 
 
 def test_refcurve_short_runs(tmp_path):

@@ -110,3 +110,55 @@ def test_tool_failure_is_clear(out, monkeypatch):
     monkeypatch.setattr(signoff, "TECH", Path("/nonexistent"))
     with pytest.raises(signoff.ToolError, match="magic"):
         signoff.drc_magic("wta_cell", None, out)
+
+
+# ---- arrays (wta8, lta8): eight cells, steering, bias branch, MiM loads, matched rows, guard ring
+ARRAYS = ["wta8", "lta8"]
+
+
+@pytest.fixture(scope="module")
+def arrays(out):
+    return {a: _layout(a, out) for a in ARRAYS}
+
+
+@pytest.mark.parametrize("arr", ARRAYS)
+def test_array_drc_zero(arr, arrays, out):
+    m = signoff.drc_magic(arr, None, out)
+    k = signoff.drc_klayout(arr, None, out)
+    assert m.ok and m.detail["errors"] == 0, m.line()
+    assert k.ok and k.detail["errors"] == 0, k.line()
+
+
+@pytest.mark.parametrize("arr", ARRAYS)
+def test_array_lvs_match(arr, arrays, out):
+    r = signoff.lvs(arr, None, out)
+    assert r.ok, r.line()
+    assert r.detail["match"] and not r.detail["property_errors"] and not r.detail["bad"]
+    txt = Path(r.detail["report"]).read_text()
+    # flat: no black box of our own cells on either side
+    assert "wta_cell" not in txt and "lta_cell" not in txt
+
+
+@pytest.mark.parametrize("arr", ARRAYS)
+def test_array_guard_ring(arr, arrays, out):
+    assert rules.check(arrays[arr], [arr]) == []
+    assert signoff.rules(arr, None, out).ok
+
+
+def test_array_m1_common_centroid():
+    """M1 halves of the eight cells in one row ABCDEFGH HGFEDCBA with dummies at both ends."""
+    from layout import arraygen
+    for arr in ARRAYS:
+        _, rows, _, _, dums = arraygen.plan(arr)
+        names = [n for n, _ in rows[0]]
+        assert names[0].startswith("DUM") and names[-1].startswith("DUM")
+        cells = [n.split("_")[0] for n in names[1:-1]]
+        assert cells == cells[::-1] and sorted(set(cells)) == [f"C{i}" for i in range(1, 9)]
+        assert all(d.d == d.g == d.s == d.b for d in dums)
+
+
+def test_array_fault_no_guard(out):
+    g = _layout("wta8", out, "no_guard")
+    assert rules.main([str(g), "wta8"]) == 1
+    r = signoff.rules("wta8", "no_guard", out)
+    assert not r.ok and r.detail["missing_guard_ring"] == ["wta8"]

@@ -1,0 +1,139 @@
+"""Shared machinery of the core-level benches (issue 4): core_startup, core_step, sequence, offstate.
+
+The device under test is design/adjudo_core.spice (`adjudo_core VDD VSS PD T0 T1 T2 IN1..IN8
+WOUT1..WOUT8 LOUT1..LOUT8 STB`), included as it is (its own relative includes), or, with a planted
+fault, a copy under build/variants/<fault>/ whose includes point at design/ except the faulted
+file (biasdeck's `startup_open`: bias.spice with the start-up kick opened).
+
+Instruments (ideal, bench-top): the supply VDD, PD, STB, trim bits (1.8 V logic following VDD) and
+the eight input sources. The WOUT/LOUT pins are rail-to-rail: a pin is judged high above 90 % and
+low below 10 % of the supply (the restoring buffers' own threshold is ~0.81 V, design/restore.spice).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import env
+from ..ngspice import SimError
+from . import biasdeck as B
+from . import common as C
+
+CORE = env.DESIGN / "adjudo_core.spice"
+TEMPLATE = env.BENCHES / "core.sp"
+VDD = 1.8
+VIN = 0.9
+LSB = C.LSB
+HI, LO = 0.9, 0.1      # fractions of VDD for a valid logic level at the pins
+FAULTS = B.FAULTS
+
+
+def core_file(fault: str | None) -> Path:
+    if not fault:
+        return CORE
+    if fault not in FAULTS:
+        raise SimError(f"unknown core fault {fault!r} ({' | '.join(FAULTS)})")
+    text = CORE.read_text()
+    bias = B.bias_file(fault)
+
+    def inc(m):
+        name = m.group(1)
+        p = bias if name == "bias.spice" else (CORE.parent / name).resolve()
+        return f'.include "{p}"'
+    new, n = re.subn(r'^\.include\s+"([^"]+)"', inc, text, flags=re.M | re.I)
+    if "bias.spice" not in text or n == 0:
+        raise SimError("adjudo_core.spice does not include bias.spice")
+    d = env.BUILD / "variants" / fault
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / "adjudo_core.spice"
+    new = f"* planted fault {fault}: copy of {CORE} with the faulted bias\n" + new
+    if not out.is_file() or out.read_text() != new:
+        out.write_text(new)
+    return out
+
+
+def netlist(fault: str | None) -> str:
+    return f'.include "{core_file(fault)}"'
+
+
+def pattern(win: int, lose: int, dv: float = LSB, level: float = VIN) -> list[float]:
+    """Inputs at `level`, input `win` (0-based) dv above, input `lose` dv below."""
+    v = [level] * 8
+    v[win] = level + dv
+    v[lose] = level - dv
+    return v
+
+
+def sources(before: list[float], after: list[float] | None = None, t_step: float = 0.0,
+            code: int = B.NOMINAL_CODE, vdd_node: str = "vdd") -> str:
+    L = []
+    b = B.code_bits(code)
+    for i in range(3):
+        L.append(f"ET{i} t{i} 0 {vdd_node} 0 {b[i]}")
+    for i in range(8):
+        v0 = before[i]
+        v1 = v0 if after is None else after[i]
+        if abs(v1 - v0) < 1e-12:
+            L.append(f"VI{i + 1} in{i + 1} 0 {v0:.6f}")
+        else:
+            L.append(f"VI{i + 1} in{i + 1} 0 PWL(0 {v0:.6f} {t_step:.6g} {v0:.6f} {t_step + C.T_EDGE:.6g} {v1:.6f})")
+    return "\n".join(L)
+
+
+def dut(tag: str = "core") -> str:
+    ins = " ".join(f"in{i}" for i in range(1, 9))
+    w = " ".join(f"wout{i}" for i in range(1, 9))
+    lo = " ".join(f"lout{i}" for i in range(1, 9))
+    return f"X{tag} vdd 0 pd t0 t1 t2 {ins} {w} {lo} stb adjudo_core"
+
+
+PINS = [f"wout{i}" for i in range(1, 9)] + [f"lout{i}" for i in range(1, 9)]
+ANALOG = [f"xcore.wa{i}" for i in range(1, 9)] + [f"xcore.la{i}" for i in range(1, 9)]
+
+
+def deck(fault, *, vddpwl: str, pdpwl: str, stbpwl: str, srcs: str, tstop: float, tmax: float,
+         meas: str = "", analog: bool = True) -> str:
+    vecs = ["v(vdd)", "i(vdd)"] + [f"v({p})" for p in PINS] + ([f"v({n})" for n in ANALOG] if analog else [])
+    return C.fill(TEMPLATE, NETLIST=netlist(fault), VDDPWL=vddpwl, PDPWL=pdpwl, STBPWL=stbpwl,
+                  SOURCES=srcs, DUT=dut(), SAVE=" ".join(vecs[2:]), TSTEP="5n", TSTOP=f"{tstop:.6g}",
+                  TMAX=f"{tmax:.3g}", VECTORS=" ".join(vecs), MEAS=meas)
+
+
+def read(workdir: Path, analog: bool = True) -> dict:
+    n = 2 + 16 + (16 if analog else 0)
+    d = B.read_table(Path(workdir) / "waves.dat", n)
+    out = dict(t=d[:, 0], vdd=d[:, 1], idd=d[:, 2], w=d[:, 3:11].T, l=d[:, 11:19].T)
+    if analog:
+        out.update(wa=d[:, 19:27].T, la=d[:, 27:35].T)
+    return out
+
+
+def valid_mask(w: dict, win: int, lose: int) -> np.ndarray:
+    """Per time point: the right WOUT high alone and the right LOUT low alone (90 % / 10 % of VDD)."""
+    vdd = np.maximum(w["vdd"], 1e-3)
+    hi, lo = HI * vdd, LO * vdd
+    ok = np.ones_like(w["t"], dtype=bool)
+    for i in range(8):
+        ok &= (w["w"][i] > hi) if i == win else (w["w"][i] < lo)
+        ok &= (w["l"][i] < lo) if i == lose else (w["l"][i] > hi)
+    return ok & (w["vdd"] > 0.95 * VDD)
+
+
+def t_valid(w: dict, win: int, lose: int, t0: float) -> float | None:
+    """Time after t0 from which the decision is valid and stays so to the end; None if not valid at the end."""
+    ok = valid_mask(w, win, lose)
+    if not ok[-1]:
+        return None
+    bad = np.nonzero((~ok) & (w["t"] >= t0))[0]
+    if len(bad) == 0:
+        return 0.0
+    i = bad[-1] + 1
+    return float(max(0.0, w["t"][i] - t0))
+
+
+def decided(w: dict, idx: int = -1) -> tuple[list[int], list[int]]:
+    """(high WOUT indices, low LOUT indices) at sample idx, against VDD/2."""
+    h = 0.5 * w["vdd"][idx]
+    return ([i for i in range(8) if w["w"][i][idx] > h], [i for i in range(8) if w["l"][i][idx] < h])

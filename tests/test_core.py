@@ -1,0 +1,79 @@
+"""The core (issue 4 items 3-5): short benches run, power-up decision in time, planted start-up fault
+fails it, off-state current of the whole core, the latch holds with PD high."""
+import json
+
+from adjudo import env
+from adjudo.benches import core_startup, core_step, offstate, sequence
+from adjudo.benches import biasdeck as B
+
+SHORT = [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
+LIMIT = 5e-6
+
+
+def _args(mod, tmp, *extra):
+    a = core_startup.arg_parser(mod.__doc__).parse_args(["--results", str(tmp), "--no-plots", *extra])
+    a.blocks = ["core"]
+    return a
+
+
+def _recs(tmp, bench, row):
+    d = json.loads((tmp / f"{bench}.json").read_text())
+    return {(r["corner"], r["temp"]): r for r in d["records"] if r["row"] == row}
+
+
+def test_core_file_ports():
+    text = (env.DESIGN / "adjudo_core.spice").read_text()
+    line = [ln for ln in text.splitlines() if ln.lower().startswith(".subckt adjudo_core")][0]
+    pins = line.split()[2:]
+    want = (["VDD", "VSS", "PD", "T0", "T1", "T2"] + [f"IN{i}" for i in range(1, 9)]
+            + [f"WOUT{i}" for i in range(1, 9)] + [f"LOUT{i}" for i in range(1, 9)] + ["STB"])
+    assert pins == want
+    # self-contained by relative includes, no kit standard cells
+    incs = [ln for ln in text.splitlines() if ln.lower().startswith(".include")]
+    assert incs and all("/" not in ln for ln in incs)
+    for f in ("adjudo_core", "restore", "latch"):
+        assert "sky130_fd_sc" not in (env.DESIGN / f"{f}.spice").read_text()
+
+
+def test_core_startup_short_valid_in_time(tmp_path):
+    recs, ok = core_startup.run(_args(core_startup, tmp_path))
+    assert ok
+    tv = _recs(tmp_path, "core_startup", "t_valid_powerup")
+    for k in SHORT:
+        assert tv[k]["block"] == "core"
+        assert tv[k]["value"] < LIMIT, (k, tv[k]["value"])
+
+
+def test_core_startup_open_fault_fails_ss_m40(tmp_path):
+    a = _args(core_startup, tmp_path, "--fault", "startup_open", "--corners", "ss/-40")
+    recs, ok = core_startup.run(a)
+    assert not ok
+    assert _recs(tmp_path, "core_startup", "t_valid_powerup")[("ss", -40.0)]["value"] > LIMIT
+    assert "XMSK PG " in (env.DESIGN / "bias.spice").read_text()
+
+
+def test_core_step_short(tmp_path):
+    core_step.run(_args(core_step, tmp_path))
+    ok = _recs(tmp_path, "core_step", "core_lsb_correct")
+    d = _recs(tmp_path, "core_step", "core_delay_1lsb")
+    for k in SHORT:
+        assert ok[k]["value"] == 1.0, (k, ok[k]["note"])
+        assert 0 < d[k]["value"] < 5e-6
+
+
+def test_sequence_latch_holds_with_pd_high(tmp_path):
+    sequence.run(_args(sequence, tmp_path))
+    hold = _recs(tmp_path, "sequence", "latch_hold_ok")
+    e = _recs(tmp_path, "sequence", "energy_per_decision")
+    for k in SHORT:
+        assert hold[k]["value"] == 1.0, (k, hold[k]["note"])
+        assert 0 < e[k]["value"] < 1e-8
+
+
+def test_core_off_current_tt27(tmp_path):
+    a = B.arg_parser(offstate.__doc__).parse_args(["--results", str(tmp_path), "--no-plots", "--corners", "tt/27"])
+    a.blocks = ["bias"]
+    offstate.run(a)
+    r = _recs(tmp_path, "offstate", "i_off")[("tt", 27.0)]
+    assert r["block"] == "core" and "whole core" in r["note"]
+    assert r["value"] < 50e-9

@@ -224,3 +224,86 @@ all four cases (ramp 1 ns, 1 us, 100 us, PD release); `bias_started` = 0, each c
   gmin/source stepping): every on-state bench is a transient from zero; only the off state uses `op`.
 - Off current rises to 48 nA at tt/125 and 227 nA at ff/125 (junction/sub-threshold leakage of the wide mirrors); the
   row is judged at tt/27 only (0.34 nA).
+
+## The core and the duty cycle
+
+`design/adjudo_core.spice`: `adjudo_core VDD VSS PD T0 T1 T2 IN1..IN8 WOUT1..WOUT8 LOUT1..LOUT8 STB`
+(issue order, then STB; STB high = latches transparent, low = hold). The core holds bias, wta8, lta8, 16 restoring buffers
+(`design/restore.spice`: NOR2(IN, PD) then an inverter; the threshold VM is 0.81 V at tt/ss/ff 27 C, found by a DC sweep; PD high cuts the
+series pull-up so a floating array output draws no crowbar current) and 16 transmission-gate D-latches (`design/latch.spice`,
+powered from VDD only). The analog array outputs are nets WA1..8 and LA1..8 (from a bench: `xcore.wa1`). The core also adds PD clamps on the arrays'
+bias pins (IBW to VSS, IBL to VDD). Without them the hold current decays through the bias diodes for tens of us (1.8 uA, 5 to 20 us after PD).
+Benches: `core_startup`, `core_step`, `sequence`, `offstate` (now the whole core); inputs 0.9 V with IN3 +1 LSB and IN6 -1 LSB, code 4,
+valid = right WOUT > 90 % VDD alone and right LOUT < 10 % VDD alone, staying so. Figures below were taken with the arrays/sizes at HEAD
+(the array re-sizing in progress in the working tree was not included; see the last point).
+
+### t_valid_powerup (block core, us after the ramp end / PD release; full form)
+
+| corner | T (C) | ramp 1 ns | ramp 1 us | ramp 100 us | PD release | worst |
+|---|---|---|---|---|---|---|
+| tt | 27 | 0.868 | 0.652 | 0.000 | 0.818 | 0.868 |
+| tt | -40 | 0.997 | 0.881 | 0.000 | 0.945 | 0.997 |
+| tt | 125 | 0.920 | 0.668 | 0.000 | 0.881 | 0.920 |
+| ss | 27 | 0.959 | 0.709 | 0.000 | 0.902 | 0.959 |
+| ss | -40 | 1.209 | 1.022 | 0.000 | 1.149 | 1.209 |
+| ss | 125 | 0.989 | 0.724 | 0.000 | 0.947 | 0.989 |
+| ff | 27 | 0.768 | 0.611 | 0.000 | 0.723 | 0.768 |
+| ff | -40 | 0.828 | 0.839 | 0.000 | 0.784 | 0.839 |
+| ff | 125 | 0.872 | 0.640 | 0.000 | 0.828 | 0.872 |
+| sf | 27 | 0.872 | 0.682 | 0.000 | 0.833 | 0.872 |
+| fs | 27 | 0.888 | 0.680 | 0.000 | 0.839 | 0.888 |
+
+The limit is 5 us: the decision is valid before the bias has fully settled (2.0 to 2.7 us to 2 %). For the 100 us ramp, the decision is valid before the ramp ends.
+Planted fault `startup_open` at ss/-40: no case reaches a valid decision, so every case is recorded as 1 s and t_valid_powerup FAILs. The bench exits 1.
+
+### Core 1-LSB step with the real bias (core_step, short form)
+
+Winner IN1 to IN2 and loser IN8 to IN7, 1 LSB each. Delay to valid pins: 382 ns at tt/27, 358 ns at ss/-40 and 460 ns at ff/125. All decisions were correct.
+
+### Duty cycle (sequence, full form)
+
+The sequence is: PD released at 10 us, STB high from the release to 2.0 us after it (capture at the fall), PD high 50 ns later, then a 20 us hold.
+Energy is the integral of VDD x I(VDD) from the PD release to 1 us after PD goes high.
+In every corner the latched WOUT3 and LOUT6 held correctly with PD high.
+
+| corner | T (C) | energy/decision (nJ) | pins valid after PD release (us) | t_latched (us) | I(VDD) hold, 5-20 us after PD (nA) |
+|---|---|---|---|---|---|
+| tt | 27 | 1.567 | 0.817 | 2.00 | 28.7 |
+| tt | -40 | 1.238 | 0.944 | 2.00 | 13.2 |
+| tt | 125 | 1.923 | 0.880 | 2.00 | 1203 |
+| ss | 27 | 1.432 | 0.904 | 2.00 | 17.8 |
+| ss | -40 | 1.065 | 1.146 | 2.00 | 13.4 |
+| ss | 125 | 1.776 | 0.942 | 2.00 | 341 |
+| ff | 27 | 1.696 | 0.724 | 2.00 | 132 |
+| ff | -40 | 1.398 | 0.785 | 2.00 | 14.4 |
+| ff | 125 | 2.070 | 0.828 | 2.00 | 5792 |
+| sf | 27 | 1.456 | 0.832 | 2.00 | 17.2 |
+| fs | 27 | 1.672 | 0.838 | 2.00 | 127.8 |
+
+t_latched is set by the strobe schedule (2.0 us = the worst PD-release decision of 1.15 us at ss/-40, plus margin). A 1.5 us strobe
+would cut the energy by about a quarter. Energy is dominated by the arrays' running current (about 0.43 mA at tt/27) over the on-time.
+
+### Off-state supply current, PD high, whole core (operating point, latches holding; full form)
+
+| corner | T (C) | core (nA) | bias alone (nA) |
+|---|---|---|---|
+| tt | 27 | 15.95 | 0.34 |
+| tt | -40 | 0.66 | 0.02 |
+| tt | 125 | 1575 | 47.9 |
+| ss | 27 | 2.07 | 0.05 |
+| ss | -40 | 0.60 | 0.02 |
+| ss | 125 | 366 | 10.4 |
+| ff | 27 | 152 | 2.94 |
+| ff | -40 | 2.23 | 0.04 |
+| ff | 125 | 8040 | 227 |
+| sf | 27 | 2.97 | 0.04 |
+| fs | 27 | 86.2 | 5.41 |
+
+i_off (block core, tt/27) is 15.95 nA against a 50 nA limit. The hot corners are dominated by leakage in the arrays' wide devices.
+In the op, each latch's storage node gets a `.nodeset` to a valid state. Without it, ngspice can converge on a latch's metastable point, which read 149 uA at tt/27.
+
+### Open points
+- spec/spec.yaml names `bench: startup` for t_valid_powerup. The record is written by `core_startup` (core_startup.json), so `make check`
+  will show the row MISSING until the lead points the row at `core_startup` or merges the benches.
+- With the array re-sizing in progress in the working tree (wta M1/Ms2/Ms3/Ms4 changed), the WTA did not decide at ff/125 with the
+  real bias during one run: all WTA outputs stayed near 0 V, and ramp 1 us and PD release had no valid decision. This needs re-running once that work lands.

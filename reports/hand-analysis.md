@@ -92,15 +92,15 @@ Confirmed; the judge is VDD/2, the switching threshold of the restoring inverter
 
 Per cell at balance: tail I_D1, sink alpha I_D1, bias diode d I_D1 (IBIAS/8, d = 1/4), cascode-bias branch
 d I_D1/8, keep-alive, and one cell's steering s I_D1 shared by eight. At the paper's point (I_D1 ~ 2.5-3 uA)
-that is ~10-12 uW per cell; at the shipped point (8-10 uA) **31 uW (WTA) and 37 uW (LTA)** (hand-figures;
-the power bench measured 34-43 uW). The brief's 50 uW stays as the bound: it is what leaves room to
+that is ~10-12 uW per cell; at the shipped point (8-10 uA) **32 uW (WTA) and 37 uW (LTA)** (hand-figures;
+the power bench measured 31-32 uW (WTA) and 38-40 uW (LTA) at the short-form corners, reports/arrays.md). The brief's 50 uW stays as the bound: it is what leaves room to
 buy speed with current (the Pareto search of issue 6 trades exactly that).
 
 ### Delay at a 1-LSB step at most 1 us — confirmed
 
 The 1-LSB current difference between the winner and a loser, 8 I_D1 (r - 1)/(7 + r) with r = exp((gm/ID)_1
 x 12.5 mV) = 1.37, slews 1.15 x 0.1 pF over 90 % of VDD. At the paper's point (I_D1 = 2.5 uA, tt/27) that
-is ~0.2-0.35 us; at the shipped point 67-116 ns at tt/27 and up to 183 ns at ff/125 where gm/ID is
+is ~0.2-0.35 us; at the shipped point 66-133 ns at tt/27 and up to 183 ns at ff/125 where gm/ID is
 lowest (hand-figures). **This estimate proved optimistic by 3-5x**: it ignores the steering loop, which
 first lets several outputs rise and then pulls all but one back, and the capacitance Ms1's gate adds to
 the output node (reports/steering.md). The limit is confirmed (a physical 1 us is well within reach: the
@@ -130,8 +130,8 @@ Measured mismatch (tt_mm, reports/mismatch.md): A_VT = 5.35 mV um (nfet_01v8_lvt
 3.81 (nfet_01v8), 5.82 (pfet_01v8). The offset between two cells is
 sigma^2 = 2 (s1^2 + 2 sm^2 + s7^2): M1, the two mirror devices referred by gm2/gm1, and the sink referred
 by gm7/gm1. `make size` sizes M1 and the mirror areas for a 3.0 mV design target (25 % under the limit);
-the estimate for the drawn sizes is **~2.4 mV** (hand-figures; the offset bench measured 3.3-3.6 mV over 40
-samples: the steering devices add mismatch the estimate leaves out). Confirmed.
+the estimate for the drawn sizes is **~1.9 mV (WTA) and 2.4 mV (LTA)** (hand-figures; the offset bench measured 2.31 mV (WTA) and
+3.16 mV (LTA) over 40 tt_mm samples: the steering devices add mismatch the estimate leaves out). Confirmed.
 
 ## The frozen table
 

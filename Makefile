@@ -6,7 +6,7 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: layout drc lvs rules signoff-cells all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: pareto layout drc lvs rules signoff-cells all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
 all: install lut size hand mismatch arrays bias signoff-cells verdict  ## the main job: install, tables, sizing, benches, spec table
 
@@ -76,6 +76,9 @@ verdict: $(STAMP)                             ## the spec table at the end of `m
 
 check-full: $(STAMP)
 	$(PY) -m adjudo.spec --form full
+
+pareto: size                                  ## NSGA-II front of WTA cell power vs 1-LSB delay -> reports/pareto.md, .png (cached in build/pareto)
+	$(PY) -m adjudo.pareto
 
 test: lut                                     ## the CI regression: short benches, planted faults
 	$(PY) -m pytest -q -n $$(nproc) --dist loadfile tests

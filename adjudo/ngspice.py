@@ -180,11 +180,12 @@ def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
 
 
 def run_many(jobs: list[dict], *, label: str = "", workers: int | None = None,
-             progress: bool = True) -> list[SimResult]:
+             progress: bool = True, return_errors: bool = False) -> list[SimResult]:
     """Run many `run_deck(**job)` in parallel on nproc workers, in order; show progress.
 
     The first failure is raised (as SimError naming the deck and corner) after the other running
-    jobs finish; no partial list is returned.
+    jobs finish; no partial list is returned. With `return_errors=True` (a search that must judge
+    each candidate on its own) a failed job's slot holds its SimError instead and nothing is raised.
     """
     workers = workers or env.nworkers()
     n = len(jobs)
@@ -203,11 +204,13 @@ def run_many(jobs: list[dict], *, label: str = "", workers: int | None = None,
                 tag = "ok"
             except SimError as e:
                 errors.append(str(e))
+                if return_errors:
+                    results[i] = e
                 tag = "FAILED"
             if progress:
                 print(f"  [{done}/{n}] {label or j['name']} {j.get('corner', 'tt')} "
                       f"{j.get('temp', 27)} C {tag} ({time.time() - t0:.0f} s)", file=sys.stderr, flush=True)
-    if errors:
+    if errors and not return_errors:
         raise SimError(f"{len(errors)} of {n} simulations failed; first: {errors[0]}")
     return results
 

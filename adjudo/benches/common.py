@@ -25,6 +25,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -156,9 +157,19 @@ def apply_fault(block: str, cell: str, array: str, fault: str | None) -> tuple[s
     raise SimError(f"unknown fault {fault!r} (ms4_half | m1_half:K)")
 
 
-def netlist(blocks, fault: str | None = None) -> str:
-    """.include lines for sizes.spice and the cells/arrays of `blocks` (fault variants under build/)."""
-    lines = [f'.include "{env.DESIGN / "sizes.spice"}"']
+def sizes_file(sizes: Path | str | None = None) -> Path:
+    """The device-size parameter file the decks include: `sizes` if given, else $ADJUDO_SIZES if set
+    (e.g. a candidate sized by adjudo/pareto.py under build/pareto/), else design/sizes.spice."""
+    p = Path(sizes or os.environ.get("ADJUDO_SIZES") or env.DESIGN / "sizes.spice").resolve()
+    if not p.is_file():
+        raise SimError(f"sizes file {p} not found")
+    return p
+
+
+def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None) -> str:
+    """.include lines for sizes.spice and the cells/arrays of `blocks` (fault variants under build/).
+    `sizes`: an alternative size-parameter file (default: $ADJUDO_SIZES or design/sizes.spice)."""
+    lines = [f'.include "{sizes_file(sizes)}"']
     for b in blocks:
         cell, arr = env.DESIGN / f"{b}_cell.spice", env.DESIGN / f"{b}8.spice"
         if fault:
@@ -248,11 +259,11 @@ def fill(template: Path, **rep) -> str:
 
 
 def tran_deck(template: Path, block: str, patterns: list[Pattern], tstop: float,
-              fault: str | None, vdd: float = VDD) -> str:
+              fault: str | None, vdd: float = VDD, sizes: Path | str | None = None) -> str:
     """A transient deck with one array instance per pattern; waveforms go to waves.dat."""
     inst = "\n".join(pattern_netlist(block, f"p{j}", p, vdd) for j, p in enumerate(patterns))
     vecs = " ".join(f"v({o})" for j in range(len(patterns)) for o in outs(f"p{j}")) + " v(vth)"
-    return fill(template, NETLIST=netlist([block], fault), PROBE=threshold_probe(vdd),
+    return fill(template, NETLIST=netlist([block], fault, sizes), PROBE=threshold_probe(vdd),
                 INSTANCES=inst, TSTOP=f"{tstop:.4g}", TMAX=f"{tstop / 400:.3g}", VECTORS=vecs)
 
 

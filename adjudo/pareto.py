@@ -1,0 +1,445 @@
+"""Pareto front of WTA cell power against 1-LSB decision delay (issue 6): NSGA-II over the sizing knobs.
+
+    python -m adjudo.pareto [--pop N --gen G --seed S] [--corners tt/27 ff/125] [--levels 0.5 1.2875]
+                            [--tiny] [--root DIR] [--reports DIR]
+
+Why pymoo NSGA-II rather than Optuna: two objectives (power, delay) and two constraints, four
+real-valued knobs with box bounds, and an evaluation that is a batch of ngspice decks. NSGA-II is
+population based: a whole generation is asked for at once and simulated in one parallel `run_many`
+batch (ask/tell), its constraint handling (feasibility first, then crowding) is built in, and with
+few objectives its crowding distance spreads the front well. Optuna's multi-objective samplers
+(its own NSGA-II or TPE/MOTPE) are trial-at-a-time by design and add a study database we do not need.
+
+Design variables (bounds around the shipped point of spec/sizing.yaml, WTA only):
+    design.gbw                    100 .. 400 MHz   (sets I_D1 = 2 pi GBW C_L / (gm/ID)_1, the per-cell current)
+    gmid.m1.nfet_01v8_lvt          18 .. 27 /V      (the WTA's M1)
+    ratios.wta.steer              3.0 .. 5.0
+    ratios.wta.alpha             0.25 .. 0.45
+Each candidate: a copy of spec/sizing.yaml with the knobs set is written to build/pareto/<hash>/,
+sized there (adjudo/sizing.run -> sizes.spice, sizing.md), and simulated with the step bench's
+1-LSB WTA pattern (seven inputs equal at a level, one 1 LSB above; old winner IN1, new winner IN2;
+adjudo/benches/step.py) at each level and each corner (default tt/27 and the worst corner ff/125;
+the decks include the candidate's sizes.spice through benches/common.netlist(sizes=...)).
+Objectives (minimised):
+    power  per-cell power from the sized currents (adjudo/hand.power: I_D1 (1 + alpha + d + d/8 + keep
+           + steer/8) VDD) -- an I_D1-based estimate, the same at every corner (the bench's IBIAS is ideal);
+    delay  the worst 1-LSB delay over the evaluated levels and corners (the step bench's definition;
+           a wrong decision counts the whole 6 us window).
+Constraints (feasible when <= 0):
+    every evaluated pattern decided correctly (exactly the new winner past the buffer threshold);
+    offset sigma between two cells from device areas and the measured A_VT (adjudo/hand.offset) <= 4 mV;
+    worst 1-LSB delay <= 3 us (half the window: a crossing near the window's end is no settled decision).
+A candidate whose sizing fails, or whose offset estimate is already over the limit, is infeasible
+without simulation; a candidate whose simulation fails is infeasible with the error recorded.
+Evaluations are cached by their parameter hash in <root>/cache.json (the hash covers the knobs, the
+corners, the levels, spec/sizing.yaml and the cell netlists): a re-run resumes, simulating only what
+is new. Outputs: reports/pareto.md and reports/pareto.png.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import env, hand, sizing
+from .benches import common as C
+from .benches import step
+from .ngspice import SimError, run_many
+
+VERSION = 2
+KNOBS = [  # name, lower, upper, rounding step (the cache grid)
+    ("gbw", 100e6, 400e6, 1e6),
+    ("gmid_m1", 18.0, 27.0, 0.1),
+    ("steer", 3.0, 5.0, 0.01),
+    ("alpha", 0.25, 0.45, 0.005),
+]
+OFFSET_LIMIT = 4e-3
+# A decision must settle well inside the 6 us window: a 90 % crossing just before the window's end is a
+# marginal, possibly unfinished decision. The spec's 1 us limit is drawn on the plot, not imposed, so the
+# front shows the whole trade-off.
+DELAY_MAX = 3e-6
+CORNERS = [("tt", 27.0), ("ff", 125.0)]
+LEVELS = [C.VLO, round(C.VHI - C.LSB, 6)]   # the 1-LSB pattern at both ends of the input range
+ROOT = env.BUILD / "pareto"
+
+
+def rounded(x, clamp: bool = False) -> list[float]:
+    """Knobs on the cache grid; `clamp` also holds them in the search bounds (extra candidates such
+    as a deliberately failing one may lie outside)."""
+    out = []
+    for (name, lo, hi, q), v in zip(KNOBS, x):
+        v = min(max(float(v), lo), hi) if clamp else float(v)
+        out.append(round(round(v / q) * q, 10))
+    return out
+
+
+def _fingerprint() -> str:
+    h = hashlib.sha1((env.SPEC / "sizing.yaml").read_bytes())
+    for b in ("wta_cell.spice", "wta8.spice"):
+        h.update((env.DESIGN / b).read_bytes())
+    return h.hexdigest()[:12]
+
+
+def key_of(x, corners, levels) -> str:
+    blob = json.dumps(dict(v=VERSION, x=rounded(x), corners=[[c, float(t)] for c, t in corners],
+                           levels=[float(l) for l in levels], base=_fingerprint()), sort_keys=True)
+    return hashlib.sha1(blob.encode()).hexdigest()[:16]
+
+
+def candidate_yaml(x, path: Path) -> None:
+    """spec/sizing.yaml with the knobs set (text of the shipped file is never touched)."""
+    d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
+    gbw, g1, steer, alpha = rounded(x)
+    d["design"]["gbw"] = gbw
+    d["gmid"]["m1"]["nfet_01v8_lvt"] = g1
+    d["ratios"]["wta"]["steer"] = steer
+    d["ratios"]["wta"]["alpha"] = alpha
+    path.write_text("# candidate of adjudo/pareto.py (copy of spec/sizing.yaml with the knobs set)\n"
+                    + yaml.safe_dump(d, sort_keys=False))
+
+
+def wta_patterns(levels) -> list[C.Pattern]:
+    s = C.LSB
+    pats = []
+    for L in levels:
+        b, a = [L] * 8, [L] * 8
+        b[0] = a[1] = round(L + s, 6)
+        pats.append(C.Pattern(f"1lsb_{L:.4f}", "1lsb", b, a, new=1, old=0,
+                              info=dict(level=L, lo=L, hi=L + s)))
+    return pats
+
+
+def prepare(x, corners, levels, root: Path) -> tuple[dict, list[dict]]:
+    """Size one candidate; return its partial record and the decks it still needs (none if it failed)."""
+    k = key_of(x, corners, levels)
+    d = root / k
+    d.mkdir(parents=True, exist_ok=True)
+    xr = rounded(x)
+    rec = dict(key=k, x=dict(zip([n for n, *_ in KNOBS], xr)), dir=str(d))
+    try:
+        candidate_yaml(xr, d / "sizing.yaml")
+        r = sizing.run(inputs=d / "sizing.yaml", out_params=d / "sizes.spice", out_report=d / "sizing.md")
+    except (sizing.SizingError, ValueError, RuntimeError) as e:
+        rec.update(status="sizing failed", error=str(e)[:300])
+        return rec, []
+    p = next(q for q in hand.power(r) if q["array"] == "wta")
+    o = next(q for q in hand.offset(r, r["inputs"]["avt_mv_um"]) if q["array"] == "wta")
+    rec.update(power=p["p_cell"], i_cell=p["i_cell"], id1=r["notes"]["id1_wta"], offset_sigma=o["sigma"])
+    if o["sigma"] > OFFSET_LIMIT:
+        rec.update(status="offset over limit (not simulated)")
+        return rec, []
+    pats = wta_patterns(levels)
+    jobs = [dict(deck=C.tran_deck(step.TEMPLATE, "wta", pats, C.T_STEP + step.WIN_1LSB, None,
+                                  sizes=d / "sizes.spice"),
+                 name=f"pareto_{k}", corner=c, temp=float(t), workdir=d / f"run_{c}_{t:g}", keep=True)
+            for c, t in corners]
+    return rec, jobs
+
+
+def finish(rec: dict, jobs: list[dict], res: list, levels) -> dict:
+    pats = wta_patterns(levels)
+    per = {}
+    for j, r in zip(jobs, res):
+        tag = f"{j['corner']}/{j['temp']:g}"
+        if isinstance(r, Exception):
+            rec.update(status="simulation failed", error=str(r)[:300])
+            per[tag] = dict(correct=0.0, delay=step.WIN_1LSB, patterns=[])
+            continue
+        t, o, vm = C.read_waves(r.workdir, len(pats))
+        ms = [step.measure("wta", p, t, o[i], vm) for i, p in enumerate(pats)]
+        per[tag] = dict(correct=sum(m["correct"] for m in ms) / len(ms), delay=max(m["delay"] for m in ms),
+                        vm=vm, seconds=r.seconds,
+                        patterns=[dict(pattern=m["pattern"], correct=bool(m["correct"]), past=m["past"],
+                                       delay=m["delay"], margin=m["margin"]) for m in ms])
+    rec["corners"] = per
+    rec["lsb_correct"] = min(v["correct"] for v in per.values())
+    rec["delay"] = max(v["delay"] for v in per.values())
+    rec.setdefault("status", "wrong decision" if rec["lsb_correct"] < 1 else
+                   ("ok" if rec["delay"] <= DELAY_MAX else "too slow (> 3 us)"))
+    return rec
+
+
+def objectives(rec: dict) -> tuple[list[float], list[float]]:
+    """F (power W, delay s) and G (<= 0 feasible) of a cached record."""
+    power = rec.get("power", 1e-3)
+    delay = rec.get("delay", step.WIN_1LSB)
+    g1 = 1.0 - rec.get("lsb_correct", 0.0)
+    g2 = (rec.get("offset_sigma", 1.0) - OFFSET_LIMIT) / OFFSET_LIMIT
+    g3 = (delay - DELAY_MAX) / DELAY_MAX
+    return [power, delay], [g1, g2, g3]
+
+
+def feasible(rec: dict) -> bool:
+    return all(g <= 0 for g in objectives(rec)[1])
+
+
+def load_cache(root: Path) -> dict:
+    f = root / "cache.json"
+    return json.loads(f.read_text()) if f.is_file() else {}
+
+
+def save_cache(root: Path, cache: dict) -> None:
+    f = root / "cache.json"
+    tmp = f.with_suffix(".tmp")
+    tmp.write_text(json.dumps(cache, indent=1, sort_keys=True))
+    tmp.replace(f)
+
+
+class Evaluator:
+    """Evaluates batches of candidates through the cache; counts the simulations it really ran."""
+
+    def __init__(self, corners, levels, root: Path, workers: int | None = None):
+        self.corners, self.levels, self.root, self.workers = corners, levels, Path(root), workers
+        self.root.mkdir(parents=True, exist_ok=True)
+        self.cache = load_cache(self.root)
+        self.new_evals = self.cached_hits = self.sims = 0
+        self.sim_seconds = 0.0
+
+    def evaluate(self, X) -> list[dict]:
+        out: list = [None] * len(X)
+        todo, jobs, owner = {}, [], []
+        t0 = time.time()
+        for i, x in enumerate(X):
+            k = key_of(x, self.corners, self.levels)
+            if k in self.cache:
+                out[i] = self.cache[k]
+                self.cached_hits += 1
+                continue
+            if k in todo:                      # duplicate inside one batch
+                todo[k][1].append(i)
+                continue
+            rec, js = prepare(x, self.corners, self.levels, self.root)
+            todo[k] = (rec, [i], js)
+            for j in js:
+                jobs.append(j)
+                owner.append(k)
+        res = run_many(jobs, label="pareto", workers=self.workers, return_errors=True) if jobs else []
+        self.sims += len(jobs)
+        for k, (rec, idx, js) in todo.items():
+            mine = [r for r, o in zip(res, owner) if o == k]
+            if js:
+                rec = finish(rec, js, mine, self.levels)
+            rec["eval_seconds"] = time.time() - t0
+            self.cache[k] = rec
+            for i in idx:
+                out[i] = rec
+            self.new_evals += 1
+        self.sim_seconds += time.time() - t0
+        save_cache(self.root, self.cache)
+        return out
+
+
+def front(recs: list[dict], corner: str | None = None) -> list[dict]:
+    """Non-dominated feasible records (power, delay); `corner` 'tt/27' uses that corner's delay."""
+    def pt(r):
+        return (r["power"], r["corners"][corner]["delay"] if corner else r["delay"])
+    ok = {r["key"]: r for r in recs if feasible(r) and (corner is None or corner in r.get("corners", {}))}
+    rs = list(ok.values())
+    nd = [r for r in rs if not any(pt(q)[0] <= pt(r)[0] and pt(q)[1] <= pt(r)[1] and pt(q) != pt(r) for q in rs)]
+    return sorted(nd, key=pt)
+
+
+def knee(fr: list[dict], corner: str | None = None) -> dict | None:
+    """The front point closest to the ideal point after normalising both objectives to [0, 1]."""
+    if not fr:
+        return None
+    P = np.array([(r["power"], r["corners"][corner]["delay"] if corner else r["delay"]) for r in fr])
+    span = np.where(np.ptp(P, axis=0) > 0, np.ptp(P, axis=0), 1.0)
+    Z = (P - P.min(axis=0)) / span
+    return fr[int(np.argmin(np.hypot(Z[:, 0], Z[:, 1])))]
+
+
+def search(pop: int, gen: int, seed: int, corners, levels, root: Path, workers: int | None = None,
+           extra: list | None = None) -> dict:
+    from pymoo.algorithms.moo.nsga2 import NSGA2
+    from pymoo.core.evaluator import Evaluator as PEval
+    from pymoo.core.problem import Problem
+    from pymoo.problems.static import StaticProblem
+
+    xl = np.array([k[1] for k in KNOBS])
+    xu = np.array([k[2] for k in KNOBS])
+    problem = Problem(n_var=len(KNOBS), n_obj=2, n_ieq_constr=3, xl=xl, xu=xu)
+    algo = NSGA2(pop_size=pop, eliminate_duplicates=True)
+    algo.setup(problem, termination=("n_gen", gen), seed=seed, verbose=False)
+    ev = Evaluator(corners, levels, root, workers)
+    total = pop * gen
+    t0 = time.time()
+    seen: dict = {}
+    while algo.has_next():
+        P = algo.ask()
+        X = np.array([rounded(x, clamp=True) for x in P.get("X")])
+        P.set("X", X)
+        recs = ev.evaluate(X)
+        for r in recs:
+            seen[r["key"]] = r
+        FG = [objectives(r) for r in recs]
+        PEval().eval(StaticProblem(problem, F=np.array([f for f, _ in FG]), G=np.array([g for _, g in FG])), P)
+        algo.tell(infills=P)
+        done = min(len(seen), total)
+        mins = (time.time() - t0) / 60
+        print(f"pareto: generation {algo.n_gen - 1}/{gen}: evaluations {done}/{total} "
+              f"({ev.new_evals} new, {ev.cached_hits} from cache, {ev.sims} simulations), "
+              f"front {len(front(list(seen.values())))} points, " +
+              (f"{ev.new_evals / mins:.1f} new evaluations/min" if mins > 0 and ev.new_evals else "all from cache"),
+              file=sys.stderr, flush=True)
+    if extra:
+        for r in ev.evaluate(np.array([rounded(x) for x in extra])):
+            seen[r["key"]] = r
+    mins = (time.time() - t0) / 60
+    return dict(records=list(seen.values()), new_evals=ev.new_evals, cached=ev.cached_hits, sims=ev.sims,
+                minutes=mins, evals_per_min=(ev.new_evals / mins if ev.new_evals and mins > 0 else None),
+                pop=pop, gen=gen, seed=seed, corners=corners, levels=levels)
+
+
+def shipped_x() -> list[float]:
+    d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
+    return [float(d["design"]["gbw"]), float(d["gmid"]["m1"]["nfet_01v8_lvt"]),
+            float(d["ratios"]["wta"]["steer"]), float(d["ratios"]["wta"]["alpha"])]
+
+
+FIG6 = ("The paper's Fig. 6 (3 um SOI, for comparison only, not a target): the consumption of the "
+        "classifier falls as its response time grows -- a monotone trade-off in which a slower decision "
+        "is bought with less bias current. Our front should show the same trend: less I_D1 (lower GBW, "
+        "higher gm/ID) gives less power per cell and a longer 1-LSB delay.")
+
+
+def plot(out: dict, png: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    recs = out["records"]
+    tags = [f"{c}/{t:g}" for c, t in out["corners"]]
+    fig, axs = plt.subplots(1, len(tags), figsize=(5.2 * len(tags), 4.2), squeeze=False)
+    for ax, tag in zip(axs[0], tags):
+        ok = [r for r in recs if feasible(r) and tag in r.get("corners", {})]
+        bad = [r for r in recs if not feasible(r) and "power" in r]
+        ax.scatter([r["power"] * 1e6 for r in ok], [r["corners"][tag]["delay"] * 1e9 for r in ok],
+                   s=14, c="0.6", label="feasible")
+        ax.scatter([r["power"] * 1e6 for r in bad],
+                   [r.get("corners", {}).get(tag, {}).get("delay", step.WIN_1LSB) * 1e9 for r in bad],
+                   s=14, marker="x", c="tab:red", label="infeasible")
+        fr = front(recs, tag)
+        ax.plot([r["power"] * 1e6 for r in fr], [r["corners"][tag]["delay"] * 1e9 for r in fr], "o-",
+                c="tab:blue", label="front")
+        kn = knee(fr, tag)
+        if kn:
+            ax.scatter([kn["power"] * 1e6], [kn["corners"][tag]["delay"] * 1e9], s=120, marker="*",
+                       c="tab:orange", zorder=5, label="knee")
+        sh = [r for r in recs if r.get("shipped") and tag in r.get("corners", {})]
+        if sh:
+            ax.scatter([sh[0]["power"] * 1e6], [sh[0]["corners"][tag]["delay"] * 1e9], s=60, marker="D",
+                       facecolors="none", edgecolors="k", label="shipped sizing")
+        ax.axhline(1000, ls="--", c="k", lw=0.7)
+        ax.axvline(50, ls="--", c="k", lw=0.7)
+        ax.set_xlabel("power per cell (uW, I_D1-based)")
+        ax.set_ylabel("worst 1-LSB delay (ns)")
+        ax.set_title(f"WTA, {tag} C", fontsize=9)
+        ax.legend(fontsize=7)
+    fig.suptitle("Adjudo WTA: power against 1-LSB delay (NSGA-II); Fig. 6 trend: power falls as delay grows",
+                 fontsize=9)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def report(out: dict, md: Path, png: Path | None) -> None:
+    recs = out["records"]
+    tags = [f"{c}/{t:g}" for c, t in out["corners"]]
+    fr = front(recs)
+    kn = knee(fr)
+    epm = out["evals_per_min"]
+    L = ["# Pareto front: WTA cell power against 1-LSB delay (generated by `python -m adjudo.pareto`)", "",
+         f"Commit {env.git_commit()}. NSGA-II (pymoo), population {out['pop']}, generations {out['gen']}, "
+         f"seed {out['seed']}; corners {', '.join(tags)}; 1-LSB levels "
+         f"{', '.join(f'{l:g} V' for l in out['levels'])}. "
+         f"{len(recs)} candidates ({out['new_evals']} evaluated now with {out['sims']} simulations, "
+         f"{out['cached']} from the cache) in {out['minutes']:.1f} min"
+         + (f", **{epm:.1f} evaluations/min**." if epm else "."), "",
+         "Knobs: design.gbw, gmid.m1 (WTA nfet_01v8_lvt), ratios.wta.steer, ratios.wta.alpha "
+         "(bounds in adjudo/pareto.py). Objectives: per-cell power (I_D1-based, adjudo/hand.power) and the "
+         "worst 1-LSB delay over levels and corners. Constraints: every pattern decided correctly; "
+         f"offset sigma (adjudo/hand.offset) <= {OFFSET_LIMIT * 1e3:g} mV; worst delay <= {DELAY_MAX * 1e6:g} us "
+         "(settled well inside the 6 us window). Dashed lines: the spec's 1 us delay and 50 uW per cell.", ""]
+    if png:
+        L += [f"![front]({png.name})", ""]
+    L += ["## Comparison with the paper (for comparison only)", "", FIG6, "",
+          "## Front (worst over the evaluated corners)", "",
+          "| | GBW (MHz) | gm/ID M1 | steer | alpha | I_D1 (uA) | power/cell (uW) | offset sigma (mV) | "
+          + " | ".join(f"delay {t} (ns)" for t in tags) + " | key |",
+          "|" + "---|" * (9 + len(tags))]
+    for r in fr:
+        x = r["x"]
+        L.append(f"| {'knee' if r is kn else ''}{' shipped' if r.get('shipped') else ''} | {x['gbw'] / 1e6:.0f} | "
+                 f"{x['gmid_m1']:.1f} | {x['steer']:.2f} | {x['alpha']:.3f} | {r['id1'] * 1e6:.2f} | "
+                 f"{r['power'] * 1e6:.1f} | {r['offset_sigma'] * 1e3:.2f} | "
+                 + " | ".join(f"{r['corners'][t]['delay'] * 1e9:.0f}" for t in tags) + f" | {r['key']} |")
+    if not fr:
+        L.append("| (no feasible candidate) |" + " |" * (8 + len(tags)))
+    L += ["", "## Every candidate", "",
+          "| GBW (MHz) | gm/ID M1 | steer | alpha | power/cell (uW) | offset (mV) | correct | worst delay (ns) | status |",
+          "|" + "---|" * 9]
+    for r in sorted(recs, key=lambda r: r.get("power", 1)):
+        x = r["x"]
+        L.append(f"| {x['gbw'] / 1e6:.0f} | {x['gmid_m1']:.1f} | {x['steer']:.2f} | {x['alpha']:.3f} | "
+                 f"{r.get('power', float('nan')) * 1e6:.1f} | {r.get('offset_sigma', float('nan')) * 1e3:.2f} | "
+                 f"{r.get('lsb_correct', float('nan')):.2f} | {r.get('delay', float('nan')) * 1e9:.0f} | "
+                 f"{r.get('status', '?')}{' (shipped sizing)' if r.get('shipped') else ''} |")
+    L += ["", "Power is an estimate from the sized currents, identical at every corner (the benches' IBIAS "
+          "is ideal); the delay is the step bench's (6 us window when undecided). Not yet done: the LTA, the "
+          "other devices' gm/ID and L as knobs, the trim codes mapped onto the front (issue 6 item 4).", ""]
+    md.parent.mkdir(parents=True, exist_ok=True)
+    md.write_text("\n".join(L))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--pop", type=int, default=16)
+    ap.add_argument("--gen", type=int, default=8)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--corners", nargs="+", type=C.parse_corner, default=None)
+    ap.add_argument("--levels", nargs="+", type=float, default=None)
+    ap.add_argument("--tiny", action="store_true", help="pop 4, gen 1, tt/27 only, one level (CI)")
+    ap.add_argument("--root", type=Path, default=None, help="candidate dirs and cache.json (default build/pareto)")
+    ap.add_argument("--reports", type=Path, default=None, help="where pareto.md/png go (default reports/)")
+    ap.add_argument("--no-shipped", action="store_true", help="do not add the shipped sizing as a candidate")
+    a = ap.parse_args(argv)
+    if a.tiny:
+        a.pop, a.gen = 4, 1
+        a.corners = a.corners or [("tt", 27.0)]
+        a.levels = a.levels or [C.VLO]
+    corners = a.corners or CORNERS
+    levels = a.levels or LEVELS
+    root = a.root or (ROOT / "tiny" if a.tiny else ROOT)
+    extra = None if a.no_shipped else [shipped_x()]
+    try:
+        out = search(a.pop, a.gen, a.seed, corners, levels, root, extra=extra)
+    except (SimError, sizing.SizingError) as e:
+        print(f"pareto: ERROR: {e}", file=sys.stderr)
+        return 1
+    if extra:
+        k = key_of(extra[0], corners, levels)
+        for r in out["records"]:
+            r["shipped"] = r["key"] == k
+    rep = a.reports or env.REPORTS
+    png = rep / "pareto.png"
+    plot(out, png)
+    report(out, rep / "pareto.md", png)
+    fr = front(out["records"])
+    print(f"pareto: {len(out['records'])} candidates, front {len(fr)} points, "
+          f"{out['evals_per_min'] or 0:.1f} evaluations/min -> {rep / 'pareto.md'}, {png}", file=sys.stderr)
+    for r in fr:
+        print(f"  front: gbw {r['x']['gbw'] / 1e6:.0f} MHz gm/ID {r['x']['gmid_m1']:.1f} steer {r['x']['steer']:.2f} "
+              f"alpha {r['x']['alpha']:.3f}: {r['power'] * 1e6:.1f} uW, {r['delay'] * 1e9:.0f} ns", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,7 +10,7 @@ import warnings
 from pathlib import Path
 
 import pytest
-import yaml
+from conftest import known_failures
 
 from adjudo import results, spec
 from adjudo.benches import mc, offset, power, step, ties
@@ -56,14 +56,13 @@ def test_short_benches_pass_the_spec(short_results):
     """Every row the benches measure must PASS, except the ones tests/cases/known_failures.yaml lists
     with the issue that owns them (issue 3 is open while that list is not empty). A new failure, or
     a listed one whose row/corner is no longer measured, fails this test."""
-    known = yaml.safe_load(KNOWN.read_text()) or []
-    allowed = {(k["row"], k["block"], k["corner"]) for k in known}
+    allowed = known_failures()
     lines = _lines(short_results, BENCHES)
     bad = [(ln.row, ln.block, ln.corner, ln.measured) for ln in lines
            if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in allowed]
     assert not bad, f"rows failing the specification (not in {KNOWN.name}): {bad}"
-    now_pass = [k for k in known if any(ln.status == "PASS" and (ln.row, ln.block, ln.corner) ==
-                                        (k["row"], k["block"], k["corner"]) for ln in lines)]
+    now_pass = [k for k in allowed if any(ln.status == "PASS" and (ln.row, ln.block, ln.corner) == k
+                                          for ln in lines)]
     if now_pass:
         warnings.warn(f"known failures that now PASS (remove them from {KNOWN.name}): {now_pass}")
 

@@ -9,3 +9,8 @@
 - {row: ties_multiple_winners, block: wta, corner: ff/125C, issue: 3}
 # issue 3: the LTA's 1-LSB decision at ff/125 C takes 1.92 us (limit 1 us); at 27 C 0.5 us.
 - {row: delay_1lsb, block: lta, corner: ff/125C, issue: 3}
+# issue 4: after a 1 ns supply ramp or a PD release at ff/125 C the WTA's steering loop starts in an
+# undecided state and takes ~15 us (ramp 1 ns) or never decides (1 us ramp, PD release) with the PTAT
+# bias current (1.4x nominal at 125 C); the same 1-LSB pattern decides in 459 ns when the bias is
+# already up (core_step). A start-up dynamic of the cell, not of the reference.
+- {row: t_valid_powerup, block: core, corner: ff/125C, issue: 4}

@@ -1,0 +1,67 @@
+"""Post-layout extraction of wta8 and the first post-layout bench (issue 5 item 2).
+
+The wta8 layout is generated here into a temporary directory, flattened and extracted with R+C
+(`adjudo.signoff.pex`, KIT-NOTES recipe); nothing extracted is committed.
+
+Checked:
+* the extracted netlist is `.subckt wta8` with the ports, in order, of design/wta8.spice, and holds
+  devices, resistors and capacitors;
+* the tt/27 1-LSB step (mid-range pattern, 0.9 V) on the extracted array gives the correct single
+  winner (only the new winner past the buffer threshold) and its output does switch in the window.
+
+NOT asserted, because it does not hold post-layout (measured, reports/signoff.md): the 1-LSB
+delay within the 1 us limit. Pre-layout it is 0.42 us for this pattern; on the R+C extraction it is
+about 2.4 us (the C-only extraction gives nearly the same, so it is the layout capacitance, not
+the wiring resistance). The test records the delay in its output instead.
+"""
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from adjudo import signoff
+from adjudo.benches import common as C
+from adjudo.benches import step
+from adjudo.ngspice import run_many
+
+pytestmark = pytest.mark.skipif(
+    any(shutil.which(t) is None for t in ("magic", "ngspice"))
+    or not Path(signoff.TECH).exists(),
+    reason="magic/ngspice or the sky130A kit missing")
+
+
+@pytest.fixture(scope="module")
+def pex_wta8(tmp_path_factory):
+    out = tmp_path_factory.mktemp("pex")
+    r = signoff.layout("wta8", None, out)
+    assert r.ok, r.line()
+    r = signoff.pex("wta8", None, out, "rc")
+    assert r.ok, r.line()
+    return r
+
+
+def test_pex_ports_and_elements(pex_wta8):
+    d = pex_wta8.detail
+    txt = Path(d["netlist"]).read_text()
+    want = signoff._ports((signoff.ROOT / "design" / "wta8.spice").read_text(), "wta8")
+    assert len(want) == 19
+    assert signoff._ports(txt, "wta8") == want
+    assert d["devices"] > 100 and d["R"] > 1000 and d["C"] > 1000, d
+
+
+def test_post_layout_1lsb_tt(pex_wta8, monkeypatch):
+    monkeypatch.setenv("ADJUDO_ARRAY_NETLIST", pex_wta8.detail["netlist"])
+    p = next(p for p in step.patterns("wta", "short") if p.name == "1lsb_0.9000")
+    deck = C.tran_deck(step.TEMPLATE, "wta", [p], C.T_STEP + step.WIN_1LSB, None)
+    assert re.search(r'\.include ".*wta8\.pex\.spice"', deck)
+    assert "wta_cell.spice" not in deck
+    (res,) = run_many([dict(deck=deck, name="test_pex_step_wta", corner="tt", temp=27.0)],
+                      label="test_pex", workers=1)
+    t, o, vm = C.read_waves(res.workdir, 1)
+    m = step.measure("wta", p, t, o[0], vm)
+    print(f"post-layout wta8 tt/27 {p.name}: correct={m['correct']} past={m['past']} "
+          f"delay={m['delay'] * 1e9:.0f} ns rise={m['rise'] * 1e9:.0f} ns margin={m['margin'] * 1e3:.0f} mV")
+    assert m["correct"] and m["past"] == [p.new], m   # lsb_correct == 1 for this pattern
+    assert not m["censored"] and m["delay"] < step.WIN_1LSB, m

@@ -6,7 +6,7 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: pareto layout drc lvs rules signoff-cells all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: pareto layout drc lvs rules signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
 all: install lut size hand mismatch arrays bias signoff-cells verdict  ## the main job: install, tables, sizing, benches, spec table
 
@@ -68,6 +68,12 @@ drc: layout                                   ## Magic drc(full) and KLayout sky
 
 lvs: layout                                   ## netgen LVS against design/ (match, pins, no property errors)
 	@for c in $(CELLS); do $(PY) -m adjudo.signoff lvs $$c || exit 1; done
+
+pex: layout                                   ## flattened R+C extraction of the arrays -> build/layout/<arr>/<arr>.pex.spice (+ .pex_rc/.pex_c)
+	@for a in wta8 lta8; do $(PY) -m adjudo.signoff pex $$a --mode c && $(PY) -m adjudo.signoff pex $$a --mode rc || exit 1; done
+
+post-step: pex                                ## post-layout step bench (R+C arrays), tt/27 ss/-40 ff/125 -> build/results_post/
+	$(PY) -m adjudo.benches.step --form short --corners tt/27 ss/-40 ff/125 --netlist-from pex_rc --results build/results_post --no-plots
 
 signoff-cells: rules drc lvs                  ## cell- and array-level sign-off (the core top, PEX and post-layout benches: issue 5)
 

@@ -5,6 +5,7 @@ CLI (from the repository root, PDK_ROOT=/opt/pdk):
   python -m adjudo.signoff drc    [CELL] [--fault F]      # both decks, zero errors each
   python -m adjudo.signoff lvs    [CELL] [--fault F]
   python -m adjudo.signoff all    [CELL]                  # layout, rules, drc, lvs
+  python -m adjudo.signoff pex    wta8|lta8 [--mode rc|c] # flattened R+C (or C) -> <cell>.pex.spice
 CELL: wta_cell, lta_cell (layout/cellgen.py) or the arrays wta8, lta8 (layout/arraygen.py).
 Exit 0 = pass, 1 = check failed, 2 = a tool failed (message names the tool and its log).
 Everything is written under build/layout/<cell>/ (or <--out>/<cell>/).
@@ -210,9 +211,85 @@ def rules(cell="wta_cell", fault=None, out=None) -> Result:
     return Result("rules", not missing, {"missing_guard_ring": missing}, time.time() - t)
 
 
-STEPS = {"layout": layout, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "rules": rules}
+def _ports(spice_text: str, name: str) -> list[str]:
+    """Ports of `.subckt name` (continuation lines joined), [] if absent."""
+    txt = re.sub(r"\n\+", " ", spice_text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", txt, re.M | re.I)
+    return m.group(1).split() if m else []
+
+
+def pex(cell="wta8", fault=None, out=None, mode="rc") -> Result:
+    """Flattened parasitic extraction (KIT-NOTES recipe) of an array into <dir>/<cell>.pex.spice
+    (the last run) and <dir>/<cell>.pex_<mode>.spice:
+    `.subckt <cell>` with the ports and port order of design/<cell>.spice (a wrapper subckt maps
+    them when Magic's order differs). mode rc: R+C (extresist); mode c: C only."""
+    if mode not in ("rc", "c"):
+        raise ToolError(f"pex: mode {mode!r} (rc | c)")
+    t = time.time()
+    d = outdir(cell, out, fault)
+    if not (d / f"{cell}.mag").exists():
+        raise ToolError(f"magic pex: no layout {d / (cell + '.mag')} (run `python -m adjudo.signoff layout {cell}`)")
+    w = d / f"pex_{mode}"
+    w.mkdir(exist_ok=True)
+    for f in w.iterdir():
+        if f.is_file():
+            f.unlink()
+    flat = f"{cell}_flat"
+    raw = w / f"{flat}.spice"
+    res = ("extract do resistance\nextract all\next2sim labels on\next2sim\n"
+           "extresist tolerance 10\nextresist all\n") if mode == "rc" else "extract all\n"
+    tcl = w / f"{cell}_pex.tcl"
+    tcl.write_text(f"""addpath {d}
+load {cell}
+flatten {flat}
+load {flat}
+select top cell
+{res}ext2spice lvs
+ext2spice cthresh 0
+{"ext2spice extresist on" if mode == "rc" else ""}
+ext2spice -o {raw}
+puts "MAGIC_DONE"
+quit -noprompt
+""")
+    log = w / f"{cell}.pex.log"
+    _magic(tcl, w, log, f"magic pex ({mode})")
+    if not raw.exists() or raw.stat().st_size == 0:
+        raise ToolError(f"magic pex: no netlist written (log {log})")
+    txt = raw.read_text()
+    want = _ports((ROOT / "design" / f"{cell}.spice").read_text(), cell)
+    got = _ports(txt, flat)
+    if not got:
+        raise ToolError(f"magic pex: no .subckt {flat} in {raw} (log {log})")
+    missing = [p for p in want if p not in got]
+    if missing:
+        raise ToolError(f"magic pex: ports {missing} of design/{cell}.spice missing from the extracted "
+                        f".subckt {flat} ({raw})")
+    final = d / f"{cell}.pex.spice"
+    body = txt
+    if got == want:
+        body = re.sub(rf"^(\.subckt\s+){flat}\b", rf"\g<1>{cell}", body, count=1, flags=re.M | re.I)
+        body = re.sub(rf"^(\.ends\s+){flat}\b", rf"\g<1>{cell}", body, flags=re.M | re.I)
+        wrapped = False
+    else:   # wrapper: design port order onto Magic's (extra Magic ports are left as internal nodes)
+        body += (f"\n.subckt {cell} {' '.join(want)}\n"
+                 f"X0 {' '.join(p if p in want else p + '_nc' for p in got)} {flat}\n.ends {cell}\n")
+        wrapped = True
+    lines = body.splitlines()
+    dev = len(re.findall(r"\bsky130_fd_pr__\w+", re.sub(r"\n\+", " ", body)))
+    nr = sum(1 for ln in lines if re.match(r"^R\S*\s", ln, re.I))
+    nc = sum(1 for ln in lines if re.match(r"^C\S*\s", ln, re.I))
+    head = (f"* {cell}: flattened Magic extraction, mode {mode} (adjudo.signoff pex), "
+                     f"ports as design/{cell}.spice\n")
+    final.write_text(head + body)
+    (d / f"{cell}.pex_{mode}.spice").write_text(head + body)
+    sec = time.time() - t
+    return Result("pex", True, {"mode": mode, "netlist": str(final), "devices": dev, "R": nr, "C": nc,
+                                "wrapped": wrapped, "ports": len(want)}, sec)
+
+
+STEPS = {"pex": pex, "layout": layout, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "rules": rules}
 GROUPS = {"layout": ["layout"], "drc": ["drc_magic", "drc_klayout"], "lvs": ["lvs"],
-          "rules": ["rules"], "drc_magic": ["drc_magic"], "drc_klayout": ["drc_klayout"], "all": ["layout", "rules", "drc_magic", "drc_klayout", "lvs"]}
+          "rules": ["rules"], "pex": ["pex"], "drc_magic": ["drc_magic"], "drc_klayout": ["drc_klayout"], "all": ["layout", "rules", "drc_magic", "drc_klayout", "lvs"]}
 
 
 def main(argv=None) -> int:
@@ -221,11 +298,13 @@ def main(argv=None) -> int:
     ap.add_argument("cell", nargs="?", default="wta_cell")
     ap.add_argument("--fault", choices=cellgen.FAULTS)
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--mode", choices=("rc", "c"), default="rc", help="pex: R+C (rc) or C only (c)")
     a = ap.parse_args(argv)
     ok = True
     for s in GROUPS[a.step]:
         try:
-            r = STEPS[s](a.cell, a.fault, a.out)
+            r = (STEPS[s](a.cell, a.fault, a.out, a.mode) if s == "pex"
+                 else STEPS[s](a.cell, a.fault, a.out))
         except ToolError as e:
             print(f"{s}: TOOL FAILED: {e}", file=sys.stderr)
             return 2

@@ -74,6 +74,9 @@ def arg_parser(doc: str, *, mc: bool = False) -> argparse.ArgumentParser:
                     help="results directory (default build/results; build/results/fault_<f> with --fault)")
     ap.add_argument("--reports", type=Path, default=None, help="directory for PNGs (default reports/)")
     ap.add_argument("--no-plots", action="store_true")
+    ap.add_argument("--netlist-from", action=_NetlistFrom, default=os.environ.get("ADJUDO_ARRAY_NETLIST"),
+                    metavar="SRC", help="array netlists: design (default) | pex | pex_rc | pex_c | a path "
+                    "pattern with {arr} or {block} (sets $ADJUDO_ARRAY_NETLIST)")
     if not mc:
         ap.add_argument("--corners", nargs="+", type=parse_corner, default=None,
                         help="override the form's corners, e.g. tt/27 ss/-40")
@@ -99,7 +102,8 @@ def reports_dir(a) -> Path | None:
 
 
 def write_results(bench: str, a, recs: list[dict], info: dict) -> Path:
-    info = dict(info, fault=a.fault, blocks=list(a.blocks))
+    info = dict(info, fault=a.fault, blocks=list(a.blocks),
+                array_netlist=array_netlist_source() or "design")
     out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a))
     print(f"{bench}: {len(recs)} records -> {out}", file=sys.stderr)
     return out
@@ -166,10 +170,48 @@ def sizes_file(sizes: Path | str | None = None) -> Path:
     return p
 
 
+PEX_ALIASES = {"pex": "build/layout/{arr}/{arr}.pex.spice",
+               "pex_rc": "build/layout/{arr}/{arr}.pex_rc.spice",
+               "pex_c": "build/layout/{arr}/{arr}.pex_c.spice"}
+
+
+def array_netlist_source() -> str | None:
+    """$ADJUDO_ARRAY_NETLIST: None (design/ netlists) or a path pattern with {arr} (wta8, lta8) /
+    {block} (wta, lta), relative to the repository root; `pex`, `pex_rc`, `pex_c` name the files
+    `python -m adjudo.signoff pex <arr> [--mode rc|c]` writes."""
+    v = os.environ.get("ADJUDO_ARRAY_NETLIST", "").strip()
+    if not v or v == "design":
+        return None
+    return PEX_ALIASES.get(v, v)
+
+
+class _NetlistFrom(argparse.Action):
+    def __call__(self, parser, ns, value, option_string=None):
+        os.environ["ADJUDO_ARRAY_NETLIST"] = value
+        setattr(ns, self.dest, value)
+
+
 def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None) -> str:
     """.include lines for sizes.spice and the cells/arrays of `blocks` (fault variants under build/).
-    `sizes`: an alternative size-parameter file (default: $ADJUDO_SIZES or design/sizes.spice)."""
+    `sizes`: an alternative size-parameter file (default: $ADJUDO_SIZES or design/sizes.spice).
+    With $ADJUDO_ARRAY_NETLIST (bench option --netlist-from) each array is included from that
+    (extracted) netlist instead of design/<b>_cell.spice + design/<b>8.spice; sizes stays included
+    (unused by an extracted netlist, harmless). Planted faults are netlist edits of design/: refused."""
     lines = [f'.include "{sizes_file(sizes)}"']
+    src = array_netlist_source()
+    if src:
+        if fault:
+            raise SimError(f"fault {fault!r} applies to design/ netlists, not to {src}")
+        for b in blocks:
+            p = Path(src.format(arr=f"{b}8", block=b))
+            p = p if p.is_absolute() else env.ROOT / p
+            if not p.is_file():
+                raise SimError(f"array netlist {p} not found (ADJUDO_ARRAY_NETLIST={src!r}; "
+                               f"run `python -m adjudo.signoff pex {b}8`)")
+            if not re.search(rf"^\.subckt\s+{b}8\s", p.read_text(), re.M | re.I):
+                raise SimError(f"{p}: no .subckt {b}8")
+            lines.append(f'.include "{p}"')
+        return "\n".join(lines)
     for b in blocks:
         cell, arr = env.DESIGN / f"{b}_cell.spice", env.DESIGN / f"{b}8.spice"
         if fault:

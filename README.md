@@ -11,6 +11,9 @@ itself.
     make          # the main job: installs the project venv, then runs the flow that exists so far
     make test     # the regression CI runs (short-form benches, planted faults)
 
+`make` ends with the specification table (`make verdict`); it prints FAIL rows but does not stop the
+flow on them. `make check` is the strict judge: non-zero on any FAIL or MISSING row.
+
 Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). `make` stops with a clear error if either is missing.
 `bash .ci/run` is what CI runs on a clean clone: it installs and calls `make test`.
@@ -27,6 +30,10 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make arrays` | short form of every array bench: step (1 LSB, full scale), ties, power, offset (MC), mc (40 runs at 2 LSB) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
 | `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs | |
 | `make mc500` | 500-run Monte Carlo (`python -m adjudo.benches.mc --run K` replays run K alone) | |
+| `make bias` | short form of the bias and core benches: start-up (ramps 1 ns..100 us, PD release), trim sweep, off-state current, line/temperature, core power-up decision, core step, one duty cycle | `reports/bias.md`, `reports/trim.png` |
+| `make layout` / `rules` / `drc` / `lvs` | Magic layouts of wta_cell, lta_cell, wta8, lta8 (Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS | `build/layout/`, `reports/layout.md` |
+| `make pex` / `post-step` | flattened R+C extraction of the arrays; the step bench on the extracted arrays | `reports/signoff.md` |
+| `make pareto` | pymoo NSGA-II front of cell power against 1-LSB delay over batch ngspice (cached, resumable) | `reports/pareto.md`, `.png` |
 | `make check` | holds every `build/results/*.json` against `spec/spec.yaml` (short-form corners) | one table: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
 | `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`) | |
 
@@ -46,10 +53,12 @@ Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: ever
 
 ## Packages
 
-numpy, scipy, spicelib, matplotlib, pyyaml, pytest, pytest-xdist, from PyPI into `.venv`. Every package
-the brief names is served; optuna, pymoo, klayout and gdstk are added to `pyproject.toml` when the
-first step that imports them lands. The ngspice runner calls batch ngspice by subprocess (spicelib's
-runner passes `ngbehavior=kiltpsa`, which breaks the kit's `.lib`, see `../shared/KIT-NOTES.md`).
+numpy, scipy, matplotlib, pyyaml, pytest, pytest-xdist, gdstk (the guard-ring rule script
+reads the GDS) and pymoo (the Pareto search), from PyPI into `.venv`. Every package the brief names is
+served; optuna and the klayout Python package are not imported yet (KLayout runs as the `klayout`
+program for DRC). spicelib, which the brief names, is served but not used: the ngspice runner calls batch ngspice by
+subprocess, because spicelib's runner passes `ngbehavior=kiltpsa`, which breaks the kit's `.lib`
+(`../shared/KIT-NOTES.md`), and our benches read `wrdata` text and `@@` figure lines rather than raw files.
 
 ## Status
 

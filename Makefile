@@ -38,14 +38,14 @@ mismatch: $(STAMP)                            ## sigma(Vth) against W*L (Pelgrom
 
 ARRAY_BENCHES := step ties power offset mc
 arrays: size                                  ## short form of every array bench (step, ties, power, offset, mc)
-	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || exit 1; done
+	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || echo "== bench $$b exited non-zero: its rows show FAIL or MISSING in the table at the end (make check fails on them)"; done
 
 arrays-full: size                             ## full form: ss/tt/ff x -40/27/125 + sf/fs
 	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (full)"; $(PY) -m adjudo.benches.$$b --form full || exit 1; done
 
 BIAS_BENCHES := startup trim offstate refcurve core_startup core_step sequence
 bias: size                                    ## short form of the bias and core benches (start-up, trim, off-state, line/temperature, core decision, duty cycle)
-	@for b in $(BIAS_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || exit 1; done
+	@for b in $(BIAS_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || echo "== bench $$b exited non-zero: its rows show FAIL or MISSING in the table at the end (make check fails on them)"; done
 
 bias-full: size
 	@for b in $(BIAS_BENCHES); do echo "== bench $$b (full)"; $(PY) -m adjudo.benches.$$b --form full || exit 1; done

@@ -2,8 +2,8 @@
 faults that must fail. Slow (minutes): it runs ngspice over the short-form corners.
 
 Results go to a temporary directory (--results), never to build/results. The rows the benches
-measure must PASS the specification check; `ties_multiple_winners` and `mc_correct_2lsb` are held
-against their limits (1 and 1.0) directly while spec/spec.yaml does not carry them yet.
+measure must PASS the specification check, except rows listed with their issue in
+tests/cases/known_failures.yaml; the planted faults must make their rows FAIL.
 """
 import json
 import warnings
@@ -35,7 +35,7 @@ def _lines(d, benches):
 
 
 def _extra(d, row):
-    """(block, corner, value, ok) of a row not (yet) in spec.yaml, held against EXTRA_LIMITS."""
+    """(block, corner, value, ok) of a row, held against EXTRA_LIMITS (the same limits as spec.yaml)."""
     kind, lim = EXTRA_LIMITS[row]
     out = []
     for doc in results.load_all(d).values():

@@ -4,6 +4,7 @@ from __future__ import annotations
 import functools
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,3 +54,17 @@ def nworkers() -> int:
     if env:
         return max(1, int(env))
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def write_if_changed(path: Path, text: str) -> Path:
+    """Write `text` to `path` atomically (a unique temporary file, then rename) unless it already holds
+    exactly that: parallel bench processes and threads may generate the same build file at once, and
+    none of them may ever read it half written."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return path
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path

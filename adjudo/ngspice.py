@@ -22,6 +22,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -76,8 +77,16 @@ def fast_lib() -> Path:
     src = env.combined_lib()
     out = env.BUILD / "pdk" / "sky130_fast.lib.spice"
     stamp = f"* from {src} mtime {src.stat().st_mtime_ns}\n"
-    if out.is_file() and out.read_text().startswith(stamp):
-        return out
+    with _FAST_LIB_LOCK:   # run_many's threads all ask for it at once on a fresh tree
+        if out.is_file() and out.read_text().startswith(stamp):
+            return out
+        return _write_fast_lib(src, out, stamp)
+
+
+_FAST_LIB_LOCK = threading.Lock()
+
+
+def _write_fast_lib(src: Path, out: Path, stamp: str) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     base = src.parent
     lines = [stamp]
@@ -89,10 +98,7 @@ def fast_lib() -> Path:
                 continue
             ln = f'.include "{(base / inc).resolve()}"'
         lines.append(ln)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text("\n".join(lines) + "\n")
-    tmp.replace(out)
-    return out
+    return env.write_if_changed(out, "\n".join(lines) + "\n")
 
 
 def lib_line(corner: str, deck: str = "") -> str:

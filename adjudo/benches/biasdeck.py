@@ -67,9 +67,7 @@ def bias_file(fault: str | None) -> Path:
     d.mkdir(parents=True, exist_ok=True)
     out = d / "bias.spice"
     new = f"* planted fault {fault}: start-up kick MSK's drain opened (copy of {src})\n" + new
-    if not out.is_file() or out.read_text() != new:
-        out.write_text(new)
-    return out
+    return env.write_if_changed(out, new)
 
 
 def netlist(fault: str | None, load: str) -> str:

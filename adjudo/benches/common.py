@@ -220,8 +220,7 @@ def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None) -
             d.mkdir(parents=True, exist_ok=True)
             cell, arr = d / cell.name, d / arr.name
             for p, t in ((cell, c), (arr, a)):
-                if not p.is_file() or p.read_text() != t:
-                    p.write_text(t)
+                env.write_if_changed(p, t)
         lines += [f'.include "{cell}"', f'.include "{arr}"']
     return "\n".join(lines)
 
@@ -235,7 +234,7 @@ def buffer_subckt() -> str:
         if not m:
             raise SimError(f"{BUFFER} not found in {src}")
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(f"* copied at run time from {src}\n{m.group(0)}\n")
+        env.write_if_changed(out, f"* copied at run time from {src}\n{m.group(0)}\n")
     return f'.include "{out}"'
 
 

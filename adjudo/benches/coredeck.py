@@ -49,9 +49,7 @@ def core_file(fault: str | None) -> Path:
     d.mkdir(parents=True, exist_ok=True)
     out = d / "adjudo_core.spice"
     new = f"* planted fault {fault}: copy of {CORE} with the faulted bias\n" + new
-    if not out.is_file() or out.read_text() != new:
-        out.write_text(new)
-    return out
+    return env.write_if_changed(out, new)
 
 
 def netlist(fault: str | None) -> str:

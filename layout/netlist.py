@@ -66,22 +66,29 @@ def _value(expr: str, params: dict[str, float]) -> float:
         return float(params[expr.lower()])
 
 
+def _subckt_body(path: Path, name: str) -> tuple[list[str] | None, list[str]]:
+    """Ports of `.subckt name` in `path` (None when absent) and the lines of its body."""
+    ports, body = None, []
+    for ln in _lines(path.read_text()):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            ports = tok[2:]
+        elif ports is not None:
+            if tok[0].lower() == ".ends":
+                break
+            body.append(ln)
+    return ports, body
+
+
 def read_subckt(name: str, path: Path | None = None,
                 params: dict[str, float] | None = None):
     """Return (ports, [Device]) of subckt `name`."""
     path = path or DESIGN / f"{name}.spice"
     params = read_params() if params is None else params
-    ports: list[str] | None = None
+    ports, body = _subckt_body(path, name)
     devs: list[Device] = []
-    for ln in _lines(path.read_text()):
+    for ln in body:
         tok = ln.split()
-        if tok[0].lower() == ".subckt" and tok[1] == name:
-            ports = tok[2:]
-            continue
-        if ports is None:
-            continue
-        if tok[0].lower() == ".ends":
-            break
         if tok[0][0].upper() == "X" and "sky130_fd_pr__" in ln and "fet" in ln:
             nodes = tok[1:5]
             model = tok[5]
@@ -140,19 +147,12 @@ def read_array(name: str, path: Path | None = None, params: dict[str, float] | N
     """Return (ports, [Inst], [Device], [Cap]) of an array subckt (cells + own devices + MiM caps)."""
     path = path or DESIGN / f"{name}.spice"
     params = read_params() if params is None else params
-    ports = None
+    ports, body = _subckt_body(path, name)
     insts: list[Inst] = []
     caps: list[Cap] = []
     fets: list[str] = []
-    for ln in _lines(path.read_text()):
+    for ln in body:
         tok = ln.split()
-        if tok[0].lower() == ".subckt" and tok[1] == name:
-            ports = tok[2:]
-            continue
-        if ports is None:
-            continue
-        if tok[0].lower() == ".ends":
-            break
         if tok[0][0].upper() != "X":
             raise ValueError(f"{name}: element not supported by the array generator: {ln}")
         if "sky130_fd_pr__cap_mim" in ln:

@@ -6,9 +6,9 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: pareto layout drc lvs rules signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
-all: install lut size hand mismatch arrays bias signoff-cells verdict  ## the main job: install, tables, sizing, benches, spec table
+all: install lut size hand mismatch arrays bias signoff post verdict  ## the main job: install, tables, sizing, benches, spec table
 
 help:
 	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
@@ -36,7 +36,7 @@ hand: size                                    ## hand-analysis figures -> report
 mismatch: $(STAMP)                            ## sigma(Vth) against W*L (Pelgrom), reports/mismatch.md
 	$(PY) -m adjudo.mismatch
 
-ARRAY_BENCHES := step ties power offset mc
+ARRAY_BENCHES := step ties power offset mc loopgain
 arrays: size                                  ## short form of every array bench (step, ties, power, offset, mc)
 	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || echo "== bench $$b exited non-zero: its rows show FAIL or MISSING in the table at the end (make check fails on them)"; done
 
@@ -53,32 +53,48 @@ bias-full: size
 mc500: size                                   ## 500-run Monte Carlo at 2 LSB (parallel, seeded by run index)
 	$(PY) -m adjudo.benches.mc --n 500
 
-check: $(STAMP)                               ## hold build/results/*.json against spec/spec.yaml
-	$(PY) -m adjudo.spec --form short
+POST := build/results_post
+check: $(STAMP)                               ## hold build/results/*.json (and the post-layout build/results_post/) against spec/spec.yaml
+	@$(PY) -m adjudo.spec --form short --title "pre-layout (design/), short form"; a=$$?; \
+	 $(PY) -m adjudo.spec --form short --results $(POST) --benches step ties core_startup \
+	   --title "post-layout (extracted: arrays and bias R+C, core C-only; make post), short form"; b=$$?; \
+	 test $$a -eq 0 -a $$b -eq 0
 
-CELLS := wta_cell lta_cell wta8 lta8
-layout: size                                  ## Magic layout of the cells (Python writes Magic Tcl) -> build/layout/
-	@for c in $(CELLS); do $(PY) -m adjudo.signoff layout $$c || exit 1; done
+CELLS = $(shell $(PY) -m adjudo.signoff cells)    # from design/adjudo_core.spice: cells, arrays, buffers, latch, bias, core
+PEX_CELLS := wta8 lta8 bias adjudo_core
+NPROC := $(shell nproc)
+EACH = printf '%s\n' $(CELLS) | xargs -P $(NPROC) -I{}
+layout: size                                  ## Magic layouts (Python writes Magic Tcl): cells, arrays, restore, dlatch, bias, the core -> build/layout/<cell>/
+	@$(EACH) $(PY) -m adjudo.signoff layout {}
 
-rules: layout                                 ## layout rule script: closed guard ring around every block
-	@for c in $(CELLS); do $(PY) -m adjudo.signoff rules $$c || exit 1; done
+rules: layout                                 ## layout rule script: closed guard ring around every array and the reference (bias_ref)
+	@$(EACH) $(PY) -m adjudo.signoff rules {}
 
 drc: layout                                   ## Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid): zero errors
-	@for c in $(CELLS); do $(PY) -m adjudo.signoff drc $$c || exit 1; done
+	@$(EACH) $(PY) -m adjudo.signoff drc {}
 
-lvs: layout                                   ## netgen LVS against design/ (match, pins, no property errors)
-	@for c in $(CELLS); do $(PY) -m adjudo.signoff lvs $$c || exit 1; done
+lvs: layout                                   ## netgen LVS against design/ (match, pins, no property errors); the core hierarchically
+	@$(EACH) $(PY) -m adjudo.signoff lvs {}
 
-pex: layout                                   ## flattened R+C extraction of the arrays -> build/layout/<arr>/<arr>.pex.spice (+ .pex_rc/.pex_c)
-	@for a in wta8 lta8; do $(PY) -m adjudo.signoff pex $$a --mode c && $(PY) -m adjudo.signoff pex $$a --mode rc || exit 1; done
+pex: layout                                   ## flattened extraction -> build/layout/<cell>/<cell>.pex_rc.spice (+ .pex_c) for the arrays, bias and the core
+	@printf '%s\n' $(PEX_CELLS) | xargs -P $(NPROC) -I{} sh -c '$(PY) -m adjudo.signoff pex {} --mode c && $(PY) -m adjudo.signoff pex {} --mode rc'
 
-post-step: pex                                ## post-layout step bench (R+C arrays), tt/27 ss/-40 ff/125 -> build/results_post/
-	$(PY) -m adjudo.benches.step --form short --corners tt/27 ss/-40 ff/125 --netlist-from pex_rc --results build/results_post --no-plots
+# step on the R+C arrays (3-6 min a deck); ties (72 decks) on the C-only arrays (~20 s a deck); the bias R+C;
+# the core C-only (its R+C netlist takes more than 15 min a start-up case)
+post: pex                                     ## post-layout benches on the extractions -> build/results_post/ (held by make check)
+	$(PY) -m adjudo.benches.step --form short --netlist-from pex_rc --results $(POST) --no-plots
+	$(PY) -m adjudo.benches.ties --form short --netlist-from pex_c --results $(POST)
+	$(PY) -m adjudo.benches.startup --form short --bias-netlist pex_rc --results $(POST) || true
+	$(PY) -m adjudo.benches.core_startup --form short --core-netlist pex_c --results $(POST) || true
 
-signoff-cells: rules drc lvs                  ## cell- and array-level sign-off (the core top, PEX and post-layout benches: issue 5)
+post-step: post
 
-verdict: $(STAMP)                             ## the spec table at the end of `make`: prints FAIL rows, does not stop the flow
-	@$(PY) -m adjudo.spec --form short || echo "== the specification table above has FAIL or MISSING rows (make check exits non-zero on them; open ones: tests/cases/known_failures.yaml)"
+signoff: rules drc lvs pex                    ## layout -> rules -> DRC -> LVS -> PEX of every block and the core (post-layout benches: post-step)
+
+signoff-cells: signoff
+
+verdict: $(STAMP)                             ## the spec tables at the end of `make`: print FAIL rows, do not stop the flow
+	@$(MAKE) --no-print-directory check || echo "== the specification table above has FAIL or MISSING rows (make check exits non-zero on them; open ones: tests/cases/known_failures.yaml)"
 
 check-full: $(STAMP)
 	$(PY) -m adjudo.spec --form full

@@ -117,9 +117,11 @@ def power(r: dict, vdd: float = 1.8) -> list[dict]:
         i1 = r["notes"]["id1_" + arr]
         q = r["inputs"]["ratios"][arr]
         # per cell: tail 1, sink alpha, bias diode d (IBIAS/8), cascode-bias branch d/8, keep-alive,
-        # and the steering current s of the one high cell shared by 8 cells
+        # the steering current s of the one high cell shared by 8 cells, and the tail-tracking copies
+        # (copy x the tail: by KCL at CN the copies of the M1 and steering currents sum to copy x T0)
         dio = float(q.get("diode", 1.0))
-        per = i1 * (1 + q["alpha"] + dio + dio / 8 + q["keep"] + q["steer"] / 8)
+        copy = float(r["inputs"].get("steering", {}).get(arr, {}).get("copy", 0.0))
+        per = i1 * (1 + q["alpha"] + dio + dio / 8 + q["keep"] + q["steer"] / 8 + copy)
         out.append({"array": arr, "i_cell": per, "p_cell": per * vdd})
     return out
 

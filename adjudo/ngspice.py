@@ -109,9 +109,20 @@ def lib_line(corner: str, deck: str = "") -> str:
     return f'.lib "{lib}" {corner}'
 
 
+_STEP_FAILED = re.compile(r"(dynamic gmin|gmin|source) stepping failed", re.I)
+_STEP_DONE = re.compile(r"(true gmin|gmin|source) stepping completed", re.I)
+
+
 def _check_output(text: str, name: str, corner: str, temp: float) -> None:
-    for ln in text.splitlines():
+    """Raise on the first fatal line. A failed continuation step (gmin or source stepping) is fatal
+    only when no later continuation step completed: ngspice tries dynamic gmin stepping, then true
+    gmin stepping, then source stepping, and the operating point is valid once one of them completes
+    (the extracted R+C arrays need true gmin stepping at ss/-40 C)."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
         if ln.startswith("@@"):
+            continue
+        if _STEP_FAILED.search(ln) and any(_STEP_DONE.search(x) for x in lines[i + 1:]):
             continue
         if any(p.search(ln) for p in _FATAL) and not any(p.search(ln) for p in _BENIGN[1:]):
             raise SimError(f"{name} [{corner}, {temp} C]: ngspice reports: {ln.strip()}")

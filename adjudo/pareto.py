@@ -1,7 +1,7 @@
-"""Pareto front of WTA cell power against 1-LSB decision delay (issue 6): NSGA-II over the sizing knobs.
+"""Pareto front of cell power against 1-LSB decision delay (issue 6): NSGA-II over the sizing knobs.
 
-    python -m adjudo.pareto [--pop N --gen G --seed S] [--corners tt/27 ff/125] [--levels 0.5 1.2875]
-                            [--tiny] [--root DIR] [--reports DIR]
+    python -m adjudo.pareto [--block wta|lta] [--pop N --gen G --seed S] [--corners tt/27 ff/125]
+                            [--levels 0.5 1.2875] [--tiny] [--root DIR] [--reports DIR]
 
 Why pymoo NSGA-II rather than Optuna: two objectives (power, delay) and two constraints, four
 real-valued knobs with box bounds, and an evaluation that is a batch of ngspice decks. NSGA-II is
@@ -10,25 +10,28 @@ batch (ask/tell), its constraint handling (feasibility first, then crowding) is 
 few objectives its crowding distance spreads the front well. Optuna's multi-objective samplers
 (its own NSGA-II or TPE/MOTPE) are trial-at-a-time by design and add a study database we do not need.
 
-Design variables (bounds around the shipped point of spec/sizing.yaml, WTA only):
-    design.gbw                    100 .. 400 MHz   (sets I_D1 = 2 pi GBW C_L / (gm/ID)_1, the per-cell current)
-    gmid.m1.nfet_01v8_lvt          18 .. 27 /V      (the WTA's M1)
-    ratios.wta.steer              3.0 .. 5.0
-    ratios.wta.alpha             0.25 .. 0.45
+Design variables (bounds around the shipped point of spec/sizing.yaml; one array per search, --block):
+    design.gbw                    100 .. 450 MHz   (sets I_D1 = 2 pi GBW C_L / (gm/ID)_1, the per-cell current)
+    gmid.m1                        18 .. 27 /V (WTA nfet_01v8_lvt), 14 .. 22 /V (LTA pfet_01v8_lvt)
+    ratios.<block>.steer          2.8 .. 4.6       (fractions of the tracked tail, reports/steering.md)
+    ratios.<block>.alpha         0.20 .. 0.50
+    steering.<block>.cc             5 .. 12 um     (side of the compensation cap on every output)
 Each candidate: a copy of spec/sizing.yaml with the knobs set is written to build/pareto/<hash>/,
 sized there (adjudo/sizing.run -> sizes.spice, sizing.md), and simulated with the step bench's
 1-LSB WTA pattern (seven inputs equal at a level, one 1 LSB above; old winner IN1, new winner IN2;
 adjudo/benches/step.py) at each level and each corner (default tt/27 and the worst corner ff/125;
 the decks include the candidate's sizes.spice through benches/common.netlist(sizes=...)).
 Objectives (minimised):
-    power  per-cell power from the sized currents (adjudo/hand.power: I_D1 (1 + alpha + d + d/8 + keep
-           + steer/8) VDD) -- an I_D1-based estimate, the same at every corner (the bench's IBIAS is ideal);
+    power  per-cell supply power measured in the step decks (average supply current over the window,
+           IBIAS included, worst corner) / 8 x VDD;
     delay  the worst 1-LSB delay over the evaluated levels and corners (the step bench's definition;
            a wrong decision counts the whole 6 us window).
 Constraints (feasible when <= 0):
     every evaluated pattern decided correctly (exactly the new winner past the buffer threshold);
     offset sigma between two cells from device areas and the measured A_VT (adjudo/hand.offset) <= 4 mV;
-    worst 1-LSB delay <= 3 us (half the window: a crossing near the window's end is no settled decision).
+    worst 1-LSB delay <= 3 us (half the window: a crossing near the window's end is no settled decision);
+    the steering loop stable with margin: phase margin >= 10 deg with all eight inputs tied at 0.9 V at
+    ss/-40 C (the loopgain bench's deck; the worst state and corner of the shipped cells, steering.md).
 A candidate whose sizing fails, or whose offset estimate is already over the limit, is infeasible
 without simulation; a candidate whose simulation fails is infeasible with the error recorded.
 Evaluations are cached by their parameter hash in <root>/cache.json (the hash covers the knobs, the
@@ -41,6 +44,7 @@ import argparse
 import hashlib
 import json
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -53,13 +57,25 @@ from .benches import common as C
 from .benches import step
 from .ngspice import SimError, run_many
 
-VERSION = 2
-KNOBS = [  # name, lower, upper, rounding step (the cache grid)
-    ("gbw", 100e6, 400e6, 1e6),
-    ("gmid_m1", 18.0, 27.0, 0.1),
-    ("steer", 3.0, 5.0, 0.01),
-    ("alpha", 0.25, 0.45, 0.005),
-]
+VERSION = 3
+BLOCK = "wta"           # the array under search (set by search()/main(); --block)
+M1_MODEL = {"wta": "nfet_01v8_lvt", "lta": "pfet_01v8_lvt"}
+KNOB_SETS = {  # name, lower, upper, rounding step (the cache grid)
+    "wta": [("gbw", 100e6, 450e6, 1e6), ("gmid_m1", 18.0, 27.0, 0.1), ("steer", 2.8, 4.6, 0.01),
+            ("alpha", 0.20, 0.50, 0.005), ("cc", 5.0, 12.0, 0.5)],
+    "lta": [("gbw", 100e6, 450e6, 1e6), ("gmid_m1", 14.0, 22.0, 0.1), ("steer", 2.8, 4.6, 0.01),
+            ("alpha", 0.20, 0.50, 0.005), ("cc", 5.0, 12.0, 0.5)],
+}
+KNOBS = KNOB_SETS["wta"]
+PM_MIN = 10.0           # deg, all eight tied at 0.9 V, ss/-40 C
+PM_CORNER = ("ss", -40.0)
+
+
+def set_block(block: str) -> None:
+    global BLOCK, KNOBS
+    if block not in KNOB_SETS:
+        raise ValueError(f"block {block!r} (wta | lta)")
+    BLOCK, KNOBS = block, KNOB_SETS[block]
 OFFSET_LIMIT = 4e-3
 # A decision must settle well inside the 6 us window: a 90 % crossing just before the window's end is a
 # marginal, possibly unfinished decision. The spec's 1 us limit is drawn on the plot, not imposed, so the
@@ -82,13 +98,13 @@ def rounded(x, clamp: bool = False) -> list[float]:
 
 def _fingerprint() -> str:
     h = hashlib.sha1((env.SPEC / "sizing.yaml").read_bytes())
-    for b in ("wta_cell.spice", "wta8.spice"):
+    for b in (f"{BLOCK}_cell.spice", f"{BLOCK}8.spice", "restore.spice"):
         h.update((env.DESIGN / b).read_bytes())
     return h.hexdigest()[:12]
 
 
 def key_of(x, corners, levels) -> str:
-    blob = json.dumps(dict(v=VERSION, x=rounded(x), corners=[[c, float(t)] for c, t in corners],
+    blob = json.dumps(dict(v=VERSION, block=BLOCK, x=rounded(x), corners=[[c, float(t)] for c, t in corners],
                            levels=[float(l) for l in levels], base=_fingerprint()), sort_keys=True)
     return hashlib.sha1(blob.encode()).hexdigest()[:16]
 
@@ -96,24 +112,51 @@ def key_of(x, corners, levels) -> str:
 def candidate_yaml(x, path: Path) -> None:
     """spec/sizing.yaml with the knobs set (text of the shipped file is never touched)."""
     d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
-    gbw, g1, steer, alpha = rounded(x)
+    gbw, g1, steer, alpha, cc = rounded(x)
     d["design"]["gbw"] = gbw
-    d["gmid"]["m1"]["nfet_01v8_lvt"] = g1
-    d["ratios"]["wta"]["steer"] = steer
-    d["ratios"]["wta"]["alpha"] = alpha
+    d["gmid"]["m1"][M1_MODEL[BLOCK]] = g1
+    d["ratios"][BLOCK]["steer"] = steer
+    d["ratios"][BLOCK]["alpha"] = alpha
+    d["steering"][BLOCK]["cc"] = cc
     path.write_text("# candidate of adjudo/pareto.py (copy of spec/sizing.yaml with the knobs set)\n"
                     + yaml.safe_dump(d, sort_keys=False))
 
 
-def wta_patterns(levels) -> list[C.Pattern]:
-    s = C.LSB
+def patterns(levels) -> list[C.Pattern]:
+    """The step bench's hardest 1-LSB pattern at each level: seven inputs equal at L, the odd one 1 LSB
+    above (WTA) / below (LTA) moving from IN1 to IN2; L is the level of the seven (kept in the range)."""
+    s = C.polarity(BLOCK) * C.LSB
     pats = []
     for L in levels:
+        L = round(min(max(L, C.VLO - min(s, 0)), C.VHI - max(s, 0)), 6)
         b, a = [L] * 8, [L] * 8
         b[0] = a[1] = round(L + s, 6)
         pats.append(C.Pattern(f"1lsb_{L:.4f}", "1lsb", b, a, new=1, old=0,
-                              info=dict(level=L, lo=L, hi=L + s)))
+                              info=dict(level=L, lo=min(L, L + s), hi=max(L, L + s))))
     return pats
+
+
+def step_deck(pats, sizes: Path) -> str:
+    """The step bench's deck for the candidate's sizes, plus the average supply current of every array
+    instance over the window (power)."""
+    deck = C.tran_deck(step.TEMPLATE, BLOCK, pats, C.T_STEP + step.WIN_1LSB, None, sizes=sizes)
+    meas = "\n".join(f"meas tran ivdd{j} avg i(VDD_p{j}) from={C.T_STEP:.4g} to={C.T_STEP + step.WIN_1LSB:.4g}\n"
+                      f'echo "@@ ivdd $&ivdd{j}"' for j in range(len(pats)))
+    return deck.replace('echo "@@ done 1"', meas + '\necho "@@ done 1"')
+
+
+def loop_deck(sizes: Path) -> str:
+    from .benches import loopgain
+    old = os.environ.get("ADJUDO_SIZES")
+    os.environ["ADJUDO_SIZES"] = str(sizes)
+    try:
+        return C.fill(loopgain.TEMPLATE, NETLIST=loopgain.broken_netlist(BLOCK, 8),
+                      INSTANCES=loopgain.instances(BLOCK, 8), OUT="o1")
+    finally:
+        if old is None:
+            os.environ.pop("ADJUDO_SIZES", None)
+        else:
+            os.environ["ADJUDO_SIZES"] = old
 
 
 def prepare(x, corners, levels, root: Path) -> tuple[dict, list[dict]]:
@@ -129,40 +172,56 @@ def prepare(x, corners, levels, root: Path) -> tuple[dict, list[dict]]:
     except (sizing.SizingError, ValueError, RuntimeError) as e:
         rec.update(status="sizing failed", error=str(e)[:300])
         return rec, []
-    p = next(q for q in hand.power(r) if q["array"] == "wta")
-    o = next(q for q in hand.offset(r, r["inputs"]["avt_mv_um"]) if q["array"] == "wta")
-    rec.update(power=p["p_cell"], i_cell=p["i_cell"], id1=r["notes"]["id1_wta"], offset_sigma=o["sigma"])
+    p = next(q for q in hand.power(r) if q["array"] == BLOCK)
+    o = next(q for q in hand.offset(r, r["inputs"]["avt_mv_um"]) if q["array"] == BLOCK)
+    rec.update(power_est=p["p_cell"], i_cell=p["i_cell"], id1=r["notes"]["id1_" + BLOCK],
+               offset_sigma=o["sigma"], block=BLOCK)
     if o["sigma"] > OFFSET_LIMIT:
         rec.update(status="offset over limit (not simulated)")
         return rec, []
-    pats = wta_patterns(levels)
-    jobs = [dict(deck=C.tran_deck(step.TEMPLATE, "wta", pats, C.T_STEP + step.WIN_1LSB, None,
-                                  sizes=d / "sizes.spice"),
+    pats = patterns(levels)
+    jobs = [dict(deck=step_deck(pats, d / "sizes.spice"),
                  name=f"pareto_{k}", corner=c, temp=float(t), workdir=d / f"run_{c}_{t:g}", keep=True)
             for c, t in corners]
+    jobs.append(dict(deck=loop_deck(d / "sizes.spice"), name=f"pareto_loop_{k}", corner=PM_CORNER[0],
+                     temp=PM_CORNER[1], workdir=d / "run_loop", keep=True))
     return rec, jobs
 
 
 def finish(rec: dict, jobs: list[dict], res: list, levels) -> dict:
-    pats = wta_patterns(levels)
+    from .benches import loopgain
+    pats = patterns(levels)
     per = {}
     for j, r in zip(jobs, res):
+        if j["name"].startswith("pareto_loop_"):
+            if isinstance(r, Exception):
+                rec.update(pm=-180.0, pm_error=str(r)[:300])
+            else:
+                try:
+                    rec["pm"] = loopgain.margin(r.workdir)["pm"]
+                except SimError as e:
+                    rec.update(pm=-180.0, pm_error=str(e)[:300])
+            continue
         tag = f"{j['corner']}/{j['temp']:g}"
         if isinstance(r, Exception):
             rec.update(status="simulation failed", error=str(r)[:300])
             per[tag] = dict(correct=0.0, delay=step.WIN_1LSB, patterns=[])
             continue
         t, o, vm = C.read_waves(r.workdir, len(pats))
-        ms = [step.measure("wta", p, t, o[i], vm) for i, p in enumerate(pats)]
+        ms = [step.measure(BLOCK, p, t, o[i], vm) for i, p in enumerate(pats)]
+        ivdd = np.atleast_1d(r["ivdd"])
         per[tag] = dict(correct=sum(m["correct"] for m in ms) / len(ms), delay=max(m["delay"] for m in ms),
-                        vm=vm, seconds=r.seconds,
+                        vm=vm, seconds=r.seconds, power=float(np.max(np.abs(ivdd))) * C.VDD / 8,
                         patterns=[dict(pattern=m["pattern"], correct=bool(m["correct"]), past=m["past"],
                                        delay=m["delay"], margin=m["margin"]) for m in ms])
     rec["corners"] = per
     rec["lsb_correct"] = min(v["correct"] for v in per.values())
     rec["delay"] = max(v["delay"] for v in per.values())
+    rec["power"] = max(v.get("power", rec["power_est"]) for v in per.values())
     rec.setdefault("status", "wrong decision" if rec["lsb_correct"] < 1 else
-                   ("ok" if rec["delay"] <= DELAY_MAX else "too slow (> 3 us)"))
+                   ("too slow (> 3 us)" if rec["delay"] > DELAY_MAX else
+                    (f"loop phase margin {rec.get('pm', -180):.0f} deg < {PM_MIN:g}" if rec.get("pm", -180) < PM_MIN
+                     else "ok")))
     return rec
 
 
@@ -173,7 +232,8 @@ def objectives(rec: dict) -> tuple[list[float], list[float]]:
     g1 = 1.0 - rec.get("lsb_correct", 0.0)
     g2 = (rec.get("offset_sigma", 1.0) - OFFSET_LIMIT) / OFFSET_LIMIT
     g3 = (delay - DELAY_MAX) / DELAY_MAX
-    return [power, delay], [g1, g2, g3]
+    g4 = (PM_MIN - rec.get("pm", -180.0)) / 90.0
+    return [power, delay], [g1, g2, g3, g4]
 
 
 def feasible(rec: dict) -> bool:
@@ -257,7 +317,9 @@ def knee(fr: list[dict], corner: str | None = None) -> dict | None:
 
 
 def search(pop: int, gen: int, seed: int, corners, levels, root: Path, workers: int | None = None,
-           extra: list | None = None) -> dict:
+           extra: list | None = None, block: str | None = None) -> dict:
+    if block:
+        set_block(block)
     from pymoo.algorithms.moo.nsga2 import NSGA2
     from pymoo.core.evaluator import Evaluator as PEval
     from pymoo.core.problem import Problem
@@ -265,7 +327,7 @@ def search(pop: int, gen: int, seed: int, corners, levels, root: Path, workers: 
 
     xl = np.array([k[1] for k in KNOBS])
     xu = np.array([k[2] for k in KNOBS])
-    problem = Problem(n_var=len(KNOBS), n_obj=2, n_ieq_constr=3, xl=xl, xu=xu)
+    problem = Problem(n_var=len(KNOBS), n_obj=2, n_ieq_constr=4, xl=xl, xu=xu)
     algo = NSGA2(pop_size=pop, eliminate_duplicates=True)
     algo.setup(problem, termination=("n_gen", gen), seed=seed, verbose=False)
     ev = Evaluator(corners, levels, root, workers)
@@ -300,8 +362,9 @@ def search(pop: int, gen: int, seed: int, corners, levels, root: Path, workers: 
 
 def shipped_x() -> list[float]:
     d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
-    return [float(d["design"]["gbw"]), float(d["gmid"]["m1"]["nfet_01v8_lvt"]),
-            float(d["ratios"]["wta"]["steer"]), float(d["ratios"]["wta"]["alpha"])]
+    return [float(d["design"]["gbw"]), float(d["gmid"]["m1"][M1_MODEL[BLOCK]]),
+            float(d["ratios"][BLOCK]["steer"]), float(d["ratios"][BLOCK]["alpha"]),
+            float(d["steering"][BLOCK]["cc"])]
 
 
 FIG6 = ("The paper's Fig. 6 (3 um SOI, for comparison only, not a target): the consumption of the "
@@ -338,11 +401,11 @@ def plot(out: dict, png: Path) -> None:
                        facecolors="none", edgecolors="k", label="shipped sizing")
         ax.axhline(1000, ls="--", c="k", lw=0.7)
         ax.axvline(50, ls="--", c="k", lw=0.7)
-        ax.set_xlabel("power per cell (uW, I_D1-based)")
+        ax.set_xlabel("power per cell (uW, measured)")
         ax.set_ylabel("worst 1-LSB delay (ns)")
-        ax.set_title(f"WTA, {tag} C", fontsize=9)
+        ax.set_title(f"{BLOCK.upper()}, {tag} C", fontsize=9)
         ax.legend(fontsize=7)
-    fig.suptitle("Adjudo WTA: power against 1-LSB delay (NSGA-II); Fig. 6 trend: power falls as delay grows",
+    fig.suptitle(f"Adjudo {BLOCK.upper()}: power against 1-LSB delay (NSGA-II); Fig. 6 trend: power falls as delay grows",
                  fontsize=9)
     fig.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
@@ -356,51 +419,53 @@ def report(out: dict, md: Path, png: Path | None) -> None:
     fr = front(recs)
     kn = knee(fr)
     epm = out["evals_per_min"]
-    L = ["# Pareto front: WTA cell power against 1-LSB delay (generated by `python -m adjudo.pareto`)", "",
+    L = [f"# Pareto front: {BLOCK.upper()} cell power against 1-LSB delay (generated by `python -m adjudo.pareto --block {BLOCK}`)", "",
          f"Commit {env.git_commit()}. NSGA-II (pymoo), population {out['pop']}, generations {out['gen']}, "
          f"seed {out['seed']}; corners {', '.join(tags)}; 1-LSB levels "
          f"{', '.join(f'{l:g} V' for l in out['levels'])}. "
          f"{len(recs)} candidates ({out['new_evals']} evaluated now with {out['sims']} simulations, "
          f"{out['cached']} from the cache) in {out['minutes']:.1f} min"
          + (f", **{epm:.1f} evaluations/min**." if epm else "."), "",
-         "Knobs: design.gbw, gmid.m1 (WTA nfet_01v8_lvt), ratios.wta.steer, ratios.wta.alpha "
-         "(bounds in adjudo/pareto.py). Objectives: per-cell power (I_D1-based, adjudo/hand.power) and the "
-         "worst 1-LSB delay over levels and corners. Constraints: every pattern decided correctly; "
-         f"offset sigma (adjudo/hand.offset) <= {OFFSET_LIMIT * 1e3:g} mV; worst delay <= {DELAY_MAX * 1e6:g} us "
-         "(settled well inside the 6 us window). Dashed lines: the spec's 1 us delay and 50 uW per cell.", ""]
+         f"Knobs: design.gbw, gmid.m1 ({M1_MODEL[BLOCK]}), ratios.{BLOCK}.steer, ratios.{BLOCK}.alpha, "
+         f"steering.{BLOCK}.cc (bounds in adjudo/pareto.py). Objectives: per-cell power (measured supply "
+         "current in the step decks, worst corner) and the worst 1-LSB delay over levels and corners. "
+         f"Constraints: every pattern decided correctly; offset sigma (adjudo/hand.offset) <= {OFFSET_LIMIT * 1e3:g} mV; "
+         f"worst delay <= {DELAY_MAX * 1e6:g} us (settled well inside the 6 us window); steering-loop phase margin "
+         f">= {PM_MIN:g} deg with all eight inputs tied (ss/-40 C). Dashed lines: the spec's 1 us delay and 50 uW per cell.", ""]
     if png:
         L += [f"![front]({png.name})", ""]
     L += ["## Comparison with the paper (for comparison only)", "", FIG6, "",
           "## Front (worst over the evaluated corners)", "",
-          "| | GBW (MHz) | gm/ID M1 | steer | alpha | I_D1 (uA) | power/cell (uW) | offset sigma (mV) | "
+          "| | GBW (MHz) | gm/ID M1 | steer | alpha | cc (um) | I_D1 (uA) | power/cell (uW) | offset sigma (mV) | PM (deg) | "
           + " | ".join(f"delay {t} (ns)" for t in tags) + " | key |",
-          "|" + "---|" * (9 + len(tags))]
+          "|" + "---|" * (11 + len(tags))]
     for r in fr:
         x = r["x"]
         L.append(f"| {'knee' if r is kn else ''}{' shipped' if r.get('shipped') else ''} | {x['gbw'] / 1e6:.0f} | "
-                 f"{x['gmid_m1']:.1f} | {x['steer']:.2f} | {x['alpha']:.3f} | {r['id1'] * 1e6:.2f} | "
-                 f"{r['power'] * 1e6:.1f} | {r['offset_sigma'] * 1e3:.2f} | "
+                 f"{x['gmid_m1']:.1f} | {x['steer']:.2f} | {x['alpha']:.3f} | {x['cc']:g} | {r['id1'] * 1e6:.2f} | "
+                 f"{r['power'] * 1e6:.1f} | {r['offset_sigma'] * 1e3:.2f} | {r.get('pm', float('nan')):.0f} | "
                  + " | ".join(f"{r['corners'][t]['delay'] * 1e9:.0f}" for t in tags) + f" | {r['key']} |")
     if not fr:
-        L.append("| (no feasible candidate) |" + " |" * (8 + len(tags)))
+        L.append("| (no feasible candidate) |" + " |" * (10 + len(tags)))
     L += ["", "## Every candidate", "",
-          "| GBW (MHz) | gm/ID M1 | steer | alpha | power/cell (uW) | offset (mV) | correct | worst delay (ns) | status |",
-          "|" + "---|" * 9]
+          "| GBW (MHz) | gm/ID M1 | steer | alpha | cc (um) | power/cell (uW) | offset (mV) | PM (deg) | correct | worst delay (ns) | status |",
+          "|" + "---|" * 11]
     for r in sorted(recs, key=lambda r: r.get("power", 1)):
         x = r["x"]
-        L.append(f"| {x['gbw'] / 1e6:.0f} | {x['gmid_m1']:.1f} | {x['steer']:.2f} | {x['alpha']:.3f} | "
+        L.append(f"| {x['gbw'] / 1e6:.0f} | {x['gmid_m1']:.1f} | {x['steer']:.2f} | {x['alpha']:.3f} | {x['cc']:g} | "
                  f"{r.get('power', float('nan')) * 1e6:.1f} | {r.get('offset_sigma', float('nan')) * 1e3:.2f} | "
+                 f"{r.get('pm', float('nan')):.0f} | "
                  f"{r.get('lsb_correct', float('nan')):.2f} | {r.get('delay', float('nan')) * 1e9:.0f} | "
                  f"{r.get('status', '?')}{' (shipped sizing)' if r.get('shipped') else ''} |")
-    L += ["", "Power is an estimate from the sized currents, identical at every corner (the benches' IBIAS "
-          "is ideal); the delay is the step bench's (6 us window when undecided). Not yet done: the LTA, the "
-          "other devices' gm/ID and L as knobs, the trim codes mapped onto the front (issue 6 item 4).", ""]
+    L += ["", "Power is the measured supply current of the array in the step deck (IBIAS included, ideal "
+          "source), worst evaluated corner; the delay is the step bench's (6 us window when undecided).", ""]
     md.parent.mkdir(parents=True, exist_ok=True)
     md.write_text("\n".join(L))
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--block", choices=sorted(KNOB_SETS), default="wta")
     ap.add_argument("--pop", type=int, default=16)
     ap.add_argument("--gen", type=int, default=8)
     ap.add_argument("--seed", type=int, default=1)
@@ -411,13 +476,14 @@ def main(argv=None) -> int:
     ap.add_argument("--reports", type=Path, default=None, help="where pareto.md/png go (default reports/)")
     ap.add_argument("--no-shipped", action="store_true", help="do not add the shipped sizing as a candidate")
     a = ap.parse_args(argv)
+    set_block(a.block)
     if a.tiny:
         a.pop, a.gen = 4, 1
         a.corners = a.corners or [("tt", 27.0)]
         a.levels = a.levels or [C.VLO]
     corners = a.corners or CORNERS
     levels = a.levels or LEVELS
-    root = a.root or (ROOT / "tiny" if a.tiny else ROOT)
+    root = a.root or (ROOT / "tiny" if a.tiny else ROOT / a.block)
     extra = None if a.no_shipped else [shipped_x()]
     try:
         out = search(a.pop, a.gen, a.seed, corners, levels, root, extra=extra)
@@ -429,15 +495,16 @@ def main(argv=None) -> int:
         for r in out["records"]:
             r["shipped"] = r["key"] == k
     rep = a.reports or env.REPORTS
-    png = rep / "pareto.png"
+    png = rep / f"pareto_{a.block}.png"
     plot(out, png)
-    report(out, rep / "pareto.md", png)
+    report(out, rep / f"pareto_{a.block}.md", png)
     fr = front(out["records"])
     print(f"pareto: {len(out['records'])} candidates, front {len(fr)} points, "
-          f"{out['evals_per_min'] or 0:.1f} evaluations/min -> {rep / 'pareto.md'}, {png}", file=sys.stderr)
+          f"{out['evals_per_min'] or 0:.1f} evaluations/min -> {rep / f'pareto_{a.block}.md'}, {png}", file=sys.stderr)
     for r in fr:
         print(f"  front: gbw {r['x']['gbw'] / 1e6:.0f} MHz gm/ID {r['x']['gmid_m1']:.1f} steer {r['x']['steer']:.2f} "
-              f"alpha {r['x']['alpha']:.3f}: {r['power'] * 1e6:.1f} uW, {r['delay'] * 1e9:.0f} ns", file=sys.stderr)
+              f"alpha {r['x']['alpha']:.3f} cc {r['x']['cc']:g}: {r['power'] * 1e6:.1f} uW, {r['delay'] * 1e9:.0f} ns, "
+              f"PM {r.get('pm', float('nan')):.0f} deg", file=sys.stderr)
     return 0
 
 

@@ -1,12 +1,16 @@
-"""Sign-off wrappers: layout, DRC (Magic drc(full) + KLayout sky130A_mr.drc), LVS (Magic ext2spice + netgen).
+"""Sign-off wrappers: layout, DRC (Magic drc(full) + KLayout sky130A_mr.drc), LVS (Magic ext2spice + netgen),
+the guard-ring rule script and the flattened extraction.
 
 CLI (from the repository root, PDK_ROOT=/opt/pdk):
   python -m adjudo.signoff layout [CELL] [--fault F]
   python -m adjudo.signoff drc    [CELL] [--fault F]      # both decks, zero errors each
-  python -m adjudo.signoff lvs    [CELL] [--fault F]
+  python -m adjudo.signoff lvs    [CELL] [--fault F]      # match uniquely, pins matched, no property errors
+  python -m adjudo.signoff rules  [CELL] [--fault F]      # closed guard ring: arrays, the reference
   python -m adjudo.signoff all    [CELL]                  # layout, rules, drc, lvs
-  python -m adjudo.signoff pex    wta8|lta8 [--mode rc|c] # flattened R+C (or C) -> <cell>.pex.spice
-CELL: wta_cell, lta_cell (layout/cellgen.py) or the arrays wta8, lta8 (layout/arraygen.py).
+  python -m adjudo.signoff pex    CELL [--mode rc|c]      # flattened R+C (or C) -> <cell>.pex_<mode>.spice
+CELL: wta_cell, lta_cell, restore, dlatch, bias_ref, bias_aux, pdclamp (layout/blockgen.py),
+the arrays wta8, lta8 (layout/arraygen.py), bias and the core adjudo_core (layout/coregen.py).
+Faults (--fault): no_guard, spacing, short, m1_narrow, startup_open (see the generators).
 Exit 0 = pass, 1 = check failed, 2 = a tool failed (message names the tool and its log).
 Everything is written under build/layout/<cell>/ (or <--out>/<cell>/).
 """
@@ -25,8 +29,32 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from layout import arraygen, cellgen  # noqa: E402
-from layout.netlist import reference_netlist  # noqa: E402
+from layout import arraygen, blockgen, coregen  # noqa: E402
+from layout.netlist import find_subckt  # noqa: E402
+
+FAULTS = tuple(dict.fromkeys(blockgen.FAULTS + arraygen.FAULTS + coregen.FAULTS))
+
+
+def core_blocks() -> list[str]:
+    """The leaf blocks the core instantiates besides the arrays and the bias (buffers, latches),
+    from design/adjudo_core.spice."""
+    _, insts, *_ = coregen._core_plan()
+    return sorted({e.model for e in insts} - {"wta8", "lta8", "bias"})
+
+
+def signoff_cells() -> list[str]:
+    """Every cell the sign-off targets cover: the single cells, the arrays, the core's leaf blocks,
+    the bias and the core."""
+    return ["wta_cell", "lta_cell", "wta8", "lta8", *core_blocks(), "bias", "adjudo_core"]
+
+
+def generator(cell: str):
+    """The generator module of a cell: arrays, composites (bias, the core) or leaf blocks."""
+    if cell in arraygen.ARRAYS:
+        return arraygen
+    if cell in coregen.COMPOSITES:
+        return coregen
+    return blockgen
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TECH = Path(PDK_ROOT) / "sky130A" / "libs.tech"
@@ -81,9 +109,8 @@ def _magic(tcl: Path, cwd: Path, log: Path, tool: str):
 def layout(cell="wta_cell", fault=None, out=None) -> Result:
     t = time.time()
     try:
-        gen = arraygen if cell in arraygen.ARRAYS else cellgen
-        b = gen.build(cell, outdir(cell, out, fault), fault)
-    except RuntimeError as e:
+        b = generator(cell).build(cell, outdir(cell, out, fault), fault)
+    except (RuntimeError, ValueError) as e:
         raise ToolError(f"magic (layout): {e}")
     return Result("layout", b.gds.exists(), {"gds": str(b.gds), **b.times}, time.time() - t)
 
@@ -134,7 +161,7 @@ def drc_klayout(cell="wta_cell", fault=None, out=None) -> Result:
     if not deck.exists() or not gds.exists():
         raise ToolError(f"klayout drc: missing {deck if not deck.exists() else gds}")
     p = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={rep}",
-              "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={os.cpu_count() or 2}",
+              "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={len(os.sched_getaffinity(0))}",
               "-rd", f"topcell={cell}"],
              d, d / f"{cell}.klayout_drc.log", tool="klayout drc")
     if p.returncode != 0 or not rep.exists():
@@ -169,10 +196,11 @@ quit -noprompt
     _magic(tcl, ext, ext / f"{cell}.ext.log", "magic extract")
     if not lay.exists():
         raise ToolError(f"magic extract: no netlist written (log {ext / (cell + '.ext.log')})")
-    if cell in arraygen.ARRAYS:   # flat reference of the array and its cells (+ tie-off dummies)
+    # reference from design/ with numeric sizes, plus the layout's tied-off dummies
+    if cell in arraygen.ARRAYS:
         ref = arraygen.reference_netlist(cell, d / f"{cell}.ref.spice")
     else:
-        ref = reference_netlist(cell, d / f"{cell}.ref.spice")
+        ref = generator(cell).reference(cell, d / f"{cell}.ref.spice")
     rpt = d / f"{cell}.lvs.txt"
     js = d / f"{cell}.lvs.json"
     for f in (rpt, js):
@@ -188,7 +216,9 @@ quit -noprompt
         raise ToolError(f"netgen: no report (log {d / (cell + '.netgen.log')})")
     txt = rpt.read_text()
     match = "Circuits match uniquely." in txt
-    prop = "Property errors were found." in txt
+    # flat: "Property errors were found."; hierarchical: "... match uniquely with property errors."
+    prop = ("Property errors were found." in txt or "with property errors" in txt
+            or "had property errors" in txt)
     bad = {}
     if js.exists():
         data = json.loads(js.read_text())
@@ -198,8 +228,9 @@ quit -noprompt
                     bad[k] = bad.get(k, 0) + len(c[k])
     else:
         raise ToolError(f"netgen: no JSON report ({js})")
-    ok = match and not prop and not bad
-    return Result("lvs", ok, {"match": match, "property_errors": prop, "bad": bad,
+    pins = "failed pin matching" not in txt and "**Mismatch**" not in txt
+    ok = match and not prop and not bad and pins
+    return Result("lvs", ok, {"match": match, "property_errors": prop, "pins_matched": pins, "bad": bad,
                               "report": str(rpt)}, time.time() - t)
 
 
@@ -207,7 +238,7 @@ def rules(cell="wta_cell", fault=None, out=None) -> Result:
     from layout import rules as lr
     t = time.time()
     d = outdir(cell, out, fault)
-    missing = lr.check(d / f"{cell}.gds", [cell])
+    missing = lr.check(d / f"{cell}.gds", lr.REQUIRED.get(cell, [cell]))
     return Result("rules", not missing, {"missing_guard_ring": missing}, time.time() - t)
 
 
@@ -256,7 +287,7 @@ quit -noprompt
     if not raw.exists() or raw.stat().st_size == 0:
         raise ToolError(f"magic pex: no netlist written (log {log})")
     txt = raw.read_text()
-    want = _ports((ROOT / "design" / f"{cell}.spice").read_text(), cell)
+    want = _ports(find_subckt(cell).read_text(), cell)
     got = _ports(txt, flat)
     if not got:
         raise ToolError(f"magic pex: no .subckt {flat} in {raw} (log {log})")
@@ -287,6 +318,37 @@ quit -noprompt
                                 "wrapped": wrapped, "ports": len(want)}, sec)
 
 
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
+
+
+def coupling(netlist: Path, nets: list[str], supplies=("VDD", "VSS", "VSUBS")) -> dict[str, dict]:
+    """Extracted capacitance per net from a C (or R+C) extraction, in fF: to each supply, to every
+    other listed net (the worst one named), to everything else, and the total coupling to
+    non-supply nets. Magic names extracted R-network nodes <net>.<n>: they count as <net>."""
+    want = set(nets)
+    base = lambda n: n.split(".")[0] if n.split(".")[0] in want or n.split(".")[0] in supplies else n  # noqa: E731
+    out = {n: {"to_supply": 0.0, "to_listed": {}, "to_other": 0.0} for n in nets}
+    txt = re.sub(r"\n\+", " ", netlist.read_text())
+    for ln in txt.splitlines():
+        m = re.match(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpnua]?)", ln)
+        if not m:
+            continue
+        a, b = base(m.group(1)), base(m.group(2))
+        v = float(m.group(3)) * _SI[m.group(4)] * 1e15
+        for x, y in ((a, b), (b, a)):
+            if x in want and x != y:
+                if y in supplies:
+                    out[x]["to_supply"] += v
+                elif y in want:
+                    out[x]["to_listed"][y] = out[x]["to_listed"].get(y, 0.0) + v
+                else:
+                    out[x]["to_other"] += v
+    for n, d in out.items():
+        d["worst_listed"] = max(d["to_listed"].items(), key=lambda kv: kv[1], default=("-", 0.0))
+        d["coupling_total"] = sum(d["to_listed"].values()) + d["to_other"]
+    return out
+
+
 STEPS = {"pex": pex, "layout": layout, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "rules": rules}
 GROUPS = {"layout": ["layout"], "drc": ["drc_magic", "drc_klayout"], "lvs": ["lvs"],
           "rules": ["rules"], "pex": ["pex"], "drc_magic": ["drc_magic"], "drc_klayout": ["drc_klayout"], "all": ["layout", "rules", "drc_magic", "drc_klayout", "lvs"]}
@@ -294,12 +356,15 @@ GROUPS = {"layout": ["layout"], "drc": ["drc_magic", "drc_klayout"], "lvs": ["lv
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=sorted(GROUPS))
+    ap.add_argument("step", choices=sorted(GROUPS) + ["cells"])
     ap.add_argument("cell", nargs="?", default="wta_cell")
-    ap.add_argument("--fault", choices=cellgen.FAULTS)
+    ap.add_argument("--fault", choices=FAULTS)
     ap.add_argument("--out", type=Path)
     ap.add_argument("--mode", choices=("rc", "c"), default="rc", help="pex: R+C (rc) or C only (c)")
     a = ap.parse_args(argv)
+    if a.step == "cells":
+        print(" ".join(signoff_cells()))
+        return 0
     ok = True
     for s in GROUPS[a.step]:
         try:

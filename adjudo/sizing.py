@@ -56,9 +56,15 @@ DEVICES = [
     ("m4", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, mirror input side",             "other", 1.0,    0.4,  -0.25,    1.0,             "lut"),
     ("m5", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode, output side",                   "other", 1.0,    0.6,  -0.25,    "same:m4",       "ratio:m4:1"),
     ("mb1", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode-bias diode: VCP = VDD - VSG",   "vcp",   "diode",    0.9,  0.0,     4.0,             "lut"),
-    ("ms1", "nfet_01v8",     "pfet_01v8_lvt", "steering input (gate OUT: small, its Cgs loads OUT)", "ms1", "steer", 0.6, -0.3, 0.5,         "lut"),
-    ("ms2", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror diode",                 "other", "steer", 0.6, 0.0,     "knob:ms2",      "lut"),
+    ("ms1", "nfet_01v8_lvt", "pfet_01v8_lvt", "steering input (gate OUT; stability, steering.yaml)", "other", "steer", 0.6, -0.3, "fixed:ms1", "fixed:ms1"),
+    ("mr",  "nfet_01v8",     "pfet_01v8",     "Ms1 degeneration, triode (gate VDD / VSS)", "other", "steer", 0.2, -0.3,  "fixed:mr",    "fixed:mr"),
+    ("ms2", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror diode (small: fast P node)", "other", "steer", 0.6, 0.0,   "fixed:ms23",  "fixed:ms23"),
     ("ms3", "pfet_01v8_lvt", "nfet_01v8_lvt", "steering mirror output into CN",        "other", "steer", 0.9, 0.0,     "same:ms2",      "ratio:ms2:1"),
+    # tail-tracking bias: 1/4 copies of the output branch and of the steering current into the diode MT
+    ("m3b", "pfet_01v8_lvt", "nfet_01v8_lvt", "copy of the output mirror into VT",     "other", "copy", 0.25, 0.0,     "same:m3",       "ratio:m3:copy"),
+    ("m5b", "pfet_01v8_lvt", "nfet_01v8_lvt", "cascode of the copy (replica of M5)",   "other", "copy", 0.6,  -0.25,   "same:m5",       "ratio:m5:copy"),
+    ("ms3b", "pfet_01v8_lvt", "nfet_01v8_lvt", "copy of the steering current into VT", "other", "copy", 0.9, 0.0,      "same:ms3",      "ratio:ms3:copy"),
+    ("mt", "nfet_01v8",     "pfet_01v8",     "tail-tracking diode VT (one per array)", "other", 1.0,   0.6,  0.0,     "same:m6",       "ratio:m6:mt"),
 ]
 
 SWAP = {"nfet_01v8": "pfet_01v8", "pfet_01v8": "nfet_01v8",
@@ -105,7 +111,7 @@ def load_inputs(path: Path | None = None) -> dict:
         float(temp)
         for k in ("supply", "vin_mid", "bits", "gain_margin", "offset_sigma"):
             float(d[k])
-        for k in ("m1", "other", "vcp", "ms1"):
+        for k in ("m1", "other", "vcp"):
             v = d["gmid"][k]
             for x in (v.values() if isinstance(v, dict) else [v]):
                 if not float(x) > 0:
@@ -115,6 +121,14 @@ def load_inputs(path: Path | None = None) -> dict:
                 if not float(d["ratios"][arr][k]) > 0:
                     raise SizingError(f"{path}: ratios.{arr}.{k} must be positive")
             float(d["l_tail"][arr])
+            st = d["steering"][arr]
+            for k in ("ms1", "mr", "ms23"):
+                w, l = (float(x) for x in st[k])
+                if not (w > 0 and l > 0):
+                    raise SizingError(f"{path}: steering.{arr}.{k} needs a positive [W, L] in um")
+            for k in ("cc", "copy", "mt"):
+                if not float(st[k]) > 0:
+                    raise SizingError(f"{path}: steering.{arr}.{k} must be positive")
         d["l_grid"] = sorted(float(x) for x in d["l_grid"])
     except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise SizingError(f"{path}: malformed sizing inputs: {e!r}") from e
@@ -149,6 +163,8 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
         return luts[model]
 
     ratios = {k: float(v) for k, v in inp["ratios"][array].items()}
+    ratios["copy"] = float(inp["steering"][array]["copy"])
+    ratios["mt"] = float(inp["steering"][array]["mt"])
 
     def factor(k):
         return ratios[k] if isinstance(k, str) and k in ratios else float(k)
@@ -174,7 +190,10 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
         # channel length ('knob:<dev>': per-array rule from l_rules in spec/sizing.yaml)
         if isinstance(lrule, str) and lrule.startswith("knob:"):
             lrule = inp["l_rules"][lrule[5:]][array]
-        if isinstance(lrule, (int, float)):
+        if isinstance(lrule, str) and lrule.startswith("fixed:"):
+            d.L = float(inp["steering"][array][lrule[6:]][1])
+            d.why_l = "fixed (steering.yaml: loop stability, reports/steering.md)"
+        elif isinstance(lrule, (int, float)):
             d.L, d.why_l = float(lrule), "fixed (cascode/steering: speed over gain)"
         elif lrule.startswith("same:"):
             ref = devs[lrule[5:]]
@@ -213,6 +232,8 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
         if wrule == "lut":
             o = lut.at_gmid(d.gmid, d.L, vds, d.vbs)
             d.W = _round_w(ids / o["id_w"])
+        elif wrule.startswith("fixed:"):
+            d.W = _round_w(float(inp["steering"][array][wrule[6:]][0]))
         else:
             _, ref, k = wrule.split(":")
             d.W = _round_w(devs[ref].W * factor(k))
@@ -256,6 +277,8 @@ def write_params(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
             lines.append(f".param {d.param}_w = {d.W:.3f} {d.param}_l = {d.L:.3f} {d.param}_nf = {d.nf}")
         lines.append(f".param {arr}_id1 = {notes['id1_' + arr]:.6e} {arr}_ibias = {notes['ibias_' + arr]:.6e}")
         lines.append(f".param {arr}_cl_w = {inp['cl_mim'][0]} {arr}_cl_l = {inp['cl_mim'][1]}")
+        cc = float(inp["steering"][arr]["cc"])
+        lines.append(f".param {arr}_cc_w = {cc:g} {arr}_cc_l = {cc:g}")
     path.write_text("\n".join(lines) + "\n")
 
 

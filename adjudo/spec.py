@@ -1,10 +1,13 @@
 """The specification checker: holds every build/results/*.json figure against spec/spec.yaml.
 
     python -m adjudo.spec [--form short|full] [--results DIR] [--spec FILE] [--strict]
+                          [--benches B ...] [--title TEXT]
 
 Prints one table (row, block, corner, measured, limit, brief figure, margin, status) and exits
 non-zero on any FAIL, and on any MISSING measurement of a bench that exists. A row whose bench is
 not written yet shows `MISSING (no bench yet)`; with --strict that fails too. MISSING is never a pass.
+--benches holds only the rows those benches measure (the post-layout table of `make check`: the step,
+ties and start-up benches run on the extracted netlists into build/results_post/).
 """
 from __future__ import annotations
 
@@ -83,11 +86,18 @@ def _margin(kind: str, value: float, limit: float) -> float:
     return ((limit - value) if kind == "max" else (value - limit)) / abs(limit)
 
 
-def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = False) -> list[Line]:
+def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = False,
+          benches: list[str] | None = None) -> list[Line]:
     if form not in spec["forms"]:
         raise SpecError(f"no form {form!r} in the specification (have {list(spec['forms'])})")
+    if benches:
+        unknown = sorted(set(benches) - {r["bench"] for r in spec["rows"]})
+        if unknown:
+            raise SpecError(f"no row of the specification is measured by bench(es) {unknown}")
     lines: list[Line] = []
     for r in spec["rows"]:
+        if benches and r["bench"] not in benches:
+            continue
         corners = [tuple(c) for c in r.get("corners", spec["forms"][form])]
         doc = res.get(r["bench"])
         recs = [x for x in (doc["records"] if doc else []) if x.get("row") == r["id"]]
@@ -149,14 +159,18 @@ def main(argv=None) -> int:
     ap.add_argument("--results", type=Path, default=None)
     ap.add_argument("--spec", type=Path, default=None)
     ap.add_argument("--strict", action="store_true", help="a row whose bench is not written yet fails too")
+    ap.add_argument("--benches", nargs="+", default=None, help="hold only the rows these benches measure")
+    ap.add_argument("--title", default=None, help="a line printed above the table")
     a = ap.parse_args(argv)
     try:
         spec = load_spec(a.spec)
         res = results.load_all(a.results)
-        lines = check(spec, res, a.form, a.strict)
+        lines = check(spec, res, a.form, a.strict, a.benches)
     except (SpecError, ValueError) as e:
         print(f"check: ERROR: {e}", file=sys.stderr)
         return 2
+    if a.title:
+        print(f"== {a.title}")
     print(table(lines))
     n = {s: sum(1 for ln in lines if ln.status == s) for s in ("PASS", "FAIL", "MISSING")}
     pend = sum(1 for ln in lines if ln.status == "MISSING (no bench yet)")

@@ -1,7 +1,7 @@
 * Adjudo -- step-response bench of an 8-input array (WTA or LTA), filled in by adjudo/benches/step.py.
 * One array instance per pattern, each with its own supply and bias instruments and PWL inputs that
 * step at T_STEP (1 ns edge). The runner prepends `.lib ... <corner>` and `.temp`.
-* XTH is the self-biased restoring buffer (sky130_fd_sc_hd__inv_1): v(vth) is its threshold VM.
+* XTH_<block> is the self-biased first stage of the block's restoring buffer (restore_w / restore_l): v(vth) is its threshold VM.
 * All outputs and v(vth) are written to waves.dat; adjudo/benches/step.py measures from them.
 %%NETLIST%%
 %%PROBE%%

@@ -29,36 +29,36 @@ XCLW IBW PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XCLL IBL PDBC VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XW VDD VSS IBW IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 WA1 WA2 WA3 WA4 WA5 WA6 WA7 WA8 wta8
 XL VDD VSS IBL IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 lta8
-XRW1 VDD VSS PD WA1 WR1 restore
+XRW1 VDD VSS PD WA1 WR1 restore_w
 XQW1 VDD VSS STB WR1 WOUT1 dlatch
-XRW2 VDD VSS PD WA2 WR2 restore
+XRW2 VDD VSS PD WA2 WR2 restore_w
 XQW2 VDD VSS STB WR2 WOUT2 dlatch
-XRW3 VDD VSS PD WA3 WR3 restore
+XRW3 VDD VSS PD WA3 WR3 restore_w
 XQW3 VDD VSS STB WR3 WOUT3 dlatch
-XRW4 VDD VSS PD WA4 WR4 restore
+XRW4 VDD VSS PD WA4 WR4 restore_w
 XQW4 VDD VSS STB WR4 WOUT4 dlatch
-XRW5 VDD VSS PD WA5 WR5 restore
+XRW5 VDD VSS PD WA5 WR5 restore_w
 XQW5 VDD VSS STB WR5 WOUT5 dlatch
-XRW6 VDD VSS PD WA6 WR6 restore
+XRW6 VDD VSS PD WA6 WR6 restore_w
 XQW6 VDD VSS STB WR6 WOUT6 dlatch
-XRW7 VDD VSS PD WA7 WR7 restore
+XRW7 VDD VSS PD WA7 WR7 restore_w
 XQW7 VDD VSS STB WR7 WOUT7 dlatch
-XRW8 VDD VSS PD WA8 WR8 restore
+XRW8 VDD VSS PD WA8 WR8 restore_w
 XQW8 VDD VSS STB WR8 WOUT8 dlatch
-XRL1 VDD VSS PD LA1 LR1 restore
+XRL1 VDD VSS PD LA1 LR1 restore_l
 XQL1 VDD VSS STB LR1 LOUT1 dlatch
-XRL2 VDD VSS PD LA2 LR2 restore
+XRL2 VDD VSS PD LA2 LR2 restore_l
 XQL2 VDD VSS STB LR2 LOUT2 dlatch
-XRL3 VDD VSS PD LA3 LR3 restore
+XRL3 VDD VSS PD LA3 LR3 restore_l
 XQL3 VDD VSS STB LR3 LOUT3 dlatch
-XRL4 VDD VSS PD LA4 LR4 restore
+XRL4 VDD VSS PD LA4 LR4 restore_l
 XQL4 VDD VSS STB LR4 LOUT4 dlatch
-XRL5 VDD VSS PD LA5 LR5 restore
+XRL5 VDD VSS PD LA5 LR5 restore_l
 XQL5 VDD VSS STB LR5 LOUT5 dlatch
-XRL6 VDD VSS PD LA6 LR6 restore
+XRL6 VDD VSS PD LA6 LR6 restore_l
 XQL6 VDD VSS STB LR6 LOUT6 dlatch
-XRL7 VDD VSS PD LA7 LR7 restore
+XRL7 VDD VSS PD LA7 LR7 restore_l
 XQL7 VDD VSS STB LR7 LOUT7 dlatch
-XRL8 VDD VSS PD LA8 LR8 restore
+XRL8 VDD VSS PD LA8 LR8 restore_l
 XQL8 VDD VSS STB LR8 LOUT8 dlatch
 .ends adjudo_core

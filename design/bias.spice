@@ -18,7 +18,13 @@
 * output-mirror corrections bias_kw / bias_kl (drain-voltage difference between each mirror's diode and
 * its output at the arrays' pin voltages, calibrated at tt/27 code 4 with the real arrays as loads)
 * it scales the output mirrors so that IBW = wta_ibias and IBL = lta_ibias at tt/27, code 4.
-.param bias_iref_nom = 0.9656e-6 bias_kw = 0.964 bias_kl = 0.882
+.param bias_iref_nom = 0.9656e-6 bias_kw = 0.981 bias_kl = 0.998
+* Every PMOS of the mirror family (MP1, MP2, MP3, MW) is drawn as fingers of bias_pw/2 = 4 um and every
+* NMOS of the LTA leg (MN3, ML) as fingers of 4 um, and the netlist says so (nf): the layout's first
+* extraction showed IBW and IBL 11 % low when the schematic simulated MW as one 128 um wide device
+* against two 4 um fingers of its diode (narrow-width threshold shift; reports/signoff.md).
+* bias_mw / bias_ml: the finger counts of MW and ML (rounded), from the nominal currents.
+.param bias_mw = {floor(2*bias_kw*wta_ibias/bias_iref_nom + 0.5)} bias_ml = {floor(bias_kl*lta_ibias/bias_iref_nom + 0.5)}
 .param bias_pw = 8 bias_pl = 4
 .param bias_nw = 8 bias_nl = 4
 .subckt bias VDD VSS PD T0 T1 T2 IBW IBL
@@ -26,8 +32,8 @@
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * --- core
-XMP1 G1D PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw} L={bias_pl}
-XMP2 PG  PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw} L={bias_pl}
+XMP1 G1D PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw} L={bias_pl} nf=2
+XMP2 PG  PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw} L={bias_pl} nf=2
 XMN1 G1D G1D E1 VSS sky130_fd_pr__nfet_01v8_lvt W={bias_nw} L={bias_nl}
 XMN2 PG  G1D RT VSS sky130_fd_pr__nfet_01v8_lvt W={bias_nw} L={bias_nl}
 XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -72,8 +78,8 @@ XPD1 PG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XPD2 G1D PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XPD3 NG PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * --- distribution: WTA (PMOS source), LTA (PMOS -> NMOS diode -> NMOS sink)
-XMW IBW PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw*bias_kw*wta_ibias/bias_iref_nom} L={bias_pl}
-XMP3 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw} L={bias_pl}
+XMW IBW PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_mw*bias_pw/2} L={bias_pl} nf={bias_mw}
+XMP3 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W={bias_pw} L={bias_pl} nf=2
 XMN3 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
-XML IBL NG VSS VSS sky130_fd_pr__nfet_01v8 W={4*bias_kl*lta_ibias/bias_iref_nom} L=4
+XML IBL NG VSS VSS sky130_fd_pr__nfet_01v8 W={4*bias_ml} L=4 nf={bias_ml}
 .ends bias

@@ -1,19 +1,24 @@
 * wta8: eight wta_cell with steering cells, shared CN, one steering
 * node SN<i> per cell (NOT shared: a shared SN fixes the total steering current and lets a 2-way tie
-* give two winners; per-cell SN makes the steering grow with the number of high outputs), the bias branch for VCP
+* give two winners; per-cell SN makes the steering grow with the number of high outputs), the tail-tracking
+* bias VT, the bias branch for VCP
 * and a 0.1 pF cap_mim_m3_1 load on each output. IBIAS is the VBN node: a current sunk INTO this pin (from a PMOS mirror above) biases the array.
 .subckt wta8 VDD VSS IBIAS IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8
-XC1 VDD VSS IN1 OUT1 CN SN1 IBIAS VCP wta_cell
-XC2 VDD VSS IN2 OUT2 CN SN2 IBIAS VCP wta_cell
-XC3 VDD VSS IN3 OUT3 CN SN3 IBIAS VCP wta_cell
-XC4 VDD VSS IN4 OUT4 CN SN4 IBIAS VCP wta_cell
-XC5 VDD VSS IN5 OUT5 CN SN5 IBIAS VCP wta_cell
-XC6 VDD VSS IN6 OUT6 CN SN6 IBIAS VCP wta_cell
-XC7 VDD VSS IN7 OUT7 CN SN7 IBIAS VCP wta_cell
-XC8 VDD VSS IN8 OUT8 CN SN8 IBIAS VCP wta_cell
+XC1 VDD VSS IN1 OUT1 CN SN1 IBIAS VCP VT wta_cell
+XC2 VDD VSS IN2 OUT2 CN SN2 IBIAS VCP VT wta_cell
+XC3 VDD VSS IN3 OUT3 CN SN3 IBIAS VCP VT wta_cell
+XC4 VDD VSS IN4 OUT4 CN SN4 IBIAS VCP VT wta_cell
+XC5 VDD VSS IN5 OUT5 CN SN5 IBIAS VCP VT wta_cell
+XC6 VDD VSS IN6 OUT6 CN SN6 IBIAS VCP VT wta_cell
+XC7 VDD VSS IN7 OUT7 CN SN7 IBIAS VCP VT wta_cell
+XC8 VDD VSS IN8 OUT8 CN SN8 IBIAS VCP VT wta_cell
 * cascode bias: a narrow PMOS diode (MB1) fed by an NMOS mirror leg (MB2) sets VCP = VDD - Vsg(MB1)
 XMB1 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_mb1_w} L={wta_mb1_l}
 XMB2 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={wta_mb2_w} L={wta_mb2_l}
+* tail-tracking bias (wta_cell/lta_cell, reports/steering.md): MT takes every cell's 1/4 copies of its
+* M1 and steering currents (their sum is the tail current T0) and biases the sinks, steering tails and
+* keep-alives of all cells through VT
+XMT VT VT VSS VSS sky130_fd_pr__nfet_01v8 W={wta_mt_w} L={wta_mt_l}
 XCL1 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cl_w} L={wta_cl_l}
 XCL2 OUT2 VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cl_w} L={wta_cl_l}
 XCL3 OUT3 VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cl_w} L={wta_cl_l}

@@ -11,6 +11,11 @@ Flow (two Magic runs, both headless):
      tracks, draws the block's own p+ substrate guard ring (tied to VSS), and
      writes <cell>.mag and <cell>.gds into build/layout/.
 
+The device placer (place_device), the device geometry reader and the Tcl emitter here serve every
+generator (layout/devices.py, blockgen.py, arraygen.py, coregen.py); the sign-off flow lays the
+cells out with layout/blockgen.py, which also takes devices other than transistors. This file's
+own build() is the original one-row cell generator, kept for reference.
+
 Usage: python -m layout.cellgen wta_cell [--fault no_guard|spacing|short|m1_narrow]
                                          [--out build/layout]
 """
@@ -133,6 +138,11 @@ class Tcl:
         self.sq("metal2", x, y, u(0.19))
         self.sq("via1", x, y, u(0.13))
 
+    def via1n(self, x, y):  # met1 <-> met2, narrow in x (for fingers at a tight pitch)
+        self.paint("metal1", x - u(0.13), y - u(0.215), x + u(0.13), y + u(0.215))
+        self.paint("metal2", x - u(0.13), y - u(0.215), x + u(0.13), y + u(0.215))
+        self.sq("via1", x, y, u(0.13))
+
     def via2(self, x, y):   # met2 <-> met3
         self.sq("metal2", x, y, u(0.19))
         self.sq("metal3", x, y, u(0.19))
@@ -207,17 +217,29 @@ def place_device(t: "Tcl", d: Device, g: DevGeom, cursor: int, oy: int, gap: int
             raise ValueError(f"{d.name}: finger too short for straps")
         ym = (fy0 + fy1) // 2
         yb = oy + g.guard_by - u(1.2)
-        for xf, xo in ((s_f[0], xS), (d_f[0], xD)):   # L-shaped met2: down, then out of the ring
-            t.via1(xf, ym)
-            t.paint("metal2", xf - h, yb - h, xf + h, ym)
-            t.paint("metal2", min(xf, xo) - h, yb - h, max(xf, xo) + h, yb + h)
-            t.via2(xo, yb)
+        if abs(d_f[0] - s_f[0]) < u(1.0):
+            # short channel: two met2 columns would sit closer than met2.2; take both down
+            # on met1 (the finger's own width) below the ring, then out sideways on met1
+            fw = u(0.115)
+            for xf, xo in ((s_f[0], xS), (d_f[0], xD)):
+                t.paint("metal1", xf - fw, yb - fw, xf + fw, fy0)
+                t.paint("metal1", min(xf, xo) - fw, yb - fw, max(xf, xo) + fw, yb + fw)
+                t.via1(xo, yb)
+                t.via2(xo, yb)
+        else:
+            for xf, xo in ((s_f[0], xS), (d_f[0], xD)):   # L-shaped met2: down, then out of the ring
+                t.via1(xf, ym)
+                t.paint("metal2", xf - h, yb - h, xf + h, ym)
+                t.paint("metal2", min(xf, xo) - h, yb - h, max(xf, xo) + h, yb + h)
+                t.via2(xo, yb)
         yS = yD = yb
     else:
+        tight = len(fx) > 1 and min(b - a for a, b in zip(fx, fx[1:])) < u(0.6)
+        v1 = t.via1n if tight else t.via1
         for x in s_f:
-            t.via1(x, yS)
+            v1(x, yS)
         for x in d_f:
-            t.via1(x, yD)
+            v1(x, yD)
         t.paint("metal2", xS - h, yS - h, max(s_f) + h, yS + h)
         t.paint("metal2", min(d_f) - h, yD - h, xD + h, yD + h)
         t.via2(xS, yS)

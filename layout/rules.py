@@ -6,12 +6,18 @@ reach the block's devices (the bounding box of its device instances, grown by
 0.1 um). Device-level tap rings inside the gencell devices do not count, only
 the block's own top-level tap shapes are used.
 
-Blocks: the cells (wta_cell, lta_cell) and the arrays (wta8, lta8) are each checked
-as one block: for an array the devices are all its top-level instances (transistors,
-dummies and the MiM load caps), so one ring must enclose the whole array; the
-cells' or devices' own rings inside it do not count.
+Blocks: every array (wta8, lta8) and the reference (bias_ref: the PTAT core, its pnp
+array, trim ladder and mirrors) must have one; a leaf cell checked on its own must too.
+Each block is checked as one: its devices are all its top-level instances (transistors,
+dummies, pnps, resistors, the MiM load caps), so one ring must enclose the whole block;
+the devices' own rings inside it do not count.
 
-Usage: python -m layout.rules GDS [CELL ...]     (default cell: the GDS top cell)
+Which blocks (default, no CELL given): by the GDS top cell
+  adjudo_core -> wta8, lta8, bias_ref      bias -> bias_ref
+  any other   -> the top cell itself
+A required block missing from the GDS fails too (named).
+
+Usage: python -m layout.rules GDS [CELL ...]
 Exit 1 naming each block without a closed guard ring; 0 when all have one.
 """
 from __future__ import annotations
@@ -57,11 +63,21 @@ def _has_ring(cell: gdstk.Cell) -> tuple[bool, str]:
     return True, "closed tap ring"
 
 
+REQUIRED = {"adjudo_core": ["wta8", "lta8", "bias_ref"], "bias": ["bias_ref"]}
+
+
+def required(lib: gdstk.Library) -> list[str]:
+    out = []
+    for top in lib.top_level():
+        out += REQUIRED.get(top.name, [top.name])
+    return out
+
+
 def check(gds: Path, cells: list[str] | None = None) -> list[str]:
     """Return the names of blocks lacking a closed guard ring (with reasons printed)."""
     lib = gdstk.read_gds(str(gds))
     by = {c.name: c for c in lib.cells}
-    cells = cells or [c.name for c in lib.top_level()]
+    cells = cells or required(lib)
     bad = []
     for name in cells:
         if name not in by:

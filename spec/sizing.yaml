@@ -36,12 +36,9 @@ sizing_corner: [tt, 27]
 design:
   gbw: 3.2e+8           # Hz
 gmid:
-  m1: {nfet_01v8_lvt: 25.0, pfet_01v8_lvt: 20.0}   # deep weak inversion: low VGS = headroom for the tail at the range ends
+  m1: {nfet_01v8_lvt: 25.0, pfet_01v8_lvt: 18.0}   # WTA: deep weak inversion (low VGS: tail headroom at 0.5 V); LTA 18 (not 20): a narrower M1 lifts CN at 0.5 V input, where the wide one sat in triode at ff/125 C (VSD 44 mV)
   other: {nfet_01v8: 22.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}   # nfet tail family in weak inversion (saturated at VDS ~ 0.05 V)
   vcp: 6.0
-  # steering input Ms1: its gate is on OUT, so its Cgs adds to the 0.1 pF load (a weak-inversion Ms1 at
-  # gm/ID 22 was ~1 pF and tripled the delay); its VGS sets the clamp level of tied outputs (must stay < VDD/2)
-  ms1: {nfet_01v8: 17.3, pfet_01v8_lvt: 8.0}
 supply: 1.8
 vin_mid: 0.9            # V, common input level at which bias points are evaluated
 # Precision (paper eq. 1): 6 bits over a 0.8 V range, the output swinging 0.9 * VDD, with a
@@ -55,27 +52,44 @@ gain_margin: 2.0
 # tenth (referred to the input by gm2/gm1), the sink the rest; see adjudo/sizing.py.
 offset_sigma: 3.0e-3    # design target: 25 % margin under the 4 mV spec limit
 avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt: 9.67}   # measured, reports/mismatch.md
-# Current ratios to the per-cell tail I_D1, per array. alpha: output sink M7; steer: steering tail
+# Current ratios to the per-cell tail current, per array. alpha: output sink M7; steer: steering tail
 # Ms4 (flows only through the cell whose output is high); keep: keep-alive Ms5 on the steering mirror.
-# The window of (steer, alpha) that gives exactly one high output over corners is measured in
-# reports/steering.md; too little steering gives several winners, too much holds the winner low.
+# M7, Ms4 and Ms5 are biased from the tail-tracking diode MT (steering section below), so these are
+# fractions of the actual tail current T0/8, at every corner and input level.
+# The window (reports/steering.md): with T0 the tail, K = 8 keep, f1 the share of a winner 1 LSB above
+# seven equal inputs (0.155 at 125 C) and f2 the share of one of two tied inputs (<= 0.5):
+#   the winner saturates its own steering (is not held at its clamp):  (1 - keep - steer/8) f1 > alpha/8
+#   two tied inputs cannot both saturate theirs:                        (1 - keep - steer/4) f2 < alpha/8
 ratios:
 # diode: the bias diode M8 (and the VCP/VCN branch) carries diode * I_D1, so IBIAS = 8 diode I_D1
 # (a 1:4 mirror into the tail saves ~0.75 I_D1 per cell for speed).
-  wta: {alpha: 0.35, steer: 4.0, keep: 0.0625, diode: 0.25}
-  lta: {alpha: 0.25, steer: 3.4, keep: 0.0625, diode: 0.25}
+  wta: {alpha: 0.35, steer: 3.6, keep: 0.0625, diode: 0.25}
+  lta: {alpha: 0.3, steer: 3.4, keep: 0.0625, diode: 0.25}
 # L of the tail mirror family (M6 tail, M7 sink, Ms4, Ms5, M8, MB2): long enough for low DIBL at
 # |VDS| ~ 0.05 V (CN at 0.5 V input for the WTA, 1.3 V for the LTA, ss/-40 C), short enough for area.
 l_tail: {wta: 2.0, lta: 2.0}
+# Steering-loop devices, sized for stability rather than by gm/ID (reports/steering.md: the loop
+# OUT -> Ms1 -> P -> Ms3 -> CN -> M1 -> A -> mirror -> OUT had 45 dB of gain and -60 deg of phase margin
+# in tied states and oscillated at ~9 MHz). [W, L] in um.
+#   ms1   steering input (lvt: a low clamp level for tied outputs)
+#   mr    Ms1 source degeneration, a MOS in triode (gate on VDD for the WTA, VSS for the LTA), ~10 kOhm:
+#         cuts the loop gain where the steering current is large (two or three tied inputs)
+#   ms23  the steering mirror Ms2/Ms3 (small, strong inversion: its pole P moves above 100 MHz)
+#   cc    side (um) of the compensation cap_mim_m3_1 on every output (OUT the dominant pole)
+#   copy  size ratio of the tail-tracking copies (M3B/M5B of M3/M5, Ms3B of Ms3)
+#   mt    width of the tail-tracking diode MT in units of the tail M6: 8 copies at `copy` carry 8 copy
+#         T0/8, and mt includes the measured copy gain (DIBL of the copies at their drain voltage):
+#         the unit current of VT is then T0/8 within +-10 % over corners and input levels
+steering:
+  wta: {ms1: [10, 0.5], mr: [0.42, 1.3], ms23: [12, 1.0], cc: 8, copy: 0.25, mt: 2.26}
+  lta: {ms1: [10, 1.0], mr: [4, 0.5], ms23: [24, 1.0], cc: 10, copy: 0.25, mt: 1.86}
 # the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
 cl_mim: [7, 7]
 # L grid the sizing may choose from (um)
 l_grid: [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
 # Per-array L rules (a number in um, or 'offset' for the Pelgrom rule). WTA M1 at L = 1 (and gm/ID 25,
 # W ~109 um): deeper weak inversion and less reverse-short-channel Vt lift give ~30-50 mV lower VGS at
-# ss/-40 C, so CN at 0.5 V input rises and the tail starves less. Ms2/Ms3 (steering mirror) at L = 2 in
-# the WTA: at L = 1 the lvt pfet mirror gained 1.3x (winner) to 3x (keep-alive) from DIBL at
-# VSD(Ms3) ~ 1.6 V, which over-steered at 0.5 V input (reports/steering.md).
+# ss/-40 C, so CN at 0.5 V input rises and the tail starves less. (The steering mirror's DIBL gain,
+# which once over-steered at 0.5 V input, no longer matters: Ms4 and the sink follow the tail through VT.)
 l_rules:
   m1: {wta: 1.0, lta: offset}
-  ms2: {wta: 2.0, lta: 1.0}

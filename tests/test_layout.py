@@ -1,4 +1,5 @@
-"""Layout sign-off of the cells (wta_cell, lta_cell) and planted layout faults.
+"""Layout sign-off of the cells (wta_cell, lta_cell) and the arrays (wta8, lta8), and planted
+layout faults (the bias, the buffers and the core: tests/test_bias_layout.py, test_core_layout.py).
 
 Every layout is generated here from the generators into a temporary build
 directory; no GDS is committed. Needs magic, netgen, klayout and the sky130A kit.
@@ -134,6 +135,7 @@ def test_array_lvs_match(arr, arrays, out):
     r = signoff.lvs(arr, None, out)
     assert r.ok, r.line()
     assert r.detail["match"] and not r.detail["property_errors"] and not r.detail["bad"]
+    assert r.detail["pins_matched"]
     txt = Path(r.detail["report"]).read_text()
     # flat: no black box of our own cells on either side
     assert "wta_cell" not in txt and "lta_cell" not in txt
@@ -149,7 +151,7 @@ def test_array_m1_common_centroid():
     """M1 halves of the eight cells in one row ABCDEFGH HGFEDCBA with dummies at both ends."""
     from layout import arraygen
     for arr in ARRAYS:
-        _, rows, _, _, dums = arraygen.plan(arr)
+        _, rows, _, _, dums, _ = arraygen.plan(arr)
         names = [n for n, _ in rows[0]]
         assert names[0].startswith("DUM") and names[-1].startswith("DUM")
         cells = [n.split("_")[0] for n in names[1:-1]]
@@ -162,3 +164,30 @@ def test_array_fault_no_guard(out):
     assert rules.main([str(g), "wta8"]) == 1
     r = signoff.rules("wta8", "no_guard", out)
     assert not r.ok and r.detail["missing_guard_ring"] == ["wta8"]
+
+
+def test_array_unknown_device_gets_a_row(tmp_path, monkeypatch):
+    """A cell that gains a device the row plan does not name (here a resistor and an extra
+    nfet in every wta_cell) still plans: each goes to a row of its kind, none is lost."""
+    from layout import arraygen, netlist
+    src = (netlist.DESIGN / "wta_cell.spice").read_text()
+    extra = ("XRX A OUT VSS sky130_fd_pr__res_xhigh_po_0p69 l=2\n"
+             "XMX OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5\n.ends wta_cell")
+    d = tmp_path / "design"
+    d.mkdir()
+    for f in netlist.DESIGN.glob("*.spice"):
+        (d / f.name).write_text(f.read_text())
+    (d / "wta_cell.spice").write_text(src.replace(".ends wta_cell", extra))
+    n0 = len(arraygen.plan("wta8")[3])
+    monkeypatch.setattr(netlist, "DESIGN", d)
+    ports, rows, caps, flat, dums, _ = arraygen.plan("wta8")
+    names = [n for row in rows for n, _ in row]
+    for i in range(1, 9):
+        assert f"C{i}_RX" in names and f"C{i}_MX" in names
+    assert len(flat) == n0 + 16
+    # every device of every cell is placed (a split one as its halves a/b)
+    allnames = set(names) | {n for r in caps for n, _ in r}
+    _, cells, own = netlist.flatten_elements("wta8")
+    for i, es in cells.items():
+        for e in es:
+            assert f"C{i}_{e.name}" in allnames or f"C{i}_{e.name}a" in allnames, (i, e.name)

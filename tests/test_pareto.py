@@ -5,8 +5,10 @@ from adjudo import pareto
 
 CORNERS = [("tt", 27.0)]
 LEVELS = [0.5]
-# a deliberately failing candidate: the shipped sizing with far too much steering: at tt/27 no output is past the threshold (steer 4.5-6 all fail, measured)
-BAD = [320e6, 25.0, 6.0, 0.35]
+# a deliberately failing candidate: the shipped sizing with the output sink alpha = 1.5 tail units, far
+# more than any cell's share of the tail: no output rises, so the 1-LSB decision is wrong (measured; with
+# the tail-tracking bias even steer 0.5 .. 8 and alpha 0.6 still decide correctly at tt/27 0.5 V)
+BAD = [320e6, 25.0, 3.6, 1.5, 8.0]
 
 
 @pytest.fixture(scope="module")

@@ -9,10 +9,12 @@ Checked:
 * the tt/27 1-LSB step (mid-range pattern, 0.9 V) on the extracted array gives the correct single
   winner (only the new winner past the buffer threshold) and its output does switch in the window.
 
-NOT asserted, because it does not hold post-layout (measured, reports/signoff.md): the 1-LSB
-delay within the 1 us limit. Pre-layout it is 0.42 us for this pattern; on the R+C extraction it is
-about 2.4 us (the C-only extraction gives nearly the same, so it is the layout capacitance, not
-the wiring resistance). The test records the delay in its output instead.
+* the output routing (issue 5, layout/arraygen.py): on the C-only extraction of wta8 every OUTi
+  couples less than 40 fF in all to non-supply nets and less than 10 fF to any other output (the
+  old full-width tracks gave 205-390 fF and 0.18 pF between neighbours, reports/signoff.md).
+
+The 1-LSB delay limit itself is not asserted here; the test records the delay in its output
+(reports/signoff.md has the measured figures before and after the routing fix).
 """
 import os
 import re
@@ -65,3 +67,20 @@ def test_post_layout_1lsb_tt(pex_wta8, monkeypatch):
           f"delay={m['delay'] * 1e9:.0f} ns rise={m['rise'] * 1e9:.0f} ns margin={m['margin'] * 1e3:.0f} mV")
     assert m["correct"] and m["past"] == [p.new], m   # lsb_correct == 1 for this pattern
     assert not m["censored"] and m["delay"] < step.WIN_1LSB, m
+
+
+def test_out_coupling_wta8(tmp_path):
+    """Coupling per output net on the C-only extraction, far below the 0.1 pF load."""
+    r = signoff.layout("wta8", None, tmp_path)
+    assert r.ok, r.line()
+    r = signoff.pex("wta8", None, tmp_path, "c")
+    assert r.ok, r.line()
+    outs = [f"OUT{i}" for i in range(1, 9)]
+    c = signoff.coupling(Path(r.detail["netlist"]), outs + ["CN", "IBIAS"])
+    for n in outs:
+        d = c[n]
+        others = {k: v for k, v in d["to_listed"].items() if k.startswith("OUT")}
+        print(n, f"coupling {d['coupling_total']:.1f} fF, to outputs {sum(others.values()):.2f} fF, "
+                 f"to supplies {d['to_supply']:.1f} fF")
+        assert d["coupling_total"] < 40.0, (n, d)
+        assert max(others.values(), default=0.0) < 10.0, (n, d)

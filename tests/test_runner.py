@@ -50,3 +50,16 @@ def test_results_refuse_non_finite():
 def test_results_write_is_atomic(tmp_path):
     p = results.write("b", [results.record("x", 1.0, "tt", 27)], directory=tmp_path)
     assert p.exists() and not list(tmp_path.glob(".*.tmp"))
+
+
+def test_failed_continuation_step_is_fatal_only_without_a_later_success():
+    """ngspice tries dynamic gmin, true gmin, then source stepping: the operating point is valid once
+    one of them completes; a failure with no later completion is a failed run."""
+    from adjudo.ngspice import SimError, _check_output
+    ok = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+         "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n@@ done 1\n"
+    _check_output(ok, "deck", "ss", -40.0)
+    bad = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+          "Warning: source stepping failed\n"
+    with pytest.raises(SimError, match="stepping failed"):
+        _check_output(bad, "deck", "ss", -40.0)

@@ -31,22 +31,22 @@ def test_gm1_and_id1(sized):
         assert m1.op["gm"] == pytest.approx(gm1, rel=0.05)
 
 
-def _servo_deck(d: sizing.Device) -> str:
-    """Bench-top servo: an ideal current source forces I_D, a high-gain VCVS sets the gate so the
-    drain sits at the sizing VDS; the body at the sizing VBS. pfet: everything mirrored below 0."""
+def _sweep_deck(d: sizing.Device) -> str:
+    """Bench-top sweep: the drain held at the sizing VDS and the body at the sizing VBS by ideal sources,
+    VGS swept in 1 mV steps; the test finds the VGS that gives I_D and reads gm/ID there. pfet: every
+    voltage mirrored below 0. (A VCVS servo forcing I_D was tried first: it has a second, non-physical
+    operating point with the gate at -100 V, which ngspice found for the LTA's tail and input devices.)"""
     model = f"sky130_fd_pr__{d.model}"
     s = -1 if d.model.startswith("pfet") else 1
     return f"""* round trip of {d.array}.{d.name}
 XM1 d g 0 b {model} W={d.W} L={d.L}
 Vb b 0 {s * d.vbs}
-Vref r 0 {s * d.vds}
-Id 0 d {s * d.ids}
-E1 g 0 d r {s * 200}
+Vd d 0 {s * d.vds}
+Vg g 0 0
 .control
-op
-echo "@@ id {'$&@m.xm1.m' + model + '[id]'}"
-echo "@@ gm {'$&@m.xm1.m' + model + '[gm]'}"
-echo "@@ vd $&v(d)"
+dc Vg 0 {s * 1.2} {s * 0.001}
+let idd = abs(i(Vd))
+wrdata sweep.dat idd
 echo "@@ done 1"
 .endc
 """
@@ -56,13 +56,19 @@ echo "@@ done 1"
                                      ("lta", "m2")])
 def test_round_trip(sized, arr, dev):
     """Size, simulate the device at its bias in ngspice, get gm/ID back within 5 %."""
+    import numpy as np
     r, _ = sized
     d = next(x for x in r["arrays"][arr] if x.name == dev)
     c, t = r["inputs"]["sizing_corner"]
-    fig = ngspice.run_deck(_servo_deck(d), name=f"roundtrip_{arr}_{dev}", corner=c, temp=t).figures
-    assert abs(fig["id"]) == pytest.approx(d.ids, rel=0.02)
-    assert abs(fig["vd"]) == pytest.approx(d.vds, abs=0.02)
-    gmid = fig["gm"] / abs(fig["id"])
+    res = ngspice.run_deck(_sweep_deck(d), name=f"roundtrip_{arr}_{dev}", corner=c, temp=t)
+    v, i = np.loadtxt(res.workdir / "sweep.dat", ndmin=2).T[:2]
+    v = np.abs(v)
+    k = int(np.searchsorted(i, d.ids))          # the current rises with |VGS|
+    assert 0 < k < len(i), f"{arr}.{dev}: I_D {d.ids:.3e} A not reached in the sweep"
+    vg = v[k - 1] + (v[k] - v[k - 1]) * (d.ids - i[k - 1]) / (i[k] - i[k - 1])
+    gm = np.gradient(i, v)
+    gmid = float(np.interp(vg, v, gm / i))
+    assert vg == pytest.approx(d.op["vgs"], abs=0.02), f"{arr}.{dev}: VGS {vg:.3f} vs sized {d.op['vgs']:.3f}"
     assert gmid == pytest.approx(d.gmid, rel=0.05), f"{arr}.{dev}: gm/ID {gmid:.2f} vs target {d.gmid}"
 
 

@@ -18,6 +18,9 @@ in a copy of bias.spice written under build/variants/startup_open/, never in des
 """
 from __future__ import annotations
 
+import argparse
+import os
+
 import re
 from pathlib import Path
 
@@ -70,11 +73,31 @@ def bias_file(fault: str | None) -> Path:
     return env.write_if_changed(out, new)
 
 
+BIAS_PEX = {"pex_rc": "build/layout/bias/bias.pex_rc.spice", "pex_c": "build/layout/bias/bias.pex_c.spice"}
+
+
+def bias_netlist_source() -> Path | None:
+    """$ADJUDO_BIAS_NETLIST (bench option --bias-netlist): an extracted bias netlist (`pex_rc`, `pex_c` or a
+    path, e.g. the extraction of a planted layout fault) used instead of design/bias.spice."""
+    v = os.environ.get("ADJUDO_BIAS_NETLIST", "").strip()
+    if not v or v == "design":
+        return None
+    p = Path(BIAS_PEX.get(v, v))
+    p = p if p.is_absolute() else env.ROOT / p
+    if not p.is_file():
+        raise SimError(f"bias netlist {p} not found (ADJUDO_BIAS_NETLIST={v!r}; run `python -m adjudo.signoff pex bias`)")
+    if not re.search(r"^\.subckt\s+bias\s", p.read_text(), re.M | re.I):
+        raise SimError(f"{p}: no .subckt bias")
+    return p
+
+
 def netlist(fault: str | None, load: str) -> str:
-    lines = [f'.include "{env.DESIGN / "sizes.spice"}"', f'.include "{bias_file(fault)}"']
+    src = bias_netlist_source()
+    if src and fault:
+        raise SimError(f"fault {fault!r} applies to design/bias.spice, not to {src}")
+    lines = [f'.include "{env.DESIGN / "sizes.spice"}"', f'.include "{src or bias_file(fault)}"']
     if load == "array":
-        for b in ("wta", "lta"):
-            lines += [f'.include "{env.DESIGN / f"{b}_cell.spice"}"', f'.include "{env.DESIGN / f"{b}8.spice"}"']
+        lines += C.netlist(["wta", "lta"]).splitlines()[1:]     # the arrays (design/ or extracted), sizes already in
     return "\n".join(lines)
 
 
@@ -122,7 +145,15 @@ def arg_parser(doc: str):
     ap.add_argument("--load", choices=("array", "diode"), default="array",
                     help="what the outputs drive: the real arrays (default) or one diode each")
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice processes (default nproc)")
+    ap.add_argument("--bias-netlist", action=_BiasFrom, default=os.environ.get("ADJUDO_BIAS_NETLIST"),
+                    metavar="SRC", help="bias netlist: design (default) | pex_rc | pex_c | a path (sets $ADJUDO_BIAS_NETLIST)")
     return ap
+
+
+class _BiasFrom(argparse.Action):
+    def __call__(self, parser, ns, value, option_string=None):
+        os.environ["ADJUDO_BIAS_NETLIST"] = value
+        setattr(ns, self.dest, value)
 
 
 def read_table(path: Path, ncols: int) -> np.ndarray:

@@ -11,11 +11,11 @@ current `lta_ibias` sourced OUT of the pin to VSS; it comes from VDD through the
 so the supply current counts it too.
 
 Logic threshold: an output is judged "high" / "low" against the switching threshold VM of the
-restoring buffer that follows it, the kit's standard cell `sky130_fd_sc_hd__inv_1` (nfet_01v8
-0.65/0.15, pfet_01v8_hvt 1/0.15). Every deck measures VM at its own corner, temperature and supply
-with a self-biased copy of that inverter (input tied to output: the node settles exactly at VM);
-the subcircuit is copied at run time from the kit into build/pdk/, never committed. A WTA output is
-a winner when it is above VM, an LTA output a loser when it is below VM.
+restoring buffer that really follows it in the core (design/restore.spice: restore_w after the WTA,
+restore_l after the LTA). Every deck measures VM at its own corner, temperature and supply with a
+self-biased copy of that buffer's first stage (input tied to its output X: the node settles exactly at
+VM), generated at run time from design/restore.spice into build/ (never committed). A WTA output is a
+winner when it is above VM, an LTA output a loser when it is below VM.
 
 Planted faults (`--fault`), applied to copies of the netlists written under build/, never to
 design/:  `ms4_half` halves Ms4's width in every cell of both arrays;  `m1_half:K` halves M1's
@@ -40,7 +40,7 @@ LSB = 0.0125           # V: (1.3 - 0.5) V / 64
 VLO, VHI = 0.5, 1.3    # V: input range
 VDD = 1.8
 BLOCKS = ("wta", "lta")
-BUFFER = "sky130_fd_sc_hd__inv_1"
+
 T_STEP = 100e-9        # s: input step time in transient decks (settled initial state from the op)
 T_EDGE = 1e-9          # s: input edge
 
@@ -77,6 +77,10 @@ def arg_parser(doc: str, *, mc: bool = False) -> argparse.ArgumentParser:
     ap.add_argument("--netlist-from", action=_NetlistFrom, default=os.environ.get("ADJUDO_ARRAY_NETLIST"),
                     metavar="SRC", help="array netlists: design (default) | pex | pex_rc | pex_c | a path "
                     "pattern with {arr} or {block} (sets $ADJUDO_ARRAY_NETLIST)")
+    ap.add_argument("--core-netlist", action=_EnvFrom, dest="core_netlist", env="ADJUDO_CORE_NETLIST",
+                    default=os.environ.get("ADJUDO_CORE_NETLIST"), metavar="SRC",
+                    help="core netlist for the core benches: design (default) | pex_rc | pex_c | a path "
+                    "(sets $ADJUDO_CORE_NETLIST)")
     if not mc:
         ap.add_argument("--corners", nargs="+", type=parse_corner, default=None,
                         help="override the form's corners, e.g. tt/27 ss/-40")
@@ -103,7 +107,9 @@ def reports_dir(a) -> Path | None:
 
 def write_results(bench: str, a, recs: list[dict], info: dict) -> Path:
     info = dict(info, fault=a.fault, blocks=list(a.blocks),
-                array_netlist=array_netlist_source() or "design")
+                array_netlist=array_netlist_source() or "design",
+                bias_netlist=os.environ.get("ADJUDO_BIAS_NETLIST") or "design",
+                core_netlist=os.environ.get("ADJUDO_CORE_NETLIST") or "design")
     out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a))
     print(f"{bench}: {len(recs)} records -> {out}", file=sys.stderr)
     return out
@@ -185,6 +191,16 @@ def array_netlist_source() -> str | None:
     return PEX_ALIASES.get(v, v)
 
 
+class _EnvFrom(argparse.Action):
+    def __init__(self, *args, env: str, **kw):
+        self.env = env
+        super().__init__(*args, **kw)
+
+    def __call__(self, parser, ns, value, option_string=None):
+        os.environ[self.env] = value
+        setattr(ns, self.dest, value)
+
+
 class _NetlistFrom(argparse.Action):
     def __call__(self, parser, ns, value, option_string=None):
         os.environ["ADJUDO_ARRAY_NETLIST"] = value
@@ -225,23 +241,37 @@ def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None) -
     return "\n".join(lines)
 
 
-def buffer_subckt() -> str:
-    """The kit's sky130_fd_sc_hd__inv_1, copied from the kit into build/pdk/ at run time."""
-    out = env.BUILD / "pdk" / f"{BUFFER}.spice"
-    if not out.is_file():
-        src = env.pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-        m = re.search(rf"^\.subckt\s+{BUFFER}\s.*?^\.ends", src.read_text(), re.M | re.S)
-        if not m:
-            raise SimError(f"{BUFFER} not found in {src}")
-        out.parent.mkdir(parents=True, exist_ok=True)
-        env.write_if_changed(out, f"* copied at run time from {src}\n{m.group(0)}\n")
+BUFFERS = {"wta": "restore_w", "lta": "restore_l"}
+
+
+def buffer_probe_subckt(block: str) -> str:
+    """The first stage of the block's restoring buffer with its input on its output X (self-biased: X sits
+    at the switching threshold VM), as subckt <buffer>_vm, generated from design/restore.spice."""
+    name = BUFFERS[block]
+    src = env.DESIGN / "restore.spice"
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", src.read_text(), re.M | re.S | re.I)
+    if not m:
+        raise SimError(f".subckt {name} not found in {src}")
+    if m.group(1).split() != ["VDD", "VSS", "PD", "IN", "OUT"]:
+        raise SimError(f"{src}: {name} ports {m.group(1).split()} (expected VDD VSS PD IN OUT)")
+    body = re.sub(r"(?<=\s)IN(?=\s)", "X", m.group(2))
+    if not re.search(r"(?<=\s)X(?=\s)", m.group(2)):
+        raise SimError(f"{src}: {name} has no first-stage output node X")
+    out = env.BUILD / "pdk" / f"{name}_vm.spice"
+    env.write_if_changed(out, f"* generated from {src}: first stage of {name}, input on X (self-biased at VM)\n"
+                              f".subckt {name}_vm VDD VSS PD X OUT{body}.ends {name}_vm\n")
     return f'.include "{out}"'
 
 
-def threshold_probe(vdd: float = VDD) -> str:
-    """Self-biased buffer inverter: node `vth` sits at its switching threshold VM (own supply)."""
-    return (f"{buffer_subckt()}\nVDDTH vddth 0 {vdd}\n"
-            f"XTH vth 0 0 vddth vddth vth {BUFFER}")
+def threshold_probe(blocks, vdd: float = VDD) -> str:
+    """Self-biased first stage of the block's restoring buffer (own supply, PD low): node `vth` sits at
+    its switching threshold VM. With a list of blocks, one probe per block on node `vth_<block>`."""
+    single = isinstance(blocks, str)
+    lines = [f"VDDTH vddth 0 {vdd}"]
+    for b in ([blocks] if single else list(blocks)):
+        node = "vth" if single else f"vth_{b}"
+        lines += [buffer_probe_subckt(b), f"XTH_{b} vddth 0 0 {node} othr_{b} {BUFFERS[b]}_vm"]
+    return "\n".join(lines)
 
 
 def supply(block: str, tag: str, vdd: float = VDD) -> str:
@@ -304,7 +334,7 @@ def tran_deck(template: Path, block: str, patterns: list[Pattern], tstop: float,
     """A transient deck with one array instance per pattern; waveforms go to waves.dat."""
     inst = "\n".join(pattern_netlist(block, f"p{j}", p, vdd) for j, p in enumerate(patterns))
     vecs = " ".join(f"v({o})" for j in range(len(patterns)) for o in outs(f"p{j}")) + " v(vth)"
-    return fill(template, NETLIST=netlist([block], fault, sizes), PROBE=threshold_probe(vdd),
+    return fill(template, NETLIST=netlist([block], fault, sizes), PROBE=threshold_probe(block, vdd),
                 INSTANCES=inst, TSTOP=f"{tstop:.4g}", TMAX=f"{tstop / 400:.3g}", VECTORS=vecs)
 
 

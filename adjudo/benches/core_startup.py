@@ -53,8 +53,9 @@ def case_deck(name: str, fault, dv: float = D.LSB) -> tuple[str, float]:
 def run(a) -> tuple[list[dict], bool]:
     corners = C.corners_of(a)
     jobs, meta = [], []
+    cases = list(getattr(a, "cases", None) or CASES)
     for c, t in corners:
-        for name in CASES:
+        for name in cases:
             text, tref = case_deck(name, a.fault)
             jobs.append(dict(deck=text, name=f"{BENCH}_{name}", corner=c, temp=t))
             meta.append((c, t, name, tref))
@@ -87,6 +88,8 @@ def run(a) -> tuple[list[dict], bool]:
 def arg_parser(doc: str):
     ap = C.arg_parser(doc)
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice processes (default nproc)")
+    ap.add_argument("--cases", nargs="+", choices=list(CASES), default=None,
+                    help="run only these cases (default all; the CI's post-layout form runs ramp1n pdrel)")
     return ap
 
 

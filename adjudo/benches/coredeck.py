@@ -11,6 +11,7 @@ low below 10 % of the supply (the restoring buffers' own threshold is ~0.81 V, d
 """
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -30,7 +31,31 @@ HI, LO = 0.9, 0.1      # fractions of VDD for a valid logic level at the pins
 FAULTS = B.FAULTS
 
 
+CORE_PEX = {"pex_rc": "build/layout/adjudo_core/adjudo_core.pex_rc.spice",
+            "pex_c": "build/layout/adjudo_core/adjudo_core.pex_c.spice"}
+
+
+def core_netlist_source() -> Path | None:
+    """$ADJUDO_CORE_NETLIST (bench option --core-netlist): the extracted core (`pex_rc`, `pex_c` or a path)
+    instead of design/adjudo_core.spice."""
+    v = os.environ.get("ADJUDO_CORE_NETLIST", "").strip()
+    if not v or v == "design":
+        return None
+    p = Path(CORE_PEX.get(v, v))
+    p = p if p.is_absolute() else env.ROOT / p
+    if not p.is_file():
+        raise SimError(f"core netlist {p} not found (ADJUDO_CORE_NETLIST={v!r}; run `python -m adjudo.signoff pex adjudo_core`)")
+    if not re.search(r"^\.subckt\s+adjudo_core\s", p.read_text(), re.M | re.I):
+        raise SimError(f"{p}: no .subckt adjudo_core")
+    return p
+
+
 def core_file(fault: str | None) -> Path:
+    src = core_netlist_source()
+    if src:
+        if fault:
+            raise SimError(f"fault {fault!r} applies to design/, not to {src}")
+        return src
     if not fault:
         return CORE
     if fault not in FAULTS:

@@ -8,7 +8,7 @@ pattern at mid-range: seven inputs at 0.9 V, the winner 2 LSB (25 mV) above (LTA
 below). The winner cell rotates with k (cell k mod 8 + 1) and takes over at 100 ns from the cell
 (k+3) mod 8 + 1, which held the odd input before, so the output must switch. Run 4 us after the
 step, judged at the end: correct when the new winner (loser) is the only output past the buffer
-threshold VM (sky130_fd_sc_hd__inv_1, measured in the same deck, its own mismatch included). The
+threshold VM (first stage of the block's restoring buffer, restore_w / restore_l, measured in the same deck, its own mismatch included). The
 same die is then tested at 1 LSB (informative; the project aims to reach it later).
 Samples are unrolled into ngspice processes (one process per chunk, several in parallel); any run
 replays alone with --run K. Short form 40 runs (`make test`), `--n 500` for `make mc500`.
@@ -67,13 +67,15 @@ def deck(blocks, first: int, n: int, fault) -> str:
         lines += [f"setseed {seed}", "mc_source"]
         for nlsb in (2, 1):
             lines += alters(blocks, k, nlsb) + [f"tran 1n {C.T_STEP + WIN:.4g} 0 {WIN / 400:.3g}",
-                                                "let vm = v(vth)[0]", f'echo "@@ vm{nlsb} $&vm"']
+                                                ]
+            for b in blocks:
+                lines += [f"let vm = v(vth_{b})[0]", f'echo "@@ vm{nlsb}_{b} $&vm"']
             for b in blocks:
                 for i in range(8):
                     lines += [f"let f = v(o{b}_{i + 1})[length(time)-1]", f'echo "@@ {b}{nlsb}_{i + 1} $&f"']
             lines.append("destroy all")
         lines.append(f'echo "@@ run {k}"')
-    return C.fill(TEMPLATE, NETLIST=C.netlist(blocks, fault), PROBE=C.threshold_probe(),
+    return C.fill(TEMPLATE, NETLIST=C.netlist(blocks, fault), PROBE=C.threshold_probe(list(blocks)),
                   INSTANCES="\n".join(inst), SAMPLES="\n".join(lines))
 
 
@@ -83,8 +85,8 @@ def analyse(res, blocks) -> dict:
         C.check_seed_log(r)
         ks = np.atleast_1d(r["run"]).astype(int)
         for nlsb in (1, 2):
-            vm = np.atleast_1d(r[f"vm{nlsb}"])
             for b in blocks:
+                vm = np.atleast_1d(r[f"vm{nlsb}_{b}"])
                 s = C.polarity(b)
                 fin = np.array([np.atleast_1d(r[f"{b}{nlsb}_{i + 1}"]) for i in range(8)]).T  # [n, 8]
                 for j, k in enumerate(ks):

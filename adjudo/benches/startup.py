@@ -52,7 +52,13 @@ def case_deck(name: str, fault, load: str) -> tuple[str, float]:
         pd, tref = f"0 0 {T0:.4g} 0 {tend:.6g} {B.VDD} {tpd:.6g} {B.VDD} {tpd + 1e-9:.6g} 0", tpd
     tstop = tref + T_AFTER
     tmax = 20e-9 if tr < 50e-6 else 50e-9
-    text = C.fill(TEMPLATE, NETLIST=B.netlist(fault, load), VDDPWL=vdd, PDPWL=pd,
+    internal = B.bias_netlist_source() is None
+    probes = ("v(xbc.k) v(xbc.pg) v(xbc.g1d) @m.xbc.xsu2.msky130_fd_pr__pfet_01v8[id]" if internal else "")
+    isu = ("let isu = @m.xbc.xsu2.msky130_fd_pr__pfet_01v8[id]\n"
+           f"meas tran isu_end avg isu from={tstop - 2e-6:.6g} to={tstop:.6g}\n"
+           'echo "@@ isu $&isu_end"') if internal else ""
+    text = C.fill(TEMPLATE, NETLIST=B.netlist(fault, load), VDDPWL=vdd, PDPWL=pd, PROBES=probes,
+                  KNODE="v(xbc.k)" if internal else "v(vdd)", ISU=isu,
                   SOURCES=B.common_sources(), DUT=B.dut("c", "vdd", "pd", B.NOMINAL_CODE, load),
                   TSTEP="5n", TSTOP=f"{tstop:.6g}", TMAX=f"{tmax:.3g}", TAVG0=f"{tstop - 2e-6:.6g}")
     return text, tref
@@ -78,7 +84,7 @@ def run(a) -> tuple[list[dict], bool]:
         fl, sl = B.settle_time(tt, ibl, tref)
         started = fw > 0.5 * nom["ibw"] and fl > 0.5 * nom["ibl"]
         ts = max(sw, sl) if started else 1.0
-        per.setdefault((c, t), []).append((name, started, ts, fw, fl, r["isu"], -r["idd"]))
+        per.setdefault((c, t), []).append((name, started, ts, fw, fl, r.figures.get("isu"), -r["idd"]))
         recs.append(record("t_bias_settle_case", ts, c, t, block="bias", case=name,
                            note=f"{name}: IBW {fw * 1e6:.3f} uA settles in {sw * 1e6:.3f} us, IBL {fl * 1e6:.3f} uA in {sl * 1e6:.3f} us"
                                 + ("" if started else "; DEAD (never started), recorded as 1 s")))
@@ -94,8 +100,9 @@ def run(a) -> tuple[list[dict], bool]:
         recs.append(record("bias_started", 1.0 if ok else 0.0, c, t, block="bias",
                            note="; ".join(f"{r[0]} {'ok' if r[1] else 'DEAD'}" for r in rows)))
         r1u = [r for r in rows if r[0] == "ramp1u"][0]
-        recs.append(record("i_startup_residual", r1u[5], c, t, block="bias",
-                           note="start-up pull-up current with the loop running (ramp1u, last 2 us)"))
+        if r1u[5] is not None:
+            recs.append(record("i_startup_residual", r1u[5], c, t, block="bias",
+                               note="start-up pull-up current with the loop running (ramp1u, last 2 us)"))
         recs.append(record("i_bias_on", r1u[6], c, t, block="bias",
                            note="bias block supply current running, code 4, outputs into the arrays' pins (not counting the arrays)"))
     C.write_results(BENCH, a, recs, dict(cases={k: list(v) for k, v in CASES.items()}, load=a.load,

@@ -14,7 +14,7 @@ Patterns (WTA; the LTA mirrors them: its loser 1 LSB *below* seven equal inputs,
 Each pattern is simulated from its DC operating point (old winner established), the inputs step at
 100 ns with a 1 ns edge, the run lasts 6 us after the step (3 us full scale). Judged at the end:
 correct when the new winner (loser) is the ONLY output past the buffer threshold VM
-(sky130_fd_sc_hd__inv_1's switching threshold, measured in the same deck, see common.py).
+(the switching threshold of the block's own restoring buffer, restore_w / restore_l, measured in the same deck, see common.py).
 Measured (per pattern, from the written waveforms):
 * rise time: 10-90 % of the new winner's (loser's) output transition (a fall for the LTA);
 * delay: from the step to the new winner's (loser's) output reaching 90 % of its output range
@@ -115,7 +115,7 @@ def run(a) -> list[dict]:
         plots(out, meas, waves, a.blocks)
     C.write_results(BENCH, a, recs, dict(patterns={b: [p.name for p in patterns(b, a.form)] for b in a.blocks},
                                          window_1lsb=WIN_1LSB, window_fs=WIN_FS, t_step=C.T_STEP,
-                                         threshold=f"{C.BUFFER} switching threshold VM per corner",
+                                         threshold="switching threshold VM of the block's restoring buffer (restore_w / restore_l) per corner",
                                          detail={f"{b}/{c}/{t:g}": ms for (b, c, t), ms in meas.items()}))
     return recs
 
@@ -144,7 +144,7 @@ def records(block: str, corner: str, temp: float, ms: list[dict]) -> list[dict]:
            r("input_range_low", lo, nlo), r("input_range_high", hi, nhi),
            r("rise_time", max(m["rise"] for m in l1), "10-90 % of the new winner/loser output, worst 1-LSB pattern"),
            r("release_1lsb", max(m["release"] for m in l1), "old winner/loser output to 90 % of its range, worst 1-LSB pattern"),
-           r("vm", ms[0]["vm"], f"{C.BUFFER} switching threshold")]
+           r("vm", ms[0]["vm"], f"{C.BUFFERS[block]} switching threshold")]
     if fs:
         out += [r("delay_fullscale", fs[0]["delay"]), r("rise_time_fullscale", fs[0]["rise"]),
                 r("fullscale_correct", float(fs[0]["correct"]))]

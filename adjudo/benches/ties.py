@@ -11,7 +11,7 @@ the array must resolve the tie from a symmetric start. Run 4 us, judged at the e
 0.9 V and the top of the range (WTA 1.3 V, LTA 0.5 V); the full form adds the other end of the range.
 
 Criterion (also in spec/ties.md): no more than ONE output past the restoring buffer's threshold VM
-(sky130_fd_sc_hd__inv_1, measured in the deck). Reason: the outputs feed logic; two outputs past
+(restore_w after the WTA, restore_l after the LTA; measured in the deck). Reason: the outputs feed logic; two outputs past
 the threshold are read downstream as two winners (losers), a wrong answer that no later stage can
 undo, whereas no output past threshold on an exact tie is a detectable "no decision" (a tie has no
 correct winner, and a real input pair is never exactly equal). Within 0.25 LSB, below the resolution

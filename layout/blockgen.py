@@ -1,0 +1,297 @@
+"""Leaf-block layout generator: any subckt of primitives (fets, res_xhigh_po, pnp, MiM caps),
+Magic Tcl written by Python, devices from Magic's own generators (layout/devices.py), placed in
+rows by a row plan and routed by layout/route.py (level 1), inside a p+ guard ring tied to VSS.
+
+Row plans (bottom to top; any device a plan does not name goes to the row of its kind, so a
+cell that gains a device still lays out):
+
+  restore_w, restore_l, dlatch, pdclamp, any other subckt: nfets | pfets | resistors | pnps | caps
+  bias_ref (the PTAT reference, its trim ladder and its PMOS mirrors; a guard ring of its own):
+      pnp grid 3x3, Q1 in the centre of Q2's eight
+      resistor ladder (RT1..RB4 in series order) | trim switches SW2 SW1 SW0
+      D MN1a MN2a MN2b MN1b D                 (common centroid, dummies tied to VSS)
+      D MP1a MP2a MP2b MP1b D | MP3 MW        (common centroid, dummies tied to VDD)
+  bias_aux (start-up, power-down, the NMOS distribution mirror):
+      nfets | pfets | the start-up cap CK
+
+The bias block itself is bias_ref + bias_aux placed and joined at level 2 (layout/coregen.py).
+
+Usage: python -m layout.blockgen restore_w|restore_l|dlatch|bias_ref|bias_aux|<subckt> [--fault F] [--out DIR]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from layout import devices as dv
+from layout.cellgen import PDK_ROOT, Tcl, run_magic, u
+from layout.netlist import ROOT, Elem, elem_line, read_elements
+from layout.route import L1, Result, Row, route, wrap
+
+FAULTS = ("no_guard", "spacing", "short", "m1_narrow", "startup_open")
+
+# the bias split: which bias devices form the reference (guard-ringed block of its own)
+BIAS_REF = ("MP1", "MP2", "MP3", "MW", "MN1", "MN2", "Q1", "Q2", "SW0", "SW1", "SW2")
+
+
+@dataclass
+class Leaf:
+    """A built leaf block: its cell, pins and flat reference elements (incl. layout dummies)."""
+    name: str
+    out: Path
+    ports: list[str]
+    elems: list[Elem]            # as in the design (for the reference netlist)
+    dummies: list[Elem]
+    res: Result
+    times: dict = field(default_factory=dict)
+
+    @property
+    def mag(self):
+        return self.out / f"{self.name}.mag"
+
+    @property
+    def gds(self):
+        return self.out / f"{self.name}.gds"
+
+
+# ---------------------------------------------------------------- elements of a block
+def split_bias(part: str, fault=None):
+    """Elements and ports of bias_ref / bias_aux (bias split in two by BIAS_REF)."""
+    ports, elems = read_elements("bias")
+    isref = lambda e: e.name.upper() in BIAS_REF or e.kind == "res" or e.kind == "pnp"  # noqa: E731
+    mine = [e for e in elems if isref(e) == (part == "bias_ref")]
+    other = [e for e in elems if isref(e) != (part == "bias_ref")]
+    mynets = {n for e in mine for n in e.nodes}
+    othernets = {n for e in other for n in e.nodes} | set(ports)
+    pts = [n for n in ports if n in mynets] + sorted((mynets & othernets) - set(ports))
+    if fault == "startup_open" and part == "bias_aux":
+        mine = [replace(e, nodes=["PG_OPEN", *e.nodes[1:]]) if e.name.upper() == "MSK" else e for e in mine]
+    return pts, mine
+
+
+def block_elements(name: str, fault=None):
+    if name in ("bias_ref", "bias_aux"):
+        return split_bias(name, fault)
+    if name == "pdclamp":
+        ports, elems = read_elements("adjudo_core")
+        mine = [e for e in elems if e.kind != "inst"]
+        nets = {n for e in mine for n in e.nodes}
+        other = {n for e in elems if e.kind == "inst" for n in e.nodes} | set(ports)
+        return [n for n in ports if n in nets] + sorted((nets & other) - set(ports)), mine
+    return read_elements(name)
+
+
+# ---------------------------------------------------------------- matching helpers
+def halves(e: Elem) -> tuple[Elem, Elem]:
+    """Split a fet in two halves with the same finger width (nf 1 -> two fingers of W/1)."""
+    nf = e.nf if e.nf > 1 else 2
+    wf = round(e.w / nf / 0.005) * 0.005
+    na, nb = (nf + 1) // 2, nf // 2
+    return (replace(e, name=e.name + "a", w=round(wf * na, 4), nf=na),
+            replace(e, name=e.name + "b", w=round(wf * nb, 4), nf=nb))
+
+
+def dummy(proto: Elem, k: int) -> Elem:
+    rail = "VDD" if "pfet" in proto.model else "VSS"
+    wf = round(proto.w / proto.nf / 0.005) * 0.005
+    return Elem(f"DUM{k}", "fet", [rail] * 4, proto.model, round(wf, 4), proto.l, 1)
+
+
+def plan(name: str, elems: list[Elem]):
+    """Rows of [(instance, Elem | [pnp Elem])] bottom to top, and the dummies."""
+    by = {e.name.upper(): e for e in elems}
+    used: set[str] = set()
+    dums: list[Elem] = []
+    rows: list[list] = []
+
+    def take(n):
+        used.add(n.upper())
+        return by[n.upper()]
+
+    def cc_row(a: str, b: str, extra=()):
+        if a.upper() not in by or b.upper() not in by:
+            return
+        ea, eb = halves(take(a)), halves(take(b))
+        d1, d2 = dummy(ea[0], len(dums) + 1), dummy(ea[0], len(dums) + 2)
+        dums.extend([d1, d2])
+        row = [(d1.name, d1), (ea[0].name, ea[0]), (eb[0].name, eb[0]), (eb[1].name, eb[1]),
+               (ea[1].name, ea[1]), (d2.name, d2)]
+        row += [(x, take(x)) for x in extra if x.upper() in by]
+        rows.append(row)
+
+    if name == "bias_ref":
+        pn = [e for e in elems if e.kind == "pnp"]
+        if pn:
+            rows.append([("QARR", pn)])
+            used.update(e.name.upper() for e in pn)
+        res = [e for e in elems if e.kind == "res"]
+        if res:
+            # series order: follow the chain from the node that is not a second terminal
+            rows.append([(e.name, e) for e in _chain(res)])
+            used.update(e.name.upper() for e in res)
+        sw = [take(n) for n in ("SW2", "SW1", "SW0") if n in by]
+        if sw:
+            rows.append([(e.name, e) for e in sw])
+        cc_row("MN1", "MN2")
+        cc_row("MP1", "MP2", extra=("MP3", "MW"))
+    rest = [e for e in elems if e.name.upper() not in used]
+    kinds = [("n", lambda e: e.kind == "fet" and "nfet" in e.model),
+             ("p", lambda e: e.kind == "fet" and "pfet" in e.model),
+             ("r", lambda e: e.kind == "res"), ("q", lambda e: e.kind == "pnp"),
+             ("c", lambda e: e.kind == "cap")]
+    for k, f in kinds:
+        grp = [e for e in rest if f(e)]
+        if not grp:
+            continue
+        if k == "q":
+            rows.append([("QARR2", grp)])
+        else:
+            rows.append([(e.name, e) for e in grp])
+    return rows, dums
+
+
+def _chain(res: list[Elem]) -> list[Elem]:
+    ends = {}
+    for e in res:
+        for n in e.nodes[:2]:
+            ends[n] = ends.get(n, 0) + 1
+    out, left = [], list(res)
+    cur = next((n for e in res for n in e.nodes[:2] if ends[n] == 1), res[0].nodes[0])
+    while left:
+        nxt = next((e for e in left if cur in e.nodes[:2]), left[0])
+        left.remove(nxt)
+        out.append(nxt)
+        cur = nxt.nodes[1] if nxt.nodes[0] == cur else nxt.nodes[0]
+    return out
+
+
+# ---------------------------------------------------------------- magic passes
+def generate(sigs: list[str], out: Path, tag: str) -> dict:
+    s1 = out / f"{tag}_devs.tcl"
+    s1.write_text(dv.pass1_tcl(sigs) + 'puts "MAGIC_DONE"\nquit -noprompt\n')
+    log = run_magic(s1, out, out / f"{tag}_devs.log")
+    return dv.parse_pass1(log, sigs, out)
+
+
+def items_for(rows, geo, narrow=(), plates=()):
+    """Turn planned rows into device items."""
+    out = []
+    for row in rows:
+        its = []
+        for nm, e in row:
+            if isinstance(e, list):
+                its.append(dv.PnpItem(nm, e, geo[dv.signature(e[0])]))
+            else:
+                its.append(dv.make_item(nm, e, geo, nm in narrow, e.kind == "cap" and e.nodes[0] in plates))
+        out.append(its)
+    return out
+
+
+def sigs_for(rows, narrow=()):
+    s = []
+    for row in rows:
+        for nm, e in row:
+            key = dv.signature(e[0] if isinstance(e, list) else e, nm in narrow)
+            if key not in s:
+                s.append(key)
+    return s
+
+
+def finish(t: Tcl, name: str, res: Result, fault=None):
+    if fault == "spacing":   # two met2 shapes 0.10 um apart (met2.2 is 0.14) just inside the top edge
+        x0, y1 = res.bbox[0] + u(3.0), res.bbox[3] - u(2.0)
+        t.paint("metal2", x0, y1 - u(1.0), x0 + u(1.0), y1)
+        t.paint("metal2", x0 + u(1.1), y1 - u(1.0), x0 + u(2.1), y1)
+    x0, y0, x1, y1 = res.bbox
+    t(f"property FIXED_BBOX \"{x0} {y0} {x1} {y1}\"")
+    t("select top cell")
+    t(f"save {name}")
+    t(f"gds write {name}.gds")
+    t('puts "MAGIC_DONE"')
+    t("quit -noprompt")
+
+
+def clean_dir(out: Path):
+    out.mkdir(parents=True, exist_ok=True)
+    if os.path.realpath(out).startswith(os.path.realpath(PDK_ROOT)):
+        raise RuntimeError("refusing to write layout under PDK_ROOT")
+    for f in [*out.glob("*.mag"), *out.glob("*.gds")]:
+        f.unlink()
+
+
+PINS: dict[str, dict[str, str]] = {}   # pin side per port of a block built on its own (default top)
+
+
+def build(name: str, out: Path | None = None, fault: str | None = None, *, clean: bool = True,
+          pins: dict | None = None, maxw: float = 120.0) -> Leaf:
+    if fault not in (None, *FAULTS):
+        raise ValueError(f"unknown fault {fault}; one of {FAULTS}")
+    out = Path(out or ROOT / "build" / "layout" / name).resolve()
+    if clean:
+        clean_dir(out)
+    t0 = time.time()
+    ports, elems = block_elements(name, fault)
+    rows, dums = plan(name, elems)
+    narrow = {nm for row in rows for nm, e in row if fault == "m1_narrow" and nm.upper() in ("M1", "M1A", "M1B")}
+    geo = generate(sigs_for(rows, narrow), out, name)
+    t1 = time.time()
+    t = Tcl()
+    t("addpath [pwd]")
+    t(f"load {name} -silent")
+    t("snap internal")
+    rws = []
+    for its in items_for(rows, geo, narrow):
+        for part in wrap(its, u(maxw)):
+            rws.append(Row(part))
+    short = None
+    if fault == "short":
+        short = ("G1D", "PG") if name == "bias_ref" else tuple(ports[2:4])
+    res = route(t, rws, ports, L1, pins={**PINS.get(name, {}), **(pins or {})}, fault=fault, short=short)
+    finish(t, name, res, fault)
+    s2 = out / f"{name}.tcl"
+    s2.write_text(t.text())
+    run_magic(s2, out, out / f"{name}.log")
+    return Leaf(name, out, ports, elems, dums, res,
+                {"devices_s": round(t1 - t0, 2), "place_route_s": round(time.time() - t1, 2)})
+
+
+def reference_lines(name: str, prefix: str = "") -> list[str]:
+    """`.subckt name` of the design's elements (numeric sizes) plus the layout's dummies."""
+    ports, elems = block_elements(name)
+    _, dums = plan(name, elems)
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += [elem_line(e) for e in elems]
+    lines += [elem_line(replace(d, name=prefix + d.name)) for d in dums]
+    return lines + [f".ends {name}", ""]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("block")
+    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    try:
+        b = build(a.block, a.out, a.fault)
+    except (RuntimeError, ValueError, KeyError) as e:
+        print(f"layout: FAILED: {e}", file=sys.stderr)
+        return 2
+    print(f"layout: {b.gds} {b.times} bbox {[v * 0.005 for v in b.res.bbox]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+def reference(name: str, out: Path) -> Path:
+    """Flat reference netlist of a leaf block for netgen (design elements + layout dummies)."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {name}: reference for LVS from design/ and sizes.spice (generated); "
+                   "DUM* are the layout's tied-off dummies\n" + "\n".join(reference_lines(name)))
+    return out

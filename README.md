@@ -27,15 +27,17 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make size` | gm/ID sizing of the WTA/LTA cells from `spec/sizing.yaml` | `design/sizes.spice`, `reports/sizing.md` |
 | `make mismatch` | sigma(Vth) against W*L from the kit's `tt_mm` models (Pelgrom A_VT) | `build/results/mismatch.json`, `reports/mismatch.md` |
 | `make hand` | hand-analysis figures from the sized devices and the LUTs | `reports/hand-figures.md` |
-| `make arrays` | short form of every array bench: step (1 LSB, full scale), ties, power, offset (MC), mc (40 runs at 2 LSB) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
+| `make arrays` | short form of every array bench: step (1 LSB, full scale), ties, power, offset (MC), mc (40 runs at 2 LSB), loopgain (steering-loop phase margin in tied states) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
 | `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs | |
 | `make mc500` | 500-run Monte Carlo (`python -m adjudo.benches.mc --run K` replays run K alone) | |
 | `make bias` | short form of the bias and core benches: start-up (ramps 1 ns..100 us, PD release), trim sweep, off-state current, line/temperature, core power-up decision, core step, one duty cycle | `reports/bias.md`, `reports/trim.png` |
-| `make layout` / `rules` / `drc` / `lvs` | Magic layouts of wta_cell, lta_cell, wta8, lta8 (Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS | `build/layout/`, `reports/layout.md` |
-| `make pex` / `post-step` | flattened R+C extraction of the arrays; the step bench on the extracted arrays | `reports/signoff.md` |
+| `make layout` / `rules` / `drc` / `lvs` | Magic layouts of every block and of the core `adjudo_core` (cells, arrays, restoring buffers, latch, bias, the core top; Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS (the core hierarchically) | `build/layout/<cell>/`, `reports/layout.md` |
+| `make pex` | flattened extraction (R+C and C-only) of wta8, lta8, the bias and the core, ports checked against design/ | `build/layout/<cell>/<cell>.pex_rc.spice`, `.pex_c.spice` |
+| `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything | `reports/signoff.md` |
+| `make post` | post-layout benches: step and ties on the R+C arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core, short-form corners | `build/results_post/` (held by `make check`) |
 | `make pareto` | pymoo NSGA-II front of cell power against 1-LSB delay over batch ngspice (cached, resumable) | `reports/pareto.md`, `.png` |
-| `make check` | holds every `build/results/*.json` against `spec/spec.yaml` (short-form corners) | one table: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
-| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`) | |
+| `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows: step, ties, power-up) against `spec/spec.yaml` (short-form corners) | two tables: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
+| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults, and a CI form of the post-layout benches (tests/test_post.py) | |
 
 Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: every core `nproc` gives).
 
@@ -64,8 +66,11 @@ subprocess, because spicelib's runner passes `ngbehavior=kiltpsa`, which breaks 
 
 - `reports/hand-analysis.md`: the first-milestone specification table (frozen) and its reasons.
 - `reports/sizing.md`: the paper's point and the shipped design point, device by device.
-- `reports/steering.md`: the WTA/LTA cell as we read the paper, the steering window, what still fails.
+- `reports/steering.md`: why the old cell oscillated in tied states, the cell now (Ms1 degeneration,
+  compensation capacitor, tail-tracking bias VT), its decision levels and phase margins.
+- `reports/arrays.md`, `reports/bias.md`, `reports/signoff.md`, `reports/layout.md`: measured tables.
 - Rows that still FAIL at the short-form corners are listed, with their issue, in
   `tests/cases/known_failures.yaml`; `make check` prints them as FAIL, `make test` fails on any other.
-- The bench's logic threshold is the switching point of a restoring inverter measured in every deck
-  (`spec/ties.md`); the benches drive IBIAS from an ideal source (a bench-top instrument).
+- The benches judge every array output against the switching threshold of the restoring buffer that
+  follows it in the core (`restore_w` / `restore_l`, design/restore.spice), measured in every deck
+  (`spec/ties.md`); they drive IBIAS from an ideal source (a bench-top instrument).

@@ -35,8 +35,8 @@ current. Off current 0.34 nA at tt/27 (limit 50 nA).
 **Distribution.** IBW: pfet_01v8_lvt MW on PG, L = 4, sourcing into the WTA's nfet diode pin (VBN ~0.6 V).
 IBL: MP3 on PG feeds the NMOS diode MN3 (node NG); ML (nfet_01v8, L = 4) sinks from the LTA's pfet diode pin (VBP
 ~1.0 V). Widths scale with `.param wta_ibias` / `lta_ibias` from `design/sizes.spice`:
-W(MW) = bias_pw * bias_kw * wta_ibias / bias_iref_nom, W(ML) = 4 * bias_kl * lta_ibias / bias_iref_nom, with
-bias_iref_nom = 0.9656 uA (measured core current, code 4, tt/27) and mirror corrections bias_kw = 0.964, bias_kl = 0.882
+MW = bias_mw fingers of bias_pw/2 = 4 um (bias_mw = round(2 bias_kw wta_ibias / bias_iref_nom)), ML = bias_ml fingers of 4 um (bias_ml = round(bias_kl lta_ibias / bias_iref_nom)), with
+bias_iref_nom = 0.9656 uA (measured core current, code 4, tt/27) and mirror corrections bias_kw = 0.981, bias_kl = 0.998 (re-calibrated when every mirror device became 4 um fingers, as drawn: reports/signoff.md)
 (the drain-voltage difference between each mirror's diode and its output at the arrays' pin voltages, calibrated with the
 real arrays as loads). When sizes.spice changed from 5.5/7.0 uA to 16.1/20.1 uA during this work the outputs followed to
 within 0.4 % (16.155 / 20.188 uA at tt/27). The mirrors are not cascoded (see "What is weak").

@@ -1,95 +1,148 @@
-# Sign-off: cells and arrays (DRC, LVS, PEX, post-layout step)
+# Sign-off: cells, arrays, bias, buffers, latch and the core (DRC, LVS, rules, PEX)
 
-Measured on this machine, one core (`taskset -c 7`, `ADJUDO_JOBS=1`; the other cores were busy),
-Magic 8.3, netgen 1.5, KLayout 0.30, ngspice-45, sky130A. Everything extracted lives under
-`build/` (never committed). This covers the cells and the arrays; the core top (`adjudo_core`)
-is not laid out yet (issue 5).
+Measured on this machine with `taskset -c 0,1` (two cores, as CI), Magic 8.3, netgen 1.5, KLayout
+0.30, ngspice-45, sky130A. The design netlists were being redesigned while this was measured
+(the WTA/LTA cells gained M3B/M5B/MS3B/MR/CC and a tail-tracking bias MT; restore split into
+restore_w/restore_l): the figures below are for the design/ files of the work tree at that time.
+The generators read design/, so the numbers move with it; `make signoff` re-measures.
+Everything generated lives under `build/` (never committed). How the layouts are built:
+reports/layout.md.
 
-## DRC, LVS, areas, devices
+## DRC, LVS, areas, devices (`make layout rules drc lvs`, 2 cores)
 
-`python -m adjudo.signoff drc <cell>` / `lvs <cell>` (wall time of the whole command):
-
-| block | area (um^2) | Magic drc(full) | KLayout sky130A_mr (feol, beol, offgrid) | DRC time | netgen LVS | LVS time | devices (netgen, merged) | devices in the R+C extraction (fingers, caps) |
+| block | size (um) | area (um^2) | Magic drc(full) | KLayout sky130A_mr (feol, beol, offgrid) | DRC time Magic + KLayout | netgen LVS | LVS time | devices (netgen, merged / drawn) |
 |---|---|---|---|---|---|---|---|---|
-| wta_cell | 12 717 | 0 | 0 | 1.9 + 7.3 s | match uniquely, no property errors | 1.5 s | 13 | - |
-| lta_cell | 9 133 | 0 | 0 | 1.9 + 6.5 s | match uniquely, no property errors | 1.4 s | 13 | - |
-| wta8 (626.6 x 246.7 um) | 154 596 | 0 | 0 | 3.6 + 16.4 s | match uniquely, no property errors | 8.6 s | 102 (118 in the flat reference incl. dummies, halves) | 1468 |
-| lta8 (674.6 x 189.9 um) | 128 095 | 0 | 0 | 3.8 + 13.6 s | match uniquely, no property errors | 6.7 s | 102 (118) | 1158 |
+| wta_cell | 108.7 x 68.5 | 7 442 | 0 | 0 | 1.4 + 5.7 s | match uniquely, pins matched, no property errors | 1.1 s | 18 / 100 fingers |
+| lta_cell | 163.6 x 80.3 | 13 138 | 0 | 0 | 1.7 + 7.1 s | idem | 1.2 s | 18 / 137 |
+| wta8 | 548.8 x 163.4 | 89 655 | 0 | 0 | 2.7 + 9.8 s | idem | 5.3 s | 135 / 843 (incl. 4 dummies, 16 MiM) |
+| lta8 | 794.0 x 180.8 | 143 544 | 0 | 0 | 2.9 + 12.9 s | idem | 6.2 s | 135 / 1153 |
+| restore_w | 32.8 x 28.4 | 932 | 0 | 0 | 1.4 + 5.3 s | idem | 0.7 s | 7 |
+| restore_l | 38.4 x 28.4 | 1 090 | 0 | 0 | 1.4 + 5.0 s | idem | 0.8 s | 9 |
+| dlatch | 48.6 x 28.6 | 1 389 | 0 | 0 | 1.5 + 5.2 s | idem | 0.8 s | 14 |
+| bias (bias_ref + bias_aux) | 122.4 x 167.1 | 20 456 | 0 | 0 | 1.9 + 5.9 s | idem | 2.1 s | 32 / 81 (9 pnp, 15 xhigh_po, 4 dummies, 1 MiM) |
+| **adjudo_core** | 961.3 x 532.9 | 512 336 | 0 | 0 | 8.2 + 17.0 s | **match uniquely, all 31 pins matched, no property errors** (hierarchical: wta8, lta8, bias, restore_w, restore_l, dlatch compared as cells) | 24.0 s | 39 at the top (2 arrays, bias, 16 buffers, 16 latches, 4 PD clamps); 658 merged in all |
 
-Areas from reports/layout.md (layout: 2.6 s per array there).
+Rule script (`make rules`): wta8, lta8 and bias_ref (the reference) each enclosed by a closed guard
+ring, in their own GDS and in the core's; 2.1 s for all cells.
 
-## Extraction (`python -m adjudo.signoff pex wta8|lta8 [--mode rc|c]`)
+Both DRC decks on every block: 0. No rule is waived; density and fill are not run (no finished
+tile yet). Magic's own GDS output adds its LOWTAPDENSITY marker (81/14) on the core's bounding box
+shrunk by 250 um; every device has its own tap ring regardless (reports/layout.md).
 
-Flatten (`flatten <arr>_flat`), then the KIT-NOTES recipe (`extract do resistance; extract all;
-ext2sim labels on; ext2sim; extresist tolerance 10; extresist all; ext2spice lvs; ext2spice
-cthresh 0; ext2spice extresist on`; `--mode c` skips the resistance steps). The result is
-renamed to `.subckt <arr>` after checking that its ports and their order equal those of
-`design/<arr>.spice` (they do for both arrays: no wrapper needed; the code writes a wrapper subckt
-if they ever differ, and stops with a ToolError naming missing ports, a Magic failure or an empty
-output). Written: `build/layout/<arr>/<arr>.pex.spice` (last run) and `<arr>.pex_rc.spice` /
-`<arr>.pex_c.spice`; work files in `build/layout/<arr>/pex_<mode>/`.
+LVS: the layout netlist is Magic's `ext2spice lvs`; the reference is written from design/ with
+numeric sizes plus the layout's tied-off dummies (arrays: 4; bias_ref: 4). For the core it is
+hierarchical: the arrays flat (as before), bias, the buffers and the latch as they are in design/,
+and the core top of design/adjudo_core.spice; netgen flattens the layout-only cells (bias_ref,
+bias_aux, pdclamp, the generated device cells) into their parents. A pass needs "Circuits match
+uniquely", no property errors (flat or "with property errors" in a hierarchical report), no
+"failed pin matching"/"**Mismatch**" and empty badnets/badelements/properties in the JSON.
 
-| array | mode | time | devices | R | C |
+## Extraction (`make pex`: C then R+C per cell, 2 cores)
+
+Flatten, then the KIT-NOTES recipe; the result is renamed `.subckt <cell>` after checking its
+ports and their order against design/ (equal for all four: no wrapper). Files:
+`build/layout/<cell>/<cell>.pex_rc.spice` (R+C), `<cell>.pex_c.spice` (C only), `<cell>.pex.spice`
+(last run), for wta8, lta8, bias and adjudo_core (ports as `.subckt adjudo_core` in
+design/adjudo_core.spice: VDD VSS PD T0 T1 T2 IN1..8 WOUT1..8 LOUT1..8 STB).
+
+| cell | C only | R+C | R / C elements (R+C) |
+|---|---|---|---|
+| wta8 | 1.3 s | 2.7 s | 8 867 / 5 686 |
+| lta8 | 1.7 s | 3.4 s | 11 192 / 9 085 |
+| bias | 0.6 s | 1.0 s | 4 507 / 790 |
+| adjudo_core | 4.2 s | 15.5 s | 35 424 / 20 619 |
+
+Internal nets keep their names in the extraction (every routed net is labelled: CN, VCP, SN3,
+WA5, ...), so a bench can probe them (`xcore.wa1` etc.).
+
+## Array output routing: coupling before and after (issue 5 item 2)
+
+`signoff.coupling()` sums the extracted capacitors of the C-only extraction per net.
+"coupling" = to every non-supply net; the MiM load itself is a device, not counted.
+
+Same design (the netlists of the start of this session), old router vs. new router:
+
+| array | OUTi to its neighbour OUT | OUTi coupling in all | OUTi to supplies | OUT1 to IBIAS | area |
 |---|---|---|---|---|---|
-| wta8 | C | 1.0 s | 1468 | 0 | 1075 |
-| wta8 | R+C | 2.2 s | 1468 | 12 517 | 9 090 |
-| lta8 | C | 0.9 s | 1158 | 0 | 1166 |
-| lta8 | R+C | 1.9 s | 1158 | 10 425 | 8 318 |
+| wta8 before | 183-185 fF | 205-389 fF | 57-240 fF | 102 fF | 154 596 um^2 |
+| wta8 after | 0 (none extracted) | 14.4-18.4 fF | 19-23 fF | 4.0 fF | 117 785 um^2 |
+| lta8 before | 192-193 fF | 213-406 fF | 62-256 fF | 105 fF | 128 095 um^2 |
+| lta8 after | 0 (none extracted) | 10.6-13.2 fF | 19-21 fF | 4.5 fF | 95 209 um^2 |
 
-## Pre- versus post-layout, short-form step bench
+Present design (work tree at the time of the table above): wta8 OUTi coupling 12.2-14.6 fF in
+all (largest single one 1.6 fF, OUT2-CN), lta8 12.2-14.3 fF; to supplies 26-27 / 32-33 fF. In the
+core, the array outputs WA1..8 / LA1..8 (array pin -> restore input) add 13.5-30 fF coupling in
+all, none to another output. All well below the 0.1 pF load; `tests/test_pex.py` holds it
+(< 40 fF in all, < 10 fF to any other output).
 
-`python -m adjudo.benches.step --form short --corners ... --netlist-from pex_rc|pex_c`
-(`--netlist-from` / `$ADJUDO_ARRAY_NETLIST` in adjudo/benches/common.py replaces the include of
-design/<b>_cell.spice + <b>8.spice by the extracted array; sizes.spice stays included, unused).
-Pre-layout = build/results_arrays/step.json (re-run at tt/27 today: identical numbers).
-Post-layout: build/results_post (R+C, tt), build/results_post_corners (R+C, ss/-40, ff/125),
-build/results_post_c (C only, tt). Limit: delay_1lsb <= 1 us.
+CN: about 1.3 pF with the old routing (the old report; CN was not labelled then), 0.87 pF with
+the new routing on the same design (0.37 pF of it to supplies); present design 0.38 pF (wta8) /
+0.71 pF (lta8), most of it inside the devices on CN (the M1 sources, the M6 drains and
+the 43-finger MS3's drain straps against its gate P_i and VDD), not in the routing.
 
-| block | corner | lsb_correct pre / post | delay_1lsb pre / post C / post R+C (us) | rise_time pre / post C / post R+C (us) | delay_fullscale pre / post R+C (ns) |
-|---|---|---|---|---|---|
-| wta8 | tt/27 | 1.00 / 1.00 | 0.48 / 1.97 / 3.39 | 0.44 / 1.87 / 3.17 | 102 / 125 |
-| wta8 | ss/-40 | 1.00 / 1.00 | 0.37 / - / 1.96 | 0.34 / - / 1.83 | 85 / 102 |
-| wta8 | ff/125 | 1.00 / 1.00 | 0.75 / - / 4.23 | 0.70 / - / 3.96 | 149 / 505 |
-| lta8 | tt/27 | 1.00 / 1.00 | 0.50 / 3.07 / 4.19 | 0.46 / 2.88 / 1.94 | 19 / 209 |
-| lta8 | ss/-40 | 1.00 / 1.00 | 0.38 / - / 3.12 | 0.36 / - / 2.94 | 20 / 292 |
-| lta8 | ff/125 | 1.00 / 0.33 | 1.92 / - / 6.00 | 1.38 / - / 6.00 | 26 / 352 |
+Effect on the 1-LSB step (short form, tt/27, R+C extraction, same old design, the lead's bench
+`adjudo.benches.step --netlist-from build/after/{arr}/{arr}.pex_rc.spice`, 8 decks):
 
-(lsb_correct: fraction of the three 1-LSB patterns decided correctly; a wrong one counts the whole
-6 us window as its delay. Post C only was run at tt/27 only.)
+| block | delay_1lsb pre-layout | post-layout before (R+C) | post-layout after (R+C) |
+|---|---|---|---|
+| wta8 tt/27 | 0.48 us | 3.39 us | 0.52 / 0.63 / 0.60 us (patterns 1.2875 / 0.9 / 0.5 V) |
+| lta8 tt/27 | 0.50 us | 4.19 us | 0.80 / 0.75 / 0.74 us (0.5125 / 0.9 / 1.3 V) |
 
-Post-layout R+C, worst cases: wta8 ss/-40 at 0.5 V is correct with only 13 mV margin (pre: 315 mV
-at tt); **lta8 ff/125 decides 2 of 3 1-LSB patterns wrongly** (no output below VM after 6 us at
-0.5125 V and 1.3 V: still too slow, margins -575 / -13 mV); the pre-layout lta8 ff/125 delay
-(1.92 us) already failed and is a known failure.
+All six decided correctly (one winner/loser), margins 219-633 mV; full-scale 30 / 27 ns. Other
+corners and the present design: the lead's post-layout benches (`make post-step`).
 
-**The layout fails the 1-LSB delay limit at tt/27** (and see the corner rows): the decision stays
-correct (one winner / loser, margins 180-670 mV) but the 1-LSB delay grows 5-8x. The C-only
-extraction already gives most of it, so it is layout capacitance, the wiring resistance adds the
-rest. The C-only extraction names the nets (summed extracted C per net, wta8; lta8 alike):
-* **adjacent outputs are coupled by 0.18-0.19 pF each** (C between OUT1-OUT2, OUT2-OUT3, ...),
-  about twice the 0.1 pF MiM load, and in a step the old and new winner move in opposite
-  directions, so it counts double (Miller). Each OUT also carries ~50-85 fF to VSS.
-* the shared common-source node CN carries ~1.3 pF (0.37 pF to VSS, 0.22 pF to VDD, the rest
-  coupling), IBIAS ~1.6 pF (lta8: 1.1 pF to VDD alone).
-Not yet traced to the drawn shapes (cap row and output tracks in layout/arraygen.py are the first
-suspects); a layout fix is the next step, then re-run `make post-step`.
-Unexplained: the full-scale step is slower on the C-only extraction (355-370 ns) than on R+C
-(125-209 ns) at tt/27; the 1-LSB figures order as expected.
+## Run times (two cores, `taskset -c 0,1`)
 
-## Run times (one core, `taskset -c 7`)
+| step | all cells (9) | the core alone |
+|---|---|---|
+| `make layout` | 21.9 s | 13.0 s (blocks 10.7 s in 2 threads, placement and routing 2.3 s) |
+| rules | 2.1 s | 0.2 s |
+| DRC (Magic + KLayout) | 58.2 s (2 cells at a time) | 8.2 + 17.0 s |
+| LVS | 32.9 s | 24.0 s |
+| PEX (C and R+C of wta8, lta8, bias, core) | 25.6 s | 4.2 + 15.5 s |
+| whole `make signoff` | about 2.3 min | |
 
-| step | time |
-|---|---|
-| layout per array (reports/layout.md) | 2.6 s |
-| DRC per array: Magic + KLayout | 3.6-3.8 s + 13.6-16.4 s |
-| LVS per array | 6.7-8.6 s |
-| PEX per array, C / R+C | 0.9-1.0 s / 1.9-2.2 s |
-| step bench, short form, 1 corner, both arrays, pre-layout (8 decks) | 15 s |
-| same, post-layout C only | 119 s |
-| same, post-layout R+C | 418 s (40-70 s per deck) |
-| same, post-layout R+C, ss/-40 + ff/125 (16 decks) | 816 s |
-| `pytest tests/test_pex.py` (layout + R+C PEX of wta8 + one tt/27 1-LSB deck) | 75 s |
+`make test`, layout part (`pytest -n 2 --dist loadfile tests/test_layout.py tests/test_pex.py
+tests/test_bias_layout.py tests/test_core_layout.py`): 46 tests, 208-257 s on 2 cores (two runs; the longest:
+the existing post-layout 1-LSB bench in test_pex.py 117 s; core faults m1_narrow 40 s and short
+36 s; core DRC 23 s, LVS 17 s, PEX 12 s). The core's CI form (tests/test_core_layout.py: layout,
+both DRC decks, LVS, rules, R+C PEX with the port order, three planted faults) runs in one worker
+in about 2.7 min. The whole `make test` took 24.7 min on 2 cores (with the lead's benches).
 
-tests/test_pex.py asserts the ports and element counts of the wta8 extraction and, post-layout at
-tt/27 (1-LSB at 0.9 V), the correct single winner and that the output switches in the window; it
-does not assert the 1 us delay (it fails, above), and says so in its docstring.
+## Planted layout faults (each must make its guard fail; all do)
+
+| test | fault | guard and result |
+|---|---|---|
+| test_layout: test_fault_no_guard, test_array_fault_no_guard | guard ring removed (wta_cell, wta8) | rule script exit 1 naming the block |
+| test_bias_layout: test_fault_reference_no_guard | guard ring of the reference (bias_ref) removed | rule script exit 1 naming bias_ref |
+| test_core_layout: test_fault_core_no_guard | idem, inside the core | rule script on the core names only bias_ref |
+| test_bias_layout: test_fault_startup_open | MSK's drain on a dangling net, not PG | LVS: no match |
+| test_layout: test_fault_spacing; test_bias_layout: test_fault_bias_spacing | two met2 shapes 0.10 um apart | Magic met2.2 and KLayout m2.2 |
+| test_layout: test_fault_short; test_core_layout: test_fault_core_short | IN-OUT in the cell; IN1-IN2 on the core's tracks | LVS: no match |
+| test_layout: test_fault_m1_narrow; test_core_layout: test_fault_core_m1_narrow | M1 finger width x0.8 (cell; cell 1 of wta8 inside the core) | LVS property error |
+| test_layout: test_array_unknown_device_gets_a_row | a resistor and an nfet added to every wta_cell | the row plan places all of them |
+
+Not done here: the post-layout step/ties/start-up benches at ss/-40 and ff/125 and the "extracted
+reference dead at ss/-40 with the start-up opened" check (the lead's benches; the extracted
+netlists are at the paths above).
+
+## Pre- against post-layout (`make post`, short form)
+
+<!-- post-layout:begin -->
+Post-layout results of commit(s) a74f0bdcc462+dirty; pre-layout of a74f0bdcc462+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
+
+| block | row | tt/27 C | ss/-40 C | ff/125 C |
+|---|---|---|---|---|
+| wta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
+| lta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
+| wta | 1-LSB delay (ns) | 710 / 929 | 653 / 876 | 922 / 1166 |
+| lta | 1-LSB delay (ns) | 957 / 1334 | 741 / 1033 | 1858 / 3517 |
+| wta | 1-LSB rise 10-90 % (ns) | 658 / 868 | 606 / 817 | 851 / 1085 |
+| lta | 1-LSB rise 10-90 % (ns) | 886 / 1214 | 689 / 967 | 1715 / 3245 |
+| wta | full-scale delay (ns) | 89 / 38 | 59 / 34 | 98 / 37 |
+| lta | full-scale delay (ns) | 139 / 173 | 124 / 158 | 161 / 200 |
+| wta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
+| lta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
+| bias | bias settling after power-up (us) | 2.43 / 2.89 | 2.30 / 2.89 | 2.49 / 2.87 |
+| core | core: decision valid after power-up (us) | 0.96 / 1.13 | 1.38 / 1.60 | 0.94 / 1.04 |
+<!-- post-layout:end -->

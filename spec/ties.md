@@ -5,11 +5,15 @@ input set, exactly equal or spread within 0.25 LSB (3.1 mV), at most ONE output 
 logic threshold of the restoring buffer that follows the array. Row `ties_multiple_winners` is the
 largest number of outputs past threshold over all tie patterns, per block and corner; limit 1 (max).
 
-**Threshold.** VM of the kit's `sky130_fd_sc_hd__inv_1` (nfet_01v8 0.65/0.15 um,
-pfet_01v8_hvt 1/0.15 um), measured in every deck at its own corner, temperature and supply by a
-self-biased copy of the inverter (input tied to output). WTA: an output above VM is a winner. LTA:
-an output below VM is a loser. (About 0.80 V at tt/27 C; it moves with the corner, which is why it
-is measured rather than taken as VDD/2.)
+**Threshold.** VM of the restoring buffer that follows each array in the core (design/restore.spice):
+`restore_w` after the WTA (VM ~1.35 V), `restore_l` after the LTA (VM ~0.62 V). Every deck measures it at
+its own corner, temperature and supply with a self-biased copy of the buffer's first stage (input tied to
+its output: the node settles exactly at VM; adjudo/benches/common.py generates the copy from
+design/restore.spice). WTA: an output above VM is a winner. LTA: an output below VM is a loser. The
+thresholds sit between the arrays' two decided levels: a winner (loser) that saturates its steering goes
+to the rail, a tied or runner-up output stays at its steering clamp (reports/steering.md, section 3).
+(Until this revision the judge was the kit's sky130_fd_sc_hd__inv_1, whose ~0.8 V threshold sat inside
+the WTA's clamp range; no kit cell follows the arrays in the core.)
 
 **Reason.** The outputs drive logic. Two outputs past the buffer threshold are latched downstream
 as two winners (losers): a wrong answer that no later stage can detect or undo. Zero outputs past

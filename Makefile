@@ -99,8 +99,9 @@ verdict: $(STAMP)                             ## the spec tables at the end of `
 check-full: $(STAMP)
 	$(PY) -m adjudo.spec --form full
 
-pareto: size                                  ## NSGA-II front of WTA cell power vs 1-LSB delay -> reports/pareto.md, .png (cached in build/pareto)
-	$(PY) -m adjudo.pareto
+pareto: size                                  ## NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, with the trim codes -> reports/pareto_<block>.md, .png (cached in build/pareto/<block>)
+	$(PY) -m adjudo.pareto --block wta
+	$(PY) -m adjudo.pareto --block lta
 
 test: lut                                     ## the CI regression: short benches, planted faults
 	$(PY) -m pytest -q -n $$(nproc) --dist loadfile tests

@@ -11,16 +11,23 @@ few objectives its crowding distance spreads the front well. Optuna's multi-obje
 (its own NSGA-II or TPE/MOTPE) are trial-at-a-time by design and add a study database we do not need.
 
 Design variables (bounds around the shipped point of spec/sizing.yaml; one array per search, --block):
-    design.gbw                    100 .. 450 MHz   (sets I_D1 = 2 pi GBW C_L / (gm/ID)_1, the per-cell current)
-    gmid.m1                        18 .. 27 /V (WTA nfet_01v8_lvt), 14 .. 22 /V (LTA pfet_01v8_lvt)
-    ratios.<block>.steer          2.8 .. 4.6       (fractions of the tracked tail, reports/steering.md)
-    ratios.<block>.alpha         0.20 .. 0.50
+    design.gbw_<block>            100 .. 480 MHz   (sets I_D1 = 2 pi GBW C_L / (gm/ID)_1, the per-cell current)
+    gmid.m1                        18 .. 28 /V (WTA nfet_01v8_lvt), 14 .. 24 /V (LTA pfet_01v8_lvt)
+    ratios.<block>.steer          2.8 .. 5.5       (fractions of the tracked tail, reports/steering.md)
+    ratios.<block>.alpha         0.20 .. 0.80
     steering.<block>.cc             5 .. 12 um     (side of the compensation cap on every output)
+    steering.<block>.b           0.02 .. 0.30      (mirror bias M9, tail units)
+    steering.<block>.mr         rdeg 0.5 .. 3 (WTA), 0.5 .. 6 (LTA): the Ms1 degeneration's resistance scale
 Each candidate: a copy of spec/sizing.yaml with the knobs set is written to build/pareto/<hash>/,
 sized there (adjudo/sizing.run -> sizes.spice, sizing.md), and simulated with the step bench's
-1-LSB WTA pattern (seven inputs equal at a level, one 1 LSB above; old winner IN1, new winner IN2;
-adjudo/benches/step.py) at each level and each corner (default tt/27 and the worst corner ff/125;
-the decks include the candidate's sizes.spice through benches/common.netlist(sizes=...)).
+1-LSB pattern (seven inputs equal at a level, one 1 LSB above for the WTA / below for the LTA; old
+winner IN1, new winner IN2; adjudo/benches/step.py) at each level and each corner (default tt/27,
+ss/-40 -- where the tail starves at 0.5 V input -- and ff/125), plus the loop gain with all eight inputs
+tied (ss/-40) and two exact ties (near and far, ss/-40) for the constraints below; the decks include
+the candidate's sizes.spice through benches/common.netlist(sizes=...).
+After the search (unless --no-trim): the shipped sizing at the eight bias trim codes (IBIAS scaled by
+each code's measured output ratio), the default code picked by a written rule, and that code confirmed
+with the full step and ties benches (short form), side by side with the search's figures.
 Objectives (minimised):
     power  per-cell supply power measured in the step decks (average supply current over the window,
            IBIAS included, worst corner) / 8 x VDD;
@@ -44,6 +51,7 @@ import argparse
 import hashlib
 import json
 import math
+import re
 import os
 import sys
 import time
@@ -57,18 +65,33 @@ from .benches import common as C
 from .benches import step
 from .ngspice import SimError, run_many
 
-VERSION = 3
+VERSION = 7
 BLOCK = "wta"           # the array under search (set by search()/main(); --block)
 M1_MODEL = {"wta": "nfet_01v8_lvt", "lta": "pfet_01v8_lvt"}
 KNOB_SETS = {  # name, lower, upper, rounding step (the cache grid)
-    "wta": [("gbw", 100e6, 450e6, 1e6), ("gmid_m1", 18.0, 27.0, 0.1), ("steer", 2.8, 4.6, 0.01),
-            ("alpha", 0.20, 0.50, 0.005), ("cc", 5.0, 12.0, 0.5)],
-    "lta": [("gbw", 100e6, 450e6, 1e6), ("gmid_m1", 14.0, 22.0, 0.1), ("steer", 2.8, 4.6, 0.01),
-            ("alpha", 0.20, 0.50, 0.005), ("cc", 5.0, 12.0, 0.5)],
+    "wta": [("gbw", 100e6, 480e6, 1e6), ("gmid_m1", 18.0, 28.0, 0.1), ("steer", 2.8, 5.5, 0.01),
+            ("alpha", 0.20, 0.80, 0.005), ("cc", 5.0, 12.0, 0.5), ("b", 0.02, 0.30, 0.01),
+            ("rdeg", 0.5, 3.0, 0.05)],
+    "lta": [("gbw", 100e6, 480e6, 1e6), ("gmid_m1", 14.0, 24.0, 0.1), ("steer", 2.8, 5.5, 0.01),
+            ("alpha", 0.20, 0.80, 0.005), ("cc", 5.0, 12.0, 0.5), ("b", 0.0, 0.30, 0.01),
+            ("rdeg", 0.5, 6.0, 0.05)],
 }
+# Ms1 degeneration MR (a MOS in triode) as a resistance scale rdeg: WTA nfet W 0.42 um, L = 1.3 um x rdeg;
+# LTA pfet L 0.5 um, W = 4 um / rdeg (minimum 0.42)
+def mr_of(rdeg: float) -> list[float]:
+    if BLOCK == "wta":
+        return [0.42, round(1.3 * rdeg, 3)]
+    return [max(0.42, round(4.0 / rdeg, 3)), 0.5]
+
+
+def rdeg_of(mr) -> float:
+    w, l = (float(v) for v in mr)
+    return l / 1.3 if BLOCK == "wta" else 4.0 / w
 KNOBS = KNOB_SETS["wta"]
 PM_MIN = 10.0           # deg, all eight tied at 0.9 V, ss/-40 C
 PM_CORNER = ("ss", -40.0)
+TIE_CORNER = ("ss", -40.0)   # the largest share of a tied pair when the others are 2 LSB away (cold)
+TIE_MARGIN = 0.05       # V: tied outputs at least this far from the buffer threshold VM
 
 
 def set_block(block: str) -> None:
@@ -81,7 +104,7 @@ OFFSET_LIMIT = 4e-3
 # marginal, possibly unfinished decision. The spec's 1 us limit is drawn on the plot, not imposed, so the
 # front shows the whole trade-off.
 DELAY_MAX = 3e-6
-CORNERS = [("tt", 27.0), ("ff", 125.0)]
+CORNERS = [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
 LEVELS = [C.VLO, round(C.VHI - C.LSB, 6)]   # the 1-LSB pattern at both ends of the input range
 ROOT = env.BUILD / "pareto"
 
@@ -112,12 +135,14 @@ def key_of(x, corners, levels) -> str:
 def candidate_yaml(x, path: Path) -> None:
     """spec/sizing.yaml with the knobs set (text of the shipped file is never touched)."""
     d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
-    gbw, g1, steer, alpha, cc = rounded(x)
-    d["design"]["gbw"] = gbw
+    gbw, g1, steer, alpha, cc, b, rdeg = rounded(x)
+    d["design"][f"gbw_{BLOCK}"] = gbw
     d["gmid"]["m1"][M1_MODEL[BLOCK]] = g1
     d["ratios"][BLOCK]["steer"] = steer
     d["ratios"][BLOCK]["alpha"] = alpha
     d["steering"][BLOCK]["cc"] = cc
+    d["steering"][BLOCK]["b"] = b
+    d["steering"][BLOCK]["mr"] = mr_of(rdeg)
     path.write_text("# candidate of adjudo/pareto.py (copy of spec/sizing.yaml with the knobs set)\n"
                     + yaml.safe_dump(d, sort_keys=False))
 
@@ -143,6 +168,23 @@ def step_deck(pats, sizes: Path) -> str:
     meas = "\n".join(f"meas tran ivdd{j} avg i(VDD_p{j}) from={C.T_STEP:.4g} to={C.T_STEP + step.WIN_1LSB:.4g}\n"
                       f'echo "@@ ivdd $&ivdd{j}"' for j in range(len(pats)))
     return deck.replace('echo "@@ done 1"', meas + '\necho "@@ done 1"')
+
+
+def tie_patterns() -> list[C.Pattern]:
+    """Two exact ties that a candidate must resolve without two outputs past VM: two inputs at 0.9 V with
+    the others 2 LSB away (the ties bench's), and two at the end of the range with the other six at the
+    other end (a tied pair's largest share of the tail: the hardest case for the steering window)."""
+    s = C.polarity(BLOCK)
+    top, far = (C.VHI, C.VLO) if s > 0 else (C.VLO, C.VHI)
+    near = [0.9, 0.9] + [round(0.9 - s * 2 * C.LSB, 6)] * 6
+    wide = [top, top] + [far] * 6
+    start = [round(0.9 - s * 2 * C.LSB, 6)] * 8
+    return [C.Pattern("tie2_near", "tie", start, near), C.Pattern("tie2_far", "tie", [far] * 8, wide)]
+
+
+def tie_deck(sizes: Path) -> str:
+    from .benches import ties
+    return C.tran_deck(ties.TEMPLATE, BLOCK, tie_patterns(), C.T_STEP + ties.WIN, None, sizes=sizes)
 
 
 def loop_deck(sizes: Path) -> str:
@@ -179,13 +221,21 @@ def prepare(x, corners, levels, root: Path) -> tuple[dict, list[dict]]:
     if o["sigma"] > OFFSET_LIMIT:
         rec.update(status="offset over limit (not simulated)")
         return rec, []
+    return rec, sim_jobs(k, d, corners, levels)
+
+
+def sim_jobs(k: str, d: Path, corners, levels) -> list[dict]:
+    """The decks of one candidate whose sizes are d/sizes.spice: the 1-LSB step at every corner (both
+    levels in one deck), the loop gain with all eight tied, the two exact ties."""
     pats = patterns(levels)
     jobs = [dict(deck=step_deck(pats, d / "sizes.spice"),
                  name=f"pareto_{k}", corner=c, temp=float(t), workdir=d / f"run_{c}_{t:g}", keep=True)
             for c, t in corners]
     jobs.append(dict(deck=loop_deck(d / "sizes.spice"), name=f"pareto_loop_{k}", corner=PM_CORNER[0],
                      temp=PM_CORNER[1], workdir=d / "run_loop", keep=True))
-    return rec, jobs
+    jobs.append(dict(deck=tie_deck(d / "sizes.spice"), name=f"pareto_ties_{k}", corner=TIE_CORNER[0],
+                     temp=TIE_CORNER[1], workdir=d / "run_ties", keep=True))
+    return jobs
 
 
 def finish(rec: dict, jobs: list[dict], res: list, levels) -> dict:
@@ -193,6 +243,20 @@ def finish(rec: dict, jobs: list[dict], res: list, levels) -> dict:
     pats = patterns(levels)
     per = {}
     for j, r in zip(jobs, res):
+        if j["name"].startswith("pareto_ties_"):
+            if isinstance(r, Exception):
+                rec.update(tie_past=8, tie_margin=-1.0, tie_error=str(r)[:300])
+                continue
+            tp = tie_patterns()
+            t, o, vm = C.read_waves(r.workdir, len(tp))
+            sgn = C.polarity(BLOCK)
+            past = [len(C.judged(BLOCK, o[i][:, -1], vm)) for i in range(len(tp))]
+            rec["tie_past"] = max(past)
+            # the second output in decision order (2nd highest for the WTA, 2nd lowest for the LTA) must
+            # stay on the "no decision" side of VM by TIE_MARGIN, decided or not
+            seconds = [sorted(o[i][:, -1], key=lambda v: -sgn * v)[1] for i in range(len(tp))]
+            rec["tie_margin"] = float(min(sgn * (vm - v) for v in seconds))
+            continue
         if j["name"].startswith("pareto_loop_"):
             if isinstance(r, Exception):
                 rec.update(pm=-180.0, pm_error=str(r)[:300])
@@ -221,7 +285,9 @@ def finish(rec: dict, jobs: list[dict], res: list, levels) -> dict:
     rec.setdefault("status", "wrong decision" if rec["lsb_correct"] < 1 else
                    ("too slow (> 3 us)" if rec["delay"] > DELAY_MAX else
                     (f"loop phase margin {rec.get('pm', -180):.0f} deg < {PM_MIN:g}" if rec.get("pm", -180) < PM_MIN
-                     else "ok")))
+                     else (f"tie: {rec.get('tie_past')} outputs past VM" if rec.get("tie_past", 8) > 1 else
+                           (f"tie margin {rec.get('tie_margin', -1) * 1e3:.0f} mV < {TIE_MARGIN * 1e3:g}"
+                            if rec.get("tie_margin", -1) < TIE_MARGIN else "ok")))))
     return rec
 
 
@@ -233,7 +299,8 @@ def objectives(rec: dict) -> tuple[list[float], list[float]]:
     g2 = (rec.get("offset_sigma", 1.0) - OFFSET_LIMIT) / OFFSET_LIMIT
     g3 = (delay - DELAY_MAX) / DELAY_MAX
     g4 = (PM_MIN - rec.get("pm", -180.0)) / 90.0
-    return [power, delay], [g1, g2, g3, g4]
+    g5 = (max(rec.get("tie_past", 8) - 1, 0) + max(TIE_MARGIN - rec.get("tie_margin", -1.0), 0.0) / 0.5)
+    return [power, delay], [g1, g2, g3, g4, g5]
 
 
 def feasible(rec: dict) -> bool:
@@ -327,7 +394,7 @@ def search(pop: int, gen: int, seed: int, corners, levels, root: Path, workers: 
 
     xl = np.array([k[1] for k in KNOBS])
     xu = np.array([k[2] for k in KNOBS])
-    problem = Problem(n_var=len(KNOBS), n_obj=2, n_ieq_constr=4, xl=xl, xu=xu)
+    problem = Problem(n_var=len(KNOBS), n_obj=2, n_ieq_constr=5, xl=xl, xu=xu)
     algo = NSGA2(pop_size=pop, eliminate_duplicates=True)
     algo.setup(problem, termination=("n_gen", gen), seed=seed, verbose=False)
     ev = Evaluator(corners, levels, root, workers)
@@ -360,17 +427,113 @@ def search(pop: int, gen: int, seed: int, corners, levels, root: Path, workers: 
                 pop=pop, gen=gen, seed=seed, corners=corners, levels=levels)
 
 
+def trim_ratios(block: str, corner: str = "tt", temp: float = 27.0) -> dict[int, float]:
+    """Output current of the bias block at each trim code relative to the nominal code 4, for the array's
+    own output (IBW for the WTA, IBL for the LTA), from the trim bench's results (build/results/trim.json)."""
+    from . import results
+    doc = results.load_all().get("trim")
+    if not doc:
+        raise SimError("no trim bench results in build/results/trim.json (run `python -m adjudo.benches.trim`)")
+    key = "ibw" if block == "wta" else "ibl"
+    cur = {int(r["code"]): float(r[key]) for r in doc["records"]
+           if r["row"] == "trim_iref" and r["corner"] == corner and float(r["temp"]) == temp}
+    if sorted(cur) != list(range(8)):
+        raise SimError(f"trim.json: codes {sorted(cur)} at {corner}/{temp:g} C (need 0..7)")
+    return {c: cur[c] / cur[4] for c in range(8)}
+
+
+def trim_points(corners, levels, root: Path, workers: int | None = None) -> list[dict]:
+    """The shipped sizing at the eight bias trim codes: the array's IBIAS scaled by the code's measured
+    output ratio (sizes unchanged), evaluated like a candidate (cached)."""
+    shipped = env.DESIGN / "sizes.spice"
+    base = shipped.read_text()
+    r = sizing.run(out_params=root / "shipped_sizes.spice", out_report=root / "shipped_sizing.md")
+    o = next(q for q in hand.offset(r, r["inputs"]["avt_mv_um"]) if q["array"] == BLOCK)
+    cache = load_cache(root)
+    out, jobs, owner = [], [], []
+    for code, ratio in trim_ratios(BLOCK).items():
+        m = re.search(rf"\b{BLOCK}_ibias = ([0-9.e+-]+)", base)
+        if not m:
+            raise SimError(f"{shipped}: no {BLOCK}_ibias")
+        text = base.replace(m.group(0), f"{BLOCK}_ibias = {float(m.group(1)) * ratio:.6e}")
+        k = hashlib.sha1(json.dumps(dict(v=VERSION, block=BLOCK, trim=code, sizes=text, base=_fingerprint(),
+                                         corners=[[c, float(t)] for c, t in corners], levels=list(levels)),
+                                    sort_keys=True).encode()).hexdigest()[:16]
+        rec = dict(key=k, trim_code=code, ibias_ratio=ratio, x=dict(zip([n for n, *_ in KNOBS], shipped_x())),
+                   id1=r["notes"]["id1_" + BLOCK] * ratio, offset_sigma=o["sigma"], block=BLOCK,
+                   power_est=next(q for q in hand.power(r) if q["array"] == BLOCK)["p_cell"] * ratio)
+        if k in cache:
+            out.append(cache[k])
+            continue
+        d = root / "trim" / f"code_{code}_{k}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "sizes.spice").write_text(f"* shipped sizes, {BLOCK}_ibias x {ratio:.4f} (trim code {code})\n" + text)
+        js = sim_jobs(k, d, corners, levels)
+        jobs += js
+        owner += [len(out)] * len(js)
+        out.append((rec, js))
+    res = run_many(jobs, label="pareto trim", workers=workers, return_errors=True) if jobs else []
+    for i, item in enumerate(out):
+        if isinstance(item, tuple):
+            rec, js = item
+            rec = finish(rec, js, [q for q, w in zip(res, owner) if w == i], levels)
+            cache[rec["key"]] = rec
+            out[i] = rec
+    save_cache(root, cache)
+    return sorted(out, key=lambda q: q["trim_code"])
+
+
+def pick_code(trims: list[dict], delay_target: float) -> dict | None:
+    """The shipped default code: the lowest-power feasible code whose worst 1-LSB delay is within the
+    target (the spec's 1 us less the margin the post-layout slow-down needs)."""
+    ok = [q for q in trims if feasible(q) and q["delay"] <= delay_target]
+    return min(ok, key=lambda q: q["power"]) if ok else None
+
+
+def confirm(trim: dict, root: Path) -> dict:
+    """Re-measure a picked trim point with the full step and ties benches (short form: tt/27, ss/-40,
+    ff/125, every level) on its sizes file, into <root>/confirm_code<k>/; returns the worst figures."""
+    from . import results
+    from .benches import ties
+    d = Path(root) / f"confirm_code{trim['trim_code']}"
+    cands = sorted(Path(root).glob(f"trim/code_{trim['trim_code']}_{trim['key']}/sizes.spice"))
+    if not cands:
+        raise SimError(f"no sizes file for trim code {trim['trim_code']} under {root}/trim")
+    old = os.environ.get("ADJUDO_SIZES")
+    os.environ["ADJUDO_SIZES"] = str(cands[0])
+    try:
+        step.main(["--form", "short", "--blocks", BLOCK, "--results", str(d), "--no-plots"])
+        ties.main(["--form", "short", "--blocks", BLOCK, "--results", str(d)])
+    finally:
+        if old is None:
+            os.environ.pop("ADJUDO_SIZES", None)
+        else:
+            os.environ["ADJUDO_SIZES"] = old
+    res = results.load_all(d)
+    out = {}
+    for doc in res.values():
+        for r in doc["records"]:
+            if r.get("block") == BLOCK and r["row"] in ("delay_1lsb", "lsb_correct", "ties_multiple_winners"):
+                out.setdefault(r["row"], {})[f"{r['corner']}/{float(r['temp']):g}"] = r["value"]
+    return out
+
+
 def shipped_x() -> list[float]:
     d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
-    return [float(d["design"]["gbw"]), float(d["gmid"]["m1"][M1_MODEL[BLOCK]]),
+    return [sizing.design_gbw(d, BLOCK), float(d["gmid"]["m1"][M1_MODEL[BLOCK]]),
             float(d["ratios"][BLOCK]["steer"]), float(d["ratios"][BLOCK]["alpha"]),
-            float(d["steering"][BLOCK]["cc"])]
+            float(d["steering"][BLOCK]["cc"]), float(d["steering"][BLOCK]["b"]),
+            rdeg_of(d["steering"][BLOCK]["mr"])]
 
 
 FIG6 = ("The paper's Fig. 6 (3 um SOI, for comparison only, not a target): the consumption of the "
         "classifier falls as its response time grows -- a monotone trade-off in which a slower decision "
         "is bought with less bias current. Our front should show the same trend: less I_D1 (lower GBW, "
         "higher gm/ID) gives less power per cell and a longer 1-LSB delay.")
+
+
+POST_SLOWDOWN = 1.35    # measured post-layout (R+C) / design 1-LSB delay, tt/27 and ss/-40 (reports/signoff.md)
+DELAY_TARGET = 1e-6 / POST_SLOWDOWN
 
 
 def plot(out: dict, png: Path) -> None:
@@ -399,6 +562,13 @@ def plot(out: dict, png: Path) -> None:
         if sh:
             ax.scatter([sh[0]["power"] * 1e6], [sh[0]["corners"][tag]["delay"] * 1e9], s=60, marker="D",
                        facecolors="none", edgecolors="k", label="shipped sizing")
+        tr = [q for q in out.get("trims", []) if tag in q.get("corners", {})]
+        if tr:
+            ax.plot([q["power"] * 1e6 for q in tr], [q["corners"][tag]["delay"] * 1e9 for q in tr], "s:",
+                    c="tab:green", ms=4, label="shipped sizing, trim codes 0..7")
+            for q in tr:
+                ax.annotate(str(q["trim_code"]), (q["power"] * 1e6, q["corners"][tag]["delay"] * 1e9),
+                            fontsize=7, xytext=(3, 3), textcoords="offset points")
         ax.axhline(1000, ls="--", c="k", lw=0.7)
         ax.axvline(50, ls="--", c="k", lw=0.7)
         ax.set_xlabel("power per cell (uW, measured)")
@@ -457,6 +627,40 @@ def report(out: dict, md: Path, png: Path | None) -> None:
                  f"{r.get('pm', float('nan')):.0f} | "
                  f"{r.get('lsb_correct', float('nan')):.2f} | {r.get('delay', float('nan')) * 1e9:.0f} | "
                  f"{r.get('status', '?')}{' (shipped sizing)' if r.get('shipped') else ''} |")
+    trims = out.get("trims") or []
+    if trims:
+        pick = pick_code(trims, DELAY_TARGET)
+        L += ["", "## The shipped sizing at the eight trim codes", "",
+              "The bias trim scales the array's IBIAS (sizes unchanged) by the ratio its output current "
+              "measured at tt/27 C (trim bench, build/results/trim.json); each code is evaluated like a "
+              "candidate (green squares on the plot).", "",
+              "| code | IBIAS ratio | I_D1 (uA) | power/cell (uW) | PM (deg) | tie margin (mV) | "
+              + " | ".join(f"delay {t} (ns)" for t in tags) + " | status |", "|" + "---|" * (7 + len(tags))]
+        for q in trims:
+            L.append(f"| {q['trim_code']}{' **default**' if pick and q is pick else ''} | {q['ibias_ratio']:.3f} | "
+                     f"{q['id1'] * 1e6:.2f} | {q.get('power', float('nan')) * 1e6:.1f} | {q.get('pm', float('nan')):.0f} | "
+                     f"{q.get('tie_margin', float('nan')) * 1e3:.0f} | "
+                     + " | ".join(f"{q['corners'][t]['delay'] * 1e9:.0f}" if t in q.get("corners", {}) else "-" for t in tags)
+                     + f" | {q.get('status', '?')} |")
+        L += ["", f"Default code rule: the lowest-power feasible code whose worst 1-LSB delay on design/ is at most "
+              f"{DELAY_TARGET * 1e9:.0f} ns (the spec's 1 us divided by the measured post-layout slow-down "
+              f"{POST_SLOWDOWN:g}). " + (f"**Code {pick['trim_code']}** ({pick['power'] * 1e6:.1f} uW/cell, "
+                                         f"{pick['delay'] * 1e9:.0f} ns)." if pick else
+                                         "**No code meets it** with this sizing.")]
+    conf = out.get("confirm")
+    if conf:
+        q = next(t for t in trims if t["trim_code"] == conf["code"])
+        b = conf["bench"]
+        L += ["", f"### Code {conf['code']} confirmed with the benches (short form, every level), beside the search's figures", "",
+              "| corner | search: worst 1-LSB delay (2 levels) | step bench: delay_1lsb (3 levels) | step bench: lsb_correct | ties bench: most outputs past VM |",
+              "|---|---|---|---|---|"]
+        for tag in sorted(set(b.get("delay_1lsb", {})) | set(q.get("corners", {}))):
+            sd = q.get("corners", {}).get(tag, {}).get("delay")
+            bd = b.get("delay_1lsb", {}).get(tag)
+            s_sd = "-" if sd is None else f"{sd * 1e9:.0f} ns"
+            s_bd = "-" if bd is None else f"{bd * 1e9:.0f} ns"
+            L.append(f"| {tag} | {s_sd} | {s_bd} | {b.get('lsb_correct', {}).get(tag, '-')} | "
+                     f"{b.get('ties_multiple_winners', {}).get(tag, '-')} |")
     L += ["", "Power is the measured supply current of the array in the step deck (IBIAS included, ideal "
           "source), worst evaluated corner; the delay is the step bench's (6 us window when undecided).", ""]
     md.parent.mkdir(parents=True, exist_ok=True)
@@ -475,6 +679,8 @@ def main(argv=None) -> int:
     ap.add_argument("--root", type=Path, default=None, help="candidate dirs and cache.json (default build/pareto)")
     ap.add_argument("--reports", type=Path, default=None, help="where pareto.md/png go (default reports/)")
     ap.add_argument("--no-shipped", action="store_true", help="do not add the shipped sizing as a candidate")
+    ap.add_argument("--no-trim", action="store_true", help="do not evaluate the shipped sizing at the 8 trim codes")
+    ap.add_argument("--no-confirm", action="store_true", help="do not re-measure the picked code with the benches")
     a = ap.parse_args(argv)
     set_block(a.block)
     if a.tiny:
@@ -494,6 +700,14 @@ def main(argv=None) -> int:
         k = key_of(extra[0], corners, levels)
         for r in out["records"]:
             r["shipped"] = r["key"] == k
+    if not (a.tiny or a.no_trim):
+        try:
+            out["trims"] = trim_points(corners, levels, root)
+            pick = pick_code(out["trims"], DELAY_TARGET)
+            if pick and not a.no_confirm:
+                out["confirm"] = dict(code=pick["trim_code"], bench=confirm(pick, root))
+        except SimError as e:
+            print(f"pareto: trim codes not evaluated: {e}", file=sys.stderr)
     rep = a.reports or env.REPORTS
     png = rep / f"pareto_{a.block}.png"
     plot(out, png)

@@ -47,7 +47,8 @@ DEVICES = [
     ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: body on its own source/CN)", "m1",   1.0,     0.6,  "input", "knob:m1",     "lut"),
     ("m6", "nfet_01v8",     "pfet_01v8",     "tail on CN (low-Vdsat: works at |VDS| ~ 0.05 V)", "other", 1.0, 0.1, 0.0,    "tail",          "lut"),
     ("m8", "nfet_01v8",     "pfet_01v8",     "bias diode VBN/VBP (takes IBIAS/8)",     "other", "diode", 0.6, 0.0,     "same:m6",       "ratio:m6:diode"),
-    ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA)",              "other", "alpha", 0.9, 0.0,     "same:m6",       "ratio:m6:alpha"),
+    ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA): alpha + b",   "other", "alpha_b", 0.9, 0.0,   "same:m6",       "ratio:m6:alpha_b"),
+    ("m9", "nfet_01v8",     "pfet_01v8",     "mirror bias b on A (fast mirror node)",  "other", "b",     1.2, 0.0,     "same:m6",       "ratio:m6:b"),
     ("mb2", "nfet_01v8",    "pfet_01v8",     "feeds the cascode-bias diode MB1",       "other", "diode", 0.9, 0.0,     "same:m6",       "ratio:m6:diode"),
     ("ms4", "nfet_01v8",    "pfet_01v8",     "steering tail on SN (sets the steering)", "other", "steer", 0.6, 0.0,    "same:m6",       "ratio:m6:steer"),
     ("ms5", "nfet_01v8",    "pfet_01v8",     "steering keep-alive on P",               "other", "keep", 0.6,  0.0,     "same:m6",       "ratio:m6:keep"),
@@ -126,7 +127,7 @@ def load_inputs(path: Path | None = None) -> dict:
                 w, l = (float(x) for x in st[k])
                 if not (w > 0 and l > 0):
                     raise SizingError(f"{path}: steering.{arr}.{k} needs a positive [W, L] in um")
-            for k in ("cc", "copy", "mt"):
+            for k in ("cc", "copy", "mt", "b"):
                 if not float(st[k]) > 0:
                     raise SizingError(f"{path}: steering.{arr}.{k} must be positive")
         d["l_grid"] = sorted(float(x) for x in d["l_grid"])
@@ -135,13 +136,19 @@ def load_inputs(path: Path | None = None) -> dict:
     return d
 
 
+def design_gbw(inp: dict, array: str) -> float:
+    """The design GBW of an array: design.gbw, or design.gbw_<array> where one is given (the two arrays
+    sit at different points of their power-delay fronts, reports/pareto_<array>.md)."""
+    return float(inp["design"].get(f"gbw_{array}", inp["design"]["gbw"]))
+
+
 def _round_w(w: float) -> float:
     return max(0.42, math.ceil(w * 200.0 - 1e-6) / 200.0)   # 5 nm grid, kit minimum 0.42 um
 
 
 def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
     p = inp["paper"]
-    gm1 = 2 * math.pi * float(inp["design"]["gbw"]) * p["cl"]
+    gm1 = 2 * math.pi * design_gbw(inp, array) * p["cl"]
     def gmid_of(key, model):
         v = inp["gmid"][key]
         return float(v[model] if isinstance(v, dict) else v)
@@ -164,7 +171,10 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
 
     ratios = {k: float(v) for k, v in inp["ratios"][array].items()}
     ratios["copy"] = float(inp["steering"][array]["copy"])
-    ratios["mt"] = float(inp["steering"][array]["mt"])
+    ratios["b"] = float(inp["steering"][array]["b"])
+    ratios["alpha_b"] = ratios["alpha"] + ratios["b"]
+    # the copies carry copy x (T0 + 8 b u) with u = the VT unit: MT is (2 + 2b)/2 x the calibrated width
+    ratios["mt"] = float(inp["steering"][array]["mt"]) * (1 + ratios["b"])
 
     def factor(k):
         return ratios[k] if isinstance(k, str) and k in ratios else float(k)
@@ -246,7 +256,33 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
                 "ft": q["gm"] / (2 * math.pi * q["cgg"]), "vth": q["vth"], "gm_gds": q["gm"] / q["gds"],
                 "ceiling": lut.gmid_max(d.L, vds, d.vbs)}
         devs[name] = d
+    _match_fingers(devs, float(inp["steering"][array]["copy"]), array)
     return list(devs.values()), notes
+
+
+# a copy is the same finger as its master, drawn fewer times; a mirror pair shares its finger count
+COPIES = {"m3b": "m3", "m5b": "m5", "ms3b": "ms3"}
+PAIRS = {"m3": "m2", "m5": "m4", "ms3": "ms2"}
+
+
+def _match_fingers(devs: dict, copy: float, array: str) -> None:
+    """Finger counts such that every copy (M3B, M5B, MS3B) is its master's finger drawn copy x nf
+    times and every mirror pair has equal fingers. Layout draws fingers of W/nf and the netlists pass
+    nf: a copy of narrower fingers than its master is a different device (narrow-width threshold
+    shift; the first extraction of the copies showed the decided WTA output 0.3 V lower than the
+    schematic, which had simulated single wide devices)."""
+    for c, m in COPIES.items():
+        dc, dm = devs[c], devs[m]
+        k = dc.nf / copy
+        if abs(k - round(k)) > 1e-6:
+            raise SizingError(f"{array}.{c}: copy {copy} x nf of {m.upper()} is not a whole number of fingers "
+                              f"({dc.nf} / {copy}); choose copy = 1/n")
+        dm.nf = max(dm.nf, int(round(k)))
+        while dm.W / dm.nf > 8.0 + 1e-9:         # keep fingers <= 8 um: grow both
+            dc.nf += 1
+            dm.nf = int(round(dc.nf / copy))
+        dc.W = _round_w(dm.W / dm.nf * dc.nf)
+        devs[PAIRS[m]].nf = dm.nf
 
 
 def _vgs_for_idw(lut, idw: float, L: float, vds: float, vbs: float) -> float:
@@ -269,7 +305,7 @@ def write_params(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
     lines = ["* Device sizes generated by `make size` (adjudo/sizing.py) from spec/sizing.yaml and our",
              "* gm/ID lookup tables. Do not edit: change spec/sizing.yaml and re-run `make size`.",
              f"* sizing corner {inp['sizing_corner'][0]} {inp['sizing_corner'][1]} C; "
-             f"gm1 = {notes['gm1'] * 1e6:.2f} uS",
+             "gm1 = " + ", ".join(f"{a.upper()} {notes['gm1_' + a] * 1e6:.2f} uS" for a in arrays),
              ]
     for arr, devs in arrays.items():
         lines.append(f"* {arr.upper()}")
@@ -292,11 +328,13 @@ def write_report(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
            f"**{notes['gm1_paper'] * 1e6:.2f} uS**, I_D1 = gm1 / (gm/ID)_1 = " + ", ".join(
                f"{a.upper()} **{notes['id1_paper_' + a] * 1e6:.3f} uA**" for a in arrays) +
            f" (with the paper's gm/ID {p['gmid_m1']:g}: {notes['gm1_paper'] / p['gmid_m1'] * 1e6:.2f} uA)",
-           f"- The shipped design point: GBW = {float(inp['design']['gbw']) / 1e6:g} MHz -> gm1 = "
-           f"**{notes['gm1'] * 1e6:.2f} uS** (why: spec/sizing.yaml `design`)",
+           "- The shipped design point: " + ", ".join(
+               f"{a.upper()} GBW = {design_gbw(inp, a) / 1e6:g} MHz -> gm1 = **{notes['gm1_' + a] * 1e6:.2f} uS**"
+               for a in arrays) + " (why: spec/sizing.yaml `design`)",
            "- I_D1 = gm1 / (gm/ID)_1, the per-cell tail current: " + ", ".join(
                f"{a.upper()} **{notes['id1_' + a] * 1e6:.3f} uA**" for a in arrays) +
-           f" (the paper's gm/ID {p['gmid_m1']:g} would give {notes['gm1'] / p['gmid_m1'] * 1e6:.2f} uA)",
+           " (the paper's gm/ID " + f"{p['gmid_m1']:g} would give " + ", ".join(
+               f"{notes['gm1_' + a] / p['gmid_m1'] * 1e6:.2f} uA" for a in arrays) + ")",
            f"- precision gain needed (paper eq. 1, {inp['bits']} bits, margin {inp['gain_margin']}): "
            f"A_v0 >= {notes['a_need']:.0f}",
            f"- gm/ID used at the sizing corner (the paper's {p['gmid_m1']:g} / {p['gmid_other']:g} mapped onto "
@@ -327,7 +365,7 @@ def run(inputs: Path | None = None, out_params: Path | None = None, out_report: 
     arrays, notes = {}, {}
     for arr in ("wta", "lta"):
         arrays[arr], n = size_array(inp, arr, luts)
-        notes.update({"gm1": n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"],
+        notes.update({"gm1": n["gm1"], "gm1_" + arr: n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"],
                       "gm1_paper": n["gm1_paper"], "id1_paper_" + arr: n["id1_paper"],
                       "ibias_" + arr: 8 * float(inp["ratios"][arr]["diode"]) * n["id1"]})
     out_params = Path(out_params or env.DESIGN / "sizes.spice")
@@ -350,7 +388,7 @@ def main(argv=None) -> int:
         return 1
     n = r["notes"]
     print(f"paper point: gm1 = {n['gm1_paper'] * 1e6:.2f} uS, I_D1 = {n['id1_paper_wta'] * 1e6:.3f} uA (WTA), "
-          f"{n['id1_paper_lta'] * 1e6:.3f} uA (LTA); shipped: gm1 = {n['gm1'] * 1e6:.2f} uS, "
+          f"{n['id1_paper_lta'] * 1e6:.3f} uA (LTA); shipped: gm1 = {n['gm1_wta'] * 1e6:.2f} / {n['gm1_lta'] * 1e6:.2f} uS, "
           f"I_D1 = {n['id1_wta'] * 1e6:.3f} / {n['id1_lta'] * 1e6:.3f} uA; "
           f"{sum(len(v) for v in r['arrays'].values())} devices sized -> design/sizes.spice, reports/sizing.md")
     return 0

@@ -18,7 +18,7 @@
 * output-mirror corrections bias_kw / bias_kl (drain-voltage difference between each mirror's diode and
 * its output at the arrays' pin voltages, calibrated at tt/27 code 4 with the real arrays as loads)
 * it scales the output mirrors so that IBW = wta_ibias and IBL = lta_ibias at tt/27, code 4.
-.param bias_iref_nom = 0.9656e-6 bias_kw = 0.981 bias_kl = 0.998
+.param bias_iref_nom = 0.9656e-6 bias_kw = 0.981 bias_kl = 0.970
 * Every PMOS of the mirror family (MP1, MP2, MP3, MW) is drawn as fingers of bias_pw/2 = 4 um and every
 * NMOS of the LTA leg (MN3, ML) as fingers of 4 um, and the netlist says so (nf): the layout's first
 * extraction showed IBW and IBL 11 % low when the schematic simulated MW as one 128 um wide device

@@ -24,16 +24,17 @@ XN2 X   PD  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XP3 OUT X   VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XN3 OUT X   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends restore_w
-* restore_l, stage 1 (X = !IN), the dual: a weak lvt NMOS pull-down against an lvt PMOS whose source
-* hangs from a diode-connected lvt PMOS: VM ~ VDD - 2 |Vt(pfet_lvt)| ~ 0.62 V at tt, 0.53 (sf) ..
-* 0.74 V (fs). PD high: X forced high (pull-down cut), OUT low.
+* restore_l, stage 1 (X = !IN): a strong lvt NMOS pull-down against a weak lvt PMOS whose source hangs
+* from a diode-connected lvt PMOS: VM ~ 0.46 V at tt/27, 0.34 (sf/125) .. 0.58 V (fs/-40), just above the
+* nfet_lvt threshold. (It was 0.62 V: too close to the LTA's clamp level, which the LTA's Ms1
+* degeneration needs room for, reports/steering.md.) PD high: X forced high (pull-down cut), OUT low.
 .subckt restore_l VDD VSS PD IN OUT
 XIP PDB PD  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XIN PDB PD  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPD S1  S1  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
-XP1 X   IN  S1  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35
-XN1 X   IN  N1  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
-XN2 N1  PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XPD S1  S1  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1
+XP1 X   IN  S1  VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=1
+XN1 X   IN  N1  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15
+XN2 N1  PDB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15
 XP2 X   PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XP3 OUT X   VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XN3 OUT X   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

@@ -13,12 +13,12 @@ XC6 VDD VSS IN6 OUT6 CN SN6 IBIAS VCP VT wta_cell
 XC7 VDD VSS IN7 OUT7 CN SN7 IBIAS VCP VT wta_cell
 XC8 VDD VSS IN8 OUT8 CN SN8 IBIAS VCP VT wta_cell
 * cascode bias: a narrow PMOS diode (MB1) fed by an NMOS mirror leg (MB2) sets VCP = VDD - Vsg(MB1)
-XMB1 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_mb1_w} L={wta_mb1_l}
-XMB2 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={wta_mb2_w} L={wta_mb2_l}
+XMB1 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_mb1_w} L={wta_mb1_l} nf={wta_mb1_nf}
+XMB2 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={wta_mb2_w} L={wta_mb2_l} nf={wta_mb2_nf}
 * tail-tracking bias (wta_cell/lta_cell, reports/steering.md): MT takes every cell's 1/4 copies of its
 * M1 and steering currents (their sum is the tail current T0) and biases the sinks, steering tails and
 * keep-alives of all cells through VT
-XMT VT VT VSS VSS sky130_fd_pr__nfet_01v8 W={wta_mt_w} L={wta_mt_l}
+XMT VT VT VSS VSS sky130_fd_pr__nfet_01v8 W={wta_mt_w} L={wta_mt_l} nf={wta_mt_nf}
 XCL1 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cl_w} L={wta_cl_l}
 XCL2 OUT2 VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cl_w} L={wta_cl_l}
 XCL3 OUT3 VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cl_w} L={wta_cl_l}

@@ -26,22 +26,23 @@
 *    the worst case; >= 40 deg with two or three tied).
 * Sizes (um) are parameters wta_<dev>_w / wta_<dev>_l from sizes.spice.
 .subckt wta_cell VDD VSS IN OUT CN SN VBN VCP VT
-XM1  A   IN  CN  VSS sky130_fd_pr__nfet_01v8_lvt W={wta_m1_w} L={wta_m1_l}
-XM2  X   A   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m2_w} L={wta_m2_l}
-XM4  A   VCP X   VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m4_w} L={wta_m4_l}
-XM3  Y   A   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m3_w} L={wta_m3_l}
-XM5  OUT VCP Y   VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m5_w} L={wta_m5_l}
-XM3B YB  A   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m3b_w} L={wta_m3b_l}
-XM5B VT  VCP YB  VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m5b_w} L={wta_m5b_l}
-XM6  CN  VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m6_w} L={wta_m6_l}
-XM7  OUT VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m7_w} L={wta_m7_l}
-XM8  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m8_w} L={wta_m8_l}
-XMS1 P   OUT SD  VSS sky130_fd_pr__nfet_01v8_lvt W={wta_ms1_w} L={wta_ms1_l}
-XMR  SD  VDD SN  VSS sky130_fd_pr__nfet_01v8 W={wta_mr_w} L={wta_mr_l}
-XMS2 P   P   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_ms2_w} L={wta_ms2_l}
-XMS3 CN  P   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_ms3_w} L={wta_ms3_l}
-XMS3B VT P   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_ms3b_w} L={wta_ms3b_l}
-XMS4 SN  VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_ms4_w} L={wta_ms4_l}
-XMS5 P   VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_ms5_w} L={wta_ms5_l}
+XM1  A   IN  CN  VSS sky130_fd_pr__nfet_01v8_lvt W={wta_m1_w} L={wta_m1_l} nf={wta_m1_nf}
+XM2  X   A   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m2_w} L={wta_m2_l} nf={wta_m2_nf}
+XM4  A   VCP X   VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m4_w} L={wta_m4_l} nf={wta_m4_nf}
+XM3  Y   A   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m3_w} L={wta_m3_l} nf={wta_m3_nf}
+XM5  OUT VCP Y   VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m5_w} L={wta_m5_l} nf={wta_m5_nf}
+XM3B YB  A   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m3b_w} L={wta_m3b_l} nf={wta_m3b_nf}
+XM5B VT  VCP YB  VDD sky130_fd_pr__pfet_01v8_lvt W={wta_m5b_w} L={wta_m5b_l} nf={wta_m5b_nf}
+XM6  CN  VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m6_w} L={wta_m6_l} nf={wta_m6_nf}
+XM7  OUT VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m7_w} L={wta_m7_l} nf={wta_m7_nf}
+XM9  A   VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m9_w} L={wta_m9_l} nf={wta_m9_nf}
+XM8  VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W={wta_m8_w} L={wta_m8_l} nf={wta_m8_nf}
+XMS1 P   OUT SD  VSS sky130_fd_pr__nfet_01v8_lvt W={wta_ms1_w} L={wta_ms1_l} nf={wta_ms1_nf}
+XMR  SD  VDD SN  VSS sky130_fd_pr__nfet_01v8 W={wta_mr_w} L={wta_mr_l} nf={wta_mr_nf}
+XMS2 P   P   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_ms2_w} L={wta_ms2_l} nf={wta_ms2_nf}
+XMS3 CN  P   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_ms3_w} L={wta_ms3_l} nf={wta_ms3_nf}
+XMS3B VT P   VDD VDD sky130_fd_pr__pfet_01v8_lvt W={wta_ms3b_w} L={wta_ms3b_l} nf={wta_ms3b_nf}
+XMS4 SN  VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_ms4_w} L={wta_ms4_l} nf={wta_ms4_nf}
+XMS5 P   VT  VSS VSS sky130_fd_pr__nfet_01v8 W={wta_ms5_w} L={wta_ms5_l} nf={wta_ms5_nf}
 XCC  OUT VSS sky130_fd_pr__cap_mim_m3_1 W={wta_cc_w} L={wta_cc_l}
 .ends wta_cell

@@ -121,35 +121,80 @@ class _Grid:
         return False
 
 
-def _pack(spans: dict[str, tuple[int, int]], sensitive: set[str], gap: int) -> dict[str, int]:
-    """Left-edge slot assignment. A sensitive net needs its neighbour slots empty over its span."""
+def _pack(spans: dict[str, tuple[int, int]], sensitive: set[str], gap: int,
+          below: dict[str, set[str]] | None = None) -> dict[str, int]:
+    """Left-edge slot assignment, slot by slot from the bottom (slot 0 is the lowest track).
+    A sensitive net needs its neighbour slots empty over its span. below[n]: nets whose tracks must
+    lie under n's (a stub rising from the row below to its track at the same x as n's stub descending
+    from the row above: with n's track lower the two stubs would overlap)."""
+    below = below or {}
     real: list[list[tuple[int, int]]] = []
     resv: list[list[tuple[int, int]]] = []
 
     def free(lst, a, b):
         return all(b + gap <= x0 or a - gap >= x1 for x0, x1 in lst)
 
-    slot = {}
-    for n in sorted(spans, key=lambda n: (spans[n][0], n)):
-        a, b = spans[n]
-        s = 0
-        while True:
-            while len(real) <= s + 1:
-                real.append([])
-                resv.append([])
+    slot: dict[str, int] = {}
+    left = sorted(spans, key=lambda n: (spans[n][0], n))
+    s = 0
+    while left:
+        while len(real) <= s + 1:
+            real.append([])
+            resv.append([])
+        for n in list(left):
+            if any(m in spans and (m not in slot or slot[m] >= s) for m in below.get(n, ())):
+                continue
+            a, b = spans[n]
             ok = free(real[s], a, b) and free(resv[s], a, b)
             if ok and n in sensitive:
                 ok = (s == 0 or free(real[s - 1], a, b)) and free(real[s + 1], a, b)
-            if ok:
-                break
-            s += 1
-        real[s].append((a, b))
-        slot[n] = s
-        if n in sensitive:
-            if s > 0:
-                resv[s - 1].append((a, b))
-            resv[s + 1].append((a, b))
+            if not ok:
+                continue
+            real[s].append((a, b))
+            slot[n] = s
+            left.remove(n)
+            if n in sensitive:
+                if s > 0:
+                    resv[s - 1].append((a, b))
+                resv[s + 1].append((a, b))
+        s += 1
+        if s > 2 * len(spans) + 2:
+            raise ValueError(f"channel tracks: cyclic stub order among {sorted(left)} (stubs of these nets "
+                             "from above and below meet at the same x)")
     return slot
+
+
+def _stub_order(stubs: dict[str, list[Stub]], gap: int) -> dict[str, set[str]]:
+    """below[n] for one channel: nets with a stub rising from the row below within `gap` (centre to
+    centre) of a stub of n descending from the row above."""
+    ups = [(s.x, n) for n, sts in stubs.items() for s in sts if s.dir == "up"]
+    dns = [(s.x, n) for n, sts in stubs.items() for s in sts if s.dir != "up"]
+    below: dict[str, set[str]] = {}
+    for xd, nd in dns:
+        for xu, nu in ups:
+            if nu != nd and abs(xu - xd) < gap:
+                below.setdefault(nd, set()).add(nu)
+    return below
+
+
+def _track_clash(n: str, x: int, chans, spans, slots, sensitive: set[str], gap: int) -> bool:
+    """True when stretching net n's tracks to a column at x would run into another net's track on the
+    same slot (or, next to a sensitive net, on a neighbour slot). A column found outside the window
+    the tracks were packed for (the widened search) must not short two tracks."""
+    for c in chans:
+        a, b = spans[c][n]
+        a, b = min(a, x), max(b, x)
+        s = slots[c][n]
+        for m, sm in slots[c].items():
+            if m == n:
+                continue
+            near = sm == s or (abs(sm - s) == 1 and (n in sensitive or m in sensitive))
+            if not near:
+                continue
+            ma, mb = spans[c][m]
+            if not (b + gap <= ma or a - gap >= mb):
+                return True
+    return False
 
 
 def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[str, str] | None = None,
@@ -235,7 +280,8 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
                     a, b = min(a, lo), max(b, hi)
             sp[n] = (a, b)
         spans.append(sp)
-    slots = [_pack(sp, sensitive, u(1.0)) for sp in spans]
+    slots = [_pack(sp, sensitive, u(1.0), _stub_order(chan[c], 2 * lv.sh + lv.sgap + u(0.05)))
+             for c, sp in enumerate(spans)]
     nslot = [max(s.values()) + 1 if s else 0 for s in slots]
     # ---- 5. vertical placement
     y = 0
@@ -314,19 +360,26 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
                 yhi = y_top_edge
             else:
                 ylo = y_bot_edge
-        lo, hi = xrange_.get(n, (target[n] - lv.D, target[n] + lv.D))
+        lo0, hi0 = xrange_.get(n, (target[n] - lv.D, target[n] + lv.D))
         if n in power:
-            lo, hi = target[n], target[n] + u(4.0)
+            lo0, hi0 = target[n], target[n] + u(4.0)
         found = None
         step = u(0.05)
-        cands = []
-        for kx in range(0, (hi - lo) // step + 1):
-            for sgn in ((1,) if kx == 0 else (1, -1)):
-                x = target[n] + sgn * kx * step
-                if lo <= x <= hi:
-                    cands.append(x)
-        cands.sort(key=lambda x: abs(x - target[n]))
         land = [tracky[c][n] for c in where[n]]
+        # the search window around the net's target; when it is full (a dense block), it widens (x2, x4)
+        # for nets without a fixed window, nearest positions first, every clash still checked
+        widen = (1,) if (n in power or n in xrange_) else (1, 2, 4)
+        cands, tried = [], set()
+        for f in widen:
+            lo, hi = target[n] - (target[n] - lo0) * f, target[n] + (hi0 - target[n]) * f
+            more = []
+            for kx in range(0, (hi - lo) // step + 1):
+                for sgn in ((1,) if kx == 0 else (1, -1)):
+                    x = target[n] + sgn * kx * step
+                    if lo <= x <= hi and x not in tried:
+                        more.append(x)
+                        tried.add(x)
+            cands += sorted(more, key=lambda x: abs(x - target[n]))
         for x in cands:
             cr = (x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
             if cobst.clash(cr, lv.cgap, ignore=("plate", n)):
@@ -342,6 +395,8 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
             if any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
                    for yy in land):
                 continue
+            if _track_clash(n, x, where[n], spans, slots, sensitive, u(1.0)):
+                continue
             if lv.name == "L2" and n in ports:   # the pin's met4 path from its track out of the block
                 yy = tracky[nrow if pins[n] == "top" else 0][n]
                 pr = ((x - lv.sh, yy, x + lv.sh, y_top_edge) if pins[n] == "top"
@@ -356,6 +411,9 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
         cr = (x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
         placed_cols.append((cr, n in sensitive))
         cols[n] = (x, ylo, yhi)
+        for c in where[n]:      # the track now reaches the column: its span grows with it
+            a, b = spans[c][n]
+            spans[c][n] = (min(a, x), max(b, x))
         for yy in land:
             sobst.add((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), tag=n)
         if lv.name == "L2" and n in ports:

@@ -34,9 +34,20 @@ sizing_corner: [tt, 27]
 # (> the 1 us limit), so the design point raises GBW to 320 MHz (I_D1 ~ 8-10 uA, 34-43 uW per cell,
 # still under the 50 uW limit). `make size` prints both points.
 design:
-  gbw: 3.2e+8           # Hz
+  gbw: 3.2e+8           # Hz (the LTA)
+  # The WTA's point on its power-delay front (reports/pareto_wta.md, NSGA-II over GBW, M1 gm/ID, steer,
+  # alpha, cc, b and the degeneration; each candidate judged at tt/27 and ff/125 with the ties and the
+  # all-eight-tied loop gain, the picked one re-checked at ss/-40 too): 320 MHz with M1 at gm/ID 23,
+  # steer 4.9, alpha 0.40, cc 5 -> 44 uW/cell, worst 1-LSB delay 0.71 us, loop phase margin 15 deg.
+  # M1's gm/ID sets a trade: 20.5 (narrower M1) starved the tail at 0.5 V input at ss/-40 (1.5 us there),
+  # 25 (wider) slowed CN until the all-eight-tied loop had no phase margin. alpha is centred in its
+  # measured window (0.36 .. 0.43 decide correctly; 0.45 holds the winner at its clamp at tt/27).
+  # Then, by hand: the far tie (two inputs at 1.3 V, six at 0.5 V) clamped at 1.3506 V at ff/125 against
+  # the buffer's 1.350 V, so the degeneration went from L = 1.3 to 1.04 um (-20 %: clamp 1.14 V) and cc
+  # from 5 to 5.5 um for the phase margin that costs (9-13 deg all eight tied; delay 0.65-0.78 us).
+  gbw_wta: 3.2e+8
 gmid:
-  m1: {nfet_01v8_lvt: 25.0, pfet_01v8_lvt: 18.0}   # WTA: deep weak inversion (low VGS: tail headroom at 0.5 V); LTA 18 (not 20): a narrower M1 lifts CN at 0.5 V input, where the wide one sat in triode at ff/125 C (VSD 44 mV)
+  m1: {nfet_01v8_lvt: 23.0, pfet_01v8_lvt: 19.0}   # WTA: see design.gbw_wta; LTA 19 (not 20): a narrower M1 lifts CN at 0.5 V input, where the wide one sat in triode at ff/125 C (VSD 44 mV); not 18: the LTA then drew 50.6 uW at ff/125
   other: {nfet_01v8: 22.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}   # nfet tail family in weak inversion (saturated at VDS ~ 0.05 V)
   vcp: 6.0
 supply: 1.8
@@ -63,7 +74,7 @@ avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt
 ratios:
 # diode: the bias diode M8 (and the VCP/VCN branch) carries diode * I_D1, so IBIAS = 8 diode I_D1
 # (a 1:4 mirror into the tail saves ~0.75 I_D1 per cell for speed).
-  wta: {alpha: 0.35, steer: 3.6, keep: 0.0625, diode: 0.25}
+  wta: {alpha: 0.40, steer: 4.9, keep: 0.0625, diode: 0.25}
   lta: {alpha: 0.3, steer: 3.4, keep: 0.0625, diode: 0.25}
 # L of the tail mirror family (M6 tail, M7 sink, Ms4, Ms5, M8, MB2): long enough for low DIBL at
 # |VDS| ~ 0.05 V (CN at 0.5 V input for the WTA, 1.3 V for the LTA, ss/-40 C), short enough for area.
@@ -75,14 +86,19 @@ l_tail: {wta: 2.0, lta: 2.0}
 #   mr    Ms1 source degeneration, a MOS in triode (gate on VDD for the WTA, VSS for the LTA), ~10 kOhm:
 #         cuts the loop gain where the steering current is large (two or three tied inputs)
 #   ms23  the steering mirror Ms2/Ms3 (small, strong inversion: its pole P moves above 100 MHz)
-#   cc    side (um) of the compensation cap_mim_m3_1 on every output (OUT the dominant pole)
+#   cc    side (um) of the compensation cap_mim_m3_1 on every output (OUT the dominant pole); LTA 9:
+#         10 gave a 1.00 us tt/27 1-LSB delay, 8 a negative phase margin at k = 8, ss/-40 (steering.md);
+#         WTA 6.5: 5.5 left 4-8 deg at k = 8 once the netlists carried the drawn fingers (nf)
+#   b     mirror bias: M9 (on VT) draws b tail units from the mirror input A and the sink M7 takes alpha + b,
+#         so the comparison is unchanged while the mirror node A runs at (alpha + b) instead of alpha units
+#         in tied states (A was the slowest node of the steering loop)
 #   copy  size ratio of the tail-tracking copies (M3B/M5B of M3/M5, Ms3B of Ms3)
 #   mt    width of the tail-tracking diode MT in units of the tail M6: 8 copies at `copy` carry 8 copy
 #         T0/8, and mt includes the measured copy gain (DIBL of the copies at their drain voltage):
 #         the unit current of VT is then T0/8 within +-10 % over corners and input levels
 steering:
-  wta: {ms1: [10, 0.5], mr: [0.42, 1.3], ms23: [12, 1.0], cc: 8, copy: 0.25, mt: 2.26}
-  lta: {ms1: [10, 1.0], mr: [4, 0.5], ms23: [24, 1.0], cc: 10, copy: 0.25, mt: 1.86}
+  wta: {ms1: [10, 0.5], mr: [0.42, 1.04], ms23: [12, 1.0], cc: 6.5, copy: 0.25, mt: 2.26, b: 0.05}
+  lta: {ms1: [10, 1.0], mr: [4, 0.5], ms23: [24, 1.0], cc: 9, copy: 0.25, mt: 1.86, b: 0.01}
 # the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
 cl_mim: [7, 7]
 # L grid the sizing may choose from (um)

@@ -8,14 +8,18 @@ LEVELS = [0.5]
 # a deliberately failing candidate: the shipped sizing with the output sink alpha = 1.5 tail units, far
 # more than any cell's share of the tail: no output rises, so the 1-LSB decision is wrong (measured; with
 # the tail-tracking bias even steer 0.5 .. 8 and alpha 0.6 still decide correctly at tt/27 0.5 V)
-BAD = [320e6, 25.0, 3.6, 1.5, 8.0]
+BAD = [320e6, 25.0, 3.6, 1.5, 8.0, 0.05, 1.0]
 
 
 @pytest.fixture(scope="module")
 def tiny(tmp_path_factory):
     root = tmp_path_factory.mktemp("pareto")
-    first = pareto.search(4, 1, 7, CORNERS, LEVELS, root, workers=2, extra=[BAD])
-    again = pareto.search(4, 1, 7, CORNERS, LEVELS, root, workers=2, extra=[BAD])
+    pareto.set_block("wta")
+    # the shipped sizing is the known-good candidate (four random candidates of one generation are
+    # usually infeasible under the loop phase-margin and ties constraints)
+    extra = [pareto.shipped_x(), BAD]
+    first = pareto.search(4, 1, 7, CORNERS, LEVELS, root, workers=2, extra=extra)
+    again = pareto.search(4, 1, 7, CORNERS, LEVELS, root, workers=2, extra=extra)
     return root, first, again
 
 

@@ -23,9 +23,9 @@ def test_gm1_and_id1(sized):
         assert n["id1_paper_" + arr] == pytest.approx(62.83e-6 / inp["gmid"]["m1"][model], rel=1e-3)
         assert 2.0e-6 < n["id1_paper_" + arr] < 3.5e-6
     # the shipped point (reason in spec/sizing.yaml `design`): the drawn M1 gives its gm1
-    gm1 = 2 * math.pi * inp["design"]["gbw"] * inp["paper"]["cl"]
-    assert n["gm1"] == pytest.approx(gm1, rel=1e-9)
     for arr, model in (("wta", "nfet_01v8_lvt"), ("lta", "pfet_01v8_lvt")):
+        gm1 = 2 * math.pi * sizing.design_gbw(inp, arr) * inp["paper"]["cl"]
+        assert n["gm1_" + arr] == pytest.approx(gm1, rel=1e-9)
         assert n["id1_" + arr] == pytest.approx(gm1 / inp["gmid"]["m1"][model], rel=1e-6)
         m1 = next(d for d in r["arrays"][arr] if d.name == "m1")
         assert m1.op["gm"] == pytest.approx(gm1, rel=0.05)
@@ -76,7 +76,8 @@ def test_respecify_redimensions(tmp_path):
     """Doubling GBW doubles gm1 and I_D1, and the input device widens accordingly."""
     base = sizing.run(out_params=tmp_path / "a.spice", out_report=tmp_path / "a.md")
     inp = yaml.safe_load(open(sizing.env.SPEC / "sizing.yaml"))
-    inp["design"]["gbw"] = 2 * inp["design"]["gbw"]
+    for k in [k for k in inp["design"] if k.startswith("gbw")]:
+        inp["design"][k] = 2 * inp["design"][k]
     f = tmp_path / "in.yaml"
     f.write_text(yaml.safe_dump(inp))
     new = sizing.run(inputs=f, out_params=tmp_path / "b.spice", out_report=tmp_path / "b.md")

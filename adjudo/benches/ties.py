@@ -9,6 +9,8 @@ inputs at T, T - 0.25 LSB/(k-1), ..., T - 0.25 LSB). Before the step every input
 level (T - 2 LSB; nobody is ahead); at 100 ns the tied inputs rise together to their tie values, so
 the array must resolve the tie from a symmetric start. Run 4 us, judged at the end. T: mid-range
 0.9 V and the top of the range (WTA 1.3 V, LTA 0.5 V); the full form adds the other end of the range.
+Far ties (every form): k = 2, 3 tied at the end of the range (WTA 1.3 V, LTA 0.5 V), exact and 0.25 LSB,
+the other inputs at the other end: the tied cells share the whole tail, the hardest case.
 
 Criterion (also in spec/ties.md): no more than ONE output past the restoring buffer's threshold VM
 (restore_w after the WTA, restore_l after the LTA; measured in the deck). Reason: the outputs feed logic; two outputs past
@@ -51,6 +53,17 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
                     a[j] = round(T - s * spread * (j / (k - 1)), 7)
                 pats.append(C.Pattern(f"tie{k}_{'exact' if spread == 0 else 'q'}_{T:.3f}", "tie",
                                       [low] * 8, a, info=dict(k=k, spread=spread, top=T)))
+    # far ties: the tied inputs at the end of the range, the others at the other end. The tied cells then
+    # share the whole tail between them (the largest share a tie can have): the hardest case for the
+    # steering window (reports/steering.md); with the others 2 LSB away the share is 2-3x smaller.
+    top, far = (C.VHI, C.VLO) if s > 0 else (C.VLO, C.VHI)
+    for k in (2, 3):
+        for spread in (0.0, SPREAD):
+            a = [far] * 8
+            for j in range(k):
+                a[j] = round(top - s * spread * (j / (k - 1)), 7)
+            pats.append(C.Pattern(f"tie{k}_{'exact' if spread == 0 else 'q'}_far", "tie", [far] * 8, a,
+                                  info=dict(k=k, spread=spread, top=top, others=far)))
     return pats
 
 

@@ -35,7 +35,7 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make pex` | flattened extraction (R+C and C-only) of wta8, lta8, the bias and the core, ports checked against design/ | `build/layout/<cell>/<cell>.pex_rc.spice`, `.pex_c.spice` |
 | `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything | `reports/signoff.md` |
 | `make post` | post-layout benches: step and ties on the R+C arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core, short-form corners | `build/results_post/` (held by `make check`) |
-| `make pareto` | pymoo NSGA-II front of cell power against 1-LSB delay over batch ngspice (cached, resumable) | `reports/pareto.md`, `.png` |
+| `make pareto` | pymoo NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, over batch ngspice (cached, resumable; constraints: decision, ties, loop phase margin, offset), then the shipped sizing at the 8 trim codes and the default code confirmed with the benches | `reports/pareto_wta.md`, `reports/pareto_lta.md`, `.png` |
 | `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows: step, ties, power-up) against `spec/spec.yaml` (short-form corners) | two tables: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
 | `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults, and a CI form of the post-layout benches (tests/test_post.py) | |
 

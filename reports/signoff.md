@@ -129,20 +129,20 @@ netlists are at the paths above).
 ## Pre- against post-layout (`make post`, short form)
 
 <!-- post-layout:begin -->
-Post-layout results of commit(s) a74f0bdcc462+dirty; pre-layout of a74f0bdcc462+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
+Post-layout results of commit(s) 5459a2dcd742+dirty; pre-layout of 5459a2dcd742+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
 
 | block | row | tt/27 C | ss/-40 C | ff/125 C |
 |---|---|---|---|---|
 | wta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
-| wta | 1-LSB delay (ns) | 710 / 929 | 653 / 876 | 922 / 1166 |
-| lta | 1-LSB delay (ns) | 957 / 1334 | 741 / 1033 | 1858 / 3517 |
-| wta | 1-LSB rise 10-90 % (ns) | 658 / 868 | 606 / 817 | 851 / 1085 |
-| lta | 1-LSB rise 10-90 % (ns) | 886 / 1214 | 689 / 967 | 1715 / 3245 |
-| wta | full-scale delay (ns) | 89 / 38 | 59 / 34 | 98 / 37 |
-| lta | full-scale delay (ns) | 139 / 173 | 124 / 158 | 161 / 200 |
+| wta | 1-LSB delay (ns) | 677 / 990 | 745 / 1275 | 821 / 1054 |
+| lta | 1-LSB delay (ns) | 895 / 1276 | 685 / 989 | 2133 / 4174 |
+| wta | 1-LSB rise 10-90 % (ns) | 635 / 934 | 699 / 1209 | 764 / 980 |
+| lta | 1-LSB rise 10-90 % (ns) | 832 / 1155 | 639 / 927 | 1965 / 3834 |
+| wta | full-scale delay (ns) | 91 / 115 | 86 / 109 | 106 / 141 |
+| lta | full-scale delay (ns) | 121 / 160 | 108 / 145 | 143 / 186 |
 | wta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
-| bias | bias settling after power-up (us) | 2.43 / 2.89 | 2.30 / 2.89 | 2.49 / 2.87 |
-| core | core: decision valid after power-up (us) | 0.96 / 1.13 | 1.38 / 1.60 | 0.94 / 1.04 |
+| bias | bias settling after power-up (us) | 2.76 / 3.04 | 2.61 / 3.03 | 2.78 / 3.02 |
+| core | core: decision valid after power-up (us) | 1.02 / 1.27 | 1.46 / 1.87 | 1.03 / 1.21 |
 <!-- post-layout:end -->

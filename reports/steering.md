@@ -30,16 +30,19 @@ faster internal nodes, and more capacitance on OUT.
 
 ## 2. The cell now (design/wta_cell.spice, lta_cell.spice; the LTA is the full dual)
 
-1. **Ms1 degeneration MR**: an nfet in triode with its gate on VDD (WTA; a pfet with its gate on VSS in
-   the LTA), ~10 kOhm. It cuts the loop gain by 10-17 dB where the steering current is large (two or
+1. **Ms1 degeneration MR**: a MOS in triode with its gate on VDD (WTA nfet 0.42/1.04 um; the LTA a pfet
+   4/0.5 um with its gate on VSS). It cuts the loop gain where the steering current is large (two or
    three tied). A res_xhigh_po was tried first: its voltage-coefficient model gave ngspice a second,
    non-physical operating point (Ms1's source at +456 V) in about one deck in ten; the MOS does not.
 2. **Small steering mirror** Ms2/Ms3 (WTA 12/1 um pfet_lvt, LTA 24/1 um nfet_lvt, strong inversion):
    P moves above 100 MHz. Ms1 is an lvt device (a lower clamp level).
-3. **Compensation capacitor CC** (cap_mim_m3_1, WTA 8 x 8 um, LTA 10 x 10 um) on every output, beside the
-   0.1 pF buffer load CL: OUT becomes the dominant pole of the steering loop.
-4. **Tail-tracking bias VT** (the reason the decision window now holds at every corner). The sink M7,
-   the steering tail Ms4 and the keep-alive Ms5 are mirrored from VT, the array's diode MT, which
+3. **Compensation capacitor CC** (cap_mim_m3_1, WTA 6.5 x 6.5 um, LTA 9 x 9 um) on every output, beside
+   the 0.1 pF buffer load CL: OUT becomes the dominant pole of the steering loop.
+4. **Mirror bias M9** (on VT): draws b tail units (WTA 0.05, LTA 0.01) from the mirror input A while the
+   sink M7 takes alpha + b, so the comparison is unchanged but A, the slowest internal node of the loop
+   in tied states, runs at a higher current.
+5. **Tail-tracking bias VT** (the reason the decision window holds at every corner). The sink M7,
+   the steering tail Ms4, the keep-alive Ms5 and M9 are mirrored from VT, the array's diode MT, which
    receives a 1/4 copy of every cell's output current (M3B/M5B, a replica of the cascoded output branch)
    and of every cell's steering current (Ms3B). By KCL at CN the sum is the tail current T0 itself,
    whatever the steering state, so alpha, s and k are fractions of the *actual* tail. Before, the tail
@@ -50,59 +53,76 @@ faster internal nodes, and more capacitance on OUT.
    - the winner saturates its own steering: (1 - k - s/8) f1 > alpha/8 (f1 = 0.155, a winner 1 LSB above
      seven equal inputs at 125 C);
    - two tied inputs cannot both saturate theirs: (1 - k - s/4) f2 < alpha/8 (f2 <= 0.5).
-   The shipped WTA point (alpha 0.35, s 3.6, k 0.0625) gives 1.7x margin on the first and satisfies the
-   second for any f2. MT's width includes the measured gain of the copies (DIBL at their drain voltage):
-   the VT unit is T0/8 within +-10 % over corners and input levels.
+   The shipped WTA point (alpha 0.40, s 4.9, k 0.0625) satisfies the second for any f2 and the first
+   with almost no margin (0.325 x 0.155 = 0.0504 against 0.050); the 1-LSB decision is nonetheless
+   correct at every corner and level with 183-347 mV to spare, because the formula takes the losers'
+   steering current as fixed while the winner's rising output also turns their Ms1 off. The far tie (two inputs at 1.3 V, six at 0.5 V: the pair takes
+   almost the whole tail) is what set s = 4.9; at s = 3.6 both tied outputs passed the buffer threshold.
+   The LTA ships alpha 0.3, s 3.4.
+6. **Copies drawn as their masters' fingers.** The layout draws every device as fingers of W/nf and the
+   netlists now pass nf. The first extraction of the new point decided no winner at 0.5 V (tt/27): the
+   schematic had simulated each device as one wide transistor, and the 1/4 copies M3B, M5B and Ms3B
+   (5.4, 4.3, 3 um fingers) against masters of 7.2, 6.9 and 6 um fingers are different devices
+   (narrow-width threshold shift): the extracted decided output sat at 1.28 V against 1.57 V in the
+   schematic, below restore_w's threshold. A schematic with nf reproduced the extraction to the mV.
+   Sizing now gives every copy its master's finger (the master gets copy x nf_copy fingers, and its
+   mirror partner M2, M4, Ms2 the same count: adjudo/sizing.py `_match_fingers`), so the copy ratio
+   is geometric; the decided output is 1.63 V in both views.
 
 The pareto search's candidates confirm the robustness: at tt/27 the 1-LSB decision at 0.5 V stays
-correct from s = 0.5 to 8 and alpha up to 0.6 (it fails at alpha = 1.5, the deliberately failing
+correct over the searched range of s, alpha and CC (it fails at alpha = 1.5, the deliberately failing
 candidate of tests/test_pareto.py).
 
 ## 3. Levels and the buffer thresholds
 
-A decided WTA winner saturates its steering and goes to the rail (>= 1.6 V); a tied or runner-up output
-sits at its clamp (<= 1.12 V measured). The kit inverter's threshold (~0.8 V) sat inside the clamp range,
-so the arrays are now followed by buffers of our own whose thresholds lie between the two levels
-(design/restore.spice): **restore_w** (VM 1.33-1.36 V at the short corners; 1.22 sf .. 1.49 fs at
-27 C in a sweep; an NMOS on a diode-connected NMOS: it tracks the nfet threshold like the clamp does)
-and **restore_l** (VM 0.61-0.64 V). The benches judge every output against its own buffer's VM,
-measured in every deck by a self-biased copy of the buffer's first stage (spec/ties.md).
+A decided WTA winner saturates its steering and goes near the rail (1.63 V at 0.5 V input, tt/27); a
+tied or runner-up output sits at its clamp. The kit inverter's threshold (~0.8 V) sat inside the clamp
+range, so the arrays are followed by buffers of our own whose thresholds lie between the two levels
+(design/restore.spice): **restore_w** (an NMOS on a diode-connected NMOS: it tracks the nfet threshold
+like the clamp does) and **restore_l** (nfet_lvt pull-down against a pfet_lvt diode load). The benches
+judge every output against its own buffer's VM, measured in every deck by a self-biased copy of the
+buffer's first stage (spec/ties.md).
 
-| block | corner | VM (V) | highest (WTA) / lowest (LTA) tied output, exact ties (V) | worst 1-LSB decision margin (mV) |
+| block | corner | VM (V) | worst 1-LSB decision margin (mV) | 1-LSB delay, worst level (us) |
 |---|---|---|---|---|
-| WTA | tt/27 | 1.361 | 1.074 | 320 |
-| WTA | ss/-40 | 1.330 | 1.122 | 380 |
-| WTA | ff/125 | 1.350 | 1.086 | 272 |
-| LTA | tt/27 | 0.640 | 0.862 | 571 |
-| LTA | ss/-40 | 0.639 | 0.699 | 286 |
-| LTA | ff/125 | 0.606 | 1.078 | 506 |
+| WTA | tt/27 | 1.361 | 271 | 0.68 (0.5 V) |
+| WTA | ss/-40 | 1.330 | 339 | 0.74 (0.5 V) |
+| WTA | ff/125 | 1.350 | 183 | 0.82 (0.5 V) |
+| LTA | tt/27 | 0.460 | 397 | 0.90 (0.5125 V) |
+| LTA | ss/-40 | 0.477 | 430 | 0.68 (1.3 V) |
+| LTA | ff/125 | 0.389 | 266 | 2.13 (0.5125 V) |
 
 (Decision margin: the smallest distance from VM of the new winner or of any other output at the end
-of a 1-LSB pattern, step bench.) The LTA's tie margin at ss/-40 (60 mV) is the thinnest figure here.
+of a 1-LSB pattern, step bench.) Ties (two, three and eight equal, and a quarter LSB apart, at 0.9 V,
+at the top of the range and the far pattern): at most one output past VM at every short corner.
 
 ## 4. Stability now (bench `loopgain`, k inputs tied at 0.9 V, the others 2 LSB away)
 
 | block | corner | k = 2: PM / UGF | k = 3 | k = 8 | loop gain (dB, k = 2 .. 8) |
 |---|---|---|---|---|---|
-| WTA | tt/27 | 63 deg / 7.4 MHz | 41 / 12.0 | 14 / 19.0 | 29 .. 39 |
-| WTA | ss/-40 | 74 / 7.5 | 37 / 14.4 | 13 / 22.2 | 25 .. 39 |
-| WTA | ff/125 | 59 / 5.6 | 38 / 8.9 | 11 / 13.9 | 29 .. 38 |
-| LTA | tt/27 | 44 / 12.7 | 27 / 16.4 | 8 / 19.9 | 53 .. 57 |
-| LTA | ss/-40 | 46 / 13.5 | 21 / 18.5 | 0 / 22.7 | 52 .. 60 |
-| LTA | ff/125 | 45 / 10.8 | 32 / 13.4 | 14 / 16.3 | 50 .. 50 |
+| WTA | tt/27 | 59 deg / 11.5 MHz | 41 / 16.9 | 13 / 25.3 | 30 .. 38 |
+| WTA | ss/-40 | 57 / 14.2 | 39 / 20.5 | 14 / 29.6 | 30 .. 38 |
+| WTA | ff/125 | 52 / 8.5 | 34 / 12.2 | 8 / 17.9 | 29 .. 37 |
+| LTA | tt/27 | 48 / 15.1 | 32 / 19.3 | 13 / 23.4 | 52 .. 56 |
+| LTA | ss/-40 | 46 / 17.2 | 25 / 22.4 | 6 / 27.2 | 53 .. 58 |
+| LTA | ff/125 | 49 / 12.5 | 35 / 15.5 | 17 / 18.9 | 49 .. 50 |
 
 Every state the benches drive settles (no limit cycle in any step, tie or start-up waveform), but the
-all-eight tie is lightly damped (WTA 11-14 deg, LTA 0-14 deg: the LTA at ss/-40 rings for ~1 us with
-sub-mV amplitude after the step and settles). More CC buys margin at the cost of delay (WTA, 0.3 pF in
-total: 35-40 deg at k = 8 but 1.1-1.4 us); the all-eight tie is where a later revision should look
-(its steering current per cell is ~0.6 tail units, where the degeneration does little).
+all-eight tie is lightly damped (WTA 8-14 deg, LTA 6-17 deg). CC is the trade: the WTA's 5.5 um gave
+4-8 deg at k = 8 with the fingered netlists, 6.5 um gives 8-14 deg for +11 % delay (7.5 um: 13-20 deg,
++25 %); the LTA's 10 um gave 8 deg at ss/-40 and a 1.00 us tt/27 delay, 9 um gives 6 deg and 0.90 us,
+8 um a negative margin. The all-eight tie is where a later revision should look (its steering current
+per cell is ~0.6 tail units, where the degeneration does little).
 
 ## 5. What the short form measures now
 
-All WTA rows PASS (1-LSB delay 0.45-0.92 us, power 35-37 uW/cell, offset sigma 1.96 mV, ties at most
-one output past threshold, MC 40/40 at 2 and 1 LSB). The LTA passes every row except its 1-LSB delay at
-ff/125 C: 1.35-1.86 us (0.71-0.96 us at tt/27 and ss/-40). At 125 C a 1-LSB step moves only ~28 % of
-a weak-inversion pfet pair's current and the LTA's larger CC slows the swing; at 0.5 V input the wide
-pfet pair had only 44 mV of drain headroom at ff/125 (M1 gm/ID lowered from 20 to 18 for that, which
-raised I_D1 to 11.2 uA: LTA power 46-50 uW/cell, inside the 50 uW limit by 0.4 uW at ff/125). The
-power-up decision at ff/125 now takes 0.7-0.94 us (was 15 us or never).
+All WTA rows PASS (1-LSB delay 0.52-0.82 us, power 38.8-41.6 uW/cell, offset sigma 3.1 mV, ties at most
+one output past threshold, MC 40/40 at 2 LSB and 39/40 at 1 LSB). The LTA passes every row except its
+1-LSB delay at ff/125 C: 1.29-2.13 us (0.65-0.90 us at tt/27 and ss/-40). The cause, measured at the
+operating point: while the loser decides, the steering cells sink most of the tail out of CN, and at
+0.5 V input at ff/125 CN falls to 0.44 V against 0.70 V at tt/27, leaving the pfet_lvt input pair
+55 mV of drain-source voltage over the NMOS mirror input A (0.39 V): the pair works in triode, its gain
+collapses and the output swings slowly. Lowering the mirror's input voltage (a lower-VGS mirror or
+a folded input) is the structural change the LTA needs; a retune of the present cell cannot buy it
+inside the 50 uW per cell (LTA 45-48 uW now; the LTA Pareto search found no point at or below 50 uW
+that also keeps 10 deg of phase margin, reports/pareto_lta.md).

@@ -24,7 +24,9 @@ counted in the informative row `ties_zero_winners`.
 
 **Patterns** (adjudo/benches/ties.py). k = 2, 3, 8 tied inputs at level T, the others 2 LSB
 away; exact and 0.25-LSB spread; T = 0.9 V and the range end (WTA 1.3 V, LTA 0.5 V), the full form
-adds the other end. Every input starts at the others' level (nobody ahead, a symmetric start); at
+adds the other end. Far ties: k = 2, 3 tied at the range end with the others at the other end (the
+tied cells then share the whole tail: the hardest case for the steering, added after the pareto search
+found the previous cell giving two winners there). Every input starts at the others' level (nobody ahead, a symmetric start); at
 100 ns the tied inputs step together to their tie values; judged 4 us later.
 
 **Planted fault.** `--fault ms4_half` (Ms4 halved in every cell: too little steering) must make

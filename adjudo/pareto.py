@@ -65,7 +65,7 @@ from .benches import common as C
 from .benches import step
 from .ngspice import SimError, run_many
 
-VERSION = 7
+VERSION = 8
 BLOCK = "wta"           # the array under search (set by search()/main(); --block)
 M1_MODEL = {"wta": "nfet_01v8_lvt", "lta": "pfet_01v8_lvt"}
 KNOB_SETS = {  # name, lower, upper, rounding step (the cache grid)
@@ -120,7 +120,10 @@ def rounded(x, clamp: bool = False) -> list[float]:
 
 
 def _fingerprint() -> str:
-    h = hashlib.sha1((env.SPEC / "sizing.yaml").read_bytes())
+    """What a candidate's result depends on besides its knobs: the sizing inputs with this block's
+    knobs blanked (a new shipped point does not invalidate the cache) and the block's netlists."""
+    d = candidate_dict([lo for _, lo, _, _ in KNOBS])
+    h = hashlib.sha1(json.dumps(d, sort_keys=True).encode())
     for b in (f"{BLOCK}_cell.spice", f"{BLOCK}8.spice", "restore.spice"):
         h.update((env.DESIGN / b).read_bytes())
     return h.hexdigest()[:12]
@@ -132,8 +135,8 @@ def key_of(x, corners, levels) -> str:
     return hashlib.sha1(blob.encode()).hexdigest()[:16]
 
 
-def candidate_yaml(x, path: Path) -> None:
-    """spec/sizing.yaml with the knobs set (text of the shipped file is never touched)."""
+def candidate_dict(x) -> dict:
+    """spec/sizing.yaml's data with the knobs set (the shipped file is never touched)."""
     d = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())
     gbw, g1, steer, alpha, cc, b, rdeg = rounded(x)
     d["design"][f"gbw_{BLOCK}"] = gbw
@@ -143,8 +146,12 @@ def candidate_yaml(x, path: Path) -> None:
     d["steering"][BLOCK]["cc"] = cc
     d["steering"][BLOCK]["b"] = b
     d["steering"][BLOCK]["mr"] = mr_of(rdeg)
+    return d
+
+
+def candidate_yaml(x, path: Path) -> None:
     path.write_text("# candidate of adjudo/pareto.py (copy of spec/sizing.yaml with the knobs set)\n"
-                    + yaml.safe_dump(d, sort_keys=False))
+                    + yaml.safe_dump(candidate_dict(x), sort_keys=False))
 
 
 def patterns(levels) -> list[C.Pattern]:
@@ -485,9 +492,19 @@ def trim_points(corners, levels, root: Path, workers: int | None = None) -> list
 
 def pick_code(trims: list[dict], delay_target: float) -> dict | None:
     """The shipped default code: the lowest-power feasible code whose worst 1-LSB delay is within the
-    target (the spec's 1 us less the margin the post-layout slow-down needs)."""
+    target (the spec's 1 us less the margin the post-layout slow-down needs); when no code reaches it,
+    the fastest feasible code inside the power limit (marked with pick_reason)."""
     ok = [q for q in trims if feasible(q) and q["delay"] <= delay_target]
-    return min(ok, key=lambda q: q["power"]) if ok else None
+    if ok:
+        q = min(ok, key=lambda q: q["power"])
+        q["pick_reason"] = "target"
+        return q
+    ok = [q for q in trims if feasible(q) and q["power"] <= POWER_LIMIT]
+    if not ok:
+        return None
+    q = min(ok, key=lambda q: q["delay"])
+    q["pick_reason"] = "fastest"
+    return q
 
 
 def confirm(trim: dict, root: Path) -> dict:
@@ -532,8 +549,15 @@ FIG6 = ("The paper's Fig. 6 (3 um SOI, for comparison only, not a target): the c
         "higher gm/ID) gives less power per cell and a longer 1-LSB delay.")
 
 
-POST_SLOWDOWN = 1.35    # measured post-layout (R+C) / design 1-LSB delay, tt/27 and ss/-40 (reports/signoff.md)
-DELAY_TARGET = 1e-6 / POST_SLOWDOWN
+# measured post-layout (R+C) / design worst 1-LSB delay per corner (make post against make arrays,
+# reports/signoff.md): WTA (Pareto point) 1.47 tt/27, 1.81 ss/-40 (0.5 V), 1.27 ff/125; LTA 1.43, 1.45, 1.96
+POST_SLOWDOWN_BY_BLOCK = {"wta": 1.81, "lta": 1.96}
+POWER_LIMIT = 50e-6     # W per cell, the frozen spec row
+
+
+def delay_target() -> float:
+    """The design-level delay that leaves room for the block's measured post-layout slow-down."""
+    return 1e-6 / POST_SLOWDOWN_BY_BLOCK[BLOCK]
 
 
 def plot(out: dict, png: Path) -> None:
@@ -629,7 +653,7 @@ def report(out: dict, md: Path, png: Path | None) -> None:
                  f"{r.get('status', '?')}{' (shipped sizing)' if r.get('shipped') else ''} |")
     trims = out.get("trims") or []
     if trims:
-        pick = pick_code(trims, DELAY_TARGET)
+        pick = pick_code(trims, delay_target())
         L += ["", "## The shipped sizing at the eight trim codes", "",
               "The bias trim scales the array's IBIAS (sizes unchanged) by the ratio its output current "
               "measured at tt/27 C (trim bench, build/results/trim.json); each code is evaluated like a "
@@ -642,11 +666,19 @@ def report(out: dict, md: Path, png: Path | None) -> None:
                      f"{q.get('tie_margin', float('nan')) * 1e3:.0f} | "
                      + " | ".join(f"{q['corners'][t]['delay'] * 1e9:.0f}" if t in q.get("corners", {}) else "-" for t in tags)
                      + f" | {q.get('status', '?')} |")
-        L += ["", f"Default code rule: the lowest-power feasible code whose worst 1-LSB delay on design/ is at most "
-              f"{DELAY_TARGET * 1e9:.0f} ns (the spec's 1 us divided by the measured post-layout slow-down "
-              f"{POST_SLOWDOWN:g}). " + (f"**Code {pick['trim_code']}** ({pick['power'] * 1e6:.1f} uW/cell, "
-                                         f"{pick['delay'] * 1e9:.0f} ns)." if pick else
-                                         "**No code meets it** with this sizing.")]
+        rule = (f"Default code rule: the lowest-power feasible code whose worst 1-LSB delay on design/ is at most "
+                f"{delay_target() * 1e9:.0f} ns (the spec's 1 us divided by the measured post-layout slow-down "
+                f"{POST_SLOWDOWN_BY_BLOCK[BLOCK]:g} of this block); when no code reaches it, the fastest feasible "
+                f"code inside the {POWER_LIMIT * 1e6:.0f} uW/cell limit. ")
+        if pick and pick.get("pick_reason") == "target":
+            rule += f"**Code {pick['trim_code']}** ({pick['power'] * 1e6:.1f} uW/cell, {pick['delay'] * 1e9:.0f} ns)."
+        elif pick:
+            rule += (f"No code reaches the target with this sizing: **code {pick['trim_code']}** "
+                     f"({pick['power'] * 1e6:.1f} uW/cell, {pick['delay'] * 1e9:.0f} ns), the fastest inside the "
+                     f"power limit; its post-layout delay is expected above 1 us.")
+        else:
+            rule += "**No code is feasible** inside the power limit with this sizing."
+        L += ["", rule]
     conf = out.get("confirm")
     if conf:
         q = next(t for t in trims if t["trim_code"] == conf["code"])
@@ -703,7 +735,7 @@ def main(argv=None) -> int:
     if not (a.tiny or a.no_trim):
         try:
             out["trims"] = trim_points(corners, levels, root)
-            pick = pick_code(out["trims"], DELAY_TARGET)
+            pick = pick_code(out["trims"], delay_target())
             if pick and not a.no_confirm:
                 out["confirm"] = dict(code=pick["trim_code"], bench=confirm(pick, root))
         except SimError as e:

@@ -36,18 +36,17 @@ sizing_corner: [tt, 27]
 design:
   gbw: 3.2e+8           # Hz (the LTA)
   # The WTA's point on its power-delay front (reports/pareto_wta.md, NSGA-II over GBW, M1 gm/ID, steer,
-  # alpha, cc, b and the degeneration; each candidate judged at tt/27 and ff/125 with the ties and the
-  # all-eight-tied loop gain, the picked one re-checked at ss/-40 too): 320 MHz with M1 at gm/ID 23,
-  # steer 4.9, alpha 0.40, cc 5 -> 44 uW/cell, worst 1-LSB delay 0.71 us, loop phase margin 15 deg.
-  # M1's gm/ID sets a trade: 20.5 (narrower M1) starved the tail at 0.5 V input at ss/-40 (1.5 us there),
-  # 25 (wider) slowed CN until the all-eight-tied loop had no phase margin. alpha is centred in its
-  # measured window (0.36 .. 0.43 decide correctly; 0.45 holds the winner at its clamp at tt/27).
-  # Then, by hand: the far tie (two inputs at 1.3 V, six at 0.5 V) clamped at 1.3506 V at ff/125 against
-  # the buffer's 1.350 V, so the degeneration went from L = 1.3 to 1.04 um (-20 %: clamp 1.14 V) and cc
-  # from 5 to 5.5 um for the phase margin that costs (9-13 deg all eight tied; delay 0.65-0.78 us).
-  gbw_wta: 3.2e+8
+  # alpha, cc, b and the degeneration; every candidate judged at tt/27, ss/-40 and ff/125 at both ends of
+  # the input range, with the ties and the all-eight-tied loop gain at ss/-40 as constraints). Picked from
+  # the front of commit b299853 (the netlists with fingers): the fastest front point inside the 50 uW/cell
+  # limit, because the post-layout delay (1.3-1.7x the design's, reports/signoff.md) is the binding row:
+  # 352 MHz, M1 gm/ID 23.5, steer 4.24, alpha 0.50, cc 6.5, b 0.08, degeneration x0.85 (MR L 1.105 um)
+  # -> 48.1 uW/cell, worst 1-LSB delay 0.64 us, phase margin 21 deg all eight tied, tie margin 107 mV.
+  # The previous point (320 MHz, gm/ID 23, steer 4.9, alpha 0.40, b 0.05, MR L 1.04) was dominated
+  # (a 258 MHz front point: 36 uW and 0.80 against 43 uW and 0.82 us).
+  gbw_wta: 3.52e+8
 gmid:
-  m1: {nfet_01v8_lvt: 23.0, pfet_01v8_lvt: 19.0}   # WTA: see design.gbw_wta; LTA 19 (not 20): a narrower M1 lifts CN at 0.5 V input, where the wide one sat in triode at ff/125 C (VSD 44 mV); not 18: the LTA then drew 50.6 uW at ff/125
+  m1: {nfet_01v8_lvt: 23.5, pfet_01v8_lvt: 19.0}   # WTA: see design.gbw_wta; LTA 19 (not 20): a narrower M1 lifts CN at 0.5 V input, where the wide one sat in triode at ff/125 C (VSD 44 mV); not 18: the LTA then drew 50.6 uW at ff/125
   other: {nfet_01v8: 22.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}   # nfet tail family in weak inversion (saturated at VDS ~ 0.05 V)
   vcp: 6.0
 supply: 1.8
@@ -74,7 +73,7 @@ avt_mv_um: {nfet_01v8: 3.81, pfet_01v8: 5.82, nfet_01v8_lvt: 5.35, pfet_01v8_lvt
 ratios:
 # diode: the bias diode M8 (and the VCP/VCN branch) carries diode * I_D1, so IBIAS = 8 diode I_D1
 # (a 1:4 mirror into the tail saves ~0.75 I_D1 per cell for speed).
-  wta: {alpha: 0.40, steer: 4.9, keep: 0.0625, diode: 0.25}
+  wta: {alpha: 0.50, steer: 4.24, keep: 0.0625, diode: 0.25}
   lta: {alpha: 0.3, steer: 3.4, keep: 0.0625, diode: 0.25}
 # L of the tail mirror family (M6 tail, M7 sink, Ms4, Ms5, M8, MB2): long enough for low DIBL at
 # |VDS| ~ 0.05 V (CN at 0.5 V input for the WTA, 1.3 V for the LTA, ss/-40 C), short enough for area.
@@ -97,7 +96,7 @@ l_tail: {wta: 2.0, lta: 2.0}
 #         T0/8, and mt includes the measured copy gain (DIBL of the copies at their drain voltage):
 #         the unit current of VT is then T0/8 within +-10 % over corners and input levels
 steering:
-  wta: {ms1: [10, 0.5], mr: [0.42, 1.04], ms23: [12, 1.0], cc: 6.5, copy: 0.25, mt: 2.26, b: 0.05}
+  wta: {ms1: [10, 0.5], mr: [0.42, 1.105], ms23: [12, 1.0], cc: 6.5, copy: 0.25, mt: 2.26, b: 0.08}
   lta: {ms1: [10, 1.0], mr: [4, 0.5], ms23: [24, 1.0], cc: 9, copy: 0.25, mt: 1.86, b: 0.01}
 # the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
 cl_mim: [7, 7]

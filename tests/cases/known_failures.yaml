@@ -6,10 +6,9 @@
 # its gain collapses (reports/steering.md section 5). Needs a structural change, not a retune.
 - {row: delay_1lsb, block: lta, corner: ff/125C, issue: 3}
 # issue 5 (post-layout, `stage: post`; `make post`, tests/test_post.py): every decision on the extracted
-# (R+C) arrays is correct, but the 1-LSB decision is 1.3-1.9x slower than on design/ (WTA ss/-40 at 0.5 V:
-# 1.28 against 0.74 us; LTA ff/125 4.2 us); R+C is slower than C-only, so the arrays' wiring resistance
+# (R+C) arrays is correct, but the 1-LSB decision is 1.3-2.0x slower than on design/ (WTA ss/-40 at 0.5 V:
+# 1.09 against 0.60 us; LTA ff/125 4.2 us); R+C is slower than C-only, so the arrays' wiring resistance
 # matters, not only capacitance (reports/signoff.md). The arrays need more speed margin.
 - {row: delay_1lsb, block: wta, corner: ss/-40C, issue: 5, stage: post}
-- {row: delay_1lsb, block: wta, corner: ff/125C, issue: 5, stage: post}
 - {row: delay_1lsb, block: lta, corner: tt/27C, issue: 5, stage: post}
 - {row: delay_1lsb, block: lta, corner: ff/125C, issue: 5, stage: post}

@@ -69,6 +69,10 @@ subprocess, because spicelib's runner passes `ngbehavior=kiltpsa`, which breaks 
 - `reports/steering.md`: why the old cell oscillated in tied states, the cell now (Ms1 degeneration,
   compensation capacitor, tail-tracking bias VT), its decision levels and phase margins.
 - `reports/arrays.md`, `reports/bias.md`, `reports/signoff.md`, `reports/layout.md`: measured tables.
+- `reports/pareto_wta.md`, `reports/pareto_lta.md` (+ `.png`): the power-delay fronts (pymoo NSGA-II),
+  the shipped sizing at the eight trim codes and the default code confirmed with the benches. The WTA
+  ships a point of its front (352 MHz, 48 uW/cell); the LTA's front has no point with 10 deg of loop
+  phase margin that also decides within 1 us at tt/27, and the LTA ships off its front (see the report).
 - Rows that still FAIL at the short-form corners are listed, with their issue, in
   `tests/cases/known_failures.yaml`; `make check` prints them as FAIL, `make test` fails on any other.
 - The benches judge every array output against the switching threshold of the restoring buffer that

@@ -86,121 +86,119 @@ operating point after the kick's overshoot, set by the node capacitances and the
 
 ## Measured: full form (ss/tt/ff x -40/27/125 + sf/fs 27), loads = the real arrays
 
-### Start-up (full form, load array, commit a9e371adc934+dirty)
+### Start-up (full form, load array, commit b2998533625b+dirty)
 
 | corner | T (C) | ramp 1 ns | ramp 1 us | ramp 100 us | PD release | started | residual (nA) | I_bias on (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 2.41 us | 2.10 us | 0.00 us | 2.40 us | 1 | 1.50 | 19.08 |
-| tt | -40 | 2.36 us | 2.04 us | 0.00 us | 2.35 us | 1 | 0.15 | 14.09 |
-| tt | 125 | 2.36 us | 2.04 us | 0.00 us | 2.39 us | 1 | 11.60 | 26.43 |
-| ss | 27 | 2.35 us | 2.07 us | 0.00 us | 2.35 us | 1 | 1.25 | 18.96 |
-| ss | -40 | 2.28 us | 2.00 us | 0.00 us | 2.27 us | 1 | 0.14 | 13.90 |
-| ss | 125 | 2.32 us | 2.02 us | 0.00 us | 2.34 us | 1 | 8.59 | 26.34 |
-| ff | 27 | 2.50 us | 2.15 us | 0.00 us | 2.51 us | 1 | 1.83 | 19.20 |
-| ff | -40 | 2.47 us | 2.13 us | 0.00 us | 2.48 us | 1 | 0.16 | 14.27 |
-| ff | 125 | 2.43 us | 2.05 us | 0.00 us | 2.46 us | 1 | 15.32 | 26.55 |
-| sf | 27 | 2.22 us | 1.91 us | 0.00 us | 2.23 us | 1 | 0.58 | 18.98 |
-| fs | 27 | 2.66 us | 2.34 us | 0.00 us | 2.65 us | 1 | 3.75 | 19.21 |
+| tt | 27 | 2.87 us | 2.56 us | 0.00 us | 2.88 us | 1 | 1.50 | 21.75 |
+| tt | -40 | 2.81 us | 2.52 us | 0.00 us | 2.81 us | 1 | 0.15 | 16.04 |
+| tt | 125 | 2.81 us | 2.48 us | 0.00 us | 2.83 us | 1 | 11.60 | 30.22 |
+| ss | 27 | 2.79 us | 2.50 us | 0.00 us | 2.80 us | 1 | 1.25 | 21.52 |
+| ss | -40 | 2.71 us | 2.44 us | 0.00 us | 2.71 us | 1 | 0.14 | 15.76 |
+| ss | 125 | 2.76 us | 2.46 us | 0.00 us | 2.76 us | 1 | 8.59 | 29.96 |
+| ff | 27 | 2.98 us | 2.64 us | 0.00 us | 2.98 us | 1 | 1.83 | 22.00 |
+| ff | -40 | 2.94 us | 2.62 us | 0.00 us | 2.95 us | 1 | 0.16 | 16.31 |
+| ff | 125 | 2.88 us | 2.50 us | 0.00 us | 2.89 us | 1 | 15.32 | 30.57 |
+| sf | 27 | 2.65 us | 2.33 us | 0.00 us | 2.64 us | 1 | 0.58 | 21.63 |
+| fs | 27 | 3.17 us | 2.86 us | 0.00 us | 3.16 us | 1 | 3.75 | 21.93 |
 
 ### Trim: reference branch current (uA) per code (full form)
 
 | corner | T (C) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | span | monotonic | IBW@4 (uA) | IBL@4 (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.719 | 0.765 | 0.822 | 0.883 | 0.966 | 1.052 | 1.163 | 1.292 | 1.797 | 1 | 16.154 | 20.186 |
-| tt | -40 | 0.521 | 0.554 | 0.595 | 0.640 | 0.700 | 0.762 | 0.842 | 0.934 | 1.795 | 1 | 11.952 | 15.354 |
-| tt | 125 | 1.011 | 1.076 | 1.156 | 1.242 | 1.357 | 1.479 | 1.635 | 1.816 | 1.797 | 1 | 22.343 | 27.160 |
-| ss | 27 | 0.706 | 0.751 | 0.806 | 0.866 | 0.948 | 1.032 | 1.140 | 1.265 | 1.792 | 1 | 16.085 | 20.389 |
-| ss | -40 | 0.505 | 0.537 | 0.577 | 0.620 | 0.678 | 0.738 | 0.815 | 0.902 | 1.785 | 1 | 11.811 | 15.413 |
-| ss | 125 | 0.998 | 1.062 | 1.140 | 1.225 | 1.339 | 1.458 | 1.612 | 1.789 | 1.792 | 1 | 22.310 | 27.461 |
-| ff | 27 | 0.732 | 0.779 | 0.837 | 0.900 | 0.983 | 1.072 | 1.185 | 1.318 | 1.801 | 1 | 16.224 | 19.975 |
-| ff | -40 | 0.535 | 0.570 | 0.612 | 0.658 | 0.719 | 0.784 | 0.867 | 0.963 | 1.800 | 1 | 12.072 | 15.253 |
-| ff | 125 | 1.024 | 1.091 | 1.171 | 1.260 | 1.376 | 1.500 | 1.659 | 1.845 | 1.801 | 1 | 22.397 | 26.876 |
-| sf | 27 | 0.705 | 0.751 | 0.807 | 0.868 | 0.948 | 1.034 | 1.144 | 1.272 | 1.805 | 1 | 16.099 | 19.288 |
-| fs | 27 | 0.734 | 0.780 | 0.838 | 0.899 | 0.983 | 1.070 | 1.182 | 1.310 | 1.786 | 1 | 16.234 | 21.118 |
+| tt | 27 | 0.720 | 0.766 | 0.823 | 0.885 | 0.967 | 1.054 | 1.165 | 1.294 | 1.797 | 1 | 18.821 | 20.925 |
+| tt | -40 | 0.524 | 0.557 | 0.598 | 0.643 | 0.703 | 0.766 | 0.846 | 0.938 | 1.792 | 1 | 13.893 | 15.331 |
+| tt | 125 | 1.012 | 1.077 | 1.156 | 1.243 | 1.358 | 1.480 | 1.637 | 1.818 | 1.797 | 1 | 26.128 | 29.210 |
+| ss | 27 | 0.708 | 0.753 | 0.808 | 0.868 | 0.950 | 1.034 | 1.143 | 1.268 | 1.792 | 1 | 18.637 | 20.877 |
+| ss | -40 | 0.509 | 0.541 | 0.582 | 0.624 | 0.683 | 0.743 | 0.821 | 0.908 | 1.782 | 1 | 13.660 | 15.213 |
+| ss | 125 | 0.998 | 1.062 | 1.140 | 1.225 | 1.340 | 1.459 | 1.613 | 1.790 | 1.793 | 1 | 25.918 | 29.134 |
+| ff | 27 | 0.733 | 0.780 | 0.838 | 0.901 | 0.984 | 1.073 | 1.187 | 1.320 | 1.800 | 1 | 19.015 | 20.967 |
+| ff | -40 | 0.537 | 0.572 | 0.614 | 0.661 | 0.722 | 0.787 | 0.870 | 0.966 | 1.798 | 1 | 14.108 | 15.412 |
+| ff | 125 | 1.028 | 1.094 | 1.175 | 1.263 | 1.380 | 1.504 | 1.664 | 1.850 | 1.800 | 1 | 26.402 | 29.338 |
+| sf | 27 | 0.707 | 0.753 | 0.809 | 0.870 | 0.951 | 1.037 | 1.148 | 1.276 | 1.805 | 1 | 18.748 | 20.000 |
+| fs | 27 | 0.735 | 0.781 | 0.839 | 0.901 | 0.984 | 1.071 | 1.184 | 1.312 | 1.785 | 1 | 18.946 | 21.909 |
 
 ### Off-state supply current, PD high, bias block alone (full form)
 
 | corner | T (C) | I_off (nA) |
 |---|---|---|
-| tt | 27 | 0.340 |
+| tt | 27 | 0.389 |
 | tt | -40 | 0.017 |
-| tt | 125 | 47.863 |
-| ss | 27 | 0.048 |
+| tt | 125 | 58.730 |
+| ss | 27 | 0.053 |
 | ss | -40 | 0.016 |
-| ss | 125 | 10.350 |
-| ff | 27 | 2.939 |
-| ff | -40 | 0.042 |
-| ff | 125 | 227.128 |
-| sf | 27 | 0.044 |
-| fs | 27 | 5.414 |
+| ss | 125 | 12.517 |
+| ff | 27 | 3.413 |
+| ff | -40 | 0.043 |
+| ff | 125 | 275.585 |
+| sf | 27 | 0.045 |
+| fs | 27 | 7.606 |
 
 ### Reference against temperature and supply (full form, code 4)
 
 | corner | T (C) | Iref @1.8 V (uA) | line reg Iref (%/V) | IBW (%/V) | IBL (%/V) |
 |---|---|---|---|---|---|
-| tt | -40 | 0.700 | 42.2 | 36.1 | 43.2 |
-| tt | -10 | 0.819 | 28.3 | 25.1 | 31.3 |
-| tt | 27 | 0.965 | 20.2 | 18.5 | 23.8 |
-| tt | 60 | 1.096 | 16.2 | 15.1 | 19.8 |
-| tt | 90 | 1.216 | 13.7 | 12.9 | 17.3 |
-| tt | 125 | 1.357 | 11.7 | 11.1 | 15.1 |
-| ss | -40 | 0.678 | 56.9 | 50.1 | 56.8 |
-| ss | -10 | 0.800 | 32.6 | 28.9 | 35.0 |
-| ss | 27 | 0.948 | 22.1 | 20.1 | 25.5 |
-| ss | 60 | 1.078 | 17.3 | 16.1 | 20.9 |
-| ss | 90 | 1.198 | 14.5 | 13.7 | 18.0 |
-| ss | 125 | 1.339 | 12.3 | 11.7 | 15.6 |
-| ff | -40 | 0.719 | 36.1 | 30.8 | 38.0 |
-| ff | -10 | 0.837 | 25.5 | 22.6 | 28.9 |
-| ff | 27 | 0.983 | 18.7 | 17.1 | 22.5 |
-| ff | 60 | 1.114 | 15.1 | 14.1 | 18.9 |
-| ff | 90 | 1.234 | 12.9 | 12.2 | 16.6 |
-| ff | 125 | 1.376 | 11.1 | 10.6 | 14.6 |
+| tt | -40 | 0.703 | 42.5 | 35.5 | 42.9 |
+| tt | -10 | 0.822 | 27.7 | 23.9 | 30.4 |
+| tt | 27 | 0.967 | 19.1 | 17.1 | 22.6 |
+| tt | 60 | 1.097 | 14.9 | 13.6 | 18.5 |
+| tt | 90 | 1.216 | 12.4 | 11.6 | 16.0 |
+| tt | 125 | 1.358 | 10.4 | 9.9 | 13.8 |
+| ss | -40 | 0.683 | 55.6 | 47.7 | 55.1 |
+| ss | -10 | 0.804 | 32.1 | 27.8 | 34.2 |
+| ss | 27 | 0.950 | 21.1 | 18.8 | 24.3 |
+| ss | 60 | 1.080 | 16.2 | 14.8 | 19.6 |
+| ss | 90 | 1.199 | 13.4 | 12.4 | 16.8 |
+| ss | 125 | 1.340 | 11.1 | 10.5 | 14.4 |
+| ff | -40 | 0.722 | 36.1 | 30.0 | 37.5 |
+| ff | -10 | 0.839 | 24.6 | 21.3 | 27.8 |
+| ff | 27 | 0.984 | 17.4 | 15.6 | 21.1 |
+| ff | 60 | 1.115 | 13.7 | 12.6 | 17.5 |
+| ff | 90 | 1.236 | 11.5 | 10.8 | 15.1 |
+| ff | 125 | 1.380 | 9.8 | 9.3 | 13.2 |
 
-- tt: tempco 4122 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.700 uA, I(125) 1.357 uA)
-- ss: tempco 4219 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.678 uA, I(125) 1.339 uA)
-- ff: tempco 4044 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.719 uA, I(125) 1.376 uA)
-
+- tt: tempco 4099 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.703 uA, I(125) 1.358 uA)
+- ss: tempco 4180 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.683 uA, I(125) 1.340 uA)
+- ff: tempco 4044 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.722 uA, I(125) 1.380 uA)
 
 ## Measured: short form (tt/27, ss/-40, ff/125) — what `make test` runs
 
-### Start-up (short form, load array, commit a9e371adc934+dirty)
+### Start-up (short form, load array, commit b2998533625b+dirty)
 
 | corner | T (C) | ramp 1 ns | ramp 1 us | ramp 100 us | PD release | started | residual (nA) | I_bias on (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 2.42 us | 2.09 us | 0.00 us | 2.40 us | 1 | 1.50 | 19.08 |
-| ss | -40 | 2.27 us | 2.00 us | 0.00 us | 2.28 us | 1 | 0.14 | 13.90 |
-| ff | 125 | 2.44 us | 2.05 us | 0.00 us | 2.46 us | 1 | 15.32 | 26.55 |
+| tt | 27 | 2.87 us | 2.56 us | 0.00 us | 2.88 us | 1 | 1.50 | 21.75 |
+| ss | -40 | 2.71 us | 2.44 us | 0.00 us | 2.71 us | 1 | 0.14 | 15.76 |
+| ff | 125 | 2.88 us | 2.50 us | 0.00 us | 2.89 us | 1 | 15.32 | 30.57 |
 
 ### Trim: reference branch current (uA) per code (short form)
 
 | corner | T (C) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | span | monotonic | IBW@4 (uA) | IBL@4 (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.719 | 0.765 | 0.822 | 0.883 | 0.966 | 1.052 | 1.163 | 1.292 | 1.797 | 1 | 16.154 | 20.186 |
-| ss | -40 | 0.505 | 0.537 | 0.577 | 0.620 | 0.678 | 0.738 | 0.815 | 0.902 | 1.785 | 1 | 11.811 | 15.413 |
-| ff | 125 | 1.024 | 1.091 | 1.171 | 1.260 | 1.376 | 1.500 | 1.659 | 1.845 | 1.801 | 1 | 22.397 | 26.876 |
+| tt | 27 | 0.720 | 0.766 | 0.823 | 0.885 | 0.967 | 1.054 | 1.165 | 1.294 | 1.797 | 1 | 18.821 | 20.925 |
+| ss | -40 | 0.509 | 0.541 | 0.582 | 0.624 | 0.683 | 0.743 | 0.821 | 0.908 | 1.782 | 1 | 13.660 | 15.213 |
+| ff | 125 | 1.028 | 1.094 | 1.175 | 1.263 | 1.380 | 1.504 | 1.664 | 1.850 | 1.800 | 1 | 26.402 | 29.338 |
 
 ### Off-state supply current, PD high, bias block alone (short form)
 
 | corner | T (C) | I_off (nA) |
 |---|---|---|
-| tt | 27 | 0.340 |
+| tt | 27 | 0.389 |
 | ss | -40 | 0.016 |
-| ff | 125 | 227.128 |
+| ff | 125 | 275.585 |
 
 ### Reference against temperature and supply (short form, code 4)
 
 | corner | T (C) | Iref @1.8 V (uA) | line reg Iref (%/V) | IBW (%/V) | IBL (%/V) |
 |---|---|---|---|---|---|
-| tt | -40 | 0.700 | 42.2 | 36.1 | 43.2 |
-| tt | -10 | 0.819 | 28.3 | 25.1 | 31.3 |
-| tt | 27 | 0.965 | 20.2 | 18.5 | 23.8 |
-| tt | 60 | 1.096 | 16.1 | 15.1 | 19.8 |
-| tt | 90 | 1.216 | 13.7 | 12.9 | 17.3 |
-| tt | 125 | 1.357 | 11.7 | 11.2 | 15.1 |
+| tt | -40 | 0.703 | 42.5 | 35.5 | 42.9 |
+| tt | -10 | 0.822 | 27.7 | 23.9 | 30.4 |
+| tt | 27 | 0.967 | 19.1 | 17.1 | 22.6 |
+| tt | 60 | 1.097 | 14.9 | 13.6 | 18.5 |
+| tt | 90 | 1.216 | 12.4 | 11.6 | 16.0 |
+| tt | 125 | 1.358 | 10.4 | 9.9 | 13.8 |
 
-- tt: tempco 4122 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.700 uA, I(125) 1.357 uA)
-
+- tt: tempco 4099 ppm/K (ppm/K, linear fit -40..125 C; I(-40) 0.703 uA, I(125) 1.358 uA)
 
 ## Planted fault `startup_open`
 
@@ -237,70 +235,84 @@ Benches: `core_startup`, `core_step`, `sequence`, `offstate` (now the whole core
 valid = right WOUT > 90 % VDD alone and right LOUT < 10 % VDD alone, staying so. Figures below were taken with the arrays/sizes at HEAD
 (the array re-sizing in progress in the working tree was not included; see the last point).
 
-### t_valid_powerup (block core, us after the ramp end / PD release; full form)
+### t_valid_powerup (block core, us after the ramp end / PD release; full form, commit b2998533625b+dirty)
 
-| corner | T (C) | ramp 1 ns | ramp 1 us | ramp 100 us | PD release | worst |
+| corner | T (C) | PD release | ramp 100 us | ramp 1 ns | ramp 1 us | worst |
 |---|---|---|---|---|---|---|
-| tt | 27 | 0.868 | 0.652 | 0.000 | 0.818 | 0.868 |
-| tt | -40 | 0.997 | 0.881 | 0.000 | 0.945 | 0.997 |
-| tt | 125 | 0.920 | 0.668 | 0.000 | 0.881 | 0.920 |
-| ss | 27 | 0.959 | 0.709 | 0.000 | 0.902 | 0.959 |
-| ss | -40 | 1.209 | 1.022 | 0.000 | 1.149 | 1.209 |
-| ss | 125 | 0.989 | 0.724 | 0.000 | 0.947 | 0.989 |
-| ff | 27 | 0.768 | 0.611 | 0.000 | 0.723 | 0.768 |
-| ff | -40 | 0.828 | 0.839 | 0.000 | 0.784 | 0.839 |
-| ff | 125 | 0.872 | 0.640 | 0.000 | 0.828 | 0.872 |
-| sf | 27 | 0.872 | 0.682 | 0.000 | 0.833 | 0.872 |
-| fs | 27 | 0.888 | 0.680 | 0.000 | 0.839 | 0.888 |
+| tt | 27 | 0.949 | 0.000 | 1.020 | 0.780 | 1.020 |
+| tt | -40 | 1.047 | 0.000 | 1.128 | 0.984 | 1.128 |
+| tt | 125 | 1.033 | 0.000 | 1.089 | 0.841 | 1.089 |
+| ss | 27 | 1.082 | 0.000 | 1.163 | 0.920 | 1.163 |
+| ss | -40 | 1.350 | 0.000 | 1.437 | 1.221 | 1.437 |
+| ss | 125 | 1.129 | 0.000 | 1.191 | 0.930 | 1.191 |
+| ff | 27 | 0.872 | 0.000 | 0.925 | 0.730 | 0.925 |
+| ff | -40 | 0.873 | 0.000 | 0.933 | 0.883 | 0.933 |
+| ff | 125 | 0.984 | 0.000 | 1.034 | 0.782 | 1.034 |
+| sf | 27 | 0.988 | 0.000 | 1.049 | 0.825 | 1.049 |
+| fs | 27 | 0.973 | 0.000 | 1.041 | 0.813 | 1.041 |
 
-The limit is 5 us: the decision is valid before the bias has fully settled (2.0 to 2.7 us to 2 %). For the 100 us ramp, the decision is valid before the ramp ends.
-Planted fault `startup_open` at ss/-40: no case reaches a valid decision, so every case is recorded as 1 s and t_valid_powerup FAILs. The bench exits 1.
 
-### Core 1-LSB step with the real bias (core_step, short form)
+### Core 1-LSB step with the real bias (core_step, full form, commit b2998533625b+dirty)
 
-Winner IN1 to IN2 and loser IN8 to IN7, 1 LSB each. Delay to valid pins: 382 ns at tt/27, 358 ns at ss/-40 and 460 ns at ff/125. All decisions were correct.
+| corner | T (C) | delay to valid pins (ns) | correct |
+|---|---|---|---|
+| tt | 27 | 740 | 1.0 |
+| tt | -40 | 837 | 1.0 |
+| tt | 125 | 747 | 1.0 |
+| ss | 27 | 673 | 1.0 |
+| ss | -40 | 802 | 1.0 |
+| ss | 125 | 10000 | 0.0 |
+| ff | 27 | 828 | 1.0 |
+| ff | -40 | 924 | 1.0 |
+| ff | 125 | 845 | 1.0 |
+| sf | 27 | 699 | 1.0 |
+| fs | 27 | 813 | 1.0 |
 
-### Duty cycle (sequence, full form)
+### Duty cycle (sequence, full form, commit b2998533625b+dirty)
 
-The sequence is: PD released at 10 us, STB high from the release to 2.0 us after it (capture at the fall), PD high 50 ns later, then a 20 us hold.
-Energy is the integral of VDD x I(VDD) from the PD release to 1 us after PD goes high.
-In every corner the latched WOUT3 and LOUT6 held correctly with PD high.
+| corner | T (C) | energy/decision (nJ) | pins valid after PD release (us) | t_latched (us) | latch held | I(VDD) hold (nA) |
+|---|---|---|---|---|---|---|
+| tt | 27 | 2.430 | 0.950 | 2.00 | 1 | 330.4 |
+| tt | -40 | 1.992 | 1.053 | 2.00 | 1 | 256.9 |
+| tt | 125 | 2.919 | 1.028 | 2.00 | 1 | 2895.0 |
+| ss | 27 | 2.203 | 1.085 | 2.00 | 1 | 296.3 |
+| ss | -40 | 1.726 | 1.350 | 2.00 | 1 | 239.6 |
+| ss | 125 | 2.633 | 1.121 | 2.00 | 1 | 910.2 |
+| ff | 27 | 2.659 | 0.862 | 2.00 | 1 | 537.1 |
+| ff | -40 | 2.246 | 0.872 | 2.00 | 1 | 277.0 |
+| ff | 125 | 3.288 | 0.973 | 2.00 | 1 | 13057.4 |
+| sf | 27 | 2.302 | 0.993 | 2.00 | 1 | 300.7 |
+| fs | 27 | 2.540 | 0.965 | 2.00 | 1 | 549.6 |
 
-| corner | T (C) | energy/decision (nJ) | pins valid after PD release (us) | t_latched (us) | I(VDD) hold, 5-20 us after PD (nA) |
-|---|---|---|---|---|---|
-| tt | 27 | 1.567 | 0.817 | 2.00 | 28.7 |
-| tt | -40 | 1.238 | 0.944 | 2.00 | 13.2 |
-| tt | 125 | 1.923 | 0.880 | 2.00 | 1203 |
-| ss | 27 | 1.432 | 0.904 | 2.00 | 17.8 |
-| ss | -40 | 1.065 | 1.146 | 2.00 | 13.4 |
-| ss | 125 | 1.776 | 0.942 | 2.00 | 341 |
-| ff | 27 | 1.696 | 0.724 | 2.00 | 132 |
-| ff | -40 | 1.398 | 0.785 | 2.00 | 14.4 |
-| ff | 125 | 2.070 | 0.828 | 2.00 | 5792 |
-| sf | 27 | 1.456 | 0.832 | 2.00 | 17.2 |
-| fs | 27 | 1.672 | 0.838 | 2.00 | 127.8 |
-
-t_latched is set by the strobe schedule (2.0 us = the worst PD-release decision of 1.15 us at ss/-40, plus margin). A 1.5 us strobe
-would cut the energy by about a quarter. Energy is dominated by the arrays' running current (about 0.43 mA at tt/27) over the on-time.
-
-### Off-state supply current, PD high, whole core (operating point, latches holding; full form)
+### Off-state supply current, PD high, whole core (operating point; full form, commit b2998533625b+dirty)
 
 | corner | T (C) | core (nA) | bias alone (nA) |
 |---|---|---|---|
-| tt | 27 | 15.95 | 0.34 |
-| tt | -40 | 0.66 | 0.02 |
-| tt | 125 | 1575 | 47.9 |
-| ss | 27 | 2.07 | 0.05 |
-| ss | -40 | 0.60 | 0.02 |
-| ss | 125 | 366 | 10.4 |
-| ff | 27 | 152 | 2.94 |
-| ff | -40 | 2.23 | 0.04 |
-| ff | 125 | 8040 | 227 |
-| sf | 27 | 2.97 | 0.04 |
-| fs | 27 | 86.2 | 5.41 |
+| tt | 27 | 23.24 | 0.39 |
+| tt | -40 | 1.04 | 0.02 |
+| tt | 125 | 2524.41 | 58.73 |
+| ss | 27 | 3.05 | 0.05 |
+| ss | -40 | 0.93 | 0.02 |
+| ss | 125 | 562.99 | 12.52 |
+| ff | 27 | 221.90 | 3.41 |
+| ff | -40 | 3.26 | 0.04 |
+| ff | 125 | 12680.20 | 275.59 |
+| sf | 27 | 4.20 | 0.05 |
+| fs | 27 | 220.25 | 7.61 |
 
-i_off (block core, tt/27) is 15.95 nA against a 50 nA limit. The hot corners are dominated by leakage in the arrays' wide devices.
-In the op, each latch's storage node gets a `.nodeset` to a valid state. Without it, ngspice can converge on a latch's metastable point, which read 149 uA at tt/27.
+Full form of commit b299853 with the WTA Pareto point applied (working tree of the next commit):
+- The power-up decision is valid 0.73-1.44 us after the ramp end or PD release (limit 5 us); the
+  100 us ramp decides before the ramp ends (0.000).
+- **The core's 1-LSB step fails at ss/125 C**: after the step WOUT1 (the old winner) and WOUT2 are both
+  high. The WTA array alone with its nominal IBIAS decides correctly at ss/125 (step bench, 0.39-0.51 us,
+  241-257 mV margin), so the suspect is the PTAT bias: at 125 C it delivers about 1.4x its 27 C current
+  (trim/refcurve tables above), which the array sees like trim code 7, the code whose tie margin fell
+  to 14 mV in the Pareto trim table (reports/pareto_wta.md). Open: the array's window needs to hold
+  over the bias's temperature span, or the bias a flatter temperature coefficient.
+- The hold current in the sequence bench (5-20 us after PD, transient) is 240-550 nA at 27 C and
+  below, far above the operating-point off current (23 nA at tt/27): the transient window still
+  contains the decay of the arrays' internal nodes. i_off (block core, tt/27, operating point) is
+  23.2 nA against the 50 nA limit; the hot corners are leakage of the arrays' wide devices.
 
 ### Open points
 - spec/spec.yaml names `bench: startup` for t_valid_powerup. The record is written by `core_startup` (core_startup.json), so `make check`

@@ -10,17 +10,21 @@ reports/layout.md.
 
 ## DRC, LVS, areas, devices (`make layout rules drc lvs`, 2 cores)
 
+Sizes and areas: the GDS bounding boxes of commit b299853 (fingered copies, WTA CC 6.5 um, LTA CC 9 um),
+where `make signoff` again gave 0 errors in both decks and a unique LVS match on every block (8 cores);
+the run times and device counts are those of the earlier 2-core run.
+
 | block | size (um) | area (um^2) | Magic drc(full) | KLayout sky130A_mr (feol, beol, offgrid) | DRC time Magic + KLayout | netgen LVS | LVS time | devices (netgen, merged / drawn) |
 |---|---|---|---|---|---|---|---|---|
-| wta_cell | 108.7 x 68.5 | 7 442 | 0 | 0 | 1.4 + 5.7 s | match uniquely, pins matched, no property errors | 1.1 s | 18 / 100 fingers |
-| lta_cell | 163.6 x 80.3 | 13 138 | 0 | 0 | 1.7 + 7.1 s | idem | 1.2 s | 18 / 137 |
-| wta8 | 548.8 x 163.4 | 89 655 | 0 | 0 | 2.7 + 9.8 s | idem | 5.3 s | 135 / 843 (incl. 4 dummies, 16 MiM) |
-| lta8 | 794.0 x 180.8 | 143 544 | 0 | 0 | 2.9 + 12.9 s | idem | 6.2 s | 135 / 1153 |
-| restore_w | 32.8 x 28.4 | 932 | 0 | 0 | 1.4 + 5.3 s | idem | 0.7 s | 7 |
-| restore_l | 38.4 x 28.4 | 1 090 | 0 | 0 | 1.4 + 5.0 s | idem | 0.8 s | 9 |
-| dlatch | 48.6 x 28.6 | 1 389 | 0 | 0 | 1.5 + 5.2 s | idem | 0.8 s | 14 |
-| bias (bias_ref + bias_aux) | 122.4 x 167.1 | 20 456 | 0 | 0 | 1.9 + 5.9 s | idem | 2.1 s | 32 / 81 (9 pnp, 15 xhigh_po, 4 dummies, 1 MiM) |
-| **adjudo_core** | 961.3 x 532.9 | 512 336 | 0 | 0 | 8.2 + 17.0 s | **match uniquely, all 31 pins matched, no property errors** (hierarchical: wta8, lta8, bias, restore_w, restore_l, dlatch compared as cells) | 24.0 s | 39 at the top (2 arrays, bias, 16 buffers, 16 latches, 4 PD clamps); 658 merged in all |
+| wta_cell | 140.9 x 76.0 | 10 707 | 0 | 0 | 1.4 + 5.7 s | match uniquely, pins matched, no property errors | 1.1 s | 18 / 100 fingers |
+| lta_cell | 156.9 x 78.0 | 12 247 | 0 | 0 | 1.7 + 7.1 s | idem | 1.2 s | 18 / 137 |
+| wta8 | 668.9 x 172.2 | 115 174 | 0 | 0 | 2.7 + 9.8 s | idem | 5.3 s | 135 / 843 (incl. 4 dummies, 16 MiM) |
+| lta8 | 773.6 x 173.5 | 134 204 | 0 | 0 | 2.9 + 12.9 s | idem | 6.2 s | 135 / 1153 |
+| restore_w | 33.1 x 28.6 | 946 | 0 | 0 | 1.4 + 5.3 s | idem | 0.7 s | 7 |
+| restore_l | 39.9 x 33.6 | 1 339 | 0 | 0 | 1.4 + 5.0 s | idem | 0.8 s | 9 |
+| dlatch | 48.8 x 28.8 | 1 406 | 0 | 0 | 1.5 + 5.2 s | idem | 0.8 s | 14 |
+| bias (bias_ref + bias_aux) | 182.0 x 165.7 | 30 171 | 0 | 0 | 1.9 + 5.9 s | idem | 2.1 s | 32 / 81 (9 pnp, 15 xhigh_po, 4 dummies, 1 MiM) |
+| **adjudo_core** | 1000.4 x 529.8 | 530 031 | 0 | 0 | 8.2 + 17.0 s | **match uniquely, all 31 pins matched, no property errors** (hierarchical: wta8, lta8, bias, restore_w, restore_l, dlatch compared as cells) | 24.0 s | 39 at the top (2 arrays, bias, 16 buffers, 16 latches, 4 PD clamps); 658 merged in all |
 
 Rule script (`make rules`): wta8, lta8 and bias_ref (the reference) each enclosed by a closed guard
 ring, in their own GDS and in the core's; 2.1 s for all cells.
@@ -37,6 +41,13 @@ bias_aux, pdclamp, the generated device cells) into their parents. A pass needs 
 uniquely", no property errors (flat or "with property errors" in a hierarchical report), no
 "failed pin matching"/"**Mismatch**" and empty badnets/badelements/properties in the JSON.
 
+LVS caught a real short after the re-sizing of b299853: the core's IN3 merged with WOUT2. A WTA
+latch output stub rising into the channel under the LTA sat at the x of the LTA's IN3 pin stub
+descending into the same channel, and the left-edge packing had put WOUT2's track above IN3's, so the
+two met4 stubs overlapped. The router now orders the tracks of such pairs (the rising stub's track
+below the descending one's; a cycle is a named error: tests/test_route.py) and a column found outside
+its packing window (the widened search) may not stretch its track into another net's.
+
 ## Extraction (`make pex`: C then R+C per cell, 2 cores)
 
 Flatten, then the KIT-NOTES recipe; the result is renamed `.subckt <cell>` after checking its
@@ -47,8 +58,8 @@ design/adjudo_core.spice: VDD VSS PD T0 T1 T2 IN1..8 WOUT1..8 LOUT1..8 STB).
 
 | cell | C only | R+C | R / C elements (R+C) |
 |---|---|---|---|
-| wta8 | 1.3 s | 2.7 s | 8 867 / 5 686 |
-| lta8 | 1.7 s | 3.4 s | 11 192 / 9 085 |
+| wta8 | 668.9 x 172.2 | 115 174 | 8 867 / 5 686 |
+| lta8 | 773.6 x 173.5 | 134 204 | 11 192 / 9 085 |
 | bias | 0.6 s | 1.0 s | 4 507 / 790 |
 | adjudo_core | 4.2 s | 15.5 s | 35 424 / 20 619 |
 
@@ -122,27 +133,38 @@ in about 2.7 min. The whole `make test` took 24.7 min on 2 cores (with the lead'
 | test_layout: test_fault_m1_narrow; test_core_layout: test_fault_core_m1_narrow | M1 finger width x0.8 (cell; cell 1 of wta8 inside the core) | LVS property error |
 | test_layout: test_array_unknown_device_gets_a_row | a resistor and an nfet added to every wta_cell | the row plan places all of them |
 
-Not done here: the post-layout step/ties/start-up benches at ss/-40 and ff/125 and the "extracted
-reference dead at ss/-40 with the start-up opened" check (the lead's benches; the extracted
-netlists are at the paths above).
+The post-layout benches at every short-form corner are `make post` (table below); the extracted
+reference with the start-up opened stays dead at ss/-40 (tests/test_post.py).
 
 ## Pre- against post-layout (`make post`, short form)
 
 <!-- post-layout:begin -->
-Post-layout results of commit(s) 5459a2dcd742+dirty; pre-layout of 5459a2dcd742+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
+Post-layout results of commit(s) b2998533625b+dirty; pre-layout of b2998533625b+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
 
 | block | row | tt/27 C | ss/-40 C | ff/125 C |
 |---|---|---|---|---|
 | wta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
-| wta | 1-LSB delay (ns) | 677 / 990 | 745 / 1275 | 821 / 1054 |
+| wta | 1-LSB delay (ns) | 542 / 797 | 598 / 1085 | 642 / 818 |
 | lta | 1-LSB delay (ns) | 895 / 1276 | 685 / 989 | 2133 / 4174 |
-| wta | 1-LSB rise 10-90 % (ns) | 635 / 934 | 699 / 1209 | 764 / 980 |
+| wta | 1-LSB rise 10-90 % (ns) | 510 / 749 | 563 / 1030 | 597 / 759 |
 | lta | 1-LSB rise 10-90 % (ns) | 832 / 1155 | 639 / 927 | 1965 / 3834 |
-| wta | full-scale delay (ns) | 91 / 115 | 86 / 109 | 106 / 141 |
+| wta | full-scale delay (ns) | 63 / 84 | 59 / 81 | 75 / 85 |
 | lta | full-scale delay (ns) | 121 / 160 | 108 / 145 | 143 / 186 |
 | wta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
-| bias | bias settling after power-up (us) | 2.76 / 3.04 | 2.61 / 3.03 | 2.78 / 3.02 |
-| core | core: decision valid after power-up (us) | 1.02 / 1.27 | 1.46 / 1.87 | 1.03 / 1.21 |
+| bias | bias settling after power-up (us) | 2.88 / 3.14 | 2.71 / 3.14 | 2.89 / 3.14 |
+| core | core: decision valid after power-up (us) | 1.02 / 1.27 | 1.44 / 1.85 | 1.03 / 1.22 |
 <!-- post-layout:end -->
+
+What the table says (commit b299853 plus the WTA Pareto point): every decision on the extracted
+arrays and core is right (one winner and one loser, ties at most one output past the buffer
+threshold, the core valid 1.2-1.9 us after power-up against 5 us). The 1-LSB delay is what moves: the
+R+C extraction is 1.3-2.0x slower than design/ (WTA 1.47x at tt/27, 1.81x at ss/-40 where the 0.5 V
+pattern is slowest, 1.27x at ff/125; LTA 1.43x, 1.45x, 1.96x). Post-layout the WTA meets 1 us at
+tt/27 (0.80 us) and ff/125 (0.82 us) but not at ss/-40 (1.09 us); the LTA meets it at ss/-40 (0.99 us)
+only. The extractions kept the fingered devices identical to the schematic (the netlists pass nf;
+the decided output is 1.63 V in both views), so the slow-down is wiring: R+C was slower than C-only
+in the previous measurement (LTA tt/27 1.33 against 1.11 us), so the resistance of the long array
+tracks (CN, VT, the shared steering nodes), not only their capacitance, is the likely lever (not yet
+measured node by node).

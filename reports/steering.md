@@ -30,7 +30,7 @@ faster internal nodes, and more capacitance on OUT.
 
 ## 2. The cell now (design/wta_cell.spice, lta_cell.spice; the LTA is the full dual)
 
-1. **Ms1 degeneration MR**: a MOS in triode with its gate on VDD (WTA nfet 0.42/1.04 um; the LTA a pfet
+1. **Ms1 degeneration MR**: a MOS in triode with its gate on VDD (WTA nfet 0.42/1.105 um; the LTA a pfet
    4/0.5 um with its gate on VSS). It cuts the loop gain where the steering current is large (two or
    three tied). A res_xhigh_po was tried first: its voltage-coefficient model gave ngspice a second,
    non-physical operating point (Ms1's source at +456 V) in about one deck in ten; the MOS does not.
@@ -38,7 +38,7 @@ faster internal nodes, and more capacitance on OUT.
    P moves above 100 MHz. Ms1 is an lvt device (a lower clamp level).
 3. **Compensation capacitor CC** (cap_mim_m3_1, WTA 6.5 x 6.5 um, LTA 9 x 9 um) on every output, beside
    the 0.1 pF buffer load CL: OUT becomes the dominant pole of the steering loop.
-4. **Mirror bias M9** (on VT): draws b tail units (WTA 0.05, LTA 0.01) from the mirror input A while the
+4. **Mirror bias M9** (on VT): draws b tail units (WTA 0.08, LTA 0.01) from the mirror input A while the
    sink M7 takes alpha + b, so the comparison is unchanged but A, the slowest internal node of the loop
    in tied states, runs at a higher current.
 5. **Tail-tracking bias VT** (the reason the decision window holds at every corner). The sink M7,
@@ -53,11 +53,13 @@ faster internal nodes, and more capacitance on OUT.
    - the winner saturates its own steering: (1 - k - s/8) f1 > alpha/8 (f1 = 0.155, a winner 1 LSB above
      seven equal inputs at 125 C);
    - two tied inputs cannot both saturate theirs: (1 - k - s/4) f2 < alpha/8 (f2 <= 0.5).
-   The shipped WTA point (alpha 0.40, s 4.9, k 0.0625) satisfies the second for any f2 and the first
-   with almost no margin (0.325 x 0.155 = 0.0504 against 0.050); the 1-LSB decision is nonetheless
-   correct at every corner and level with 183-347 mV to spare, because the formula takes the losers'
-   steering current as fixed while the winner's rising output also turns their Ms1 off. The far tie (two inputs at 1.3 V, six at 0.5 V: the pair takes
-   almost the whole tail) is what set s = 4.9; at s = 3.6 both tied outputs passed the buffer threshold.
+   The shipped WTA point (alpha 0.50, s 4.24, k 0.0625; picked from the Pareto front,
+   reports/pareto_wta.md) satisfies the second for any f2 (1 - k - s/4 < 0) and the first with 1 % to
+   spare (0.4075 x 0.155 = 0.0632 against 0.0625); the 1-LSB decision is correct at every corner and
+   level with 170-341 mV to spare, because the formula takes the losers' steering current as fixed
+   while the winner's rising output also turns their Ms1 off. The far tie (two inputs at 1.3 V, six at
+   0.5 V: the pair takes almost the whole tail) is the pattern that bounds s from below: at s = 3.6
+   (alpha 0.40) both tied outputs passed the buffer threshold.
    The LTA ships alpha 0.3, s 3.4.
 6. **Copies drawn as their masters' fingers.** The layout draws every device as fingers of W/nf and the
    netlists now pass nf. The first extraction of the new point decided no winner at 0.5 V (tt/27): the
@@ -85,9 +87,9 @@ buffer's first stage (spec/ties.md).
 
 | block | corner | VM (V) | worst 1-LSB decision margin (mV) | 1-LSB delay, worst level (us) |
 |---|---|---|---|---|
-| WTA | tt/27 | 1.361 | 271 | 0.68 (0.5 V) |
-| WTA | ss/-40 | 1.330 | 339 | 0.74 (0.5 V) |
-| WTA | ff/125 | 1.350 | 183 | 0.82 (0.5 V) |
+| WTA | tt/27 | 1.361 | 263 | 0.54 (0.5 V) |
+| WTA | ss/-40 | 1.330 | 334 | 0.60 (0.5 V) |
+| WTA | ff/125 | 1.350 | 170 | 0.64 (0.5 V) |
 | LTA | tt/27 | 0.460 | 397 | 0.90 (0.5125 V) |
 | LTA | ss/-40 | 0.477 | 430 | 0.68 (1.3 V) |
 | LTA | ff/125 | 0.389 | 266 | 2.13 (0.5125 V) |
@@ -100,23 +102,24 @@ at the top of the range and the far pattern): at most one output past VM at ever
 
 | block | corner | k = 2: PM / UGF | k = 3 | k = 8 | loop gain (dB, k = 2 .. 8) |
 |---|---|---|---|---|---|
-| WTA | tt/27 | 59 deg / 11.5 MHz | 41 / 16.9 | 13 / 25.3 | 30 .. 38 |
-| WTA | ss/-40 | 57 / 14.2 | 39 / 20.5 | 14 / 29.6 | 30 .. 38 |
-| WTA | ff/125 | 52 / 8.5 | 34 / 12.2 | 8 / 17.9 | 29 .. 37 |
+| WTA | tt/27 | 66 deg / 10.7 MHz | 48 / 16.4 | 20 / 25.0 | 27 .. 35 |
+| WTA | ss/-40 | 66 / 13.2 | 46 / 20.0 | 21 / 29.4 | 27 .. 35 |
+| WTA | ff/125 | 62 / 8.1 | 43 / 12.1 | 16 / 18.2 | 26 .. 34 |
 | LTA | tt/27 | 48 / 15.1 | 32 / 19.3 | 13 / 23.4 | 52 .. 56 |
 | LTA | ss/-40 | 46 / 17.2 | 25 / 22.4 | 6 / 27.2 | 53 .. 58 |
 | LTA | ff/125 | 49 / 12.5 | 35 / 15.5 | 17 / 18.9 | 49 .. 50 |
 
 Every state the benches drive settles (no limit cycle in any step, tie or start-up waveform), but the
-all-eight tie is lightly damped (WTA 8-14 deg, LTA 6-17 deg). CC is the trade: the WTA's 5.5 um gave
-4-8 deg at k = 8 with the fingered netlists, 6.5 um gives 8-14 deg for +11 % delay (7.5 um: 13-20 deg,
-+25 %); the LTA's 10 um gave 8 deg at ss/-40 and a 1.00 us tt/27 delay, 9 um gives 6 deg and 0.90 us,
+all-eight tie is lightly damped (WTA 16-21 deg, LTA 6-17 deg). CC is the trade: at the previous WTA point
+(alpha 0.40, b 0.05, MR L 1.04 um) 5.5 um gave 4-8 deg at k = 8 with the fingered netlists and 6.5 um
+8-14 deg for +11 % delay; the Pareto point's larger alpha + b and lighter degeneration give 16-21 deg
+at 6.5 um; the LTA's 10 um gave 8 deg at ss/-40 and a 1.00 us tt/27 delay, 9 um gives 6 deg and 0.90 us,
 8 um a negative margin. The all-eight tie is where a later revision should look (its steering current
 per cell is ~0.6 tail units, where the degeneration does little).
 
 ## 5. What the short form measures now
 
-All WTA rows PASS (1-LSB delay 0.52-0.82 us, power 38.8-41.6 uW/cell, offset sigma 3.1 mV, ties at most
+All WTA rows PASS (1-LSB delay 0.34-0.64 us, power 43.0-46.2 uW/cell, offset sigma 2.9 mV, ties at most
 one output past threshold, MC 40/40 at 2 LSB and 39/40 at 1 LSB). The LTA passes every row except its
 1-LSB delay at ff/125 C: 1.29-2.13 us (0.65-0.90 us at tt/27 and ss/-40). The cause, measured at the
 operating point: while the loser decides, the steering cells sink most of the tail out of CN, and at
@@ -124,5 +127,7 @@ operating point: while the loser decides, the steering cells sink most of the ta
 55 mV of drain-source voltage over the NMOS mirror input A (0.39 V): the pair works in triode, its gain
 collapses and the output swings slowly. Lowering the mirror's input voltage (a lower-VGS mirror or
 a folded input) is the structural change the LTA needs; a retune of the present cell cannot buy it
-inside the 50 uW per cell (LTA 45-48 uW now; the LTA Pareto search found no point at or below 50 uW
-that also keeps 10 deg of phase margin, reports/pareto_lta.md).
+inside the 50 uW per cell (LTA 45-48 uW now). The LTA Pareto search (reports/pareto_lta.md) finds
+feasible points with 10-16 deg of phase margin at 32-37 uW/cell, but every one of them takes 2.0-2.6 us
+at ff/125 and more than 1.2 us at tt/27: the shipped LTA (6 deg at ss/-40) trades phase margin for the
+tt/27 and ss/-40 delay rows and lies off that front.

@@ -73,7 +73,7 @@ KNOB_SETS = {  # name, lower, upper, rounding step (the cache grid)
             ("alpha", 0.20, 0.80, 0.005), ("cc", 5.0, 12.0, 0.5), ("b", 0.02, 0.30, 0.01),
             ("rdeg", 0.5, 3.0, 0.05)],
     "lta": [("gbw", 100e6, 480e6, 1e6), ("gmid_m1", 14.0, 24.0, 0.1), ("steer", 2.8, 5.5, 0.01),
-            ("alpha", 0.20, 0.80, 0.005), ("cc", 5.0, 12.0, 0.5), ("b", 0.0, 0.30, 0.01),
+            ("alpha", 0.20, 0.80, 0.005), ("cc", 5.0, 12.0, 0.5), ("b", 0.01, 0.30, 0.01),
             ("rdeg", 0.5, 6.0, 0.05)],
 }
 # Ms1 degeneration MR (a MOS in triode) as a resistance scale rdeg: WTA nfet W 0.42 um, L = 1.3 um x rdeg;

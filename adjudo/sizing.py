@@ -365,7 +365,7 @@ def run(inputs: Path | None = None, out_params: Path | None = None, out_report: 
     arrays, notes = {}, {}
     for arr in ("wta", "lta"):
         arrays[arr], n = size_array(inp, arr, luts)
-        notes.update({"gm1": n["gm1"], "gm1_" + arr: n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"],
+        notes.update({"gm1_" + arr: n["gm1"], "a_need": n["a_need"], "id1_" + arr: n["id1"],
                       "gm1_paper": n["gm1_paper"], "id1_paper_" + arr: n["id1_paper"],
                       "ibias_" + arr: 8 * float(inp["ratios"][arr]["diode"]) * n["id1"]})
     out_params = Path(out_params or env.DESIGN / "sizes.spice")

@@ -280,7 +280,8 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
                     a, b = min(a, lo), max(b, hi)
             sp[n] = (a, b)
         spans.append(sp)
-    slots = [_pack(sp, sensitive, u(1.0), _stub_order(chan[c], 2 * lv.sh + lv.sgap + u(0.05)))
+    track_gap = u(1.0)     # end-to-end gap of two tracks sharing a slot
+    slots = [_pack(sp, sensitive, track_gap, _stub_order(chan[c], 2 * lv.sh + lv.sgap + u(0.05)))
              for c, sp in enumerate(spans)]
     nslot = [max(s.values()) + 1 if s else 0 for s in slots]
     # ---- 5. vertical placement
@@ -395,7 +396,7 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
             if any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
                    for yy in land):
                 continue
-            if _track_clash(n, x, where[n], spans, slots, sensitive, u(1.0)):
+            if _track_clash(n, x, where[n], spans, slots, sensitive, track_gap):
                 continue
             if lv.name == "L2" and n in ports:   # the pin's met4 path from its track out of the block
                 yy = tracky[nrow if pins[n] == "top" else 0][n]

@@ -10,7 +10,7 @@ CLI (from the repository root, PDK_ROOT=/opt/pdk):
   python -m adjudo.signoff pex    CELL [--mode rc|c]      # flattened R+C (or C) -> <cell>.pex_<mode>.spice
 CELL: wta_cell, lta_cell, restore, dlatch, bias_ref, bias_aux, pdclamp (layout/blockgen.py),
 the arrays wta8, lta8 (layout/arraygen.py), bias and the core adjudo_core (layout/coregen.py).
-Faults (--fault): no_guard, spacing, short, m1_narrow, startup_open (see the generators).
+Faults (--fault): no_guard, spacing, short, m1_narrow, startup_open, thin_power (see the generators).
 Exit 0 = pass, 1 = check failed, 2 = a tool failed (message names the tool and its log).
 Everything is written under build/layout/<cell>/ (or <--out>/<cell>/).
 """

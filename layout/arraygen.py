@@ -23,7 +23,12 @@ and on out of the array's top edge as the pin; the OUT tracks and CN keep the sl
 free (no neighbour runs alongside), the OUT columns keep 2.3 um to any other column.
 Pins: OUT1..8 on the top edge, everything else on the bottom edge (met4).
 
-Usage: python -m layout.arraygen wta8 [--fault no_guard|spacing|short|m1_narrow]
+Power: the VDD/VSS tracks are drawn wide and strapped by extra columns every 40 um (layout/route.py):
+the tail-tracking mirrors spread over a 670 um row work at gm/ID ~ 15-20 /V, where 1 mV of source
+potential is a 1.5-2 % current error. Planted fault `thin_power` draws them as the router of commit
+0b001a3 did (0.38 um tracks, one column at the right): the extracted VSS rose 9.6 mV, VDD fell 23 mV.
+
+Usage: python -m layout.arraygen wta8 [--fault no_guard|spacing|short|m1_narrow|thin_power]
 """
 from __future__ import annotations
 
@@ -39,7 +44,7 @@ from layout.netlist import ROOT, Elem, elem_line, flatten_elements
 from layout.route import L1, Result, Row, route, row_positions, wrap
 
 ARRAYS = ("wta8", "lta8")
-FAULTS = ("no_guard", "spacing", "short", "m1_narrow")
+FAULTS = ("no_guard", "spacing", "short", "m1_narrow", "thin_power")
 MAXW = 600.0      # um, row wrap width
 
 

@@ -17,7 +17,9 @@ Track packing is a left-edge assignment: nets whose spans do not overlap share a
 'sensitive' net (array outputs, CN) keeps the slots next to its own free over its span and its
 column keeps a wider distance from other columns: no neighbour runs alongside it.
 Power nets (VDD, VSS) run the full width of every channel they use (so they also screen) and
-rise in columns at the right-hand side.
+rise in columns at the right-hand side; at level 1 their tracks are drawn wide (PWR_TH) and strapped
+across the channels by extra columns every STRAP, so that the sources of a mirror spread over a row sit
+within a few mV of each other (measured on the extracted arrays, tests/test_pex.py).
 """
 from __future__ import annotations
 
@@ -67,6 +69,11 @@ class Level:
 
 L1 = Level("L1", "metal2", "metal3", "metal4", u(0.19), u(0.8), u(0.19), u(0.2), u(0.3), u(0.3),
            u(0.2), u(0.35), u(1.0), u(6.0))
+STRAP = u(40.0)   # um: pitch of the extra power-net columns (level 1)
+# level-1 power track half width: two wide tracks two slots apart (sharing the free slot between them)
+# keep 0.16 um (met2.2: 0.14); a normal track two slots away keeps 0.69 um
+PWR_TH = u(0.72)
+
 L2 = Level("L2", "metal3", "metal4", "metal5", u(0.2), u(1.0), u(0.2), u(0.8), u(1.6), u(0.3),
            u(0.6), u(0.6), u(2.0), u(12.0))
 
@@ -281,7 +288,11 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
             sp[n] = (a, b)
         spans.append(sp)
     track_gap = u(1.0)     # end-to-end gap of two tracks sharing a slot
-    slots = [_pack(sp, sensitive, track_gap, _stub_order(chan[c], 2 * lv.sh + lv.sgap + u(0.05)))
+    # level 1: a power track is drawn wide (PWR_TH) over its own slot and half of each neighbour slot,
+    # which the packing keeps free as it does a sensitive net's
+    # (planted fault 'thin_power': neither wide power tracks nor straps, the router of commit 0b001a3)
+    wide = set(power) if lv.name == "L1" and fault != "thin_power" else set()
+    slots = [_pack(sp, sensitive | wide, track_gap, _stub_order(chan[c], 2 * lv.sh + lv.sgap + u(0.05)))
              for c, sp in enumerate(spans)]
     nslot = [max(s.values()) + 1 if s else 0 for s in slots]
     # ---- 5. vertical placement
@@ -396,7 +407,7 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
             if any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
                    for yy in land):
                 continue
-            if _track_clash(n, x, where[n], spans, slots, sensitive, track_gap):
+            if _track_clash(n, x, where[n], spans, slots, sensitive | wide, track_gap):
                 continue
             if lv.name == "L2" and n in ports:   # the pin's met4 path from its track out of the block
                 yy = tracky[nrow if pins[n] == "top" else 0][n]
@@ -421,7 +432,43 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
             yy = tracky[nrow if pins[n] == "top" else 0][n]
             sobst.add((x - lv.sh, yy, x + lv.sh, y_top_edge) if pins[n] == "top"
                       else (x - lv.sh, y_bot_edge, x + lv.sh, yy), tag=n)
-    for n, (x, ylo, yhi) in cols.items():
+    # ---- 7b. power straps: more columns of each power net along the width, every STRAP, each joining
+    # the net's tracks in all its channels, so that no device's source sits a whole block width of thin
+    # track away from the supply column (weak-inversion mirrors spread over a row see the IR drop as
+    # a current ratio error: 1 mV ~ 2-3 %). A strap is placed where the column layer, the landing pads
+    # and the other columns leave room near its target; where none does, it is left out.
+    straps: list[tuple[str, int, int, int]] = []
+    if lv.name == "L1" and fault != "thin_power":
+        for n in power:
+            if n not in cols or len(where[n]) < 2:     # a strap joins channels
+                continue
+            ys = [tracky[c][n] for c in where[n]]
+            ylo, yhi = min(ys), max(ys)
+            land = ys
+            xt = x_lo + STRAP // 2
+            while xt < cols[n][0] - STRAP // 2:
+                for kx in range(0, (lv.D // u(0.05)) + 1):
+                    hit = None
+                    for x in ((xt,) if kx == 0 else (xt + kx * u(0.05), xt - kx * u(0.05))):
+                        cr = (x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
+                        if cobst.clash(cr, lv.cgap + u(0.15)):     # met4.5b: 0.4 um next to wide met4
+                            continue
+                        if any(_dist(cr, q) < lv.cgap + u(0.15) + (u(2.0) if sens else 0) for q, sens in placed_cols):
+                            continue
+                        if any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
+                               for yy in land):
+                            continue
+                        hit = x
+                        break
+                    if hit is not None:
+                        cr = (hit - lv.ch, ylo - lv.ch, hit + lv.ch, yhi + lv.ch)
+                        placed_cols.append((cr, False))
+                        for yy in land:
+                            sobst.add((hit - lv.pad_s, yy - lv.pad_sy, hit + lv.pad_s, yy + lv.pad_sy), tag=n)
+                        straps.append((n, hit, ylo, yhi))
+                        break
+                xt += STRAP
+    for n, (x, ylo, yhi) in list(cols.items()) + [(n, (x, a, b)) for n, x, a, b in straps]:
         if lv.name == "L2" and len(where[n]) == 1:
             continue          # a pin position only: no column needed
         t.paint(lv.col, x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
@@ -446,7 +493,8 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
                 a = x_lo
             if b - a < u(0.8):
                 a, b = (a + b) // 2 - u(0.4), (a + b) // 2 + u(0.4)
-            t.paint(lv.track, a - lv.th, yy - lv.th, b + lv.th, yy + lv.th)
+            th = PWR_TH if n in wide else lv.th
+            t.paint(lv.track, a - th, yy - th, b + th, yy + th)
             tlen[n] = tlen.get(n, 0.0) + (b - a) * 0.005
             if label and n not in ports and n not in named:   # internal nets keep their names
                 named.add(n)
@@ -504,7 +552,8 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
         bbox = (ringr[0] - u(0.3), y_bot_edge, ringr[2] + u(0.3), y_top_edge)
     else:
         bbox = (x_lo, y_bot_edge, x_right, y_top_edge)
-    obst = {lv.col: [(x - lv.ch, a - lv.ch, x + lv.ch, b + lv.ch) for x, a, b in cols.values()]}
+    obst = {lv.col: [(x - lv.ch, a - lv.ch, x + lv.ch, b + lv.ch)
+                     for x, a, b in list(cols.values()) + [(x, a, b) for _, x, a, b in straps]]}
     if sub_obst:
         for lay, rs in sub_obst.items():
             obst.setdefault(lay, []).extend(rs)

@@ -13,6 +13,14 @@ Checked:
   couples less than 40 fF in all to non-supply nets and less than 10 fF to any other output (the
   old full-width tracks gave 205-390 fF and 0.18 pF between neighbours, reports/signoff.md).
 
+* the supply distribution (layout/route.py: wide, strapped power tracks): at the tt/27 operating point
+  of the 1-LSB pattern (0.9 V) no VSS terminal of the extracted wta8 rises more than 4 mV above the pin
+  and no VDD terminal falls more than 10 mV below it. Reason: the sinks, steering tails and keep-alives
+  are mirrored from one diode MT across the 670 um array at gm/ID ~ 15-20 /V, where 1 mV between
+  sources is a 1.5-2 % current error, and the decision window is a few % wide (spec/sizing.yaml,
+  ratios). The planted fault `thin_power` (the router before the straps: 9.6 mV and 23 mV measured)
+  must fail it.
+
 The 1-LSB delay limit itself is not asserted here; the test records the delay in its output
 (reports/signoff.md has the measured figures before and after the routing fix).
 """
@@ -84,3 +92,44 @@ def test_out_coupling_wta8(tmp_path):
                  f"to supplies {d['to_supply']:.1f} fF")
         assert d["coupling_total"] < 40.0, (n, d)
         assert max(others.values(), default=0.0) < 10.0, (n, d)
+
+
+IR_VSS, IR_VDD = 4e-3, 10e-3      # V: limits of the supply IR drop check (module docstring)
+
+
+def _supply_excursion(netlist: Path, tag: str) -> tuple[float, float]:
+    """Operating point of the extracted array at the 1-LSB pattern (0.9 V, IN2 1 LSB above, tt/27):
+    the largest rise of any VSS node above the VSS pin and the largest fall of any VDD node below VDD."""
+    ins = [0.9] * 8
+    ins[1] = 0.9 + C.LSB
+    deck = "\n".join([f'.include "{C.sizes_file()}"', f'.include "{netlist}"', "VDD vdd 0 1.8",
+                      "IB vdd ib DC {wta_ibias}"]
+                     + [f"VI{i + 1} i{i + 1} 0 {v}" for i, v in enumerate(ins)]
+                     + ["XA vdd 0 ib " + " ".join(f"i{i}" for i in range(1, 9)) + " "
+                        + " ".join(f"o{i}" for i in range(1, 9)) + " wta8",
+                        ".control", "op", "print all > allv.txt", 'echo "@@ done 1"', ".endc"])
+    (res,) = run_many([dict(deck=deck, name=f"test_pex_ir_{tag}", corner="tt", temp=27.0)],
+                      label="test_pex_ir", workers=1)
+    vss, vdd = [], []
+    for ln in (Path(res.workdir) / "allv.txt").read_text().splitlines():
+        m = re.match(r"\s*xa\.(vss|vdd)(\.\S+)?\s*=\s*(\S+)", ln, re.I)
+        if m:
+            (vss if m.group(1).lower() == "vss" else vdd).append(float(m.group(3)))
+    assert len(vss) > 100 and len(vdd) > 100, f"supply nodes not found in {res.workdir}/allv.txt"
+    return max(vss), 1.8 - min(vdd)
+
+
+def test_supply_ir_drop_wta8(pex_wta8):
+    rise, fall = _supply_excursion(Path(pex_wta8.detail["netlist"]), "clean")
+    print(f"extracted wta8 tt/27: VSS rises {rise * 1e3:.2f} mV, VDD falls {fall * 1e3:.2f} mV")
+    assert rise < IR_VSS and fall < IR_VDD, (rise, fall)
+
+
+def test_fault_thin_power_fails_ir_drop(tmp_path):
+    r = signoff.layout("wta8", "thin_power", tmp_path)
+    assert r.ok, r.line()
+    r = signoff.pex("wta8", "thin_power", tmp_path, "rc")
+    assert r.ok, r.line()
+    rise, fall = _supply_excursion(Path(r.detail["netlist"]), "thin_power")
+    print(f"extracted wta8 (thin_power) tt/27: VSS rises {rise * 1e3:.2f} mV, VDD falls {fall * 1e3:.2f} mV")
+    assert rise >= IR_VSS or fall >= IR_VDD, (rise, fall)

@@ -61,10 +61,16 @@ def headroom(r: dict, vdd: float = 1.8) -> list[dict]:
                 a = vdd - vgs_at(m2, i1, c, t, 0.25, 0.0) - vdsat4
                 high = a - cnh - vdsat1
             else:
-                # high end: CN = vin + VSG1 (body on source) must leave the pfet tail its Vdsat
-                cn = 1.3 + vgs_at(m1, i1, c, t, 0.6, 0.0)
+                # high end: CN = vin + VSG1 (n-well on VDD: VSB = VDD - CN, reverse) must leave the
+                # pfet tail its Vdsat
+                def cn_at(vin, vds):
+                    cn = vin + 0.4
+                    for _ in range(5):
+                        cn = vin + vgs_at(m1, i1, c, t, vds, -min(max(vdd - cn, 0.0), 0.8))
+                    return cn
+                cn = cn_at(1.3, 0.6)
                 high = vdd - cn - vdsat6
-                cnl = 0.5 + vgs_at(m1, i1, c, t, 0.3, 0.0)
+                cnl = cn_at(0.5, 0.3)
                 a = vgs_at(m2, i1, c, t, 0.25, 0.0) + vdsat4
                 low = cnl - a - vdsat1
             out.append({"array": arr, "corner": f"{c}/{t}", "margin_low": low, "margin_high": high,

@@ -44,7 +44,7 @@ PAPER_WL = {
 # or a key of `ratios`), as a designer draws mirrors from one unit.
 DEVICES = [
     # name  WTA model        LTA model        role                                     gmid     cur      vds   vbs      L                W
-    ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: body on its own source/CN)", "m1",   1.0,     0.6,  "input", "knob:m1",     "lut"),
+    ("m1", "nfet_01v8_lvt", "pfet_01v8_lvt", "input (LTA: n-well on VDD)", "m1",   1.0,     0.6,  "input", "knob:m1",     "lut"),
     ("m6", "nfet_01v8",     "pfet_01v8",     "tail on CN (low-Vdsat: works at |VDS| ~ 0.05 V)", "other", 1.0, 0.1, 0.0,    "tail",          "lut"),
     ("m8", "nfet_01v8",     "pfet_01v8",     "bias diode VBN/VBP (takes IBIAS/8)",     "other", "diode", 0.6, 0.0,     "same:m6",       "ratio:m6:diode"),
     ("m7", "nfet_01v8",     "pfet_01v8",     "output sink (source, LTA): alpha + b",   "other", "alpha_b", 0.9, 0.0,   "same:m6",       "ratio:m6:alpha_b"),
@@ -184,17 +184,15 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
         ids = id1 * factor(cur)
         d = Device(array, name, model, role, gmid_of(gk, model), ids, vds, 0.0)
         lut = lut_of(model)
-        # body bias of the input: nfet input sits on CN = vin - vgs (body at VSS); the LTA's pfet
-        # input has its own n-well tied to its source, so no body effect.
+        # body bias of the input: the nfet input sits on CN = vin - vgs (body at VSS); the LTA's pfet
+        # input on CN = vin + vsg with its n-well on VDD (VSB = CN - VDD, reverse, lta_cell.spice).
         if vbs == "input":
-            if model.startswith("pfet"):
-                d.vbs = 0.0
-            else:
-                v = 0.0
-                for _ in range(4):
-                    vgs = lut.vgs_for_gmid(d.gmid, 1.0, vds, -v)
-                    v = max(0.0, inp["vin_mid"] - vgs)
-                d.vbs = -v   # LUT convention: reverse body bias is negative (nfet sense)
+            v = 0.0
+            for _ in range(4):
+                vgs = lut.vgs_for_gmid(d.gmid, 1.0, vds, -v)
+                v = (vdd - inp["vin_mid"] - vgs) if model.startswith("pfet") else (inp["vin_mid"] - vgs)
+                v = min(max(0.0, v), 0.8)     # the LUT's body-bias grid ends at 0.8 V
+            d.vbs = -v   # LUT convention: reverse body bias is negative (nfet sense; pfet VSB)
         else:
             d.vbs = float(vbs)
         # channel length ('knob:<dev>': per-array rule from l_rules in spec/sizing.yaml)

@@ -1,6 +1,10 @@
 * lta_cell: one cell of the 8-input loser-take-all, the full NMOS/PMOS dual of wta_cell
-* (Donckers et al., section 7 / Fig. 7). PMOS input M1 in its own n-well tied to its source (CN,
-* no body effect); low-voltage NMOS cascode mirror M2/M4 -> M3/M5; PMOS source M7 on OUT; PMOS
+* (Donckers et al., section 7 / Fig. 7). PMOS input M1 with its n-well on VDD: the body effect raises
+* |Vth| where the input is low (CN far below VDD) and vanishes at the top of the range (CN near VDD), so
+* the pair keeps its drain-source voltage over the NMOS mirror input A at 0.5 V input at ff/125 C (with
+* the well on CN it sat in triode there, VSD ~ 50 mV) while the 1.3 V input at ss/-40 C keeps its
+* headroom; the well no longer loads CN (reports/steering.md). Low-voltage NMOS cascode mirror
+* M2/M4 -> M3/M5; PMOS source M7 on OUT; PMOS
 * tail M6 (weak inversion, L = l_tail); PMOS bias diode M8 (VBP, 1:4 into the tail). Convention: the
 * loser's OUT goes LOW, the others high.
 * Steering: Ms1 PMOS senses OUT (source on its SN through the degeneration MR, a pfet in triode with
@@ -11,7 +15,7 @@
 * array's PMOS diode MT, which biases M7, Ms4 and Ms5), the Ms1 degeneration MR, and the compensation
 * capacitor CC on OUT.
 .subckt lta_cell VDD VSS IN OUT CN SN VBP VCN VT
-XM1  A   IN  CN  CN  sky130_fd_pr__pfet_01v8_lvt W={lta_m1_w} L={lta_m1_l} nf={lta_m1_nf}
+XM1  A   IN  CN  VDD sky130_fd_pr__pfet_01v8_lvt W={lta_m1_w} L={lta_m1_l} nf={lta_m1_nf}
 XM2  X   A   VSS VSS sky130_fd_pr__nfet_01v8_lvt W={lta_m2_w} L={lta_m2_l} nf={lta_m2_nf}
 XM4  A   VCN X   VSS sky130_fd_pr__nfet_01v8_lvt W={lta_m4_w} L={lta_m4_l} nf={lta_m4_nf}
 XM3  Y   A   VSS VSS sky130_fd_pr__nfet_01v8_lvt W={lta_m3_w} L={lta_m3_l} nf={lta_m3_nf}

@@ -46,7 +46,7 @@ design:
   # (a 258 MHz front point: 36 uW and 0.80 against 43 uW and 0.82 us).
   gbw_wta: 3.52e+8
 gmid:
-  m1: {nfet_01v8_lvt: 23.5, pfet_01v8_lvt: 19.0}   # WTA: see design.gbw_wta; LTA 19 (not 20): a narrower M1 lifts CN at 0.5 V input, where the wide one sat in triode at ff/125 C (VSD 44 mV); not 18: the LTA then drew 50.6 uW at ff/125
+  m1: {nfet_01v8_lvt: 23.5, pfet_01v8_lvt: 19.0}   # WTA: see design.gbw_wta; LTA 19: 21 and 23 (less current) were slower at every short corner with M1's well on VDD, 17 drew 52-53 uW
   other: {nfet_01v8: 22.0, pfet_01v8: 16.0, nfet_01v8_lvt: 18.0, pfet_01v8_lvt: 14.0}   # nfet tail family in weak inversion (saturated at VDS ~ 0.05 V)
   vcp: 6.0
 supply: 1.8
@@ -74,7 +74,11 @@ ratios:
 # diode: the bias diode M8 (and the VCP/VCN branch) carries diode * I_D1, so IBIAS = 8 diode I_D1
 # (a 1:4 mirror into the tail saves ~0.75 I_D1 per cell for speed).
   wta: {alpha: 0.50, steer: 4.24, keep: 0.0625, diode: 0.25}
-  lta: {alpha: 0.3, steer: 3.4, keep: 0.0625, diode: 0.25}
+  # LTA (commit after 0b001a3): with M1's n-well on VDD (lta_cell.spice) the pair no longer sits in triode
+  # at ff/125 C and the loop gained 5-7 deg; alpha 0.42 / steer 3.1 / cc 7.5 spend that on speed (worst
+  # short-form 1-LSB delay 0.97 us against 2.13 us), keeping one winner in every tie pattern (steer 3.0
+  # with alpha 0.40 or 0.45 and b 0.05 gave two at ss/-40) and 15 deg with all eight tied at ss/-40.
+  lta: {alpha: 0.42, steer: 3.1, keep: 0.0625, diode: 0.25}
 # L of the tail mirror family (M6 tail, M7 sink, Ms4, Ms5, M8, MB2): long enough for low DIBL at
 # |VDS| ~ 0.05 V (CN at 0.5 V input for the WTA, 1.3 V for the LTA, ss/-40 C), short enough for area.
 l_tail: {wta: 2.0, lta: 2.0}
@@ -85,8 +89,8 @@ l_tail: {wta: 2.0, lta: 2.0}
 #   mr    Ms1 source degeneration, a MOS in triode (gate on VDD for the WTA, VSS for the LTA), ~10 kOhm:
 #         cuts the loop gain where the steering current is large (two or three tied inputs)
 #   ms23  the steering mirror Ms2/Ms3 (small, strong inversion: its pole P moves above 100 MHz)
-#   cc    side (um) of the compensation cap_mim_m3_1 on every output (OUT the dominant pole); LTA 9:
-#         10 gave a 1.00 us tt/27 1-LSB delay, 8 a negative phase margin at k = 8, ss/-40 (steering.md);
+#   cc    side (um) of the compensation cap_mim_m3_1 on every output (OUT the dominant pole); LTA 7.5
+#         since its M1 well moved off CN (was 9: 8 then gave a negative phase margin at k = 8, ss/-40);
 #         WTA 6.5: 5.5 left 4-8 deg at k = 8 once the netlists carried the drawn fingers (nf)
 #   b     mirror bias: M9 (on VT) draws b tail units from the mirror input A and the sink M7 takes alpha + b,
 #         so the comparison is unchanged while the mirror node A runs at (alpha + b) instead of alpha units
@@ -97,7 +101,7 @@ l_tail: {wta: 2.0, lta: 2.0}
 #         the unit current of VT is then T0/8 within +-10 % over corners and input levels
 steering:
   wta: {ms1: [10, 0.5], mr: [0.42, 1.105], ms23: [12, 1.0], cc: 6.5, copy: 0.25, mt: 2.26, b: 0.08}
-  lta: {ms1: [10, 1.0], mr: [4, 0.5], ms23: [24, 1.0], cc: 9, copy: 0.25, mt: 1.86, b: 0.01}
+  lta: {ms1: [10, 1.0], mr: [4, 0.5], ms23: [24, 1.0], cc: 7.5, copy: 0.25, mt: 1.86, b: 0.01}
 # the 0.1 pF load on each output as a cap_mim_m3_1 (W, L in um): 7 x 7 um measured 102 fF
 cl_mim: [7, 7]
 # L grid the sizing may choose from (um)

@@ -1,14 +1,10 @@
 # Short-form rows that are known to FAIL today, each with the open issue that owns it. `make check`
 # still prints them as FAIL; tests/test_arrays.py fails on any failure NOT listed here.
-# issue 3: the LTA's 1-LSB decision at ff/125 C takes 1.3-2.1 us (limit 1 us; 0.65-0.90 us at tt/27 and
-# ss/-40). While the loser decides, the steering sinks most of the tail out of CN; at 0.5 V input at
-# ff/125 CN falls to 0.44 V and the pfet input pair keeps 55 mV over the NMOS mirror input (triode):
-# its gain collapses (reports/steering.md section 5). Needs a structural change, not a retune.
-- {row: delay_1lsb, block: lta, corner: ff/125C, issue: 3}
+# (The LTA's pre-layout 1-LSB delay at ff/125 C, 2.13 us, passes since M1's n-well moved to VDD and the
+# LTA took alpha 0.42 / steer 3.1 / cc 7.5: 0.97 us; reports/steering.md section 6.)
 # issue 5 (post-layout, `stage: post`; `make post`, tests/test_post.py): every decision on the extracted
-# (R+C) arrays is correct, but the 1-LSB decision is 1.3-2.0x slower than on design/ (WTA ss/-40 at 0.5 V:
-# 1.09 against 0.60 us; LTA ff/125 4.2 us); R+C is slower than C-only, so the arrays' wiring resistance
-# matters, not only capacitance (reports/signoff.md). The arrays need more speed margin.
-- {row: delay_1lsb, block: wta, corner: ss/-40C, issue: 5, stage: post}
-- {row: delay_1lsb, block: lta, corner: tt/27C, issue: 5, stage: post}
+# (R+C) arrays is correct and every other post-layout delay passes since the power straps (WTA 0.74 /
+# 0.90 / 0.83 us, LTA 0.82 / 0.72 us at tt/27, ss/-40, ff/125), but the LTA's 1-LSB decision at ff/125 C
+# takes 1.35 us on the extracted array against 0.97 us on design/: the wiring adds ~45 fF to every
+# output and ~0.4 pF to CN (reports/signoff.md). The LTA needs about 30 % more speed at 125 C.
 - {row: delay_1lsb, block: lta, corner: ff/125C, issue: 5, stage: post}

@@ -24,7 +24,7 @@ rows:
     kind: max
     condition: 1.8 V, every form corner; seven inputs equal at the level, one 1 LSB above (WTA) / below (LTA)
     bench: step
-    reason: confirmed by hand analysis (LVT input devices, pfet inputs in their own n-well)
+    reason: confirmed by hand analysis (LVT input devices, the pfet inputs' n-well on VDD)
   - id: input_range_high
     blocks: [wta, lta]
     what: highest common input level at which the 1-LSB decision is correct (WTA and LTA)

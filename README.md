@@ -37,7 +37,7 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make post` | post-layout benches: step and ties on the R+C arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core, short-form corners | `build/results_post/` (held by `make check`) |
 | `make pareto` | pymoo NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, over batch ngspice (cached, resumable; constraints: decision, ties, loop phase margin, offset), then the shipped sizing at the 8 trim codes and the default code confirmed with the benches | `reports/pareto_wta.md`, `reports/pareto_lta.md`, `.png` |
 | `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows: step, ties, power-up) against `spec/spec.yaml` (short-form corners) | two tables: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
-| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults, and a CI form of the post-layout benches (tests/test_post.py) | |
+| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults (including the supply IR drop of the extracted wta8 and `thin_power`), and a CI form of the post-layout benches (tests/test_post.py) | |
 
 Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: every core `nproc` gives).
 
@@ -71,8 +71,11 @@ subprocess, because spicelib's runner passes `ngbehavior=kiltpsa`, which breaks 
 - `reports/arrays.md`, `reports/bias.md`, `reports/signoff.md`, `reports/layout.md`: measured tables.
 - `reports/pareto_wta.md`, `reports/pareto_lta.md` (+ `.png`): the power-delay fronts (pymoo NSGA-II),
   the shipped sizing at the eight trim codes and the default code confirmed with the benches. The WTA
-  ships a point of its front (352 MHz, 48 uW/cell); the LTA's front has no point with 10 deg of loop
-  phase margin that also decides within 1 us at tt/27, and the LTA ships off its front (see the report).
+  ships a point of its front (352 MHz, 48 uW/cell). The LTA's front predates its M1 n-well move to VDD
+  (reports/steering.md section 6); the LTA now ships a hand-picked point measured with the benches
+  (worst short-form 1-LSB delay 0.97 us, 47.8 uW/cell) and its front is to be re-run.
+- Layout power: level-1 VDD/VSS tracks are wide and strapped every 40 um (layout/route.py); the
+  extracted wta8's supply IR drop is held by tests/test_pex.py, with the planted fault `thin_power`.
 - Rows that still FAIL at the short-form corners are listed, with their issue, in
   `tests/cases/known_failures.yaml`; `make check` prints them as FAIL, `make test` fails on any other.
 - The benches judge every array output against the switching threshold of the restoring buffer that

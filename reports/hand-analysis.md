@@ -67,13 +67,16 @@ LSB = (1.3 - 0.5) V / 64 = **12.5 mV** (definition). The range is hard at both e
   cascodes are pfet_01v8_lvt (VSG ~0.5 V).
 - LTA, PMOS input, high end: CN = V_in + VSG1 must stay a Vdsat below VDD. A regular pfet_01v8 (|Vth| 0.9-1 V
   with body effect) needs VSG = 0.87 V at ss/-40: CN = 2.17 V > VDD — it runs out near 0.7 V, as the issue
-  says. pfet_01v8_lvt with its body in its own n-well tied to its source (no body effect; the n-well is
-  the CN node) needs 0.49 V (0.42 at gm/ID 30): CN = 1.72-1.79 V, again right at the edge at ss/-40.
-- LTA, low end: the nfet_lvt mirror node must stay below CN - Vdsat1; at ff/125 the pfet's VSG is small
-  and M1 is squeezed: the dual of the WTA's top end.
+  says. pfet_01v8_lvt needs 0.49 V (0.42 at gm/ID 30) with no body effect: CN = 1.72-1.79 V, again right
+  at the edge at ss/-40. At this end CN is within ~0.1 V of VDD, so an n-well on VDD adds no body effect.
+- LTA, low end: the nfet_lvt mirror node must stay below CN - Vdsat1; at ff/125 the pfet_lvt's VSG is
+  small (about -0.06 V with no body effect: CN 0.44 V against A 0.39 V, the pair in triode) and M1 is
+  squeezed: the dual of the WTA's top end. With M1's n-well on VDD the reverse body bias VDD - CN (about
+  1 V here) raises |Vth| and CN with it exactly where it is needed (reports/steering.md section 6; first
+  drawn with the well on CN, which held the low end at ff/125 to a 2.1 us decision).
 
 The margins per corner for the drawn sizes are in `reports/hand-figures.md` (headroom table). The range is
-met with: lvt input devices (nfet_01v8_lvt, pfet_01v8_lvt body-on-source), lvt mirrors, low-Vdsat tails,
+met with: lvt input devices (nfet_01v8_lvt, pfet_01v8_lvt with its n-well on VDD), lvt mirrors, low-Vdsat tails,
 and no subtraction anywhere (the LTA is the full dual). The limit is **confirmed**; the benches measure
 `input_range_low/high` as the lowest/highest level at which the 1-LSB decision is right at every corner.
 

@@ -139,32 +139,54 @@ reference with the start-up opened stays dead at ss/-40 (tests/test_post.py).
 ## Pre- against post-layout (`make post`, short form)
 
 <!-- post-layout:begin -->
-Post-layout results of commit(s) b2998533625b+dirty; pre-layout of b2998533625b+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
+Post-layout results of commit(s) 0b001a388e17+dirty; pre-layout of 0b001a388e17+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
 
 | block | row | tt/27 C | ss/-40 C | ff/125 C |
 |---|---|---|---|---|
 | wta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
-| wta | 1-LSB delay (ns) | 542 / 797 | 598 / 1085 | 642 / 818 |
-| lta | 1-LSB delay (ns) | 895 / 1276 | 685 / 989 | 2133 / 4174 |
-| wta | 1-LSB rise 10-90 % (ns) | 510 / 749 | 563 / 1030 | 597 / 759 |
-| lta | 1-LSB rise 10-90 % (ns) | 832 / 1155 | 639 / 927 | 1965 / 3834 |
-| wta | full-scale delay (ns) | 63 / 84 | 59 / 81 | 75 / 85 |
-| lta | full-scale delay (ns) | 121 / 160 | 108 / 145 | 143 / 186 |
+| wta | 1-LSB delay (ns) | 542 / 738 | 598 / 895 | 642 / 828 |
+| lta | 1-LSB delay (ns) | 592 / 817 | 488 / 722 | 974 / 1352 |
+| wta | 1-LSB rise 10-90 % (ns) | 510 / 693 | 563 / 844 | 597 / 768 |
+| lta | 1-LSB rise 10-90 % (ns) | 557 / 764 | 459 / 673 | 895 / 1239 |
+| wta | full-scale delay (ns) | 63 / 83 | 59 / 80 | 75 / 78 |
+| lta | full-scale delay (ns) | 81 / 105 | 71 / 92 | 95 / 126 |
 | wta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
-| bias | bias settling after power-up (us) | 2.88 / 3.14 | 2.71 / 3.14 | 2.89 / 3.14 |
-| core | core: decision valid after power-up (us) | 1.02 / 1.27 | 1.44 / 1.85 | 1.03 / 1.22 |
+| bias | bias settling after power-up (us) | 2.87 / 3.17 | 2.71 / 3.16 | 2.90 / 3.17 |
+| core | core: decision valid after power-up (us) | 0.91 / 1.12 | 1.29 / 1.63 | 0.92 / 1.07 |
 <!-- post-layout:end -->
 
-What the table says (commit b299853 plus the WTA Pareto point): every decision on the extracted
-arrays and core is right (one winner and one loser, ties at most one output past the buffer
-threshold, the core valid 1.2-1.9 us after power-up against 5 us). The 1-LSB delay is what moves: the
-R+C extraction is 1.3-2.0x slower than design/ (WTA 1.47x at tt/27, 1.81x at ss/-40 where the 0.5 V
-pattern is slowest, 1.27x at ff/125; LTA 1.43x, 1.45x, 1.96x). Post-layout the WTA meets 1 us at
-tt/27 (0.80 us) and ff/125 (0.82 us) but not at ss/-40 (1.09 us); the LTA meets it at ss/-40 (0.99 us)
-only. The extractions kept the fingered devices identical to the schematic (the netlists pass nf;
-the decided output is 1.63 V in both views), so the slow-down is wiring: R+C was slower than C-only
-in the previous measurement (LTA tt/27 1.33 against 1.11 us), so the resistance of the long array
-tracks (CN, VT, the shared steering nodes), not only their capacitance, is the likely lever (not yet
-measured node by node).
+What the table says (commits 6ec1329 + a006c02: strapped power, the LTA with its M1 well on VDD): every
+decision on the extracted arrays and core is right (one winner and one loser, ties at most one output
+past the buffer threshold, the core valid 1.07-1.63 us after power-up against 5 us). Every post-layout
+1-LSB delay meets 1 us except the LTA's at ff/125 C (1.35 us). The R+C extraction is 1.29-1.50x slower
+than design/ (WTA 1.36x at tt/27, 1.50x at ss/-40 at 0.5 V, 1.29x at ff/125; LTA 1.38x, 1.48x, 1.39x);
+before the power straps it was 1.27-1.96x (below).
+
+## Supply distribution: the IR drop that slowed the extracted arrays (issue 5)
+
+The extracted wta8 (R+C) at the tt/27 operating point of the 1-LSB pattern (0.9 V, IN2 1 LSB above),
+node voltages of the flattened extraction (scratch operating-point deck; the check is now
+tests/test_pex.py `test_supply_ir_drop_wta8`):
+
+| router | VSS, highest node above the pin | VDD, lowest node below the pin | VGS spread of the VT-mirrored nfets (M7, Ms4, Ms5, M9, MT) | losers' outputs (design: 0.382 V) |
+|---|---|---|---|---|
+| before (0.38 um power tracks, one column at the right) | 9.6 mV | 22.7 mV | (not measured) | 0.080-0.212 V |
+| + straps every 40 um | 5.6 mV | 12.8 mV | 3.1 mV (543.0-546.1) | 0.235-0.402 V |
+| + straps, 1.44 um power tracks (shipped) | 3.1 mV | 6.1 mV | 2.0 mV (543.0-545.0) | 0.309-0.416 V |
+
+The sinks, steering tails, keep-alives and M9 of all eight cells are mirrored from one diode MT over a
+670 um array at gm/ID ~ 15-20, where 1 mV between two sources is a 1.5-2 % current error; the thin
+tracks gave the cells at the far end of the array a different sink, and the losers' clamp levels
+spread from 0.08 to 0.21 V. With the straps and wide tracks the same post-layout tt/27 1-LSB delay
+(WTA, 0.5 V pattern) went 797 -> 742 ns (straps) -> 738 ns; at ss/-40 1.09 -> 0.90 us. The remaining
+post-layout slow-down is capacitance: the C-only extraction alone gives 670 ns (+24 % on 542 ns):
+every output carries ~28 fF to the supplies and ~16 fF of coupling (a fifth of its 0.1 pF load plus
+CC), and each mirror input A_i 110-230 fF of wiring (the common-centroid M1 halves sit at both ends of
+the array, so A_i runs across it). The LTA's CN had 0.71 pF (0.38 pF in the WTA) while the M1 wells
+were on CN. The planted fault `thin_power` (the old router, `--fault thin_power`) reproduces 9.64 mV /
+22.67 mV and fails the check.
+
+What is left for issue 5: the LTA at ff/125 (1.35 us post-layout against 0.97 us on design/) needs about
+30 % more speed hot, or less capacitance on its outputs and mirror inputs.

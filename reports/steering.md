@@ -90,9 +90,9 @@ buffer's first stage (spec/ties.md).
 | WTA | tt/27 | 1.361 | 263 | 0.54 (0.5 V) |
 | WTA | ss/-40 | 1.330 | 334 | 0.60 (0.5 V) |
 | WTA | ff/125 | 1.350 | 170 | 0.64 (0.5 V) |
-| LTA | tt/27 | 0.460 | 397 | 0.90 (0.5125 V) |
-| LTA | ss/-40 | 0.477 | 430 | 0.68 (1.3 V) |
-| LTA | ff/125 | 0.389 | 266 | 2.13 (0.5125 V) |
+| LTA | tt/27 | 0.459 | 394 | 0.59 (0.5125 V) |
+| LTA | ss/-40 | 0.477 | 427 | 0.49 (1.3 V) |
+| LTA | ff/125 | 0.388 | 278 | 0.97 (0.5125 V) |
 
 (Decision margin: the smallest distance from VM of the new winner or of any other output at the end
 of a 1-LSB pattern, step bench.) Ties (two, three and eight equal, and a quarter LSB apart, at 0.9 V,
@@ -105,29 +105,75 @@ at the top of the range and the far pattern): at most one output past VM at ever
 | WTA | tt/27 | 66 deg / 10.7 MHz | 48 / 16.4 | 20 / 25.0 | 27 .. 35 |
 | WTA | ss/-40 | 66 / 13.2 | 46 / 20.0 | 21 / 29.4 | 27 .. 35 |
 | WTA | ff/125 | 62 / 8.1 | 43 / 12.1 | 16 / 18.2 | 26 .. 34 |
-| LTA | tt/27 | 48 / 15.1 | 32 / 19.3 | 13 / 23.4 | 52 .. 56 |
-| LTA | ss/-40 | 46 / 17.2 | 25 / 22.4 | 6 / 27.2 | 53 .. 58 |
-| LTA | ff/125 | 49 / 12.5 | 35 / 15.5 | 17 / 18.9 | 49 .. 50 |
+| LTA | tt/27 | 58 / 19.1 | 43 / 24.0 | 23 / 26.9 | 49 .. 51 |
+| LTA | ss/-40 | 56 / 22.0 | 36 / 28.3 | 15 / 31.9 | 50 .. 54 |
+| LTA | ff/125 | 59 / 15.6 | 46 / 19.1 | 26 / 21.7 | 44 .. 47 |
 
 Every state the benches drive settles (no limit cycle in any step, tie or start-up waveform), but the
-all-eight tie is lightly damped (WTA 16-21 deg, LTA 6-17 deg). CC is the trade: at the previous WTA point
+all-eight tie is lightly damped (WTA 16-21 deg, LTA 15-26 deg). CC is the trade: at the previous WTA point
 (alpha 0.40, b 0.05, MR L 1.04 um) 5.5 um gave 4-8 deg at k = 8 with the fingered netlists and 6.5 um
 8-14 deg for +11 % delay; the Pareto point's larger alpha + b and lighter degeneration give 16-21 deg
-at 6.5 um; the LTA's 10 um gave 8 deg at ss/-40 and a 1.00 us tt/27 delay, 9 um gives 6 deg and 0.90 us,
-8 um a negative margin. The all-eight tie is where a later revision should look (its steering current
-per cell is ~0.6 tail units, where the degeneration does little).
+at 6.5 um. The LTA with its M1 well on CN had 6 deg at ss/-40 with 9 um (8 um: negative); with the well
+on VDD (section 6) the same 9 um gave 12 deg, and the shipped 7.5 um (alpha 0.42, steer 3.1) 15 deg.
+The all-eight tie is where a later revision should look (its steering current per cell is ~0.6 tail
+units, where the degeneration does little).
 
 ## 5. What the short form measures now
 
-All WTA rows PASS (1-LSB delay 0.34-0.64 us, power 43.0-46.2 uW/cell, offset sigma 2.9 mV, ties at most
-one output past threshold, MC 40/40 at 2 LSB and 39/40 at 1 LSB). The LTA passes every row except its
-1-LSB delay at ff/125 C: 1.29-2.13 us (0.65-0.90 us at tt/27 and ss/-40). The cause, measured at the
-operating point: while the loser decides, the steering cells sink most of the tail out of CN, and at
-0.5 V input at ff/125 CN falls to 0.44 V against 0.70 V at tt/27, leaving the pfet_lvt input pair
-55 mV of drain-source voltage over the NMOS mirror input A (0.39 V): the pair works in triode, its gain
-collapses and the output swings slowly. Lowering the mirror's input voltage (a lower-VGS mirror or
-a folded input) is the structural change the LTA needs; a retune of the present cell cannot buy it
-inside the 50 uW per cell (LTA 45-48 uW now). The LTA Pareto search (reports/pareto_lta.md) finds
-feasible points with 10-16 deg of phase margin at 32-37 uW/cell, but every one of them takes 2.0-2.6 us
-at ff/125 and more than 1.2 us at tt/27: the shipped LTA (6 deg at ss/-40) trades phase margin for the
-tt/27 and ss/-40 delay rows and lies off that front.
+Every row PASSES at the short-form corners (`make check`, pre-layout; commit a006c02): WTA 1-LSB delay
+0.41-0.64 us, power 43.0-46.2 uW/cell, offset sigma 2.94 mV; LTA 1-LSB delay 0.49-0.97 us, power
+45.4-47.8 uW/cell, offset sigma 2.65 mV; ties at most one output past threshold; MC 40/40 at 2 LSB.
+The LTA's ff/125 row has 3 % to spare; post-layout it takes 1.35 us (reports/signoff.md, issue 5).
+
+## 6. The LTA's input pair: n-well on VDD instead of CN
+
+Until commit a006c02 every LTA input M1 (pfet_01v8_lvt) sat in its own n-well tied to CN, so that it
+had no body effect and the top of the input range kept its headroom (CN = 1.3 V + VSG at ss/-40 C, just
+under VDD). At the bottom of the range that was the wrong choice: at 0.5 V input at ff/125 C the pfet_lvt
+with no body effect needs a VSG of about -0.06 V, CN fell to 0.44 V while the steering took most of the
+tail, and the pair kept only ~50 mV of drain-source voltage over the NMOS mirror input A (0.39 V): the
+pair worked in triode and the 1-LSB decision took 2.13 us.
+
+With the well on VDD the body effect does exactly what the range needs: its reverse bias VDD - CN is
+largest where the input is lowest (about 1 V at 0.5 V input: |Vth| rises and CN with it) and vanishes at
+the top of the range (CN near VDD: the high end is unchanged). The well also stops loading CN with its
+junction (the extracted CN of lta8 had 0.71 pF against the WTA's 0.38 pF). Measured, same sizing,
+short form: the ff/125 1-LSB delay fell from 2.13 to 1.24 us, tt/27 from 0.90 to 0.84 us, and the
+all-eight-tied phase margin rose by 5-7 deg at every short corner (ss/-40: 6 -> 12 deg); ties, power
+and offset unchanged within the bench's resolution. Sizing (adjudo/sizing.py) and the headroom estimate
+(adjudo/hand.py) now take the input's reverse body bias into account (M1 135.8 um instead of 171.2 um
+for the same gm/ID 19 at 0.9 V).
+
+The margin was then spent on speed, one knob at a time with the short-form step, ties, loop-gain and
+power benches (scratch runs; each figure below is the worst over tt/27, ss/-40, ff/125):
+
+| alpha | steer | cc (um) | b | tt/27 | ss/-40 | ff/125 (us) | PM k = 8 ss/-40 | ties | uW/cell |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.30 | 3.4 | 9 | 0.01 | 0.84 | 0.71 | 1.24 | 12 | 1 | 47.6 |
+| 0.30 | 3.4 | 8 | 0.01 | 0.77 | 0.64 | 1.12 | 5 | - | 47.6 |
+| 0.35 | 3.0 | 8.5 | 0.01 | 0.70 | 0.59 | 1.03 | 15 | - | 47.6 |
+| 0.40 | 3.0 | 8 | 0.01 | 0.62 | 0.52 | 0.95 | 16 | **2 at ss/-40** | 47.7 |
+| 0.45 | 3.0 | 8 | 0.01 | 0.62 | 0.50 | 1.11 | 21 | 1 | 47.8 |
+| 0.45 | 2.8 | 7.5 | 0.05 | 0.54 | 0.45 | 0.88 | 20 | **2 at tt, ss** | 49.2 |
+| **0.42** | **3.1** | **7.5** | 0.01 | **0.59** | **0.49** | **0.97** | **15** | **1** | **47.8** |
+
+A larger alpha speeds the cold corners but narrows the 125 C window (the 1-LSB winner share f1 is
+smallest hot); a smaller steer speeds every corner until two tied inputs both pass the threshold.
+The shipped LTA (bold) is the fastest point that keeps one winner in every tie pattern and 15 deg.
+M1 gm/ID 21 and 23 at the same GBW (less current) were slower at every corner; at the same current
+(GBW 355 / 387 MHz) they gave 0.92 / 0.90 us at ff/125 with 12 / 8 deg at ss/-40: not shipped.
+The LTA Pareto front in reports/pareto_lta.md was computed on the old netlist (well on CN) and has
+not been re-run on this one.
+
+## 7. Open: two winners in hot ties (WTA)
+
+The full form of the shipped WTA (tt/125 and ss/125, not short-form corners) gives two outputs past
+threshold in the far tie (two inputs at 1.3 V, six at 0.5 V), and with 1.4x IBIAS (the PTAT current at
+125 C, trim codes 6-7) in most tie patterns; the core's step at ss/125 fails the same way (issue 4).
+Measured at the operating point (far tie, ss/125, design netlist): each tied cell's steering is limited
+to 26.7 uA by its degeneration MR (0.42/1.105 um nfet, gate on VDD), which runs out of triode with
+0.92 V across it, while Ms4 is meant to take s T0/8 = 41 uA; what the steering leaves of the tail keeps
+8.8 uA in each tied M1, above the 5.7 uA sink, so both outputs stay high. At tt/27 the same limit (30.6 uA)
+still leaves the tied outputs at 1.23 V, under the threshold. An lvt MR (more overdrive for the same
+resistance, L x0.85) moved the count of two-winner tie patterns over tt/125, ss/125 and ff/125 from 4 to
+2 (nominal IBIAS) and from 15 to 11 (1.4x), with ss/27 also run for the lvt MR: not enough, not shipped; the fix needs a degeneration whose compliance scales with the tail current.

@@ -363,6 +363,20 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
     cols: dict[str, tuple[int, int, int]] = {}
     placed_cols: list[tuple[tuple[int, int, int, int], bool]] = []
     order = sorted(needcol, key=lambda n: (n not in plates, n not in sensitive, n in power, n))
+
+    def column_free(n, x, ylo, yhi, land, extra=0) -> bool:
+        """Net n's column at x over ylo..yhi, with its landing pads at the track heights `land`, keeps its
+        spacing (+ extra) to the drawn column-layer shapes, to the columns placed so far (a sensitive
+        net's 2 um more at level 1) and to the stubs."""
+        cr = (x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
+        if cobst.clash(cr, lv.cgap + extra, ignore=("plate", n)):
+            return False
+        for q, sens in placed_cols:
+            if _dist(cr, q) < lv.cgap + extra + (u(2.0) if (sens or n in sensitive) and lv.name == "L1" else 0):
+                return False
+        return not any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
+                       for yy in land)
+
     for n in order:
         ys = [tracky[c][n] for c in where[n]]
         ys += [s.y for s, _ in plate_abs.get(n, [])]
@@ -393,19 +407,7 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
                         tried.add(x)
             cands += sorted(more, key=lambda x: abs(x - target[n]))
         for x in cands:
-            cr = (x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
-            if cobst.clash(cr, lv.cgap, ignore=("plate", n)):
-                continue
-            bad = False
-            for (q, sens) in placed_cols:
-                g = lv.cgap + (u(2.0) if (sens or n in sensitive) and lv.name == "L1" else 0)
-                if _dist(cr, q) < g:
-                    bad = True
-                    break
-            if bad:
-                continue
-            if any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
-                   for yy in land):
+            if not column_free(n, x, ylo, yhi, land):
                 continue
             if _track_clash(n, x, where[n], spans, slots, sensitive | wide, track_gap):
                 continue
@@ -444,29 +446,16 @@ def route(t: Tcl, rows: list[Row], ports: list[str], lv: Level, *, pins: dict[st
                 continue
             ys = [tracky[c][n] for c in where[n]]
             ylo, yhi = min(ys), max(ys)
-            land = ys
             xt = x_lo + STRAP // 2
             while xt < cols[n][0] - STRAP // 2:
-                for kx in range(0, (lv.D // u(0.05)) + 1):
-                    hit = None
-                    for x in ((xt,) if kx == 0 else (xt + kx * u(0.05), xt - kx * u(0.05))):
-                        cr = (x - lv.ch, ylo - lv.ch, x + lv.ch, yhi + lv.ch)
-                        if cobst.clash(cr, lv.cgap + u(0.15)):     # met4.5b: 0.4 um next to wide met4
-                            continue
-                        if any(_dist(cr, q) < lv.cgap + u(0.15) + (u(2.0) if sens else 0) for q, sens in placed_cols):
-                            continue
-                        if any(sobst.clash((x - lv.pad_s, yy - lv.pad_sy, x + lv.pad_s, yy + lv.pad_sy), lv.sgap)
-                               for yy in land):
-                            continue
-                        hit = x
-                        break
-                    if hit is not None:
-                        cr = (hit - lv.ch, ylo - lv.ch, hit + lv.ch, yhi + lv.ch)
-                        placed_cols.append((cr, False))
-                        for yy in land:
-                            sobst.add((hit - lv.pad_s, yy - lv.pad_sy, hit + lv.pad_s, yy + lv.pad_sy), tag=n)
-                        straps.append((n, hit, ylo, yhi))
-                        break
+                near = (xt + sgn * kx * u(0.05) for kx in range(lv.D // u(0.05) + 1)
+                        for sgn in ((1,) if kx == 0 else (1, -1)))
+                hit = next((x for x in near if column_free(n, x, ylo, yhi, ys, u(0.15))), None)  # met4.5b: 0.4 um next to wide met4
+                if hit is not None:
+                    placed_cols.append(((hit - lv.ch, ylo - lv.ch, hit + lv.ch, yhi + lv.ch), False))
+                    for yy in ys:
+                        sobst.add((hit - lv.pad_s, yy - lv.pad_sy, hit + lv.pad_s, yy + lv.pad_sy), tag=n)
+                    straps.append((n, hit, ylo, yhi))
                 xt += STRAP
     for n, (x, ylo, yhi) in list(cols.items()) + [(n, (x, a, b)) for n, x, a, b in straps]:
         if lv.name == "L2" and len(where[n]) == 1:

@@ -97,39 +97,37 @@ def test_out_coupling_wta8(tmp_path):
 IR_VSS, IR_VDD = 4e-3, 10e-3      # V: limits of the supply IR drop check (module docstring)
 
 
-def _supply_excursion(netlist: Path, tag: str) -> tuple[float, float]:
-    """Operating point of the extracted array at the 1-LSB pattern (0.9 V, IN2 1 LSB above, tt/27):
-    the largest rise of any VSS node above the VSS pin and the largest fall of any VDD node below VDD."""
+def _supply_excursion(netlist: Path, tag: str, monkeypatch) -> tuple[float, float]:
+    """Operating point of the extracted array at the 1-LSB pattern (0.9 V, IN2 1 LSB above, tt/27), with
+    the step bench's instruments (benches/common.py): the largest rise of any VSS node above the VSS
+    pin and the largest fall of any VDD node below VDD."""
+    monkeypatch.setenv("ADJUDO_ARRAY_NETLIST", str(netlist))
     ins = [0.9] * 8
     ins[1] = 0.9 + C.LSB
-    deck = "\n".join([f'.include "{C.sizes_file()}"', f'.include "{netlist}"', "VDD vdd 0 1.8",
-                      "IB vdd ib DC {wta_ibias}"]
-                     + [f"VI{i + 1} i{i + 1} 0 {v}" for i, v in enumerate(ins)]
-                     + ["XA vdd 0 ib " + " ".join(f"i{i}" for i in range(1, 9)) + " "
-                        + " ".join(f"o{i}" for i in range(1, 9)) + " wta8",
-                        ".control", "op", "print all > allv.txt", 'echo "@@ done 1"', ".endc"])
+    deck = "\n".join([C.netlist(["wta"]), C.pattern_netlist("wta", "p0", C.Pattern("ir", "1lsb", ins, ins)),
+                      ".control", "op", "print all > allv.txt", 'echo "@@ done 1"', ".endc"])
     (res,) = run_many([dict(deck=deck, name=f"test_pex_ir_{tag}", corner="tt", temp=27.0)],
                       label="test_pex_ir", workers=1)
     vss, vdd = [], []
     for ln in (Path(res.workdir) / "allv.txt").read_text().splitlines():
-        m = re.match(r"\s*xa\.(vss|vdd)(\.\S+)?\s*=\s*(\S+)", ln, re.I)
+        m = re.match(r"\s*xp0\.(vss|vdd)(\.\S+)?\s*=\s*(\S+)", ln, re.I)
         if m:
             (vss if m.group(1).lower() == "vss" else vdd).append(float(m.group(3)))
     assert len(vss) > 100 and len(vdd) > 100, f"supply nodes not found in {res.workdir}/allv.txt"
-    return max(vss), 1.8 - min(vdd)
+    return max(vss), C.VDD - min(vdd)
 
 
-def test_supply_ir_drop_wta8(pex_wta8):
-    rise, fall = _supply_excursion(Path(pex_wta8.detail["netlist"]), "clean")
+def test_supply_ir_drop_wta8(pex_wta8, monkeypatch):
+    rise, fall = _supply_excursion(Path(pex_wta8.detail["netlist"]), "clean", monkeypatch)
     print(f"extracted wta8 tt/27: VSS rises {rise * 1e3:.2f} mV, VDD falls {fall * 1e3:.2f} mV")
     assert rise < IR_VSS and fall < IR_VDD, (rise, fall)
 
 
-def test_fault_thin_power_fails_ir_drop(tmp_path):
+def test_fault_thin_power_fails_ir_drop(tmp_path, monkeypatch):
     r = signoff.layout("wta8", "thin_power", tmp_path)
     assert r.ok, r.line()
     r = signoff.pex("wta8", "thin_power", tmp_path, "rc")
     assert r.ok, r.line()
-    rise, fall = _supply_excursion(Path(r.detail["netlist"]), "thin_power")
+    rise, fall = _supply_excursion(Path(r.detail["netlist"]), "thin_power", monkeypatch)
     print(f"extracted wta8 (thin_power) tt/27: VSS rises {rise * 1e3:.2f} mV, VDD falls {fall * 1e3:.2f} mV")
     assert rise >= IR_VSS or fall >= IR_VDD, (rise, fall)

@@ -6,7 +6,7 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: unmet post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
 all: install lut size hand mismatch arrays bias signoff post verdict  ## the main job: install, tables, sizing, benches, spec table
 
@@ -14,6 +14,7 @@ help:
 	@grep -E '^[a-z0-9-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/'
 
 $(STAMP): pyproject.toml
+	@test "$(PDK)" = sky130A || { echo "ERROR: PDK=$(PDK): this project is drawn and simulated in sky130A only (set PDK=sky130A)" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "ERROR: PDK_ROOT=$(PDK_ROOT) has no $(PDK): install the sky130A kit or set PDK_ROOT" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ERROR: ngspice is not on PATH" >&2; exit 1; }
 	python3 -m venv $(VENV)
@@ -53,12 +54,18 @@ bias-full: size
 mc500: size                                   ## 500-run Monte Carlo at 2 LSB (parallel, seeded by run index)
 	$(PY) -m adjudo.benches.mc --n 500
 
-POST := build/results_post
-check: $(STAMP)                               ## hold build/results/*.json (and the post-layout build/results_post/) against spec/spec.yaml
-	@$(PY) -m adjudo.spec --form short --title "pre-layout (design/), short form"; a=$$?; \
-	 $(PY) -m adjudo.spec --form short --results $(POST) --benches step ties core_startup \
-	   --title "post-layout (extracted: arrays and bias R+C, core C-only; make post), short form"; b=$$?; \
-	 test $$a -eq 0 -a $$b -eq 0
+RESULTS ?= build/results
+POST ?= build/results_post
+# The judge of `make check` and `make verdict`: the pre-layout table, the post-layout table (the benches
+# spec/spec.yaml post_layout pairs with an extraction) and the list of unmet figures; rc = the worst exit
+# code of the three (0 pass, 1 FAIL/MISSING/STALE or an error of the list, 2 a malformed spec or result).
+CHECK = $(PY) -m adjudo.spec --form short --results $(RESULTS) --stage pre --title "pre-layout (design/), short form"; a=$$?; \
+	$(PY) -m adjudo.spec --form short --results $(POST) --stage post \
+	  --title "post-layout (extracted: spec/spec.yaml post_layout; make post), short form"; b=$$?; \
+	$(PY) -m adjudo.unmet --results $(RESULTS) --post $(POST); c=$$?; \
+	rc=0; for x in $$a $$b $$c; do [ $$x -gt $$rc ] && rc=$$x; done
+check: $(STAMP)                               ## hold build/results/*.json (and the post-layout build/results_post/) against spec/spec.yaml; the list of unmet figures
+	@$(CHECK); exit $$rc
 
 CELLS = $(shell $(PY) -m adjudo.signoff cells)    # from design/adjudo_core.spice: cells, arrays, buffers, latch, bias, core
 PEX_CELLS := wta8 lta8 bias adjudo_core
@@ -79,13 +86,13 @@ lvs: layout                                   ## netgen LVS against design/ (mat
 pex: layout                                   ## flattened extraction -> build/layout/<cell>/<cell>.pex_rc.spice (+ .pex_c) for the arrays, bias and the core
 	@printf '%s\n' $(PEX_CELLS) | xargs -P $(NPROC) -I{} sh -c '$(PY) -m adjudo.signoff pex {} --mode c && $(PY) -m adjudo.signoff pex {} --mode rc'
 
-# step on the R+C arrays (3-6 min a deck); ties (72 decks) on the C-only arrays (~20 s a deck); the bias R+C;
-# the core C-only (its R+C netlist takes more than 15 min a start-up case)
+# Each bench's extraction (R+C or C-only) and form come from spec/spec.yaml post_layout.make, printed by
+# adjudo.benches.postplan (a failing postplan stops the recipe: never a run on the wrong netlists).
 post: pex                                     ## post-layout benches on the extractions -> build/results_post/ (held by make check)
-	$(PY) -m adjudo.benches.step --form short --netlist-from pex_rc --results $(POST) --no-plots
-	$(PY) -m adjudo.benches.ties --form short --netlist-from pex_c --results $(POST)
-	$(PY) -m adjudo.benches.startup --form short --bias-netlist pex_rc --results $(POST) || true
-	$(PY) -m adjudo.benches.core_startup --form short --core-netlist pex_c --results $(POST) || true
+	o=$$($(PY) -m adjudo.benches.postplan step) && echo "== post step: $$o" && $(PY) -m adjudo.benches.step $$o --results $(POST) --no-plots
+	o=$$($(PY) -m adjudo.benches.postplan ties) && echo "== post ties: $$o" && $(PY) -m adjudo.benches.ties $$o --results $(POST)
+	o=$$($(PY) -m adjudo.benches.postplan startup) && echo "== post startup: $$o" && { $(PY) -m adjudo.benches.startup $$o --results $(POST) || true; }
+	o=$$($(PY) -m adjudo.benches.postplan core_startup) && echo "== post core_startup: $$o" && { $(PY) -m adjudo.benches.core_startup $$o --results $(POST) || true; }
 
 post-step: post
 
@@ -93,18 +100,27 @@ signoff: rules drc lvs pex                    ## layout -> rules -> DRC -> LVS -
 
 signoff-cells: signoff
 
-verdict: $(STAMP)                             ## the spec tables at the end of `make`: print FAIL rows, do not stop the flow
-	@$(MAKE) --no-print-directory check || echo "== the specification table above has FAIL or MISSING rows (make check exits non-zero on them; open ones: tests/cases/known_failures.yaml)"
+verdict: $(STAMP)                             ## the spec tables at the end of `make`: print FAIL rows, do not stop the flow; a malformed spec or result file stops it
+	@$(CHECK); if [ $$rc -ge 2 ]; then echo "== ERROR: a specification, result or list file is malformed (named above)"; exit 2; \
+	 elif [ $$rc -ne 0 ]; then echo "== the tables above have FAIL, MISSING or STALE rows (make check exits non-zero on them; the unmet ones: tests/cases/known_failures.yaml)"; fi
 
-check-full: $(STAMP)
-	$(PY) -m adjudo.spec --form full
+check-full: $(STAMP)                          ## hold build/results/*.json against the full form (make arrays-full bias-full), and the list of unmet figures
+	@$(PY) -m adjudo.spec --form full --results $(RESULTS) --stage pre --title "pre-layout (design/), full form"; a=$$?; \
+	 $(PY) -m adjudo.unmet --results $(RESULTS) --form full; b=$$?; \
+	 test $$a -eq 0 -a $$b -eq 0
 
 pareto: size                                  ## NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, with the trim codes -> reports/pareto_<block>.md, .png (cached in build/pareto/<block>)
 	$(PY) -m adjudo.pareto --block wta
 	$(PY) -m adjudo.pareto --block lta
 
-test: lut                                     ## the CI regression: short benches, planted faults
-	$(PY) -m pytest -q -n $$(nproc) --dist loadfile tests
+TEST_LINES := build/test-lines
+test: lut                                     ## the CI regression: short benches, planted faults; ends with the list of unmet figures
+	@ADJUDO_TEST_LINES=$(CURDIR)/$(TEST_LINES) $(PY) -m pytest -q -n $$(nproc) --dist loadfile tests; a=$$?; \
+	 $(PY) -m adjudo.unmet --lines $(TEST_LINES); b=$$?; \
+	 test $$a -eq 0 -a $$b -eq 0
+
+unmet: $(STAMP)                               ## print the list of unmet figures, judged against the lines the last `make test` recorded
+	@$(PY) -m adjudo.unmet --lines $(TEST_LINES)
 
 clean:
 	rm -rf build

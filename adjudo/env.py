@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import functools
 import os
+import re
 import subprocess
 import threading
 from pathlib import Path
@@ -20,14 +21,39 @@ class KitError(RuntimeError):
     """The process kit is missing or incomplete."""
 
 
+class ToolMissing(RuntimeError):
+    """A program the project runs is not on PATH."""
+
+
+# The programs the flow and its tests run, with the Debian package that provides each (.ci/run
+# installs a missing one from it). A test module names the ones it needs with require_tools(): a
+# missing tool is an error naming it, never a skip.
+TOOLS = {"ngspice": "ngspice", "magic": "magic", "netgen": "netgen-lvs", "klayout": "klayout"}
+
+
+def require_tools(*names: str) -> None:
+    """Raise ToolMissing naming every one of `names` that is not on PATH, and KitError when the kit
+    is missing (PDK_ROOT/PDK must name an installed sky130A)."""
+    import shutil
+    missing = [n for n in names if shutil.which(n) is None]
+    if missing:
+        raise ToolMissing(f"required tool(s) not on PATH: {', '.join(missing)} "
+                          f"(Debian packages: {', '.join(TOOLS.get(n, n) for n in missing)})")
+    pdk_root()
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set: point it at the directory holding sky130A (e.g. /opt/pdk)")
-    p = Path(root) / os.environ.get("PDK", "sky130A")
+    kit = os.environ.get("PDK", "sky130A")
+    if kit != "sky130A":
+        raise KitError(f"PDK={kit!r}: this project is drawn and simulated in sky130A only "
+                       f"(set PDK=sky130A)")
+    p = Path(root) / kit
     lib = p / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.is_file():
-        raise KitError(f"sky130A model library not found at {lib} (PDK_ROOT={root})")
+        raise KitError(f"kit {kit}: model library not found at {lib} (PDK_ROOT={root})")
     return p
 
 
@@ -54,6 +80,25 @@ def nworkers() -> int:
     if env:
         return max(1, int(env))
     return max(1, len(os.sched_getaffinity(0)))
+
+
+_PROVENANCE = re.compile(r"(?i)\b(commits?(?:\(s\))?\s+)([0-9a-f]{7,40}(?:\+dirty)?|uncommitted|unknown)"
+                         r"((?:,\s*(?:[0-9a-f]{7,40}(?:\+dirty)?|uncommitted|unknown))*)")
+
+
+def _without_provenance(text: str) -> str:
+    return _PROVENANCE.sub(r"\1<commit>", text)
+
+
+def write_report(path: Path, text: str) -> bool:
+    """Write a generated report unless the file already says the same thing: a re-run whose only
+    difference is the commit it names (its provenance line) leaves the committed file as it is, so a
+    clean clone stays clean after `make`. Returns True when the file was written."""
+    path = Path(path)
+    if path.is_file() and _without_provenance(path.read_text()) == _without_provenance(text):
+        return False
+    write_if_changed(path, text)
+    return True
 
 
 def write_if_changed(path: Path, text: str) -> Path:

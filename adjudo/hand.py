@@ -12,6 +12,7 @@ import math
 import sys
 
 from . import sizing
+from .benches.common import LSB
 from .lut import Lut
 
 CORNERS = [("ss", -40), ("tt", 27), ("ff", 125)]
@@ -107,7 +108,7 @@ def delay(r: dict, vdd: float = 1.8, cl: float = 0.1e-12) -> list[dict]:
         s = r["inputs"]["ratios"][arr]["steer"]
         for c, t in CORNERS:
             g = gmid_at(dv["m1"], i1, c, t, 0.6, -0.3 if arr == "wta" else 0.0)
-            ratio = math.exp(g * 0.0125)
+            ratio = math.exp(g * LSB)
             itot = max(8 * i1 - s * i1, 0.5 * i1)
             di = itot * (ratio - 1) / (7 + ratio)
             di0 = 8 * i1 * (ratio - 1) / (7 + ratio)
@@ -190,7 +191,7 @@ def tables(r: dict) -> str:
 def main() -> int:
     r = sizing.run(out_params=sizing.env.BUILD / "hand_sizes.spice", out_report=sizing.env.BUILD / "hand_sizing.md")
     text = tables(r)
-    (sizing.env.REPORTS / "hand-figures.md").write_text(text)
+    sizing.env.write_report(sizing.env.REPORTS / "hand-figures.md", text)
     print(text)
     return 0
 

@@ -314,7 +314,7 @@ def build(force: bool = False, devices=None, corners=None, temps=None, workers: 
         wd = env.BUILD / "runs" / f"lut_{d}" / f"{c}_{t:g}"
         (wd / "lut.raw").unlink(missing_ok=True)       # the deck appends to it
         jobs.append(dict(deck=make_deck(d), name=f"lut_{d}", corner=c, temp=float(t),
-                         timeout=600, workdir=wd))
+                         workdir=wd))
     results = run_many(jobs, workers=workers, progress=progress)
 
     def store(job):

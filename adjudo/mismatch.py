@@ -287,7 +287,7 @@ def write_outputs(out: dict) -> None:
     results.write("mismatch", [], form="quick" if out.get("quick") else "full", info=out)
     env.REPORTS.mkdir(parents=True, exist_ok=True)
     plot(out, env.REPORTS / "mismatch_pelgrom.png")
-    (env.REPORTS / "mismatch.md").write_text(report_md(out))
+    env.write_report(env.REPORTS / "mismatch.md", report_md(out))
 
 
 def plot(out: dict, path: Path) -> None:
@@ -332,8 +332,8 @@ def report_md(out: dict) -> str:
          f"(commit {out['commit']}); figures in `build/results/mismatch.json`, plot "
          f"`reports/mismatch_pelgrom.png`.",
          f"Corner `{out['corner']}` (mismatch only), {out['temp']:g} °C, {out['samples']} samples per size, "
-         f"seed = base + sample index (one `setseed; mc_source; op` loop per process, "
-         f"{out['workers']} processes in parallel), run time {out['seconds']:.0f} s.", "",
+         f"seed = base + sample index (one `setseed; mc_source; op` loop per process, processes in "
+         f"parallel: their number does not change a figure; run time and workers in the JSON).", "",
          "Constant-current ΔVGS: diode-connected device at Id = J1·W/L (moderate inversion) and "
          f"{out['j2_over_j1']:g}·J1 (strong). `[vth]` is the BSIM4 operating-point threshold "
          "(`von`: includes DIBL/body effect at the bias, and the mismatch `delvto`), so its *spread* equals "

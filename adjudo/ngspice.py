@@ -8,9 +8,17 @@ figures the deck prints as lines of the form
     @@ name value
 
 (`echo "@@ delay $&tdel"` in the control block). The deck's last act must be `echo "@@ done 1"`:
-a run that does not reach it, exits non-zero, times out, prints an ngspice error, fails a
-`meas`, or prints a non-finite figure raises `SimError` naming the deck and corner. A figure
+a run that does not reach it, exits non-zero, prints an ngspice error, fails a `meas`, prints a
+non-finite figure or passes its count limits raises `SimError` naming the deck and corner. A figure
 is never returned from a run that failed.
+
+Limits are counts, never seconds. ngspice's own iteration limits stop a point that does not
+converge (itl1 = 100 Newton iterations at the operating point, itl4 = 10 per time point, then the
+time step is cut until "timestep too small"). On top of them the runner puts `stop after N` at the
+head of every `.control` block: no single analysis may take more than `max_points` (default
+MAX_POINTS) accepted points; ngspice then interrupts it and the run is an error. The wall-clock
+`timeout` is only a last-resort guard against a hung process, far above any real run; no test
+relies on it.
 """
 from __future__ import annotations
 
@@ -149,12 +157,25 @@ def parse_figures(text: str) -> dict:
     return figs
 
 
+MAX_POINTS = 1_000_000      # accepted points of one analysis (the longest bench deck needs ~1e4)
+_STOPPED = re.compile(r"condition met: stop|simulation interrupted", re.I)
+
+
+def limit_points(deck: str, max_points: int) -> str:
+    """Put `stop after max_points` at the head of every `.control` block of the deck."""
+    return re.sub(r"^(\s*\.control\s*)$", lambda m: f"{m.group(1)}\nstop after {int(max_points)}",
+                  deck, flags=re.M | re.I)
+
+
 def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
-             timeout: float = 900, workdir: Path | None = None, keep: bool = True,
-             extra_header: str = "") -> SimResult:
-    """Run one deck at one corner and temperature; return its figures or raise SimError."""
+             timeout: float = 4 * 3600, workdir: Path | None = None, keep: bool = True,
+             extra_header: str = "", max_points: int = MAX_POINTS) -> SimResult:
+    """Run one deck at one corner and temperature; return its figures or raise SimError.
+    `max_points`: the count limit of accepted points per analysis (module docstring)."""
+    from . import results
+    results.track_deck(deck)
     header = f"* {name} corner={corner} temp={temp}\n{lib_line(corner, deck)}\n.temp {temp}\n{extra_header}"
-    full = header + deck
+    full = header + limit_points(deck, max_points)
     if workdir is None:
         h = hashlib.sha1(full.encode()).hexdigest()[:10]
         workdir = env.BUILD / "runs" / name / f"{corner}_{temp:g}_{h}"
@@ -168,12 +189,16 @@ def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
         p = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir, capture_output=True,
                            text=True, timeout=timeout, errors="replace")
     except subprocess.TimeoutExpired as e:
-        raise SimError(f"{name} [{corner}, {temp} C]: timed out after {timeout} s (deck {deckfile})") from e
+        raise SimError(f"{name} [{corner}, {temp} C]: killed by the last-resort guard after {timeout} s "
+                       f"(deck {deckfile})") from e
     except FileNotFoundError as e:
         raise SimError("ngspice is not on PATH") from e
     dt = time.time() - t0
     out = p.stdout + "\n" + p.stderr
     (workdir / "ngspice.log").write_text(out)
+    if _STOPPED.search(out):
+        raise SimError(f"{name} [{corner}, {temp} C]: an analysis passed its count limit of {int(max_points)} "
+                       f"points and was stopped (deck {deckfile})")
     if p.returncode != 0:
         tail = "\n".join(out.strip().splitlines()[-5:])
         raise SimError(f"{name} [{corner}, {temp} C]: ngspice exited {p.returncode} (deck {deckfile}):\n{tail}")

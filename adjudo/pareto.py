@@ -64,6 +64,7 @@ from . import env, hand, sizing
 from .benches import common as C
 from .benches import step
 from .ngspice import SimError, run_many
+from .spec import load_spec
 
 VERSION = 8
 BLOCK = "wta"           # the array under search (set by search()/main(); --block)
@@ -99,7 +100,8 @@ def set_block(block: str) -> None:
     if block not in KNOB_SETS:
         raise ValueError(f"block {block!r} (wta | lta)")
     BLOCK, KNOBS = block, KNOB_SETS[block]
-OFFSET_LIMIT = 4e-3
+LIMITS = {r["id"]: float(r["limit"]) for r in load_spec()["rows"]}   # spec/spec.yaml: row id -> limit
+OFFSET_LIMIT = LIMITS["offset_sigma"]
 # A decision must settle well inside the 6 us window: a 90 % crossing just before the window's end is a
 # marginal, possibly unfinished decision. The spec's 1 us limit is drawn on the plot, not imposed, so the
 # front shows the whole trade-off.
@@ -552,12 +554,13 @@ FIG6 = ("The paper's Fig. 6 (3 um SOI, for comparison only, not a target): the c
 # measured post-layout (R+C) / design worst 1-LSB delay per corner (make post against make arrays,
 # reports/signoff.md): WTA (Pareto point) 1.47 tt/27, 1.81 ss/-40 (0.5 V), 1.27 ff/125; LTA 1.43, 1.45, 1.96
 POST_SLOWDOWN_BY_BLOCK = {"wta": 1.81, "lta": 1.96}
-POWER_LIMIT = 50e-6     # W per cell, the frozen spec row
+POWER_LIMIT = LIMITS["power_per_cell"]     # W per cell, the frozen spec row
+DELAY_LIMIT = LIMITS["delay_1lsb"]
 
 
 def delay_target() -> float:
     """The design-level delay that leaves room for the block's measured post-layout slow-down."""
-    return 1e-6 / POST_SLOWDOWN_BY_BLOCK[BLOCK]
+    return DELAY_LIMIT / POST_SLOWDOWN_BY_BLOCK[BLOCK]
 
 
 def plot(out: dict, png: Path) -> None:
@@ -593,8 +596,8 @@ def plot(out: dict, png: Path) -> None:
             for q in tr:
                 ax.annotate(str(q["trim_code"]), (q["power"] * 1e6, q["corners"][tag]["delay"] * 1e9),
                             fontsize=7, xytext=(3, 3), textcoords="offset points")
-        ax.axhline(1000, ls="--", c="k", lw=0.7)
-        ax.axvline(50, ls="--", c="k", lw=0.7)
+        ax.axhline(DELAY_LIMIT * 1e9, ls="--", c="k", lw=0.7)
+        ax.axvline(POWER_LIMIT * 1e6, ls="--", c="k", lw=0.7)
         ax.set_xlabel("power per cell (uW, measured)")
         ax.set_ylabel("worst 1-LSB delay (ns)")
         ax.set_title(f"{BLOCK.upper()}, {tag} C", fontsize=9)
@@ -625,7 +628,8 @@ def report(out: dict, md: Path, png: Path | None) -> None:
          "current in the step decks, worst corner) and the worst 1-LSB delay over levels and corners. "
          f"Constraints: every pattern decided correctly; offset sigma (adjudo/hand.offset) <= {OFFSET_LIMIT * 1e3:g} mV; "
          f"worst delay <= {DELAY_MAX * 1e6:g} us (settled well inside the 6 us window); steering-loop phase margin "
-         f">= {PM_MIN:g} deg with all eight inputs tied (ss/-40 C). Dashed lines: the spec's 1 us delay and 50 uW per cell.", ""]
+         f">= {PM_MIN:g} deg with all eight inputs tied (ss/-40 C). Dashed lines: the spec's "
+         f"{DELAY_LIMIT * 1e6:g} us delay and {POWER_LIMIT * 1e6:g} uW per cell.", ""]
     if png:
         L += [f"![front]({png.name})", ""]
     L += ["## Comparison with the paper (for comparison only)", "", FIG6, "",
@@ -667,7 +671,8 @@ def report(out: dict, md: Path, png: Path | None) -> None:
                      + " | ".join(f"{q['corners'][t]['delay'] * 1e9:.0f}" if t in q.get("corners", {}) else "-" for t in tags)
                      + f" | {q.get('status', '?')} |")
         rule = (f"Default code rule: the lowest-power feasible code whose worst 1-LSB delay on design/ is at most "
-                f"{delay_target() * 1e9:.0f} ns (the spec's 1 us divided by the measured post-layout slow-down "
+                f"{delay_target() * 1e9:.0f} ns (the spec's {DELAY_LIMIT * 1e6:g} us divided by the measured post-layout "
+                f"slow-down "
                 f"{POST_SLOWDOWN_BY_BLOCK[BLOCK]:g} of this block); when no code reaches it, the fastest feasible "
                 f"code inside the {POWER_LIMIT * 1e6:.0f} uW/cell limit. ")
         if pick and pick.get("pick_reason") == "target":
@@ -675,7 +680,7 @@ def report(out: dict, md: Path, png: Path | None) -> None:
         elif pick:
             rule += (f"No code reaches the target with this sizing: **code {pick['trim_code']}** "
                      f"({pick['power'] * 1e6:.1f} uW/cell, {pick['delay'] * 1e9:.0f} ns), the fastest inside the "
-                     f"power limit; its post-layout delay is expected above 1 us.")
+                     f"power limit; its post-layout delay is expected above {DELAY_LIMIT * 1e6:g} us.")
         else:
             rule += "**No code is feasible** inside the power limit with this sizing."
         L += ["", rule]
@@ -696,7 +701,7 @@ def report(out: dict, md: Path, png: Path | None) -> None:
     L += ["", "Power is the measured supply current of the array in the step deck (IBIAS included, ideal "
           "source), worst evaluated corner; the delay is the step bench's (6 us window when undecided).", ""]
     md.parent.mkdir(parents=True, exist_ok=True)
-    md.write_text("\n".join(L))
+    env.write_report(md, "\n".join(L))
 
 
 def main(argv=None) -> int:

@@ -76,7 +76,7 @@ def main(argv=None) -> int:
         text = text[:text.index(BEGIN)] + sec + text[text.index(END) + len(END):]
     else:
         text = text.rstrip() + "\n\n## Pre- against post-layout (`make post`, short form)\n\n" + sec + "\n"
-    a.report.write_text(text)
+    env.write_report(a.report, text)
     return 0
 
 

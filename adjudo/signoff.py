@@ -10,9 +10,16 @@ CLI (from the repository root, PDK_ROOT=/opt/pdk):
   python -m adjudo.signoff pex    CELL [--mode rc|c]      # flattened R+C (or C) -> <cell>.pex_<mode>.spice
 CELL: wta_cell, lta_cell, restore, dlatch, bias_ref, bias_aux, pdclamp (layout/blockgen.py),
 the arrays wta8, lta8 (layout/arraygen.py), bias and the core adjudo_core (layout/coregen.py).
-Faults (--fault): no_guard, spacing, short, m1_narrow, startup_open, thin_power (see the generators).
-Exit 0 = pass, 1 = check failed, 2 = a tool failed (message names the tool and its log).
-Everything is written under build/layout/<cell>/ (or <--out>/<cell>/).
+Faults (--fault): no_guard, spacing, short, m1_narrow, startup_open, thin_power (see the generators),
+and the edge cases of the gates, NAME:VALUE in um (layout/cellgen.py PARAM_FAULTS):
+  m2_gap:G      two met2 shapes G apart (leaf blocks, arrays, bias, core): 0.14 passes, 0.135 fails
+  finger_dw:D   the widest-finger transistor D wider (leaf blocks): +-0.005 is an LVS property error
+Exit 0 = pass, 1 = check failed, 2 = a tool failed or the kit is missing (message names the tool and
+its log, or the kit). Everything is written under build/layout/<cell>/ (or <--out>/<cell>/),
+a fault's under fault_<name>/ (fault_<name>_<value>/ for NAME:VALUE).
+
+LVS runs netgen with layout/netgen_setup.tcl: the kit's setup (sourced from the kit) with the MOS W/L
+tolerance tightened from 1 % to 1e-6 (reasoned there), so a width one grid step off is an error.
 """
 from __future__ import annotations
 
@@ -29,7 +36,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from adjudo import env  # noqa: E402
 from layout import arraygen, blockgen, coregen  # noqa: E402
+from layout.cellgen import check_fault  # noqa: E402
 from layout.netlist import find_subckt  # noqa: E402
 
 FAULTS = tuple(dict.fromkeys(blockgen.FAULTS + arraygen.FAULTS + coregen.FAULTS))
@@ -56,8 +65,21 @@ def generator(cell: str):
         return coregen
     return blockgen
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-TECH = Path(PDK_ROOT) / "sky130A" / "libs.tech"
+def _tech_default() -> Path:
+    """libs.tech of the kit PDK_ROOT/PDK name, without judging it (that is tech()'s job)."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech"
+
+
+# The kit's libs.tech as the environment named it at import. Every step asks tech(), which checks the
+# kit (env.pdk_root(): KitError naming it when PDK_ROOT/PDK do not name an installed sky130A) and
+# takes the path from it; assigning another path to TECH overrides it (tests: a missing kit file).
+TECH = _TECH_AT_IMPORT = _tech_default()
+NETGEN_SETUP = ROOT / "layout" / "netgen_setup.tcl"
+
+
+def tech() -> Path:
+    kit = env.pdk_root()
+    return Path(TECH) if TECH != _TECH_AT_IMPORT else kit / "libs.tech"
 
 
 class ToolError(RuntimeError):
@@ -75,11 +97,12 @@ class Result:
         return f"{self.name}: {'PASS' if self.ok else 'FAIL'} {json.dumps(self.detail)} ({self.seconds:.1f} s)"
 
 
-def _run(cmd, cwd: Path, log: Path, timeout=1800, tool=None):
+def _run(cmd, cwd: Path, log: Path, timeout=1800, tool=None, extra_env=None):
     tool = tool or cmd[0]
+    kit_root = str(tech().parent.parent)
     try:
         p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=PDK_ROOT))
+                           stdin=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=kit_root, **(extra_env or {})))
     except FileNotFoundError:
         raise ToolError(f"{tool}: not found on PATH")
     except subprocess.TimeoutExpired:
@@ -92,13 +115,14 @@ def outdir(cell: str, out: Path | None, fault: str | None) -> Path:
     """build/layout/<cell>/ (or <out>/<cell>/), with fault_<name>/ below it for planted faults.
     One directory per cell: the generator clears its .mag/.gds before drawing."""
     base = (Path(out) if out else ROOT / "build" / "layout") / cell
-    return (base / f"fault_{fault}" if fault else base).resolve()
+    # NAME:VALUE -> fault_NAME_VALUE (Magic reads ':' in a search path as a separator)
+    return (base / f"fault_{fault.replace(':', '_')}" if fault else base).resolve()
 
 
 def _magic(tcl: Path, cwd: Path, log: Path, tool: str):
-    rc = TECH / "magic/sky130A.magicrc"
+    rc = tech() / "magic/sky130A.magicrc"
     if not rc.exists():
-        raise ToolError(f"{tool}: kit magicrc not found: {rc} (PDK_ROOT={PDK_ROOT})")
+        raise ToolError(f"{tool}: kit magicrc not found: {rc} (PDK_ROOT={os.environ.get('PDK_ROOT')})")
     p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd, log, tool=tool)
     both = p.stdout + p.stderr
     if "technology sky130A" not in both and 'technology "sky130A"' not in both or "MAGIC_DONE" not in both:
@@ -108,6 +132,7 @@ def _magic(tcl: Path, cwd: Path, log: Path, tool: str):
 
 def layout(cell="wta_cell", fault=None, out=None) -> Result:
     t = time.time()
+    tech()      # KitError naming the kit before any generator runs
     try:
         b = generator(cell).build(cell, outdir(cell, out, fault), fault)
     except (RuntimeError, ValueError) as e:
@@ -117,6 +142,7 @@ def layout(cell="wta_cell", fault=None, out=None) -> Result:
 
 def drc_magic(cell="wta_cell", fault=None, out=None) -> Result:
     t = time.time()
+    tech()      # KitError naming the kit before anything is written
     d = outdir(cell, out, fault)
     rpt = d / f"{cell}.magic_drc.txt"
     tcl = d / f"{cell}_drc.tcl"
@@ -152,12 +178,13 @@ quit -noprompt
 
 def drc_klayout(cell="wta_cell", fault=None, out=None) -> Result:
     t = time.time()
+    tech()      # KitError naming the kit before anything is written
     d = outdir(cell, out, fault)
     gds = d / f"{cell}.gds"
     rep = d / f"{cell}.klayout_drc.lyrdb"
     if rep.exists():
         rep.unlink()
-    deck = TECH / "klayout/drc/sky130A_mr.drc"
+    deck = tech() / "klayout/drc/sky130A_mr.drc"
     if not deck.exists() or not gds.exists():
         raise ToolError(f"klayout drc: missing {deck if not deck.exists() else gds}")
     p = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={rep}",
@@ -177,6 +204,7 @@ def drc_klayout(cell="wta_cell", fault=None, out=None) -> Result:
 
 def lvs(cell="wta_cell", fault=None, out=None) -> Result:
     t = time.time()
+    tech()      # KitError naming the kit before anything is written
     d = outdir(cell, out, fault)
     ext = d / "ext"
     ext.mkdir(exist_ok=True)
@@ -206,14 +234,20 @@ quit -noprompt
     for f in (rpt, js):
         if f.exists():
             f.unlink()
-    setup = TECH / "netgen/sky130A_setup.tcl"
-    if not setup.exists():
-        raise ToolError(f"netgen: kit setup not found: {setup}")
-    _run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}",
-          str(TECH / "netgen/sky130A_setup.tcl"), str(rpt), "-json"],
-         d, d / f"{cell}.netgen.log", tool="netgen")
+    kit_setup = tech() / "netgen/sky130A_setup.tcl"
+    if not kit_setup.exists():
+        raise ToolError(f"netgen: kit setup not found: {kit_setup}")
+    if not NETGEN_SETUP.exists():
+        raise ToolError(f"netgen: our setup not found: {NETGEN_SETUP}")
+    nlog = d / f"{cell}.netgen.log"
+    p = _run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}",
+              str(NETGEN_SETUP), str(rpt), "-json"],
+             d, nlog, tool="netgen", extra_env={"ADJUDO_KIT_NETGEN_SETUP": str(kit_setup)})
     if not rpt.exists():
-        raise ToolError(f"netgen: no report (log {d / (cell + '.netgen.log')})")
+        raise ToolError(f"netgen: no report (log {nlog})")
+    m = re.search(r"^ADJUDO_NETGEN_SETUP mos_tolerance=(\S+)", p.stdout + p.stderr, re.M)
+    if not m:     # netgen exits 0 whatever happens: without this line the tight tolerance never applied
+        raise ToolError(f"netgen: {NETGEN_SETUP.name} did not run to its end (log {nlog})")
     txt = rpt.read_text()
     match = "Circuits match uniquely." in txt
     # flat: "Property errors were found."; hierarchical: "... match uniquely with property errors."
@@ -231,7 +265,7 @@ quit -noprompt
     pins = "failed pin matching" not in txt and "**Mismatch**" not in txt
     ok = match and not prop and not bad and pins
     return Result("lvs", ok, {"match": match, "property_errors": prop, "pins_matched": pins, "bad": bad,
-                              "report": str(rpt)}, time.time() - t)
+                              "mos_tolerance": float(m.group(1)), "report": str(rpt)}, time.time() - t)
 
 
 def rules(cell="wta_cell", fault=None, out=None) -> Result:
@@ -249,6 +283,19 @@ def _ports(spice_text: str, name: str) -> list[str]:
     return m.group(1).split() if m else []
 
 
+def check_port_order(cell: str, want: list[str], got: list[str], where: str = "") -> None:
+    """The extracted `.subckt <cell>` must have exactly the ports of design/<cell>.spice, in order:
+    raise ToolError naming the cell and the first position where `got` differs from `want`."""
+    if got == want:
+        return
+    i = next((k for k, (a, b) in enumerate(zip(want, got)) if a != b), min(len(want), len(got)))
+    exp = want[i] if i < len(want) else "(no more ports)"
+    found = got[i] if i < len(got) else "(no more ports)"
+    raise ToolError(f"pex: .subckt {cell}{' in ' + where if where else ''} has {len(got)} ports, "
+                    f"design/{cell}.spice {len(want)}: first difference at port {i + 1}: "
+                    f"expected {exp}, found {found}")
+
+
 def pex(cell="wta8", fault=None, out=None, mode="rc") -> Result:
     """Flattened parasitic extraction (KIT-NOTES recipe) of an array into <dir>/<cell>.pex.spice
     (the last run) and <dir>/<cell>.pex_<mode>.spice:
@@ -257,6 +304,7 @@ def pex(cell="wta8", fault=None, out=None, mode="rc") -> Result:
     if mode not in ("rc", "c"):
         raise ToolError(f"pex: mode {mode!r} (rc | c)")
     t = time.time()
+    tech()
     d = outdir(cell, out, fault)
     if not (d / f"{cell}.mag").exists():
         raise ToolError(f"magic pex: no layout {d / (cell + '.mag')} (run `python -m adjudo.signoff layout {cell}`)")
@@ -311,6 +359,7 @@ quit -noprompt
     nc = sum(1 for ln in lines if re.match(r"^C\S*\s", ln, re.I))
     head = (f"* {cell}: flattened Magic extraction, mode {mode} (adjudo.signoff pex), "
                      f"ports as design/{cell}.spice\n")
+    check_port_order(cell, want, _ports(body, cell), str(final))
     final.write_text(head + body)
     (d / f"{cell}.pex_{mode}.spice").write_text(head + body)
     sec = time.time() - t
@@ -349,16 +398,64 @@ def coupling(netlist: Path, nets: list[str], supplies=("VDD", "VSS", "VSUBS")) -
     return out
 
 
+# ---- judgements on extracted netlists (tests/test_pex.py holds them on wta8; pure tests feed them
+# values a hair either side of each bound)
+# Supply IR drop at the 1-LSB operating point (0.9 V, tt/27): the sinks, tails and keep-alives are
+# mirrored from one diode across the 670 um array at gm/ID ~ 15-20 /V, where 1 mV between sources is
+# a 1.5-2 % current error against a decision window a few % wide (spec/sizing.yaml, ratios).
+IR_VSS = 4e-3       # V: largest rise of any VSS node above the VSS pin
+IR_VDD = 10e-3      # V: largest fall of any VDD node below VDD
+# Output coupling on the C-only extraction, far below the 0.1 pF load (issue 5: the old full-width
+# tracks gave 205-390 fF and 0.18 pF between neighbours).
+OUT_COUPLING_TOTAL = 40.0   # fF: one output to every non-supply net
+OUT_COUPLING_OUT = 10.0     # fF: one output to any other single output
+
+
+def ir_drop_violations(rise: float, fall: float) -> list[str]:
+    """Which supply IR-drop bound (strict: value < bound passes) `rise` (V, VSS) and `fall` (V, VDD)
+    break; [] passes."""
+    bad = []
+    if not rise < IR_VSS:
+        bad.append(f"VSS rises {rise * 1e3:.3f} mV (limit < {IR_VSS * 1e3:g} mV)")
+    if not fall < IR_VDD:
+        bad.append(f"VDD falls {fall * 1e3:.3f} mV (limit < {IR_VDD * 1e3:g} mV)")
+    return bad
+
+
+def out_coupling_violations(c: dict[str, dict], outs: list[str]) -> list[str]:
+    """Which output breaks a coupling bound (strict), from coupling()'s figures (fF) of each net in
+    `outs`: coupling_total, and to_listed (the other outputs are the listed nets named in `outs`)."""
+    bad = []
+    for n in outs:
+        d = c[n]
+        if not d["coupling_total"] < OUT_COUPLING_TOTAL:
+            bad.append(f"{n}: coupling {d['coupling_total']:.3f} fF (limit < {OUT_COUPLING_TOTAL:g} fF)")
+        others = {k: v for k, v in d["to_listed"].items() if k in outs and k != n}
+        k, v = max(others.items(), key=lambda kv: kv[1], default=("-", 0.0))
+        if not v < OUT_COUPLING_OUT:
+            bad.append(f"{n}: {v:.3f} fF to {k} (limit < {OUT_COUPLING_OUT:g} fF to another output)")
+    return bad
+
+
 STEPS = {"pex": pex, "layout": layout, "drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "rules": rules}
 GROUPS = {"layout": ["layout"], "drc": ["drc_magic", "drc_klayout"], "lvs": ["lvs"],
           "rules": ["rules"], "pex": ["pex"], "drc_magic": ["drc_magic"], "drc_klayout": ["drc_klayout"], "all": ["layout", "rules", "drc_magic", "drc_klayout", "lvs"]}
+
+
+def _fault_arg(v: str) -> str:
+    try:
+        check_fault(v, FAULTS)
+    except ValueError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+    return v
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=sorted(GROUPS) + ["cells"])
     ap.add_argument("cell", nargs="?", default="wta_cell")
-    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--fault", type=_fault_arg, metavar="F",
+                    help=f"one of {', '.join(FAULTS)} (m2_gap:G, finger_dw:D: um)")
     ap.add_argument("--out", type=Path)
     ap.add_argument("--mode", choices=("rc", "c"), default="rc", help="pex: R+C (rc) or C only (c)")
     a = ap.parse_args(argv)
@@ -372,6 +469,9 @@ def main(argv=None) -> int:
                  else STEPS[s](a.cell, a.fault, a.out))
         except ToolError as e:
             print(f"{s}: TOOL FAILED: {e}", file=sys.stderr)
+            return 2
+        except env.KitError as e:
+            print(f"{s}: KIT MISSING: {e}", file=sys.stderr)
             return 2
         print(r.line(), flush=True)
         ok &= r.ok

@@ -246,16 +246,40 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             _, ref, k = wrule.split(":")
             d.W = _round_w(devs[ref].W * factor(k))
         d.nf = max(1, math.ceil(d.W / 8.0 - 1e-9))
-        # operating point at the drawn size: the gm/ID the drawn W actually gives at I_D
-        idw = ids / d.W
-        vg = _vgs_for_idw(lut, idw, d.L, vds, d.vbs)
-        q = {k: lut.lookup(k, d.L, vg, vds, d.vbs) for k in ("id", "gm", "gds", "cgg", "vth")}
-        d.op = {"vgs": vg, "gm": q["gm"] * d.W, "gds": q["gds"] * d.W, "gmid": q["gm"] / q["id"],
-                "ft": q["gm"] / (2 * math.pi * q["cgg"]), "vth": q["vth"], "gm_gds": q["gm"] / q["gds"],
-                "ceiling": lut.gmid_max(d.L, vds, d.vbs)}
         devs[name] = d
     _match_fingers(devs, float(inp["steering"][array]["copy"]), array)
+    _drawable(devs)
+    for d in devs.values():
+        # operating point at the drawn size: the gm/ID the drawn W actually gives at I_D
+        lut = lut_of(d.model)
+        vg = _vgs_for_idw(lut, d.ids / d.W, d.L, d.vds, d.vbs)
+        q = {k: lut.lookup(k, d.L, vg, d.vds, d.vbs) for k in ("id", "gm", "gds", "cgg", "vth")}
+        d.op = {"vgs": vg, "gm": q["gm"] * d.W, "gds": q["gds"] * d.W, "gmid": q["gm"] / q["id"],
+                "ft": q["gm"] / (2 * math.pi * q["cgg"]), "vth": q["vth"], "gm_gds": q["gm"] / q["gds"],
+                "ceiling": lut.gmid_max(d.L, d.vds, d.vbs)}
     return list(devs.values()), notes
+
+
+DRAW_GRID = 0.01    # um: Magic's device generator centres each finger, so it draws widths and lengths on
+#                     2 x the 5 nm manufacturing grid (it rounds 7.995 -> 8.000, L 1.105 -> 1.110)
+
+
+def _on_draw_grid(x: float) -> float:
+    return math.ceil(x / DRAW_GRID - 1e-6) * DRAW_GRID
+
+
+def _drawable(devs: dict) -> None:
+    """Sizes the layout draws exactly: every finger W/nf and every L on the generator's 10 nm grid
+    (rounded up), W = nf x finger; a copy keeps its master's finger. What is simulated is what is
+    drawn, so LVS can hold sizes to far less than one grid step (layout/netgen_setup.tcl)."""
+    finger = {}
+    for name, d in devs.items():
+        if name not in COPIES:
+            finger[name] = _on_draw_grid(d.W / d.nf)
+    for name, d in devs.items():
+        f = finger[COPIES[name]] if name in COPIES else finger[name]
+        d.W = round(f * d.nf, 6)
+        d.L = round(_on_draw_grid(d.L), 6)
 
 
 # a copy is the same finger as its master, drawn fewer times; a mirror pair shares its finger count
@@ -354,7 +378,7 @@ def write_report(arrays: dict, notes: dict, inp: dict, path: Path) -> None:
         out.append("")
     out += ["The paper's W/L belong to a 3 um SOI process and are shown for comparison only.",
             "VGS is |VGS| for pfets; gm, gds, fT are read from our LUT at the drawn W and I_D.", ""]
-    path.write_text("\n".join(out))
+    env.write_report(path, "\n".join(out))
 
 
 def run(inputs: Path | None = None, out_params: Path | None = None, out_report: Path | None = None) -> dict:

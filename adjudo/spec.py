@@ -3,11 +3,19 @@
     python -m adjudo.spec [--form short|full] [--results DIR] [--spec FILE] [--strict]
                           [--benches B ...] [--title TEXT]
 
-Prints one table (row, block, corner, measured, limit, brief figure, margin, status) and exits
-non-zero on any FAIL, and on any MISSING measurement of a bench that exists. A row whose bench is
-not written yet shows `MISSING (no bench yet)`; with --strict that fails too. MISSING is never a pass.
+Prints one table (row, block, corner, measured, limit, brief figure, margin, status). Exit 0 when
+every line PASSes; 1 on any FAIL, MISSING or STALE line; 2 when the specification or a result file
+is malformed (the message names the file and the record). A row whose bench is not written yet shows
+`MISSING (no bench yet)`; with --strict that fails too. MISSING is never a pass, nor is STALE: a
+result whose inputs changed since its run, or whose bench's last run failed or was killed
+(adjudo/results.py), or that was computed on the other stage's netlists.
 --benches holds only the rows those benches measure (the post-layout table of `make check`: the step,
-ties and start-up benches run on the extracted netlists into build/results_post/).
+ties and start-up benches run on the extracted netlists into build/results_post/); --stage says which
+netlists the results must come from (pre: design/, post: extracted).
+
+Kinds of row: `max` (PASS when measured <= limit), `min` (PASS when measured >= limit); a row with
+`count: true` counts things (outputs past threshold): its limit and every measured value must be
+whole numbers.
 """
 from __future__ import annotations
 
@@ -60,7 +68,25 @@ def load_spec(path: Path | None = None) -> dict:
         for c in r.get("corners", []):
             if not (isinstance(c, list) and len(c) == 2):
                 raise SpecError(f"{where}: corners must be [corner, temp] pairs")
+        if r.get("count") and float(r["limit"]) != int(r["limit"]):
+            raise SpecError(f"{where}: a count row needs a whole-number limit, not {r['limit']!r}")
     return doc
+
+
+STAGES = ("pre", "post")
+
+
+def post_benches(spec: dict) -> list[str]:
+    """The benches with rows that `make post` runs on extracted netlists (spec post_layout.make)."""
+    paired = set((spec.get("post_layout") or {}).get("make") or {})
+    return sorted({r["bench"] for r in spec["rows"]} & paired)
+
+
+def stage_of(doc: dict) -> str:
+    """Which netlists a result file was computed on: post when any netlist source is not design/."""
+    info = doc.get("info", {})
+    srcs = [info.get(k, "design") or "design" for k in ("array_netlist", "bias_netlist", "core_netlist")]
+    return "pre" if all(x == "design" for x in srcs) else "post"
 
 
 def bench_exists(bench: str) -> bool:
@@ -78,6 +104,7 @@ class Line:
     unit: str
     status: str
     margin: float | None = None
+    note: str = ""
 
 
 def _margin(kind: str, value: float, limit: float) -> float:
@@ -87,7 +114,17 @@ def _margin(kind: str, value: float, limit: float) -> float:
 
 
 def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = False,
-          benches: list[str] | None = None) -> list[Line]:
+          benches: list[str] | None = None, stale: dict[str, str] | None = None,
+          stage: str | None = None) -> list[Line]:
+    """One Line per (row, block, corner) of the form. `stale`: {bench: why} for result files that
+    cannot be trusted (results.stale); `stage`: the netlists the results must come from."""
+    stale = dict(stale or {})
+    if stage:
+        if stage not in STAGES:
+            raise SpecError(f"stage {stage!r} (one of {STAGES})")
+        for b, doc in res.items():
+            if stage_of(doc) != stage and b not in stale:
+                stale[b] = f"{b}.json was computed on {stage_of(doc)}-layout netlists, not {stage}-layout"
     if form not in spec["forms"]:
         raise SpecError(f"no form {form!r} in the specification (have {list(spec['forms'])})")
     if benches:
@@ -100,6 +137,8 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
             continue
         corners = [tuple(c) for c in r.get("corners", spec["forms"][form])]
         doc = res.get(r["bench"])
+        if doc:
+            results.check_records(f"{r['bench']}.json", doc)
         recs = [x for x in (doc["records"] if doc else []) if x.get("row") == r["id"]]
         for block in r["blocks"]:
             for corner, temp in corners:
@@ -111,13 +150,16 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
                     lines.append(Line(r["id"], block, tag, None, r["limit"], r["brief"], r["unit"], st))
                     continue
                 vals = [float(x["value"]) for x in mine]
-                if any(not math.isfinite(v) for v in vals):
-                    lines.append(Line(r["id"], block, tag, None, r["limit"], r["brief"], r["unit"], "FAIL"))
-                    continue
+                if r.get("count") and any(v != int(v) for v in vals):
+                    raise SpecError(f"{r['bench']}.json: row {r['id']} ({block}, {tag}) counts, but a "
+                                    f"value is not a whole number: {vals}")
                 worst = max(vals) if r["kind"] == "max" else min(vals)
                 ok = worst <= r["limit"] if r["kind"] == "max" else worst >= r["limit"]
+                st, why = ("PASS" if ok else "FAIL"), ""
+                if r["bench"] in stale:
+                    st, why = "STALE", stale[r["bench"]]
                 lines.append(Line(r["id"], block, tag, worst, r["limit"], r["brief"], r["unit"],
-                                  "PASS" if ok else "FAIL", _margin(r["kind"], worst, r["limit"])))
+                                  st, _margin(r["kind"], worst, r["limit"]), why))
     return lines
 
 
@@ -148,9 +190,17 @@ def table(lines: list[Line]) -> str:
 
 
 def verdict(lines: list[Line], strict: bool = False) -> int:
-    bad = [ln for ln in lines if ln.status == "FAIL" or ln.status == "MISSING"
+    bad = [ln for ln in lines if ln.status in ("FAIL", "MISSING", "STALE")
            or (strict and ln.status.startswith("MISSING"))]
     return 1 if bad else 0
+
+
+def load_results(directory: Path | None = None) -> tuple[dict[str, dict], dict[str, str]]:
+    """The result files of a folder and, per bench, why it is stale (results.stale)."""
+    d = Path(directory or env.RESULTS)
+    res = results.load_all(d)
+    why = {b: w for b, doc in res.items() if (w := results.stale(doc, d))}
+    return res, why
 
 
 def main(argv=None) -> int:
@@ -161,20 +211,28 @@ def main(argv=None) -> int:
     ap.add_argument("--strict", action="store_true", help="a row whose bench is not written yet fails too")
     ap.add_argument("--benches", nargs="+", default=None, help="hold only the rows these benches measure")
     ap.add_argument("--title", default=None, help="a line printed above the table")
+    ap.add_argument("--stage", choices=STAGES, default=None,
+                    help="the netlists the results must come from (pre: design/, post: extracted)")
     a = ap.parse_args(argv)
     try:
         spec = load_spec(a.spec)
-        res = results.load_all(a.results)
-        lines = check(spec, res, a.form, a.strict, a.benches)
+        res, why = load_results(a.results)
+        benches = a.benches or (post_benches(spec) if a.stage == "post" else None)
+        lines = check(spec, res, a.form, a.strict, benches, why, a.stage)
     except (SpecError, ValueError) as e:
         print(f"check: ERROR: {e}", file=sys.stderr)
         return 2
     if a.title:
         print(f"== {a.title}")
     print(table(lines))
-    n = {s: sum(1 for ln in lines if ln.status == s) for s in ("PASS", "FAIL", "MISSING")}
+    notes = sorted({ln.note for ln in lines if ln.status == "STALE"})
+    for w in notes:
+        print(f"STALE: {w}")
+    for b, w in results.markers(a.results).items():
+        print(f"no result: {w}")
+    n = {s: sum(1 for ln in lines if ln.status == s) for s in ("PASS", "FAIL", "MISSING", "STALE")}
     pend = sum(1 for ln in lines if ln.status == "MISSING (no bench yet)")
-    print(f"\n{n['PASS']} PASS, {n['FAIL']} FAIL, {n['MISSING']} MISSING, {pend} awaiting a bench "
+    print(f"\n{n['PASS']} PASS, {n['FAIL']} FAIL, {n['MISSING']} MISSING, {n['STALE']} STALE, {pend} awaiting a bench "
           f"(form {a.form}; results from {', '.join(sorted({d.get('commit', '?') for d in res.values()})) or 'none'})")
     return verdict(lines, a.strict)
 

@@ -2,8 +2,8 @@
 * PD high (= VDD): operating point; the block's own supply current I(VDD). The loads (arrays) sit on
 * their own supply (EVL_c), so only the bias block is counted. Trim code %%CODE%%.
 %%NETLIST%%
-VDD vdd 0 1.8
-VPD pd 0 1.8
+VDD vdd 0 %%VDD%%
+VPD pd 0 %%VDD%%
 %%SOURCES%%
 %%DUT%%
 .control

@@ -2,7 +2,7 @@
 * Supply up in 1 us from all nodes at 0 V (uic), then the trim code steps 0..7, one window each;
 * the reference branch current (MP1) and IBW / IBL are averaged over the end of each window.
 %%NETLIST%%
-VDD vdd 0 PWL(0 0 10n 0 1.01u 1.8)
+VDD vdd 0 PWL(0 0 10n 0 1.01u %%VDD%%)
 VPD pd 0 0
 %%SOURCES%%
 %%DUT%%

@@ -28,7 +28,7 @@ the tail-tracking mirrors spread over a 670 um row work at gm/ID ~ 15-20 /V, whe
 potential is a 1.5-2 % current error. Planted fault `thin_power` draws them as the router of commit
 0b001a3 did (0.38 um tracks, one column at the right): the extracted VSS rose 9.6 mV, VDD fell 23 mV.
 
-Usage: python -m layout.arraygen wta8 [--fault no_guard|spacing|short|m1_narrow|thin_power]
+Usage: python -m layout.arraygen wta8 [--fault no_guard|spacing|short|m1_narrow|thin_power|m2_gap:G]
 """
 from __future__ import annotations
 
@@ -39,12 +39,12 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from layout import blockgen
-from layout.cellgen import Tcl, run_magic, u
+from layout.cellgen import Tcl, check_fault, run_magic, u
 from layout.netlist import ROOT, Elem, elem_line, flatten_elements
 from layout.route import L1, Result, Row, route, row_positions, wrap
 
 ARRAYS = ("wta8", "lta8")
-FAULTS = ("no_guard", "spacing", "short", "m1_narrow", "thin_power")
+FAULTS = ("no_guard", "spacing", "short", "m1_narrow", "thin_power", "m2_gap")
 MAXW = 600.0      # um, row wrap width
 
 
@@ -181,8 +181,7 @@ def reference_netlist(array: str, out: Path) -> Path:
 
 def build(array: str = "wta8", out: Path | None = None, fault: str | None = None,
           pins: dict | None = None) -> Built:
-    if fault not in (None, *FAULTS):
-        raise ValueError(f"unknown fault {fault}; one of {FAULTS}")
+    check_fault(fault, FAULTS)
     out = Path(out or ROOT / "build" / "layout" / array).resolve()
     blockgen.clean_dir(out)
     ports, rows, caps, flat, dums, aligned = plan(array, fault)
@@ -254,7 +253,7 @@ def build(array: str = "wta8", out: Path | None = None, fault: str | None = None
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("array", nargs="?", default="wta8", choices=ARRAYS)
-    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--fault", help=f"one of {FAULTS} (m2_gap:G in um)")
     ap.add_argument("--out", type=Path)
     a = ap.parse_args(argv)
     try:

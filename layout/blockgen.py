@@ -29,11 +29,11 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from layout import devices as dv
-from layout.cellgen import PDK_ROOT, Tcl, run_magic, u
+from layout.cellgen import PDK_ROOT, Tcl, check_fault, fault_name, fault_value, run_magic, u
 from layout.netlist import ROOT, Elem, elem_line, read_elements
 from layout.route import L1, Result, Row, route, wrap
 
-FAULTS = ("no_guard", "spacing", "short", "m1_narrow", "startup_open")
+FAULTS = ("no_guard", "spacing", "short", "m1_narrow", "startup_open", "m2_gap", "finger_dw")
 
 # the bias split: which bias devices form the reference (guard-ringed block of its own)
 BIAS_REF = ("MP1", "MP2", "MP3", "MW", "MN1", "MN2", "Q1", "Q2", "SW0", "SW1", "SW2")
@@ -84,6 +84,23 @@ def block_elements(name: str, fault=None):
         other = {n for e in elems if e.kind == "inst" for n in e.nodes} | set(ports)
         return [n for n in ports if n in nets] + sorted((nets & other) - set(ports)), mine
     return read_elements(name)
+
+
+def finger_dw(rows, dw: float):
+    """Planted fault finger_dw:D on planned rows: the drawn transistor with the widest finger (the
+    first such, dummies aside) gets every finger D um wider (narrower for D < 0) than planned; the
+    reference netlist keeps the design's W. The widest finger is the hardest case for LVS: one grid
+    step is the smallest fraction of its width."""
+    fets = [(nm, e) for row in rows for nm, e in row
+            if not isinstance(e, list) and e.kind == "fet" and not nm.upper().startswith("DUM")]
+    if not fets:
+        raise ValueError("finger_dw: the block has no transistor")
+    nm, e = max(fets, key=lambda ne: ne[1].wf)      # max() keeps the first of equals
+    wf = round((e.wf + dw) / 0.005) * 0.005
+    if abs(wf - e.wf) < 0.001 or wf < 0.42:
+        raise ValueError(f"finger_dw:{dw}: {nm} finger {e.wf:.3f} -> {wf:.3f} um (must change, >= 0.42)")
+    new = replace(e, w=round(wf * e.nf, 4))
+    return [[(n, new if x is e else x) for n, x in row] for row in rows], new
 
 
 # ---------------------------------------------------------------- matching helpers
@@ -207,6 +224,13 @@ def finish(t: Tcl, name: str, res: Result, fault=None):
         x0, y1 = res.bbox[0] + u(3.0), res.bbox[3] - u(2.0)
         t.paint("metal2", x0, y1 - u(1.0), x0 + u(1.0), y1)
         t.paint("metal2", x0 + u(1.1), y1 - u(1.0), x0 + u(2.1), y1)
+    elif fault_name(fault) == "m2_gap":
+        # the same two met2 shapes (1 x 1 um: width 1 > 0.14, area 1 > 0.0676 um2, on the 5 nm
+        # grid) at a gap of G um: the only thing either deck may see is the gap itself
+        x0, y1 = res.bbox[0] + u(3.0), res.bbox[3] - u(2.0)
+        x1 = x0 + u(1.0) + u(fault_value(fault))
+        t.paint("metal2", x0, y1 - u(1.0), x0 + u(1.0), y1)
+        t.paint("metal2", x1, y1 - u(1.0), x1 + u(1.0), y1)
     x0, y0, x1, y1 = res.bbox
     t(f"property FIXED_BBOX \"{x0} {y0} {x1} {y1}\"")
     t("select top cell")
@@ -229,16 +253,24 @@ PINS: dict[str, dict[str, str]] = {}   # pin side per port of a block built on i
 
 def build(name: str, out: Path | None = None, fault: str | None = None, *, clean: bool = True,
           pins: dict | None = None, maxw: float = 120.0) -> Leaf:
-    if fault not in (None, *FAULTS):
-        raise ValueError(f"unknown fault {fault}; one of {FAULTS}")
+    check_fault(fault, FAULTS)
     out = Path(out or ROOT / "build" / "layout" / name).resolve()
     if clean:
         clean_dir(out)
     t0 = time.time()
     ports, elems = block_elements(name, fault)
     rows, dums = plan(name, elems)
+    wider = None
+    if fault_name(fault) == "finger_dw":
+        rows, wider = finger_dw(rows, fault_value(fault))
     narrow = {nm for row in rows for nm, e in row if fault == "m1_narrow" and nm.upper() in ("M1", "M1A", "M1B")}
     geo = generate(sigs_for(rows, narrow), out, name)
+    if wider is not None:   # the generator draws widths on a 10 nm grid: put the finger exactly on wf
+        sig = dv.signature(wider)
+        if sum(1 for row in rows for _, e in row if not isinstance(e, list) and dv.signature(e) == sig) != 1:
+            raise ValueError(f"finger_dw: {wider.name}'s new size is also a clean device's")
+        dv.redraw_finger_width(out / f"{geo[sig].cell}.mag", u(wider.wf))
+        geo[sig] = dv.parse_mag(out / f"{geo[sig].cell}.mag")
     t1 = time.time()
     t = Tcl()
     t("addpath [pwd]")
@@ -273,7 +305,7 @@ def reference_lines(name: str, prefix: str = "") -> list[str]:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("block")
-    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--fault", help=f"one of {FAULTS} (m2_gap:G, finger_dw:D in um)")
     ap.add_argument("--out", type=Path)
     a = ap.parse_args(argv)
     try:

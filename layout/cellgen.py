@@ -38,6 +38,45 @@ U = 0.005            # Magic internal unit (magscale 1 2), um
 FAULTS = ("no_guard", "spacing", "short", "m1_narrow")
 
 
+# Parameterised planted faults, written NAME:VALUE (um, on the 5 nm grid): the edge cases of the
+# sign-off gates, each a grid step either side of its limit.
+#   m2_gap:G     two 1 x 1 um met2 shapes G um apart, just inside the block's top-left corner
+#                (blockgen.finish): G = 0.14 is exactly met2.2 (must pass both DRC decks),
+#                G = 0.135 one grid step closer (must fail met2.2 / m2.2)
+#   finger_dw:D  the fingers of the block's widest-finger transistor drawn D um wider (D < 0: narrower)
+#                than the design (blockgen.build): D = +-0.005 must be an LVS property error
+PARAM_FAULTS = ("m2_gap", "finger_dw")
+
+
+def fault_name(fault: str | None) -> str | None:
+    """'m2_gap:0.135' -> 'm2_gap'; a plain fault is its own name."""
+    return fault.partition(":")[0] if fault else None
+
+
+def fault_value(fault: str) -> float:
+    """The VALUE of NAME:VALUE (um)."""
+    return float(fault.partition(":")[2])
+
+
+def check_fault(fault: str | None, faults: tuple[str, ...]) -> None:
+    """ValueError unless `fault` is None, one of `faults`, or NAME:VALUE of a parameterised one of
+    them with VALUE a number of um on the 5 nm grid."""
+    if fault is None:
+        return
+    name, sep, val = fault.partition(":")
+    if name not in faults:
+        raise ValueError(f"unknown fault {fault}; one of {faults}")
+    if name in PARAM_FAULTS:
+        try:
+            v = float(val)
+        except ValueError:
+            raise ValueError(f"fault {name} needs a value in um: {name}:VALUE (got {fault!r})") from None
+        if abs(v / U - round(v / U)) > 1e-6:
+            raise ValueError(f"fault {fault}: {v} um is not on the {U} um grid")
+    elif sep:
+        raise ValueError(f"fault {name} takes no value (got {fault!r})")
+
+
 def um(v: int) -> str:
     return f"{v * U:.3f}um"
 

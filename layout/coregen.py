@@ -28,13 +28,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from layout import arraygen, blockgen
-from layout.cellgen import Tcl, run_magic, u
+from layout.cellgen import Tcl, check_fault, fault_name, run_magic, u
 from layout.devices import Item, Placed, Stub
 from layout.netlist import ROOT, Elem, elem_line, read_elements
 from layout.route import L2, Result, Row, route, row_positions as route_positions
 
 COMPOSITES = ("bias", "adjudo_core")
-FAULTS = ("no_guard", "spacing", "short", "startup_open", "m1_narrow")
+FAULTS = ("no_guard", "spacing", "short", "startup_open", "m1_narrow", "m2_gap")
 
 
 @dataclass
@@ -144,8 +144,7 @@ def bias_reference_lines(prefix="") -> list[str]:
 
 # ---------------------------------------------------------------- core
 def build(name: str = "adjudo_core", out: Path | None = None, fault: str | None = None, jobs: int | None = None):
-    if fault not in (None, *FAULTS):
-        raise ValueError(f"unknown fault {fault}; one of {FAULTS}")
+    check_fault(fault, FAULTS)
     out = Path(out or ROOT / "build" / "layout" / name).resolve()
     import os
     jobs = jobs or max(1, min(4, len(os.sched_getaffinity(0))))
@@ -278,7 +277,7 @@ def build_core(out: Path, fault=None, jobs=2) -> Built:
     short = ("IN1", "IN2") if fault == "short" else None
     sens = {n for it in (iw, il) for p, n in it.conn.items() if p.startswith("OUT")}
     res = route(t, rows, ports, L2, pins=pins, ring=False, short=short, sensitive=sens)
-    _finish(t, "adjudo_core", res, "spacing" if fault == "spacing" else None)
+    _finish(t, "adjudo_core", res, fault if fault == "spacing" or fault_name(fault) == "m2_gap" else None)
     (out / "adjudo_core.tcl").write_text(t.text())
     run_magic(out / "adjudo_core.tcl", out, out / "adjudo_core.log", timeout=1800)
     areas = {k: round((x.res.bbox[2] - x.res.bbox[0]) * (x.res.bbox[3] - x.res.bbox[1]) * 0.005 ** 2)
@@ -330,7 +329,7 @@ def core_reference_lines() -> list[str]:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("name", choices=COMPOSITES)
-    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--fault", help=f"one of {FAULTS} (m2_gap:G in um)")
     ap.add_argument("--out", type=Path)
     a = ap.parse_args(argv)
     try:

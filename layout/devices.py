@@ -117,6 +117,49 @@ def _layers(path: Path):
     return layers, fb
 
 
+def redraw_finger_width(path: Path, want: int) -> int:
+    """Move the top edge of a generated MOSFET's diffusion (every finger's channel and the source/drain
+    strips beside it; the gate poly above gives way) so that each finger is `want` internal units
+    (5 nm) wide. Returns the width the generator drew. Magic's generator snaps half the width to the
+    grid, so it draws finger widths on a 10 nm grid only (w 7.995 comes out 8.000): the planted fault
+    finger_dw, one 5 nm step, needs this. Only ever applied to our own saved copy of a generated cell."""
+    lines = path.read_text().splitlines()
+    cur, gates = None, []
+    for i, ln in enumerate(lines):
+        m = re.match(r"<< (\w+) >>", ln)
+        if m:
+            cur = m.group(1)
+        elif ln.startswith("rect ") and cur and re.fullmatch(r"[np]mos\w*", cur):
+            gates.append(tuple(int(v) for v in ln.split()[1:5]))
+    if not gates:
+        raise ValueError(f"{path}: no transistor channel")
+    drawn = {r[3] - r[1] for r in gates}
+    ytop = max(r[3] for r in gates)
+    if len(drawn) != 1 or {r[3] for r in gates} != {ytop}:
+        raise ValueError(f"{path}: fingers of unequal width {sorted(drawn)}")
+    w0 = drawn.pop()
+    dy = want - w0
+    if dy == 0:
+        return w0
+    out, cur = [], None
+    for ln in lines:
+        m = re.match(r"<< (\w+) >>", ln)
+        if m:
+            cur = m.group(1)
+        elif ln.startswith("rect ") and cur:
+            x0, y0, x1, y1 = (int(v) for v in ln.split()[1:5])
+            if (re.fullmatch(r"[np]mos\w*", cur) or cur in ("ndiff", "pdiff")) and y1 == ytop:
+                y1 += dy
+            elif cur == "poly" and y0 == ytop:
+                y0 += dy
+            if y1 <= y0:
+                raise ValueError(f"{path}: a {cur} rect vanishes moving the diffusion edge by {dy}")
+            ln = f"rect {x0} {y0} {x1} {y1}"
+        out.append(ln)
+    path.write_text("\n".join(out) + "\n")
+    return w0
+
+
 # ---------------------------------------------------------------- resistor
 @dataclass
 class ResGeom:

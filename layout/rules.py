@@ -6,6 +6,10 @@ reach the block's devices (the bounding box of its device instances, grown by
 0.1 um). Device-level tap rings inside the gencell devices do not count, only
 the block's own top-level tap shapes are used.
 
+Resolution: the ring is judged on the GDS polygons with gdstk booleans at PRECISION (1 nm, the GDS
+database unit), so a gap of one 5 nm grid step in any side of the ring opens it (held by
+tests/test_layout.py test_rules_flag_open_ring, a 5 nm cut in each side).
+
 Blocks: every array (wta8, lta8) and the reference (bias_ref: the PTAT core, its pnp
 array, trim ladder and mirrors) must have one; a leaf cell checked on its own must too.
 Each block is checked as one: its devices are all its top-level instances (transistors,
@@ -29,6 +33,7 @@ from pathlib import Path
 import gdstk
 
 TAP = (65, 44)
+PRECISION = 1e-3     # um: gdstk boolean precision (its default, stated): a fifth of the 5 nm grid
 
 
 def _has_ring(cell: gdstk.Cell) -> tuple[bool, str]:
@@ -44,10 +49,10 @@ def _has_ring(cell: gdstk.Cell) -> tuple[bool, str]:
     taps = [p for p in cell.polygons if (p.layer, p.datatype) == TAP]
     if not taps:
         return False, "no top-level tap shapes"
-    tap = gdstk.boolean(taps, [], "or")
+    tap = gdstk.boolean(taps, [], "or", precision=PRECISION)
     (bx0, by0), (bx1, by1) = cell.bounding_box()
     frame = gdstk.rectangle((bx0 - 5, by0 - 5), (bx1 + 5, by1 + 5))
-    free = gdstk.boolean(frame, tap, "not")
+    free = gdstk.boolean(frame, tap, "not", precision=PRECISION)
     corner = (bx0 - 4, by0 - 4)
     outside = [p for p in free if p.contain(corner)]
     # sample the block outline: none of it may lie in the outside region

@@ -5,11 +5,29 @@
 # FROZEN: tests/test_spec.py fails if a row is removed, a brief figure altered or a limit changed.
 #
 # kind: max -> PASS when measured <= limit; min -> PASS when measured >= limit.
+# count: true -> the row counts things (outputs past threshold): whole numbers only.
 # corners: the (corner, temperature C) pairs a form must cover; every one must have a measurement,
 #          a missing one is MISSING, never a pass. vdd is 1.8 V unless a record says otherwise.
 # blocks:  the blocks each corner must be measured on.
 # bench:   the bench that measures it (benches/<bench>*, results in build/results/<bench>.json).
 supply: 1.8
+# The shipped default bias trim code (T2 T1 T0 as a 3-bit number, 0..7); read by adjudo/benches/biasdeck.py.
+trim_code: 4
+trim_code_reason: "the WTA Pareto pick, the fastest code inside 50 uW/cell (reports/pareto_wta.md); the bias mirrors are calibrated at it (design/bias.spice)"
+# The post-layout pairing: which extraction each post-layout bench runs on (pex_rc = R+C, pex_c = C only;
+# dut: arrays = wta8 + lta8, bias, core = adjudo_core) and at which corners (a form or a corner list).
+# make: `make post` -> build/results_post/ (held by `make check`); ci: tests/test_post.py.
+# Read by adjudo/benches/postplan.py (`python -m adjudo.benches.postplan BENCH [--ci]` prints the options).
+post_layout:
+  make:
+    step:         {dut: arrays, extraction: pex_rc, form: short, reason: "the full extraction for the timing rows (delay_1lsb); an R+C array deck takes 3-6 min, affordable at three corners"}
+    ties:         {dut: arrays, extraction: pex_c, form: short, reason: "16 decks per array and corner: ~20 s each C-only against 3-6 min R+C"}
+    startup:      {dut: bias, extraction: pex_rc, form: short, reason: "the full extraction of the reference and its start-up branch; the bias netlist is small"}
+    core_startup: {dut: core, extraction: pex_c, form: short, reason: "the R+C core takes more than 15 min a start-up case"}
+  ci:
+    step:         {dut: arrays, extraction: pex_c, corners: [[tt, 27]], reason: "an R+C deck takes 3-6 min: CI runs the C-only arrays at the typical corner (make post runs R+C)"}
+    startup:      {dut: bias, extraction: pex_rc, corners: [[ss, -40]], reason: "the cold slow corner is where a dead start-up shows (the planted layout fault startup_open)"}
+    core_startup: {dut: core, extraction: pex_c, corners: [[tt, 27]], reason: "the R+C core is too slow for CI (more than 15 min a case)"}
 forms:
   short: [[tt, 27], [ss, -40], [ff, 125]]
   full:  [[tt, 27], [tt, -40], [tt, 125], [ss, 27], [ss, -40], [ss, 125], [ff, 27], [ff, -40], [ff, 125],
@@ -115,6 +133,7 @@ rows:
     limit: 1
     unit: ""
     kind: max
+    count: true
     condition: every form corner; threshold VDD/2 (the restoring inverter that follows); criterion in spec/ties.md
     bench: ties
     reason: an exact tie cannot be decided by a symmetric circuit; the failure the brief names is several winners

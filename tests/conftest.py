@@ -1,15 +1,35 @@
+import json
 import os
+import shutil
+from pathlib import Path
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("PDK", "sky130A")
+
+ROOT = Path(__file__).resolve().parent.parent
+LINES = Path(os.environ.get("ADJUDO_TEST_LINES") or ROOT / "build" / "test-lines")
+
+
+def pytest_configure(config):
+    """The controller (not an xdist worker) starts the session with an empty folder of recorded
+    specification lines; `make test` judges the list of unmet figures against it at the end
+    (python -m adjudo.unmet)."""
+    if not hasattr(config, "workerinput"):
+        shutil.rmtree(LINES, ignore_errors=True)
+        LINES.mkdir(parents=True, exist_ok=True)
 
 
 def known_failures(stage: str = "pre") -> set:
     """(row, block, corner) triples listed in tests/cases/known_failures.yaml for `stage` ('pre': the
     design/ netlists, the default; 'post': the extracted netlists), each owned by an open issue."""
-    from pathlib import Path
+    from adjudo import unmet
+    return unmet.keys(unmet.load(), stage)
 
-    import yaml
-    f = Path(__file__).parent / "cases" / "known_failures.yaml"
-    return {(k["row"], k["block"], k["corner"]) for k in (yaml.safe_load(f.read_text()) or [])
-            if k.get("stage", "pre") == stage}
+
+def record_lines(lines, stage: str, tag: str) -> None:
+    """Keep the specification lines a test measured (not a planted fault's) for the list of unmet
+    figures printed at the end of `make test`."""
+    from adjudo import unmet
+    LINES.mkdir(parents=True, exist_ok=True)
+    f = LINES / f"{tag}-{stage}-{os.getpid()}.json"
+    f.write_text(json.dumps(unmet.as_dicts(list(lines), stage)))

@@ -6,17 +6,16 @@ measure must PASS the specification check, except rows listed with their issue i
 tests/cases/known_failures.yaml; the planted faults must make their rows FAIL.
 """
 import json
-import warnings
 from pathlib import Path
 
 import pytest
-from conftest import known_failures
+from conftest import known_failures, record_lines
 
 from adjudo import results, spec
 from adjudo.benches import mc, offset, power, step, ties
 
 BENCHES = {"step": step, "ties": ties, "power": power, "offset": offset, "mc": mc}
-EXTRA_LIMITS = {"ties_multiple_winners": ("max", 1.0), "mc_correct_2lsb": ("min", 1.0)}
+EXTRA_ROWS = ("ties_multiple_winners", "mc_correct_2lsb")
 KNOWN = Path(__file__).parent / "cases" / "known_failures.yaml"
 
 
@@ -30,13 +29,15 @@ def short_results(tmp_path_factory):
 
 def _lines(d, benches):
     sp = spec.load_spec()
-    return [ln for ln in spec.check(sp, results.load_all(d), "short")
+    res, why = spec.load_results(d)
+    return [ln for ln in spec.check(sp, res, "short", stale=why, stage="pre")
             if next(r for r in sp["rows"] if r["id"] == ln.row)["bench"] in benches]
 
 
 def _extra(d, row):
-    """(block, corner, value, ok) of a row, held against EXTRA_LIMITS (the same limits as spec.yaml)."""
-    kind, lim = EXTRA_LIMITS[row]
+    """(block, corner, value, ok) of a row, held against its limit in spec/spec.yaml."""
+    r = next(r for r in spec.load_spec()["rows"] if r["id"] == row)
+    kind, lim = r["kind"], r["limit"]
     out = []
     for doc in results.load_all(d).values():
         for r in doc["records"]:
@@ -54,21 +55,21 @@ def test_short_benches_write_every_spec_row(short_results):
 
 def test_short_benches_pass_the_spec(short_results):
     """Every row the benches measure must PASS, except the ones tests/cases/known_failures.yaml lists
-    with the issue that owns them (issue 3 is open while that list is not empty). A new failure, or
-    a listed one whose row/corner is no longer measured, fails this test."""
+    with the issue that owns them. A new failure fails this test, and so does a listed one that now
+    PASSes (the list only shrinks by fixing: take it off)."""
     allowed = known_failures()
     lines = _lines(short_results, BENCHES)
-    bad = [(ln.row, ln.block, ln.corner, ln.measured) for ln in lines
+    record_lines(lines, "pre", "arrays")
+    bad = [(ln.row, ln.block, ln.corner, ln.measured, ln.status) for ln in lines
            if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in allowed]
     assert not bad, f"rows failing the specification (not in {KNOWN.name}): {bad}"
     now_pass = [k for k in allowed if any(ln.status == "PASS" and (ln.row, ln.block, ln.corner) == k
                                           for ln in lines)]
-    if now_pass:
-        warnings.warn(f"known failures that now PASS (remove them from {KNOWN.name}): {now_pass}")
+    assert not now_pass, f"listed in {KNOWN.name} but PASS now (take them off the list): {now_pass}"
 
 
 def test_extra_rows_recorded(short_results):
-    for row in EXTRA_LIMITS:
+    for row in EXTRA_ROWS:
         got = _extra(short_results, row)
         assert {b for b, *_ in got} == {"wta", "lta"}, f"{row} not recorded for both blocks"
 

@@ -6,8 +6,9 @@ import pytest
 from adjudo import env
 from adjudo.benches import offstate, startup, trim
 from adjudo.benches import biasdeck as B
+from adjudo.benches import common as C
 
-SHORT = [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
+SHORT = C.form_corners("short")
 
 
 def _args(main_mod, tmp, *extra):

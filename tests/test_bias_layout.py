@@ -2,20 +2,15 @@
 planted faults of the reference (issue 5 items 1, 4, 5).
 
 Every layout is generated here from the generators into a temporary directory; no GDS is
-committed. Needs magic, netgen, klayout and the sky130A kit.
+committed. Needs magic, netgen, klayout and the sky130A kit: a missing one is an error naming it
+(adjudo.env.require_tools), never a skip.
 """
-import shutil
-from pathlib import Path
-
 import pytest
 
-from adjudo import signoff
+from adjudo import env, signoff
 from layout import blockgen, devices, rules
 
-pytestmark = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("magic", "netgen", "klayout"))
-    or not Path(signoff.TECH).exists(),
-    reason="magic/netgen/klayout or the sky130A kit missing")
+env.require_tools("magic", "netgen", "klayout")
 
 BLOCKS = ["bias", *signoff.core_blocks()]     # bias, restore_w, restore_l, dlatch, ...
 

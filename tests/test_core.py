@@ -2,14 +2,21 @@
 fails it, off-state current of the whole core, the latch holds with PD high."""
 import json
 
-from conftest import known_failures
+from conftest import known_failures, record_lines
 
-from adjudo import env
+from adjudo import env, spec
+from adjudo.benches import common as C
 from adjudo.benches import core_startup, core_step, offstate, sequence
 from adjudo.benches import biasdeck as B
 
-SHORT = [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
-LIMIT = 5e-6
+SHORT = C.form_corners("short")
+LIMIT = next(r["limit"] for r in spec.load_spec()["rows"] if r["id"] == "t_valid_powerup")
+
+
+def _spec_lines(tmp, bench):
+    """The specification lines of one bench's results in `tmp` (pre-layout, short form)."""
+    res, why = spec.load_results(tmp)
+    return spec.check(spec.load_spec(), res, "short", benches=[bench], stale=why, stage="pre")
 
 
 def _args(mod, tmp, *extra):
@@ -43,12 +50,15 @@ def test_core_startup_short_valid_in_time(tmp_path):
     recs, ok = core_startup.run(_args(core_startup, tmp_path))
     known = known_failures()
     tv = _recs(tmp_path, "core_startup", "t_valid_powerup")
-    bad = []
-    for c, t in SHORT:
-        assert tv[(c, t)]["block"] == "core"
-        if tv[(c, t)]["value"] >= LIMIT and ("t_valid_powerup", "core", f"{c}/{t:g}C") not in known:
-            bad.append((c, t, tv[(c, t)]["value"]))
+    assert all(tv[k]["block"] == "core" for k in SHORT)
+    lines = _spec_lines(tmp_path, "core_startup")
+    record_lines(lines, "pre", "core_startup")
+    assert len(lines) == len(SHORT)
+    bad = [(ln.corner, ln.measured, ln.status) for ln in lines
+           if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in known]
     assert not bad, f"decision not valid within 5 us of power-up: {bad}"
+    fixed = [ln.corner for ln in lines if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in known]
+    assert not fixed, f"listed as unmet but PASS now (take them off the list): {fixed}"
     assert ok or any(k[0] == "t_valid_powerup" for k in known)
 
 
@@ -84,4 +94,6 @@ def test_core_off_current_tt27(tmp_path):
     offstate.run(a)
     r = _recs(tmp_path, "offstate", "i_off")[("tt", 27.0)]
     assert r["block"] == "core" and "whole core" in r["note"]
-    assert r["value"] < 50e-9
+    lines = _spec_lines(tmp_path, "offstate")
+    record_lines(lines, "pre", "offstate")
+    assert [(ln.row, ln.block, ln.corner, ln.status) for ln in lines] == [("i_off", "core", "tt/27C", "PASS")]

@@ -5,20 +5,18 @@ faults that must fail at the core level (two nets shorted, M1 narrowed in one ar
 reference's guard ring removed).
 
 Generated into a temporary directory; no GDS, .ext or extracted netlist is committed.
+Needs magic, netgen, klayout and the sky130A kit: a missing one is an error naming it
+(adjudo.env.require_tools), never a skip.
 """
-import shutil
 from pathlib import Path
 
 import pytest
 
-from adjudo import signoff
+from adjudo import env, signoff
 from layout import rules
 from layout.netlist import read_elements
 
-pytestmark = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("magic", "netgen", "klayout"))
-    or not Path(signoff.TECH).exists(),
-    reason="magic/netgen/klayout or the sky130A kit missing")
+env.require_tools("magic", "netgen", "klayout")
 
 CORE = "adjudo_core"
 
@@ -73,7 +71,7 @@ def test_core_pex_ports(core, out):
     assert r.ok, r.line()
     txt = Path(r.detail["netlist"]).read_text()
     want = signoff._ports(Path(signoff.find_subckt(CORE)).read_text(), CORE)
-    assert signoff._ports(txt, CORE) == want
+    signoff.check_port_order(CORE, want, signoff._ports(txt, CORE))
     assert r.detail["devices"] > 1000 and r.detail["R"] > 1000 and r.detail["C"] > 1000, r.detail
     assert (signoff.outdir(CORE, out, None) / f"{CORE}.pex_rc.spice").exists()
 

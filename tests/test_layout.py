@@ -1,23 +1,28 @@
 """Layout sign-off of the cells (wta_cell, lta_cell) and the arrays (wta8, lta8), and planted
 layout faults (the bias, the buffers and the core: tests/test_bias_layout.py, test_core_layout.py).
 
+Every gate has its edge cases here, one grid step (5 nm) either side of its limit:
+* DRC, both decks: two met2 shapes exactly 0.14 um apart (met2.2) pass, 0.135 um apart fail
+  naming the met2 spacing rule and nothing else (fault m2_gap:G on wta_cell);
+* LVS: a finger one grid step wider or narrower than the design, on the widest finger the
+  project draws (8 um, restore_l N1: 6.25e-4 of W), is a property error; the clean block matches
+  (fault finger_dw:D; the tolerance is layout/netgen_setup.tcl's);
+* guard-ring rule: a 5 nm gap in any one side of the ring opens it.
+
 Every layout is generated here from the generators into a temporary build
-directory; no GDS is committed. Needs magic, netgen, klayout and the sky130A kit.
+directory; no GDS is committed. Needs magic, netgen, klayout and the sky130A kit: a missing one
+is an error naming it (adjudo.env.require_tools), never a skip.
 """
-import shutil
-import sys
+import re
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from adjudo import signoff
+from adjudo import env, signoff
 from layout import rules
 
-pytestmark = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("magic", "netgen", "klayout"))
-    or not Path(signoff.TECH).exists(),
-    reason="magic/netgen/klayout or the sky130A kit missing")
+env.require_tools("magic", "netgen", "klayout")
 
 CELLS = ["wta_cell", "lta_cell"]
 
@@ -63,20 +68,86 @@ def test_guard_ring_present(cell, clean):
     assert rules.main([str(clean[cell]), cell]) == 0
 
 
-def test_rules_flag_open_ring(clean, tmp_path):
-    """A ring with one side cut open is not a guard ring (checks the rule, not just 'any tap')."""
-    lib = gdstk.read_gds(str(clean["wta_cell"]))
-    top = next(c for c in lib.cells if c.name == "wta_cell")
+GRID = 0.005     # um, the manufacturing grid: every edge case is one step from its limit
+
+
+def _cut_ring(gds: Path, cell: str, side: str, gap: float, out: Path) -> Path:
+    """`gds` with a gap `gap` um wide cut across one side (top/bottom/left/right, at its middle)
+    of the cell's top-level tap ring."""
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == cell)
     taps = [p for p in top.polygons if (p.layer, p.datatype) == rules.TAP]
-    (x0, y0), (x1, y1) = top.bounding_box()
-    cut = gdstk.rectangle(((x0 + x1) / 2 - 1, y0 - 1), ((x0 + x1) / 2 + 1, y1 + 1))
-    opened = gdstk.boolean(taps, cut, "not", layer=rules.TAP[0], datatype=rules.TAP[1])
+    pts = [pt for p in gdstk.boolean(taps, [], "or") for pt in p.points]
+    x0, x1 = min(x for x, _ in pts), max(x for x, _ in pts)
+    y0, y1 = min(y for _, y in pts), max(y for _, y in pts)
+    xm, ym = round((x0 + x1) / 2 / GRID) * GRID, round((y0 + y1) / 2 / GRID) * GRID
+    cut = {"top": ((xm, y1 - 1.0), (xm + gap, y1 + 0.5)), "bottom": ((xm, y0 - 0.5), (xm + gap, y0 + 1.0)),
+           "left": ((x0 - 0.5, ym), (x0 + 1.0, ym + gap)), "right": ((x1 - 1.0, ym), (x1 + 0.5, ym + gap))}[side]
+    opened = gdstk.boolean(taps, gdstk.rectangle(*cut), "not", layer=rules.TAP[0], datatype=rules.TAP[1])
+    assert sum(p.area() for p in taps) - sum(p.area() for p in opened) == pytest.approx(gap * 0.6, rel=1e-3)
     for p in taps:
         top.remove(p)
     top.add(*opened)
-    g = tmp_path / "open.gds"
-    lib.write_gds(str(g))
+    lib.write_gds(str(out))
+    return out
+
+
+@pytest.mark.parametrize("side", ["top", "bottom", "left", "right"])
+def test_rules_flag_open_ring(side, clean, tmp_path):
+    """A ring with a gap of ONE grid step (5 nm) in any one side is not a guard ring (checks the
+    rule, not just 'any tap'); the clean ring passes (test_guard_ring_present)."""
+    g = _cut_ring(clean["wta_cell"], "wta_cell", side, GRID, tmp_path / f"open_{side}.gds")
     assert rules.check(g, ["wta_cell"]) == ["wta_cell"]
+    assert rules.main([str(g), "wta_cell"]) == 1
+
+
+# ---- DRC edge: met2 spacing (met2.2 / m2.2 = 0.14 um), both decks
+M2 = (69, 20)          # GDS met2 drawing
+M2_SPACE = 0.14
+
+
+def _added_met2(clean_gds: Path, fault_gds: Path, cell: str):
+    """The met2 a fault adds to the clean top cell, as merged polygons."""
+    def m2(g):
+        c = next(c for c in gdstk.read_gds(str(g)).cells if c.name == cell)
+        return [p for p in c.polygons if (p.layer, p.datatype) == M2]
+    return gdstk.boolean(m2(fault_gds), m2(clean_gds), "not")
+
+
+@pytest.mark.parametrize("gap,passes", [(M2_SPACE, True), (M2_SPACE - GRID, False)],
+                         ids=["at_limit_0.140", "one_step_past_0.135"])
+def test_drc_met2_spacing_edge(gap, passes, clean, out):
+    """Two met2 shapes exactly at met2.2 pass both decks; one grid step closer fails both, naming
+    the met2 spacing rule and no other (the shapes are otherwise legal: 1 x 1 um, on the grid)."""
+    f = f"m2_gap:{gap:.3f}"
+    g = _layout("wta_cell", out, f)
+    # the fault adds exactly two 1 x 1 um met2 squares on the grid, `gap` apart, and nothing else
+    add = sorted(_added_met2(clean["wta_cell"], g, "wta_cell"), key=lambda p: p.bounding_box()[0][0])
+    assert len(add) == 2, [p.bounding_box() for p in add]
+    (a0, a1), (b0, b1) = (p.bounding_box() for p in add)
+    assert [p.area() for p in add] == [pytest.approx(1.0), pytest.approx(1.0)]
+    assert b0[0] - a1[0] == pytest.approx(gap, abs=1e-6) and a0[1] == pytest.approx(b0[1])
+    for v in (*a0, *a1, *b0, *b1):
+        assert abs(v / GRID - round(v / GRID)) < 1e-6, v
+    m = signoff.drc_magic("wta_cell", f, out)
+    k = signoff.drc_klayout("wta_cell", f, out)
+    if passes:
+        assert m.ok and m.detail["errors"] == 0, m.line()
+        assert k.ok and k.detail["errors"] == 0, k.line()
+    else:
+        assert not m.ok and m.detail["rules"] and all("met2.2" in w for w in m.detail["rules"]), m.line()
+        assert not k.ok and k.detail["rules"] == {"m2.2": 1}, k.line()
+
+
+def test_fault_names_are_checked():
+    """A parameterised fault needs its value, on the grid; a plain one takes none."""
+    from layout.cellgen import check_fault
+    check_fault("m2_gap:0.135", signoff.FAULTS)
+    check_fault("finger_dw:-0.005", signoff.FAULTS)
+    for bad in ("m2_gap", "m2_gap:0.1375", "finger_dw:x", "spacing:0.1", "no_such_fault"):
+        with pytest.raises(ValueError):
+            check_fault(bad, signoff.FAULTS)
+    assert signoff.outdir("wta_cell", Path("/x"), "m2_gap:0.135").name == "fault_m2_gap_0.135"
 
 
 # ---- planted faults, each generated from the generator
@@ -107,10 +178,48 @@ def test_fault_m1_narrow(out):
     assert not r.ok and r.detail["property_errors"], r.line()
 
 
+# ---- LVS edge: one grid step on the widest finger the project draws (8 um: restore_l N1)
+@pytest.fixture(scope="module")
+def restore_l(out):
+    return _layout("restore_l", out)
+
+
+def test_lvs_finger_edge_clean(restore_l, out):
+    """The just-inside case: the clean block matches with the tight tolerance, no property error."""
+    r = signoff.lvs("restore_l", None, out)
+    assert r.ok, r.line()
+    assert r.detail["match"] and not r.detail["property_errors"] and not r.detail["bad"]
+    assert r.detail["mos_tolerance"] == 1e-6
+
+
+@pytest.mark.parametrize("dw", [GRID, -GRID], ids=["wider", "narrower"])
+def test_lvs_finger_edge_one_step(dw, restore_l, out):
+    """The widest finger drawn one grid step wider / narrower: an LVS property error on W of that
+    one device, 0.005 / 8 = 0.0625 % (the kit's 1 % tolerance passes it)."""
+    f = f"finger_dw:{dw:+.3f}"
+    _layout("restore_l", out, f)
+    r = signoff.lvs("restore_l", f, out)
+    assert not r.ok and r.detail["match"] and r.detail["property_errors"], r.line()
+    assert r.detail["bad"] == {"properties": 1}, r.line()
+    txt = Path(r.detail["report"]).read_text()
+    m = re.findall(r"^\s*w circuit1: (\S+)\s+circuit2: (\S+)", txt, re.M)
+    assert [(float(a), float(b)) for a, b in m] == [(pytest.approx(8.0 + dw), pytest.approx(8.0))], m
+
+
 def test_tool_failure_is_clear(out, monkeypatch):
     monkeypatch.setattr(signoff, "TECH", Path("/nonexistent"))
     with pytest.raises(signoff.ToolError, match="magic"):
         signoff.drc_magic("wta_cell", None, out)
+
+
+def test_missing_kit_is_clear(out, monkeypatch, capsys):
+    """PDK naming another kit: every step stops with a KitError naming it (the CLI: exit 2)."""
+    monkeypatch.setenv("PDK", "nokit")
+    for step in (signoff.layout, signoff.drc_magic, signoff.drc_klayout, signoff.lvs):
+        with pytest.raises(env.KitError, match="nokit"):
+            step("wta_cell", None, out)
+    assert signoff.main(["drc", "wta_cell", "--out", str(out)]) == 2
+    assert "nokit" in capsys.readouterr().err
 
 
 # ---- arrays (wta8, lta8): eight cells, steering, bias branch, MiM loads, matched rows, guard ring

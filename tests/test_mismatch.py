@@ -3,16 +3,14 @@
 Needs ngspice and the sky130A kit (PDK_ROOT); about 10 s on 8 cores.
 """
 import math
-import os
-import shutil
 
 import numpy as np
 import pytest
 
+from adjudo import env
 from adjudo import mismatch as mm
 
-pytestmark = pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
-                                reason="needs ngspice and PDK_ROOT")
+env.require_tools("ngspice")     # a missing tool or kit is an error naming it, never a skip
 
 # A_VT of the constant-current dVGS at J1 (mV*um), measured with `python -m adjudo.mismatch`
 # (tt_mm, 27 C, 1000 samples per size; reports/mismatch.md). nfet_01v8: the W*L >= 2 fit (its

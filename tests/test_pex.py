@@ -23,23 +23,25 @@ Checked:
 
 The 1-LSB delay limit itself is not asserted here; the test records the delay in its output
 (reports/signoff.md has the measured figures before and after the routing fix).
+
+Each judgement is a function of adjudo/signoff.py (ir_drop_violations, out_coupling_violations,
+check_port_order) that the extracted-netlist tests here use and that pure tests feed values 0.1 %
+inside (must pass) and 0.1 % past (must fail) each bound, one bound at a time, and port lists in
+order, with two adjacent ports swapped and with one missing.
+
+Needs magic and ngspice and the sky130A kit: a missing one is an error naming it, never a skip.
 """
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
-from adjudo import signoff
+from adjudo import env, signoff
 from adjudo.benches import common as C
 from adjudo.benches import step
 from adjudo.ngspice import run_many
 
-pytestmark = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("magic", "ngspice"))
-    or not Path(signoff.TECH).exists(),
-    reason="magic/ngspice or the sky130A kit missing")
+env.require_tools("magic", "ngspice")
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +59,7 @@ def test_pex_ports_and_elements(pex_wta8):
     txt = Path(d["netlist"]).read_text()
     want = signoff._ports((signoff.ROOT / "design" / "wta8.spice").read_text(), "wta8")
     assert len(want) == 19
-    assert signoff._ports(txt, "wta8") == want
+    signoff.check_port_order("wta8", want, signoff._ports(txt, "wta8"))
     assert d["devices"] > 100 and d["R"] > 1000 and d["C"] > 1000, d
 
 
@@ -90,11 +92,10 @@ def test_out_coupling_wta8(tmp_path):
         others = {k: v for k, v in d["to_listed"].items() if k.startswith("OUT")}
         print(n, f"coupling {d['coupling_total']:.1f} fF, to outputs {sum(others.values()):.2f} fF, "
                  f"to supplies {d['to_supply']:.1f} fF")
-        assert d["coupling_total"] < 40.0, (n, d)
-        assert max(others.values(), default=0.0) < 10.0, (n, d)
+    assert signoff.out_coupling_violations(c, outs) == []
 
 
-IR_VSS, IR_VDD = 4e-3, 10e-3      # V: limits of the supply IR drop check (module docstring)
+IR_VSS, IR_VDD = signoff.IR_VSS, signoff.IR_VDD      # V: limits of the supply IR drop check
 
 
 def _supply_excursion(netlist: Path, tag: str, monkeypatch) -> tuple[float, float]:
@@ -120,7 +121,7 @@ def _supply_excursion(netlist: Path, tag: str, monkeypatch) -> tuple[float, floa
 def test_supply_ir_drop_wta8(pex_wta8, monkeypatch):
     rise, fall = _supply_excursion(Path(pex_wta8.detail["netlist"]), "clean", monkeypatch)
     print(f"extracted wta8 tt/27: VSS rises {rise * 1e3:.2f} mV, VDD falls {fall * 1e3:.2f} mV")
-    assert rise < IR_VSS and fall < IR_VDD, (rise, fall)
+    assert signoff.ir_drop_violations(rise, fall) == [], (rise, fall)
 
 
 def test_fault_thin_power_fails_ir_drop(tmp_path, monkeypatch):
@@ -130,4 +131,53 @@ def test_fault_thin_power_fails_ir_drop(tmp_path, monkeypatch):
     assert r.ok, r.line()
     rise, fall = _supply_excursion(Path(r.detail["netlist"]), "thin_power", monkeypatch)
     print(f"extracted wta8 (thin_power) tt/27: VSS rises {rise * 1e3:.2f} mV, VDD falls {fall * 1e3:.2f} mV")
-    assert rise >= IR_VSS or fall >= IR_VDD, (rise, fall)
+    assert signoff.ir_drop_violations(rise, fall) != [], (rise, fall)
+
+
+# ---- the judgements alone: 0.1 % inside each bound passes, 0.1 % past it fails, one bound at a time
+IN, PAST = 0.999, 1.001
+
+
+def test_ir_drop_bounds_edge():
+    assert signoff.ir_drop_violations(IR_VSS * IN, IR_VDD * IN) == []
+    v = signoff.ir_drop_violations(IR_VSS * PAST, IR_VDD * IN)
+    assert len(v) == 1 and "VSS" in v[0], v
+    v = signoff.ir_drop_violations(IR_VSS * IN, IR_VDD * PAST)
+    assert len(v) == 1 and "VDD" in v[0], v
+    # at the bound exactly: the bound is strict (value < bound passes)
+    assert len(signoff.ir_drop_violations(IR_VSS, IR_VDD)) == 2
+
+
+def _coupling(total: dict, to_out: dict, outs):
+    """coupling()-shaped figures: each output's total, and its coupling to each other output."""
+    return {n: {"to_supply": 50.0, "to_other": 0.0, "coupling_total": total.get(n, 1.0),
+                "to_listed": {m: to_out.get((n, m), 0.1) for m in outs + ["CN"] if m != n}}
+            for n in outs}
+
+
+def test_out_coupling_bounds_edge():
+    outs = [f"OUT{i}" for i in range(1, 9)]
+    T, O = signoff.OUT_COUPLING_TOTAL, signoff.OUT_COUPLING_OUT
+    inside = _coupling({"OUT3": T * IN}, {("OUT3", "OUT4"): O * IN}, outs)
+    assert signoff.out_coupling_violations(inside, outs) == []
+    v = signoff.out_coupling_violations(_coupling({"OUT3": T * PAST}, {("OUT3", "OUT4"): O * IN}, outs), outs)
+    assert len(v) == 1 and v[0].startswith("OUT3: coupling"), v
+    v = signoff.out_coupling_violations(_coupling({"OUT3": T * IN}, {("OUT3", "OUT4"): O * PAST}, outs), outs)
+    assert len(v) == 1 and v[0].startswith("OUT3:") and "to OUT4" in v[0], v
+    # a large coupling to a listed net that is not an output (CN) is not an output-to-output figure
+    assert signoff.out_coupling_violations(_coupling({}, {("OUT3", "CN"): O * 2}, outs), outs) == []
+
+
+def test_port_order_check():
+    want = signoff._ports((signoff.ROOT / "design" / "wta8.spice").read_text(), "wta8")
+    assert len(want) > 3
+    e = re.escape
+    signoff.check_port_order("wta8", want, list(want))                       # (a) exact: passes
+    swapped = list(want)
+    swapped[1], swapped[2] = swapped[2], swapped[1]
+    with pytest.raises(signoff.ToolError, match=rf"wta8.*port 2: expected {e(want[1])}, found {e(want[2])}"):
+        signoff.check_port_order("wta8", want, swapped)                      # (b) adjacent swap
+    with pytest.raises(signoff.ToolError, match=rf"wta8.*port 3: expected {e(want[2])}, found {e(want[3])}"):
+        signoff.check_port_order("wta8", want, want[:2] + want[3:])          # (c) one missing
+    with pytest.raises(signoff.ToolError, match=rf"wta8.*port {len(want)}: expected {e(want[-1])}, found \(no more"):
+        signoff.check_port_order("wta8", want, want[:-1])                    # the last one missing

@@ -1,30 +1,34 @@
 """Post-layout benches (issue 5 item 2, CI form): the benches held against the frozen limits on the
 extracted netlists, generated here from the generators into a temporary directory (nothing extracted
-is committed). `make post` runs the full short form (three corners) into build/results_post/, which
-`make check` holds as its second table.
+is committed). `make post` runs the short form into build/results_post/, which `make check` holds as
+its second table.
 
-* step bench at tt/27 on the C-only extractions of wta8 and lta8 (an R+C deck takes 3-6 min; make post and
-  tests/test_pex.py run R+C): every step row at tt/27 PASSes, except a row listed with `stage: post` in
-  tests/cases/known_failures.yaml;
-* start-up bench on the R+C extraction of the bias at ss/-40: the clean layout starts, and with the
-  start-up branch opened in layout (planted fault startup_open: MSK's drain not on PG) the extracted
-  reference stays dead (the bench exits 1, bias_started = 0);
-* the core's power-up decision on the C-only extraction of adjudo_core at tt/27 (two cases: 1 ns ramp
-  and PD release): t_valid_powerup PASSes (the R+C core is too slow to simulate here: >15 min a case).
+Which extraction each bench runs on here and at which corners is the CI pairing of the specification,
+spec/spec.yaml `post_layout.ci` (read through adjudo/benches/postplan.py; `post_layout.make` is what
+`make post` runs; tests/test_spec_users.py holds both against the spec):
+
+* step bench on the extractions of wta8 and lta8 (CI: C-only at tt/27; an R+C deck takes 3-6 min,
+  make post runs R+C): every step row at the CI corners PASSes, except a row listed with
+  `stage: post` in tests/cases/known_failures.yaml;
+* start-up bench on the extraction of the bias (CI: R+C at ss/-40): the clean layout starts, and
+  with the start-up branch opened in layout (planted fault startup_open: MSK's drain not on PG) the
+  extracted reference stays dead (the bench exits 1, bias_started = 0);
+* the core's power-up decision on the extraction of adjudo_core (CI: C-only at tt/27; two cases:
+  1 ns ramp and PD release): t_valid_powerup PASSes (the R+C core takes more than 15 min a case).
+
+A missing magic, netgen or ngspice, or a missing kit, is an error naming it (adjudo.env), never a skip.
 """
-import shutil
 from pathlib import Path
 
 import pytest
-from conftest import known_failures
+from conftest import known_failures, record_lines
 
-from adjudo import results, signoff, spec
-from adjudo.benches import core_startup, startup, step
+from adjudo import env, results, signoff, spec
+from adjudo.benches import core_startup, postplan, startup, step
 
-pytestmark = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("magic", "netgen", "ngspice"))
-    or not Path(signoff.TECH).exists(),
-    reason="magic/netgen/ngspice or the sky130A kit missing")
+env.require_tools("magic", "netgen", "ngspice")
+
+CI = postplan.plan("ci")      # bench -> extraction, mode, corners: spec/spec.yaml post_layout.ci
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +36,7 @@ def out(tmp_path_factory):
     return tmp_path_factory.mktemp("post")
 
 
-def _pex(cell, out, mode="rc", fault=None):
+def _pex(cell, out, mode, fault=None):
     r = signoff.layout(cell, fault, out)
     assert r.ok, r.line()
     r = signoff.pex(cell, fault, out, mode)
@@ -40,42 +44,58 @@ def _pex(cell, out, mode="rc", fault=None):
     return r.detail["netlist"].replace(".pex.spice", f".pex_{mode}.spice")
 
 
-def _lines(res_dir, benches, corner):
-    lines = spec.check(spec.load_spec(), results.load_all(res_dir), "short", benches=benches)
-    return [ln for ln in lines if ln.corner == corner]
+def _tags(bench):
+    return {f"{c}/{t:g}C" for c, t in CI[bench]["corners"]}
 
 
-def test_post_layout_step_tt(out, tmp_path, monkeypatch):
-    nets = {b: _pex(f"{b}8", out, mode="c") for b in ("wta", "lta")}
-    pattern = str(Path(nets["wta"]).parent.parent / "{arr}" / "{arr}.pex_c.spice")
-    assert Path(pattern.format(arr="lta8")).is_file()
-    monkeypatch.setenv("ADJUDO_ARRAY_NETLIST", pattern)
-    step.main(["--corners", "tt/27", "--results", str(tmp_path), "--no-plots", "--netlist-from", pattern])
-    lines = _lines(tmp_path, ["step"], "tt/27C")
+def _lines(res_dir, benches, tags):
+    res, why = spec.load_results(res_dir)
+    lines = spec.check(spec.load_spec(), res, "short", benches=benches, stale=why, stage="post")
+    return [ln for ln in lines if ln.corner in tags]
+
+
+def _judge(lines, tag):
+    """Every post-layout line PASSes except those listed with stage: post in known_failures.yaml, and
+    no listed one PASSes (the list only shrinks by fixing); the lines go to the printed list."""
+    record_lines(lines, "post", tag)
     known = known_failures("post")
-    bad = [(ln.row, ln.block, ln.measured, ln.status) for ln in lines
+    bad = [(ln.row, ln.block, ln.corner, ln.measured, ln.status) for ln in lines
            if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in known]
     assert lines and not bad, f"post-layout rows failing (not listed with stage: post in known_failures.yaml): {bad}"
+    fixed = [(ln.row, ln.block, ln.corner) for ln in lines
+             if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in known]
+    assert not fixed, f"listed with stage: post but PASS now (take them off the list): {fixed}"
+
+
+def test_post_layout_step(out, tmp_path, monkeypatch):
+    p = CI["step"]
+    nets = {b: _pex(f"{b}8", out, mode=p["mode"]) for b in ("wta", "lta")}
+    pattern = str(Path(nets["wta"]).parent.parent / "{arr}" / f"{{arr}}.{p['extraction']}.spice")
+    assert Path(pattern.format(arr="lta8")).is_file()
+    monkeypatch.setenv("ADJUDO_ARRAY_NETLIST", pattern)
+    step.main([*postplan.corner_args(p), "--results", str(tmp_path), "--no-plots", "--netlist-from", pattern])
+    _judge(_lines(tmp_path, ["step"], _tags("step")), "post_step")
 
 
 def test_post_layout_bias_starts_and_startup_open_is_dead(out, tmp_path, monkeypatch):
-    good = _pex("bias", out)
-    bad = _pex("bias", out, fault="startup_open")
+    p = CI["startup"]
+    good = _pex("bias", out, mode=p["mode"])
+    bad = _pex("bias", out, mode=p["mode"], fault="startup_open")
     assert good != bad
+    corners = postplan.corner_args(p)
     monkeypatch.setenv("ADJUDO_BIAS_NETLIST", good)
-    assert startup.main(["--corners", "ss/-40", "--results", str(tmp_path / "good"), "--bias-netlist", good]) == 0
+    assert startup.main([*corners, "--results", str(tmp_path / "good"), "--bias-netlist", good]) == 0
     monkeypatch.setenv("ADJUDO_BIAS_NETLIST", bad)
-    assert startup.main(["--corners", "ss/-40", "--results", str(tmp_path / "bad"), "--bias-netlist", bad]) == 1
+    assert startup.main([*corners, "--results", str(tmp_path / "bad"), "--bias-netlist", bad]) == 1
     doc = results.load_all(tmp_path / "bad")["startup"]
     started = [r["value"] for r in doc["records"] if r["row"] == "bias_started"]
-    assert started == [0.0], started
+    assert started == [0.0] * len(p["corners"]), started
 
 
-def test_post_layout_core_powerup_tt(out, tmp_path, monkeypatch):
-    core = _pex("adjudo_core", out, mode="c")
+def test_post_layout_core_powerup(out, tmp_path, monkeypatch):
+    p = CI["core_startup"]
+    core = _pex("adjudo_core", out, mode=p["mode"])
     monkeypatch.setenv("ADJUDO_CORE_NETLIST", core)
-    core_startup.main(["--corners", "tt/27", "--results", str(tmp_path), "--core-netlist", core,
+    core_startup.main([*postplan.corner_args(p), "--results", str(tmp_path), "--core-netlist", core,
                        "--cases", "ramp1n", "pdrel"])
-    lines = _lines(tmp_path, ["core_startup"], "tt/27C")
-    assert lines and all(ln.status == "PASS" for ln in lines), \
-        [(ln.row, ln.measured, ln.status) for ln in lines]
+    _judge(_lines(tmp_path, ["core_startup"], _tags("core_startup")), "post_core_startup")

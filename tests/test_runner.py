@@ -30,16 +30,56 @@ def test_deck_that_stops_early_is_an_error():
         ngspice.run_deck("V1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@ v 1\"\n.endc\n", name="t_early")
 
 
-def test_timeout_is_an_error():
-    deck = "V1 a 0 SIN(0 1 1k)\nR1 a 0 1k\n.control\ntran 1n 1\necho \"@@ done 1\"\n.endc\n"
-    with pytest.raises(ngspice.SimError, match="timed out"):
-        ngspice.run_deck(deck, name="t_timeout", timeout=2)
+# A transient of 1500 accepted points (1 us steps over 1.5 ms of a 1 kHz sine).
+LONG = "V1 a 0 SIN(0 1 1k)\nR1 a 0 1k\n.control\ntran 1u 1.5m\nlet n = length(time)\necho \"@@ n $&n\"\n" \
+       "echo \"@@ done 1\"\n.endc\n"
+
+
+def test_count_limit_stops_a_long_analysis():
+    """Limits are counts, not seconds: an analysis past its point count is stopped by ngspice itself
+    (`stop after N`, put at the head of every .control block) and the run is an error."""
+    with pytest.raises(ngspice.SimError, match="count limit of 1000 points"):
+        ngspice.run_deck(LONG, name="t_count", max_points=1000)
+
+
+def test_count_limit_just_inside():
+    r = ngspice.run_deck(LONG, name="t_count_in", max_points=2000)
+    assert 1000 < r.figures["n"] < 2000
+    assert "stop after 2000" in (r.workdir / "deck.sp").read_text()
+
+
+def test_every_control_block_gets_the_limit():
+    deck = ".control\nop\n.endc\n.CONTROL\nop\n.endc\n"
+    assert ngspice.limit_points(deck, 7).count("stop after 7") == 2
 
 
 def test_missing_kit_is_a_clear_error(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     with pytest.raises(env.KitError, match="PDK_ROOT"):
         ngspice.run_deck("V1 a 0 1\n", name="t_nokit")
+
+
+def test_wrong_kit_is_a_clear_error(monkeypatch):
+    """A kit this project is not drawn in: the error names it (the made-up kit `nokit`)."""
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(env.KitError, match="nokit"):
+        ngspice.run_deck("V1 a 0 1\n", name="t_wrongkit")
+    with pytest.raises(env.KitError, match="nokit"):
+        env.require_tools("ngspice")
+
+
+def test_wrong_kit_stops_make(tmp_path):
+    """`make` on a machine whose PDK names another kit stops at once with the kit's name."""
+    import subprocess
+    p = subprocess.run(["make", "-s", "--no-print-directory", f"VENV={tmp_path / 'venv'}", "install"],
+                       cwd=env.ROOT, capture_output=True, text=True, env=dict(__import__("os").environ, PDK="nokit"))
+    assert p.returncode != 0 and "nokit" in p.stderr, p.stdout + p.stderr
+
+
+def test_missing_tool_is_a_clear_error(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(env.ToolMissing, match="magic"):
+        env.require_tools("magic")
 
 
 def test_results_refuse_non_finite():

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from adjudo import results
 from adjudo import spec as S
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,10 +40,21 @@ def test_spec_frozen():
     assert ["tt", 27] in doc["forms"]["short"] and len(doc["forms"]["short"]) >= 3
 
 
+def _fresh(bench, recs, stage="pre"):
+    """A result document as a bench writes it: fresh inputs (spec/spec.yaml stands in for the design
+    files), netlists of the stage."""
+    net = "design" if stage == "pre" else "pex_rc"
+    return {"bench": bench, "records": recs, "commit": "test", "form": "short",
+            "inputs": {"spec/spec.yaml": results.sha1(ROOT / "spec/spec.yaml")},
+            "info": {"array_netlist": net, "bias_netlist": "design", "core_netlist": "design"}}
+
+
 def _all_pass_results(doc):
     by_bench = {}
     for r in doc["rows"]:
         good = r["limit"] * (0.5 if r["kind"] == "max" else 1.0)
+        if r.get("count"):
+            good = r["limit"]
         for block in r["blocks"]:
             for c, t in r.get("corners", doc["forms"]["short"]):
                 by_bench.setdefault(r["bench"], []).append(
@@ -50,10 +62,10 @@ def _all_pass_results(doc):
     return by_bench
 
 
-def _write(d: Path, by_bench):
+def _write(d: Path, by_bench, stage="pre"):
     d.mkdir(parents=True, exist_ok=True)
     for b, recs in by_bench.items():
-        (d / f"{b}.json").write_text(json.dumps({"bench": b, "records": recs, "commit": "test"}))
+        (d / f"{b}.json").write_text(json.dumps(_fresh(b, recs, stage)))
 
 
 def _check(d: Path, *extra):
@@ -104,3 +116,146 @@ def test_check_rejects_malformed_results(tmp_path):
     (tmp_path / "step.json").write_text("{not json")
     p = _check(tmp_path)
     assert p.returncode == 2 and "step.json" in p.stderr
+
+
+# ---------------------------------------------------------------------------------------------
+# Just past every limit: generated from spec/spec.yaml, so a new row, block, corner or stage is
+# covered without a new test. Per (form, row, block, stage): every corner 0.1 % inside the limit
+# PASSes (and exactly at it: the limit itself is inside); then, corner by corner, that corner 0.1 %
+# past the limit FAILs while the others still PASS. A count row (count: true): the limit PASSes,
+# one more (max) / one fewer (min) FAILs.
+
+SPEC = S.load_spec()
+
+
+def _stages(r):
+    return ["pre"] + (["post"] if r["bench"] in S.post_benches(SPEC) else [])
+
+
+CASES = [(form, r["id"], block, stage) for form in SPEC["forms"] for r in SPEC["rows"]
+         for block in r["blocks"] for stage in _stages(r)]
+
+
+def _inside_past(r):
+    lim, kind = r["limit"], r["kind"]
+    if r.get("count"):
+        return lim, (lim + 1 if kind == "max" else lim - 1)
+    d = 1e-3 * abs(lim)
+    return (lim - d, lim + d) if kind == "max" else (lim + d, lim - d)
+
+
+def _lines_of(r, block, form, stage, values):
+    corners = r.get("corners", SPEC["forms"][form])
+    recs = [{"row": r["id"], "value": v, "corner": c, "temp": t, "block": block}
+            for (c, t), v in zip(corners, values)]
+    res = {r["bench"]: _fresh(r["bench"], recs, stage)}
+    lines = S.check(SPEC, res, form, benches=[r["bench"]], stage=stage)
+    return [ln for ln in lines if ln.row == r["id"] and ln.block == block]
+
+
+def test_cases_cover_every_row_block_and_both_stages():
+    assert {c[1] for c in CASES} == {r["id"] for r in SPEC["rows"]}
+    assert {c[3] for c in CASES} == {"pre", "post"}
+    assert any(r.get("count") for r in SPEC["rows"]), "no count row: the count side is not exercised"
+
+
+@pytest.mark.parametrize("form,row,block,stage", CASES)
+def test_just_past_every_limit(form, row, block, stage):
+    r = next(x for x in SPEC["rows"] if x["id"] == row)
+    n = len(r.get("corners", SPEC["forms"][form]))
+    inside, past = _inside_past(r)
+    for v in (inside, r["limit"]):
+        lines = _lines_of(r, block, form, stage, [v] * n)
+        assert len(lines) == n and all(ln.status == "PASS" for ln in lines), (v, lines)
+        assert all(ln.margin >= 0 for ln in lines), lines
+    for k in range(n):
+        vals = [inside] * n
+        vals[k] = past
+        lines = _lines_of(r, block, form, stage, vals)
+        assert [ln.status for ln in lines] == ["PASS" if i != k else "FAIL" for i in range(n)], (k, lines)
+        assert lines[k].measured == past and lines[k].margin < 0, lines[k]
+
+
+def test_count_row_refuses_a_fraction():
+    r = next(x for x in SPEC["rows"] if x.get("count"))
+    with pytest.raises(S.SpecError, match="whole number"):
+        _lines_of(r, r["blocks"][0], "short", "pre", [r["limit"] + 0.5] * len(SPEC["forms"]["short"]))
+
+
+def test_just_past_through_the_command_line(tmp_path):
+    """The same through `python -m adjudo.spec`: exit 1 on one record 0.1 % past, 0 when 0.1 % inside."""
+    res = _all_pass_results(SPEC)
+    r = next(x for x in SPEC["rows"] if x["id"] == "delay_1lsb")
+    inside, past = _inside_past(r)
+    for x in res["step"]:
+        if x["row"] == "delay_1lsb":
+            x["value"] = inside
+    _write(tmp_path / "in", res)
+    assert _check(tmp_path / "in").returncode == 0
+    res["step"][[i for i, x in enumerate(res["step"]) if x["row"] == "delay_1lsb"][-1]]["value"] = past
+    _write(tmp_path / "past", res)
+    p = _check(tmp_path / "past")
+    assert p.returncode == 1
+    assert [ln for ln in p.stdout.splitlines() if "FAIL" in ln and "delay_1lsb" in ln], p.stdout
+
+
+# ---------------------------------------------------------------------------------------------
+# Results that cannot be trusted: never a PASS
+
+def test_result_without_inputs_is_stale(tmp_path):
+    res = _all_pass_results(SPEC)
+    _write(tmp_path, res)
+    doc = json.loads((tmp_path / "power.json").read_text())
+    del doc["inputs"]
+    (tmp_path / "power.json").write_text(json.dumps(doc))
+    p = _check(tmp_path)
+    assert p.returncode == 1
+    assert all("STALE" in ln for ln in p.stdout.splitlines() if ln.startswith("power_per_cell")), p.stdout
+    assert "records no inputs" in p.stdout
+
+
+def test_result_of_the_other_stage_is_stale(tmp_path):
+    """Pre-layout results held as post-layout ones (and the reverse) are STALE, never PASS."""
+    _write(tmp_path, _all_pass_results(SPEC), stage="pre")
+    p = _check(tmp_path, "--stage", "post")
+    assert p.returncode == 1 and "PASS" not in p.stdout.split("\n\n")[0].replace("PASS/FAIL", "")
+    assert "pre-layout netlists, not post-layout" in p.stdout
+    _write(tmp_path / "post", _all_pass_results(SPEC), stage="post")
+    assert _check(tmp_path / "post", "--stage", "post").returncode == 0
+    assert _check(tmp_path / "post", "--stage", "pre").returncode == 1
+
+
+@pytest.mark.parametrize("bad,what", [
+    ({"value": None}, "value None is not a finite number"),
+    ({"value": "fast"}, "value 'fast' is not a finite number"),
+    ({"value": float("nan")}, "value nan is not a finite number"),
+    ({"value": True}, "value True is not a finite number"),
+    (None, "missing value"),
+])
+def test_malformed_record_is_a_clear_error(tmp_path, bad, what):
+    res = _all_pass_results(SPEC)
+    rec = res["power"][2]
+    if bad is None:
+        del rec["value"]
+    else:
+        rec.update(bad)
+    _write(tmp_path, res)
+    p = _check(tmp_path)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert "power.json: record 2" in p.stderr and "power_per_cell" in p.stderr and what in p.stderr, p.stderr
+    assert "PASS" not in p.stdout
+
+
+def test_main_job_exit_code_says_malformed(tmp_path):
+    """`make verdict` (the end of `make`) prints FAIL rows without stopping the flow, but a malformed
+    result file stops it with a non-zero exit code."""
+    res = _all_pass_results(SPEC)
+    _write(tmp_path / "ok", res)
+    _write(tmp_path / "post", {b: v for b, v in res.items() if b in S.post_benches(SPEC)}, stage="post")
+    mk = ["make", "-s", "--no-print-directory", "verdict", f"POST={tmp_path / 'post'}"]
+    p = subprocess.run(mk + [f"RESULTS={tmp_path / 'ok'}"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    res["power"][0]["value"] = None
+    _write(tmp_path / "bad", res)
+    p = subprocess.run(mk + [f"RESULTS={tmp_path / 'bad'}"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0 and "power.json: record 0" in p.stderr, p.stdout + p.stderr

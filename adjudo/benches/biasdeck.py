@@ -26,13 +26,24 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import env
+from .. import env, results
 from ..ngspice import SimError
 from . import common as C
 
 FAULTS = ("startup_open",)
-NOMINAL_CODE = 4
-VDD = 1.8
+
+
+def _from_spec() -> tuple[int, float]:
+    """(trim_code, supply) of spec/spec.yaml: the shipped default trim code and the supply."""
+    from ..spec import SpecError, load_spec
+    doc = load_spec()
+    code = doc.get("trim_code")
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
+        raise SpecError(f"spec/spec.yaml: trim_code must be a 3-bit code 0..7, not {code!r}")
+    return code, float(doc["supply"])
+
+
+NOMINAL_CODE, VDD = _from_spec()     # spec/spec.yaml `trim_code` (T2 T1 T0) and `supply`
 VIN = 0.9
 VSTEP = 0.05     # input 1 of the WTA 50 mV above the rest, of the LTA 50 mV below
 
@@ -62,6 +73,7 @@ def bias_file(fault: str | None) -> Path:
         return src
     if fault not in FAULTS:
         raise SimError(f"unknown bias fault {fault!r} ({' | '.join(FAULTS)})")
+    results.track(src)
     text = src.read_text()
     new, n = re.subn(r"^(XMSK\s+)PG(\s)", r"\1SU_OPEN\2", text, flags=re.M | re.I)
     if n != 1:

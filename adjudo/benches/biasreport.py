@@ -9,6 +9,7 @@ import json
 from pathlib import Path
 
 from .. import env
+from . import biasdeck as B
 
 
 def _load(d: Path, bench: str):
@@ -39,7 +40,7 @@ def tables(d: Path) -> str:
     t = _load(d, "trim")
     if t:
         out.append(f"### Trim: reference branch current (uA) per code ({t['form']} form)\n")
-        out.append("| corner | T (C) | " + " | ".join(str(k) for k in range(8)) + " | span | monotonic | IBW@4 (uA) | IBL@4 (uA) |")
+        out.append("| corner | T (C) | " + " | ".join(str(k) for k in range(8)) + f" | span | monotonic | IBW@{B.NOMINAL_CODE} (uA) | IBL@{B.NOMINAL_CODE} (uA) |")
         out.append("|---|---|" + "---|" * 12)
         rows = {}
         for r in t["records"]:
@@ -64,14 +65,14 @@ def tables(d: Path) -> str:
         out.append("")
     rc = _load(d, "refcurve")
     if rc:
-        out.append(f"### Reference against temperature and supply ({rc['form']} form, code 4)\n")
-        out.append("| corner | T (C) | Iref @1.8 V (uA) | line reg Iref (%/V) | IBW (%/V) | IBL (%/V) |")
+        out.append(f"### Reference against temperature and supply ({rc['form']} form, code {B.NOMINAL_CODE})\n")
+        out.append(f"| corner | T (C) | Iref @{B.VDD:g} V (uA) | line reg Iref (%/V) | IBW (%/V) | IBL (%/V) |")
         out.append("|---|---|---|---|---|---|")
         v = {}
         for r in rc["records"]:
             k = (r["corner"], r["temp"])
             v.setdefault(k, {})
-            if r["row"] == "iref_vs" and abs(r["vdd"] - 1.8) < 1e-9:
+            if r["row"] == "iref_vs" and abs(r["vdd"] - B.VDD) < 1e-9:
                 v[k]["i"] = r["value"]
             elif r["row"] in ("line_reg", "line_reg_ibw", "line_reg_ibl"):
                 v[k][r["row"]] = r["value"]

@@ -24,10 +24,13 @@ width in cell K (1..8) of both arrays.
 from __future__ import annotations
 
 import argparse
+import functools
+import json
 import math
 import os
 import re
 import sys
+import types
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -105,14 +108,56 @@ def reports_dir(a) -> Path | None:
     return None if (a.fault or a.results) else env.REPORTS
 
 
+def options(a) -> dict:
+    """The options a result was computed with (recorded in its file): the command line less where
+    the outputs go, and the netlist sources in force."""
+    skip = {"results", "reports", "no_plots", "workers"}
+    o = {k: v for k, v in sorted(vars(a).items()) if k not in skip}
+    o.update(array_netlist=array_netlist_source() or "design",
+             bias_netlist=os.environ.get("ADJUDO_BIAS_NETLIST") or "design",
+             core_netlist=os.environ.get("ADJUDO_CORE_NETLIST") or "design",
+             sizes=str(sizes_file()))
+    return json.loads(json.dumps(o, default=str))
+
+
 def write_results(bench: str, a, recs: list[dict], info: dict) -> Path:
     info = dict(info, fault=a.fault, blocks=list(a.blocks),
                 array_netlist=array_netlist_source() or "design",
                 bias_netlist=os.environ.get("ADJUDO_BIAS_NETLIST") or "design",
                 core_netlist=os.environ.get("ADJUDO_CORE_NETLIST") or "design")
-    out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a))
+    out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a), options=options(a))
     print(f"{bench}: {len(recs)} records -> {out}", file=sys.stderr)
     return out
+
+
+def bench(name: str):
+    """Decorator of a bench's `run(a)`: marks the run in its results folder while it runs (a killed
+    or failed run leaves its old result file STALE, adjudo/results.py), notes the bench's Python
+    modules and deck templates among the run's inputs. A replay (`--run K`, writes nothing) is not
+    marked."""
+    def wrap(run):
+        mod = sys.modules[run.__module__]
+
+        @functools.wraps(run)
+        def marked(a, *args, **kw):
+            if getattr(a, "run", None) is not None:
+                return run(a, *args, **kw)
+            d = results_dir(a)
+            results.begin_run(name, d, options(a))
+            # the bench's own module and the bench modules it draws its decks from
+            results.track(mod.__file__, *[m.__file__ for m in vars(mod).values()
+                                          if isinstance(m, types.ModuleType)
+                                          and m.__name__.startswith("adjudo.benches.")])
+            try:
+                out = run(a, *args, **kw)
+            except BaseException as e:
+                results.fail_run(name, d, e)
+                raise
+            if (d / f"{name}.running").exists():     # returned without writing its results
+                results.fail_run(name, d, RuntimeError(f"{name} wrote no results"))
+            return out
+        return marked
+    return wrap
 
 
 # ---------------------------------------------------------------------------------------------
@@ -231,6 +276,7 @@ def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None) -
     for b in blocks:
         cell, arr = env.DESIGN / f"{b}_cell.spice", env.DESIGN / f"{b}8.spice"
         if fault:
+            results.track(cell, arr)
             c, a = apply_fault(b, cell.read_text(), arr.read_text(), fault)
             d = env.BUILD / "variants" / fault_tag(fault)
             d.mkdir(parents=True, exist_ok=True)
@@ -249,6 +295,7 @@ def buffer_probe_subckt(block: str) -> str:
     at the switching threshold VM), as subckt <buffer>_vm, generated from design/restore.spice."""
     name = BUFFERS[block]
     src = env.DESIGN / "restore.spice"
+    results.track(src)
     m = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", src.read_text(), re.M | re.S | re.I)
     if not m:
         raise SimError(f".subckt {name} not found in {src}")
@@ -320,6 +367,7 @@ def pattern_netlist(block: str, tag: str, p: Pattern, vdd: float = VDD) -> str:
 
 
 def fill(template: Path, **rep) -> str:
+    results.track(template)
     text = template.read_text()
     for k, v in rep.items():
         text = text.replace(f"%%{k}%%", str(v))

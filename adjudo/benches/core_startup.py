@@ -50,6 +50,7 @@ def case_deck(name: str, fault, dv: float = D.LSB) -> tuple[str, float]:
     return text, tref
 
 
+@C.bench(BENCH)
 def run(a) -> tuple[list[dict], bool]:
     corners = C.corners_of(a)
     jobs, meta = [], []
@@ -78,7 +79,7 @@ def run(a) -> tuple[list[dict], bool]:
         all_ok &= ok
         worst = max(rows, key=lambda r: r[2])
         recs.append(record("t_valid_powerup", worst[2], c, t, block="core",
-                           note=f"worst case {worst[0]}; 1-LSB pattern (IN3 +1 LSB, IN6 -1 LSB), code 4; "
+                           note=f"worst case {worst[0]}; 1-LSB pattern (IN3 +1 LSB, IN6 -1 LSB), code {B.NOMINAL_CODE}; "
                                 + ", ".join(f"{r[0]} {r[2] * 1e6:.2f} us" if r[1] else f"{r[0]} DEAD" for r in rows)))
     C.write_results(BENCH, a, recs, dict(cases={k: list(v) for k, v in CASES.items()}, win=WIN + 1,
                                          lose=LOSE + 1, dv=D.LSB, levels=[D.LO, D.HI]))

@@ -41,6 +41,7 @@ def deck(fault) -> str:
                   tstop=T_STEP + WINDOW, tmax=10e-9)
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     corners = C.corners_of(a)
     text = deck(a.fault)

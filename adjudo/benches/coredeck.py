@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import env
+from .. import env, results
 from ..ngspice import SimError
 from . import biasdeck as B
 from . import common as C
@@ -60,6 +60,7 @@ def core_file(fault: str | None) -> Path:
         return CORE
     if fault not in FAULTS:
         raise SimError(f"unknown core fault {fault!r} ({' | '.join(FAULTS)})")
+    results.track(CORE)
     text = CORE.read_text()
     bias = B.bias_file(fault)
 

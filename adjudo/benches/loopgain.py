@@ -55,7 +55,7 @@ def instances(block: str, k: int) -> str:
     s = C.polarity(block)
     vin = [LEVEL] * k + [round(LEVEL - s * 2 * C.LSB, 6)] * (8 - k)
     ib = "IB vdd ib DC {wta_ibias}" if block == "wta" else "IB ib 0 DC {lta_ibias}"
-    lines = ["VDD vdd 0 1.8", ib] + [f"VI{i} in{i} 0 {v}" for i, v in enumerate(vin, 1)]
+    lines = [f"VDD vdd 0 {C.VDD}", ib] + [f"VI{i} in{i} 0 {v}" for i, v in enumerate(vin, 1)]
     lines.append(f"X1 vdd 0 g ib {' '.join(f'in{i}' for i in range(1, 9))} "
                  f"{' '.join(f'o{i}' for i in range(1, 9))} {block}8")
     lines += ["LB o1 g 1e9", "CB g inj 1", "VAC inj 0 dc 0 ac 1"]
@@ -83,6 +83,7 @@ def margin(workdir) -> dict:
     return dict(dc=float(mag[0]), ugf=float(ugf), pm=float(pm))
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     jobs, keys = [], []
     for block in a.blocks:

@@ -90,6 +90,7 @@ def analyse(res, blocks, n_expect) -> dict:
     return out
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     if a.run is not None:
         r = run_deck(deck(a.blocks, SEED0 + a.run, 1, a.fault), name=f"{BENCH}_run{a.run}", corner="tt_mm", temp=27)

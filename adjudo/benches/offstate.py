@@ -31,9 +31,9 @@ TEMPLATE = env.BENCHES / "offstate.sp"
 def deck(fault, load) -> str:
     srcs = [B.common_sources()] + [f"VT{b} tb{b} 0 0" for b in range(3)]
     alter = "\n".join([f"alter vt{b} dc = 0" for b in range(3)] + ["op", 'echo "@@ ioff0 $&vdd#branch"']
-                      + [f"alter vt{b} dc = 1.8" for b in range(3)] + ["op", 'echo "@@ ioff7 $&vdd#branch"'])
+                      + [f"alter vt{b} dc = {B.VDD}" for b in range(3)] + ["op", 'echo "@@ ioff7 $&vdd#branch"'])
     text = C.fill(TEMPLATE, NETLIST=B.netlist(fault, load), SOURCES="\n".join(srcs), CODE="0 and 7",
-                  DUT=B.dut("c", "vdd", "pd", None, load, tnodes=("tb0", "tb1", "tb2")), ALTER=alter)
+                  DUT=B.dut("c", "vdd", "pd", None, load, tnodes=("tb0", "tb1", "tb2")), ALTER=alter, VDD=B.VDD)
     return text.replace("foreach code 0 7\n", "").replace("\nend\necho", "\necho")
 
 
@@ -43,14 +43,15 @@ def core_deck(fault) -> str:
     srcs += [f"VI{i + 1} in{i + 1} 0 {v:.6f}" for i, v in enumerate(D.pattern(2, 5))]
     # a latch is bistable: without a hint the op can converge on its metastable point (both inverters
     # at VM, a crowbar current that no real hold has); start each storage node low (a valid state)
-    srcs += [f".nodeset v(xcore.xq{k}{i}.m)=0 v(xcore.xq{k}{i}.mb)=1.8" for k in "wl" for i in range(1, 9)]
+    srcs += [f".nodeset v(xcore.xq{k}{i}.m)=0 v(xcore.xq{k}{i}.mb)={D.VDD}" for k in "wl" for i in range(1, 9)]
     alter = "\n".join([f"alter vt{b} dc = 0" for b in range(3)] + ["op", 'echo "@@ ioff0 $&vdd#branch"']
-                      + [f"alter vt{b} dc = 1.8" for b in range(3)] + ["op", 'echo "@@ ioff7 $&vdd#branch"'])
+                      + [f"alter vt{b} dc = {D.VDD}" for b in range(3)] + ["op", 'echo "@@ ioff7 $&vdd#branch"'])
     text = C.fill(TEMPLATE, NETLIST=D.netlist(fault), SOURCES="\n".join(srcs), CODE="0 and 7 (whole core)",
-                  DUT=D.dut(), ALTER=alter)
+                  DUT=D.dut(), ALTER=alter, VDD=D.VDD)
     return text.replace("foreach code 0 7\n", "").replace("\nend\necho", "\necho")
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     corners = C.corners_of(a)
     text = deck(a.fault, a.load)
@@ -75,7 +76,7 @@ def run(a) -> list[dict]:
         if (c, t) == ("tt", 27.0):
             recs.append(record("i_off", cworst, c, t, block="core", note=cnote))
         print(f"  {c}/{t:g}C I_off(core) = {cworst * 1e9:.3f} nA, I_off(bias) = {worst * 1e9:.3f} nA", file=sys.stderr)
-    C.write_results(BENCH, a, recs, dict(load=a.load, pd=1.8))
+    C.write_results(BENCH, a, recs, dict(load=a.load, pd=B.VDD))
     return recs
 
 

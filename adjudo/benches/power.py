@@ -52,6 +52,7 @@ def deck(blocks, vdds, fault) -> tuple[str, list]:
                   SWEEP="\n".join(sweep)), tags
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     vdds = [C.VDD] + ([1.62, 1.98] if a.form == "full" else [])
     corners = C.corners_of(a)

@@ -46,6 +46,7 @@ def deck(fault, load) -> str:
                   TSTOP=f"{T_FIRST + (len(LEVELS) - 1) * WIN:.6g}", MEAS="\n".join(meas))
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     cs = ("tt",) if a.form == "short" else ("tt", "ss", "ff")
     pts = [(c, t) for c in cs for t in TEMPS]
@@ -53,7 +54,7 @@ def run(a) -> list[dict]:
     res = run_many([dict(deck=text, name=BENCH, corner=c, temp=t) for c, t in pts], label=BENCH,
                    workers=a.workers)
     recs, data = [], {}
-    k18 = LEVELS.index(1.80)
+    k18 = LEVELS.index(B.VDD)
     for (c, t), r in zip(pts, res):
         ir = [r[f"iref{k}"] for k in range(len(LEVELS))]
         iw = [r[f"ibw{k}"] for k in range(len(LEVELS))]
@@ -67,7 +68,7 @@ def run(a) -> list[dict]:
         recs += [record("line_reg", lr(ir), c, t, block="bias", note="%/V, reference branch, 1.62..1.98 V"),
                  record("line_reg_ibw", lr(iw), c, t, block="bias", note="%/V, IBW into the WTA array pin"),
                  record("line_reg_ibl", lr(il), c, t, block="bias", note="%/V, IBL from the LTA array pin")]
-        print(f"  {c}/{t:g}C iref(1.8 V) = {ir[k18] * 1e6:.3f} uA, line reg {lr(ir):.2f} %/V "
+        print(f"  {c}/{t:g}C iref({B.VDD:g} V) = {ir[k18] * 1e6:.3f} uA, line reg {lr(ir):.2f} %/V "
               f"(IBW {lr(iw):.2f}, IBL {lr(il):.2f} %/V)", file=sys.stderr)
     for c in cs:
         y = np.array([data[(c, t)][k18] for t in TEMPS])
@@ -88,10 +89,10 @@ def plot(data, cs, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.8))
-    k18 = LEVELS.index(1.80)
+    k18 = LEVELS.index(B.VDD)
     for c in cs:
         a1.plot(TEMPS, [data[(c, t)][k18] * 1e6 for t in TEMPS], "o-", label=c)
-    a1.set_xlabel("temperature (C)"); a1.set_ylabel("reference current (uA), 1.8 V"); a1.grid(alpha=.3); a1.legend()
+    a1.set_xlabel("temperature (C)"); a1.set_ylabel(f"reference current (uA), {B.VDD:g} V"); a1.grid(alpha=.3); a1.legend()
     for (c, t), y in data.items():
         if t in (-40.0, 27.0, 125.0):
             a2.plot(LEVELS, [v * 1e6 for v in y], "o-", label=f"{c} {t:g} C")

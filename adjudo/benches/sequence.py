@@ -55,6 +55,7 @@ def deck(fault) -> str:
                   tstop=t_off + T_HOLD, tmax=10e-9, meas=meas)
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     corners = C.corners_of(a)
     text = deck(a.fault)

@@ -64,6 +64,7 @@ def case_deck(name: str, fault, load: str) -> tuple[str, float]:
     return text, tref
 
 
+@C.bench(BENCH)
 def run(a) -> tuple[list[dict], bool]:
     corners = C.corners_of(a)
     sp = B.sizes_params()
@@ -104,7 +105,7 @@ def run(a) -> tuple[list[dict], bool]:
             recs.append(record("i_startup_residual", r1u[5], c, t, block="bias",
                                note="start-up pull-up current with the loop running (ramp1u, last 2 us)"))
         recs.append(record("i_bias_on", r1u[6], c, t, block="bias",
-                           note="bias block supply current running, code 4, outputs into the arrays' pins (not counting the arrays)"))
+                           note=f"bias block supply current running, code {B.NOMINAL_CODE}, outputs into the arrays' pins (not counting the arrays)"))
     C.write_results(BENCH, a, recs, dict(cases={k: list(v) for k, v in CASES.items()}, load=a.load,
                                          nominal_code=B.NOMINAL_CODE, tol=0.02, nominal=nom))
     return recs, all_ok

@@ -86,6 +86,7 @@ def measure(block: str, p: C.Pattern, t, o, vm: float) -> dict:
                 censored=not switched, margin=float(margin), vm=vm, **p.info)
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     corners = C.corners_of(a)
     jobs, keys = [], []

@@ -67,6 +67,7 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
     return pats
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     jobs, keys = [], []
     for block in a.blocks:

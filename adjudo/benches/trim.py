@@ -43,9 +43,10 @@ def deck(fault, load) -> str:
             meas.append(f'echo "@@ {q}{code} ${q}{code}"'.replace(f"${q}{code}", f"$&{q}{code}"))
     return C.fill(TEMPLATE, NETLIST=B.netlist(fault, load), SOURCES="\n".join(srcs),
                   DUT=B.dut("c", "vdd", "pd", None, load, tnodes=("tb0", "tb1", "tb2")),
-                  TSTOP=f"{T_START + 8 * WIN:.6g}", MEAS="\n".join(meas))
+                  TSTOP=f"{T_START + 8 * WIN:.6g}", MEAS="\n".join(meas), VDD=B.VDD)
 
 
+@C.bench(BENCH)
 def run(a) -> list[dict]:
     corners = C.corners_of(a)
     text = deck(a.fault, a.load)

@@ -1,10 +1,23 @@
-# Short-form rows that are known to FAIL today, each with the open issue that owns it. `make check`
-# still prints them as FAIL; tests/test_arrays.py fails on any failure NOT listed here.
-# (The LTA's pre-layout 1-LSB delay at ff/125 C, 2.13 us, passes since M1's n-well moved to VDD and the
-# LTA took alpha 0.42 / steer 3.1 / cc 7.5: 0.97 us; reports/steering.md section 6.)
-# issue 5 (post-layout, `stage: post`; `make post`, tests/test_post.py): every decision on the extracted
-# (R+C) arrays is correct and every other post-layout delay passes since the power straps (WTA 0.74 /
-# 0.90 / 0.83 us, LTA 0.82 / 0.72 us at tt/27, ss/-40, ff/125), but the LTA's 1-LSB decision at ff/125 C
-# takes 1.35 us on the extracted array against 0.97 us on design/: the wiring adds ~45 fF to every
-# output and ~0.4 pF to CN (reports/signoff.md). The LTA needs about 30 % more speed at 125 C.
-- {row: delay_1lsb, block: lta, corner: ff/125C, issue: 5, stage: post}
+# The one list of unmet figures (adjudo/unmet.py). `make test` and `.ci/run` end by printing it;
+# `make check` prints these rows as FAIL. No release is cut while it holds an entry.
+#
+# An entry: row (spec/spec.yaml), block, corner, stage (pre: design/ netlists; post: extracted),
+# measured (the figure when it was listed, SI units) and source (bench, form, commit), and the open
+# issue that owns it. A FAIL that is not listed fails CI; a listed entry that PASSes in a run fails CI
+# too (the list only shrinks by fixing). Entries at corners CI does not run (full form) are printed
+# with the figure recorded here.
+#
+# Pre-layout, full form (make arrays-full; the WTA's full form of its shipped point, first run
+# 2026-12-16): two tied WTA outputs stay past restore_w's threshold in the far tie (two inputs at the
+# top, the others at 0.5 V) when hot or slow. Each tied cell's degeneration MR saturates below the
+# current its Ms4 should steer (reports/steering.md section 7). Owned by the margin re-design.
+- {row: ties_multiple_winners, block: wta, corner: tt/125C, stage: pre, measured: 2, issue: 14,
+   source: "ties, full form, ideal nominal IBIAS, commit 609b4ae"}
+- {row: ties_multiple_winners, block: wta, corner: ss/27C, stage: pre, measured: 2, issue: 14,
+   source: "ties, full form, ideal nominal IBIAS, commit 609b4ae"}
+- {row: ties_multiple_winners, block: wta, corner: ss/125C, stage: pre, measured: 2, issue: 14,
+   source: "ties, full form, ideal nominal IBIAS, commit 609b4ae"}
+# Post-layout: the LTA's 1-LSB decision at ff/125 C on the extracted (R+C) array; the wiring adds
+# ~45 fF to every output and ~0.4 pF to CN (reports/signoff.md). Owned by the post-layout sign-off.
+- {row: delay_1lsb, block: lta, corner: ff/125C, stage: post, measured: 1.35e-6, issue: 15,
+   source: "make post (step, pex_rc, short form), commit a006c02"}

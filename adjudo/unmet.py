@@ -1,0 +1,184 @@
+"""The one list of unmet figures: tests/cases/known_failures.yaml, judged and printed.
+
+    python -m adjudo.unmet [--lines DIR] [--results DIR --post DIR] [--known FILE]
+
+Every entry names a row of spec/spec.yaml, a block, a corner (`ff/125C`), a stage (pre: design/
+netlists, post: extracted), the figure measured when it was listed (`measured`, with `source`: the
+bench, form and commit it came from) and the open issue that owns it. No release is cut while the
+list holds an entry; it only shrinks by fixing.
+
+Judged against the specification lines of a run, either those the tests of `make test` recorded
+(--lines, default build/test-lines: tests/conftest.py record_lines) or those of the result folders
+(--results, --post: what `make check` holds):
+  * a line that FAILs and is not listed is an error (a new failure);
+  * a listed entry whose line PASSes in this run is an error (fixed: take it off the list);
+  * a listed entry the run did not measure (another form's corner, a stage CI does not run) is
+    printed with the figure recorded in the list.
+Prints the list (row, block, corner, stage, measured, limit, owning issue) and its length; exit 1 on
+an error, 2 on a malformed list.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import env, spec
+
+KNOWN = env.ROOT / "tests" / "cases" / "known_failures.yaml"
+LINES = env.BUILD / "test-lines"
+ENTRY_KEYS = ("row", "block", "corner", "stage", "measured", "source", "issue")
+
+
+def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
+    """The list, each entry checked against the specification (a malformed entry is a SpecError
+    naming the file and the entry)."""
+    path = Path(path or KNOWN)
+    sp = sp or spec.load_spec()
+    rows = {r["id"]: r for r in sp["rows"]}
+    try:
+        doc = yaml.safe_load(path.read_text()) or []
+    except (OSError, yaml.YAMLError) as e:
+        raise spec.SpecError(f"cannot read the list of unmet figures {path}: {e}") from e
+    if not isinstance(doc, list):
+        raise spec.SpecError(f"{path}: must be a list of entries")
+    seen = set()
+    for i, k in enumerate(doc):
+        where = f"{path}: entry {i + 1}"
+        if not isinstance(k, dict):
+            raise spec.SpecError(f"{where}: not a mapping")
+        missing = [x for x in ENTRY_KEYS if x not in k]
+        if missing:
+            raise spec.SpecError(f"{where}: missing {missing}")
+        where += f" ({k['row']}, {k['block']}, {k['corner']}, {k['stage']})"
+        r = rows.get(k["row"])
+        if r is None:
+            raise spec.SpecError(f"{where}: no row {k['row']!r} in the specification")
+        if k["block"] not in r["blocks"]:
+            raise spec.SpecError(f"{where}: row {k['row']} has no block {k['block']!r} ({r['blocks']})")
+        if not re.fullmatch(r"[a-z]{2}/-?\d+(\.\d+)?C", str(k["corner"])):
+            raise spec.SpecError(f"{where}: corner must read like ff/125C")
+        if k["stage"] not in spec.STAGES:
+            raise spec.SpecError(f"{where}: stage must be one of {spec.STAGES}")
+        if not isinstance(k["issue"], int) or isinstance(k["issue"], bool):
+            raise spec.SpecError(f"{where}: issue must be an issue number")
+        if isinstance(k["measured"], bool) or not isinstance(k["measured"], (int, float)):
+            raise spec.SpecError(f"{where}: measured must be a number")
+        ok = k["measured"] <= r["limit"] if r["kind"] == "max" else k["measured"] >= r["limit"]
+        if ok:
+            raise spec.SpecError(f"{where}: its recorded figure {k['measured']} meets the limit "
+                                 f"{r['limit']}: it is not an unmet figure")
+        key = (k["row"], k["block"], k["corner"], k["stage"])
+        if key in seen:
+            raise spec.SpecError(f"{where}: listed twice")
+        seen.add(key)
+    return doc
+
+
+def keys(entries: list[dict], stage: str = "pre") -> set[tuple[str, str, str]]:
+    """(row, block, corner) of the entries of one stage."""
+    return {(k["row"], k["block"], k["corner"]) for k in entries if k["stage"] == stage}
+
+
+def as_dicts(lines: list[spec.Line], stage: str) -> list[dict]:
+    return [dict(row=ln.row, block=ln.block, corner=ln.corner, stage=stage, status=ln.status,
+                 measured=ln.measured) for ln in lines]
+
+
+def judge(entries: list[dict], measured: list[dict], sp: dict) -> tuple[list[dict], list[str]]:
+    """Rows of the printed list and the errors (see the module docstring)."""
+    rows = {r["id"]: r for r in sp["rows"]}
+    by = {}
+    for m in measured:
+        by.setdefault((m["row"], m["block"], m["corner"], m["stage"]), []).append(m)
+    listed = {(k["row"], k["block"], k["corner"], k["stage"]) for k in entries}
+    errors, out = [], []
+    for key, ms in sorted(by.items()):
+        if any(m["status"] == "FAIL" for m in ms) and key not in listed:
+            v = next(m["measured"] for m in ms if m["status"] == "FAIL")
+            errors.append(f"{' '.join(key)}: FAILs ({v:.4g}) and is not on the list {KNOWN.name}")
+    for k in entries:
+        key = (k["row"], k["block"], k["corner"], k["stage"])
+        ms = by.get(key, [])
+        fails = [m for m in ms if m["status"] == "FAIL"]
+        passes = [m for m in ms if m["status"] == "PASS"]
+        if fails:
+            value, where = fails[0]["measured"], "this run"
+        elif passes:
+            value, where = passes[0]["measured"], "this run: PASSES"
+            errors.append(f"{' '.join(key)}: listed (issue {k['issue']}) but PASSES in this run "
+                          f"({value:.4g}): take it off the list")
+        else:
+            value, where = k["measured"], f"listed: {k['source']}"
+        out.append(dict(k, value=value, where=where, limit=rows[k["row"]]["limit"],
+                        unit=rows[k["row"]]["unit"]))
+    return out, errors
+
+
+def table(rows: list[dict]) -> str:
+    hdr = ("row", "block", "corner", "stage", "measured", "limit", "issue", "measured in")
+    body = [(r["row"], r["block"], r["corner"], r["stage"], spec._fmt(r["value"], r["unit"]),
+             spec._fmt(r["limit"], r["unit"]), str(r["issue"]), r["where"]) for r in rows]
+    w = [max(len(str(x[i])) for x in [hdr, *body]) for i in range(len(hdr))]
+    out = ["  ".join(str(c).ljust(w[i]) for i, c in enumerate(hdr)).rstrip(), "  ".join("-" * x for x in w)]
+    out += ["  ".join(str(c).ljust(w[i]) for i, c in enumerate(r)).rstrip() for r in body]
+    return "\n".join(out)
+
+
+def from_lines(directory: Path) -> list[dict]:
+    """The specification lines the tests recorded (tests/conftest.py record_lines)."""
+    d = Path(directory)
+    if not d.is_dir():
+        raise spec.SpecError(f"no recorded specification lines in {d} (run the tests first: make test)")
+    out = []
+    for f in sorted(d.glob("*.json")):
+        out += json.loads(f.read_text())
+    return out
+
+
+def from_results(pre: Path | None, post: Path | None, sp: dict, form: str) -> list[dict]:
+    out = []
+    if pre and Path(pre).is_dir():
+        res, why = spec.load_results(pre)
+        out += as_dicts(spec.check(sp, res, form, stale=why, stage="pre"), "pre")
+    if post and Path(post).is_dir():
+        res, why = spec.load_results(post)
+        out += as_dicts(spec.check(sp, res, form, benches=spec.post_benches(sp), stale=why, stage="post"), "post")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--known", type=Path, default=KNOWN)
+    ap.add_argument("--lines", type=Path, default=None, help="specification lines recorded by the tests")
+    ap.add_argument("--results", type=Path, default=None, help="pre-layout result folder")
+    ap.add_argument("--post", type=Path, default=None, help="post-layout result folder")
+    ap.add_argument("--form", default="short")
+    a = ap.parse_args(argv)
+    try:
+        sp = spec.load_spec()
+        entries = load(a.known, sp)
+        if a.results or a.post:
+            measured = from_results(a.results, a.post, sp, a.form)
+            src = f"results {a.results or '-'} / {a.post or '-'}"
+        else:
+            measured = from_lines(a.lines or LINES)
+            src = f"the lines the tests recorded in {a.lines or LINES}"
+        rows, errors = judge(entries, measured, sp)
+    except (spec.SpecError, ValueError) as e:
+        print(f"unmet: ERROR: {e}", file=sys.stderr)
+        return 2
+    print(f"== The list of unmet figures ({Path(a.known).name}), judged against {src}")
+    print(table(rows) if rows else "(empty)")
+    print(f"{len(rows)} unmet figure(s) on the list: no release is cut while it holds a row.")
+    for e in errors:
+        print(f"unmet: ERROR: {e}")
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

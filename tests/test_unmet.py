@@ -1,0 +1,93 @@
+"""The one list of unmet figures (tests/cases/known_failures.yaml, adjudo/unmet.py): it loads against
+the specification, a FAIL not on it is an error, a listed figure that PASSes is an error, a listed
+figure the run did not measure is printed with the figure recorded in the list."""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from adjudo import spec, unmet
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = spec.load_spec()
+ENTRY = dict(row="delay_1lsb", block="lta", corner="ff/125C", stage="post", measured=1.35e-6, issue=5,
+             source="test")
+
+
+def _m(status, value, **k):
+    return dict(dict(row="delay_1lsb", block="lta", corner="ff/125C", stage="post"), status=status,
+                measured=value, **k)
+
+
+def test_the_list_loads_and_every_entry_fails_its_limit():
+    entries = unmet.load()
+    for k in entries:
+        r = next(x for x in SPEC["rows"] if x["id"] == k["row"])
+        assert (k["measured"] > r["limit"]) if r["kind"] == "max" else (k["measured"] < r["limit"]), k
+
+
+def test_listed_and_failing_is_printed_with_this_run():
+    rows, errors = unmet.judge([ENTRY], [_m("FAIL", 1.4e-6)], SPEC)
+    assert not errors and rows[0]["value"] == 1.4e-6 and rows[0]["where"] == "this run"
+
+
+def test_listed_but_passing_is_an_error():
+    rows, errors = unmet.judge([ENTRY], [_m("PASS", 0.99e-6)], SPEC)
+    assert len(errors) == 1 and "PASSES" in errors[0] and "take it off" in errors[0]
+
+
+def test_unlisted_failure_is_an_error():
+    m = dict(_m("FAIL", 1.01e-6), block="wta")
+    rows, errors = unmet.judge([ENTRY], [m], SPEC)
+    assert len(errors) == 1 and "delay_1lsb wta ff/125C post" in errors[0] and "not on the list" in errors[0]
+    # the same figure at the other stage is another entry: not covered by a post-layout listing
+    m = dict(_m("FAIL", 1.01e-6), stage="pre")
+    assert unmet.judge([ENTRY], [m], SPEC)[1]
+
+
+def test_listed_not_measured_is_printed_from_the_list():
+    rows, errors = unmet.judge([ENTRY], [], SPEC)
+    assert not errors and rows[0]["value"] == 1.35e-6 and rows[0]["where"] == "listed: test"
+    text = unmet.table(rows)
+    assert "delay_1lsb" in text and "1.35 us" in text and "1 us" in text and "5" in text
+
+
+@pytest.mark.parametrize("change,what", [
+    ({"row": "speed"}, "no row 'speed'"),
+    ({"block": "core"}, "has no block 'core'"),
+    ({"corner": "ff/125"}, "corner must read like"),
+    ({"stage": "layout"}, "stage must be one of"),
+    ({"issue": "five"}, "issue must be an issue number"),
+    ({"measured": 0.9e-6}, "meets the limit"),
+    ({"measured": None}, "measured must be a number"),
+])
+def test_malformed_entry_is_a_clear_error(tmp_path, change, what):
+    f = tmp_path / "known.yaml"
+    f.write_text(yaml.safe_dump([dict(ENTRY, **change)]))
+    with pytest.raises(spec.SpecError, match=what):
+        unmet.load(f)
+
+
+def test_entry_listed_twice_is_an_error(tmp_path):
+    f = tmp_path / "known.yaml"
+    f.write_text(yaml.safe_dump([ENTRY, ENTRY]))
+    with pytest.raises(spec.SpecError, match="listed twice"):
+        unmet.load(f)
+
+
+def test_command_line_prints_the_list_and_its_length(tmp_path):
+    d = tmp_path / "lines"
+    d.mkdir()
+    (d / "a.json").write_text(json.dumps([_m("FAIL", 1.5e-6)]))
+    p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    n = len(unmet.load())
+    assert f"{n} unmet figure(s) on the list" in p.stdout and "1.5 us" in p.stdout
+    (d / "b.json").write_text(json.dumps([dict(_m("FAIL", 1.5e-6), block="wta")]))
+    p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and "not on the list" in p.stdout

@@ -12,7 +12,13 @@ itself.
     make test     # the regression CI runs (short-form benches, planted faults)
 
 `make` ends with the specification table (`make verdict`); it prints FAIL rows but does not stop the
-flow on them. `make check` is the strict judge: non-zero on any FAIL or MISSING row.
+flow on them (a malformed specification or result file does stop it, exit 2). `make check` is the strict
+judge: non-zero on any FAIL, MISSING or STALE row.
+
+**No release is cut while the list of unmet figures holds a row.** That list is
+`tests/cases/known_failures.yaml` (row, block, corner, stage, measured, owning issue); `make test`, and
+so every CI run, ends by printing it with its length. A FAIL that is not on it fails CI, and so does a
+listed figure that now PASSes: the list only shrinks, and only by fixing.
 
 Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). `make` stops with a clear error if either is missing.
@@ -34,12 +40,31 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make layout` / `rules` / `drc` / `lvs` | Magic layouts of every block and of the core `adjudo_core` (cells, arrays, restoring buffers, latch, bias, the core top; Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS (the core hierarchically) | `build/layout/<cell>/`, `reports/layout.md` |
 | `make pex` | flattened extraction (R+C and C-only) of wta8, lta8, the bias and the core, ports checked against design/ | `build/layout/<cell>/<cell>.pex_rc.spice`, `.pex_c.spice` |
 | `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything | `reports/signoff.md` |
-| `make post` | post-layout benches: step and ties on the R+C arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core, short-form corners | `build/results_post/` (held by `make check`) |
+| `make post` | post-layout benches on the extractions `spec/spec.yaml` `post_layout.make` pairs them with (today: step on the R+C arrays, ties on the C-only arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core), short-form corners | `build/results_post/` (held by `make check`) |
 | `make pareto` | pymoo NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, over batch ngspice (cached, resumable; constraints: decision, ties, loop phase margin, offset), then the shipped sizing at the 8 trim codes and the default code confirmed with the benches | `reports/pareto_wta.md`, `reports/pareto_lta.md`, `.png` |
-| `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows: step, ties, power-up) against `spec/spec.yaml` (short-form corners) | two tables: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING |
-| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze, checker, runner errors, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults (including the supply IR drop of the extracted wta8 and `thin_power`), and a CI form of the post-layout benches (tests/test_post.py) | |
+| `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows of the benches `spec/spec.yaml` `post_layout` pairs with an extraction) against `spec/spec.yaml` (short-form corners), then judges the list of unmet figures against them | two tables: row, block, corner, measured, limit, brief figure, margin, PASS/FAIL/MISSING/STALE; the list |
+| `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze and the spec held against its users, the checker with a case just past and just inside every limit (generated from the spec), fresh-result checks (a changed input, a failed and a killed bench), runner errors and count limits, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults and each sign-off gate's smallest failing case, and a CI form of the post-layout benches (tests/test_post.py); ends with the list of unmet figures | |
+| `make unmet` | prints the list of unmet figures judged against the lines the last `make test` recorded | |
 
 Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: every core `nproc` gives).
+
+## Gates
+
+- Nothing is skipped: no `skipif`, `xfail` or `pytest.skip`. A missing tool (ngspice, magic, netgen,
+  klayout) or kit is an error naming it (`adjudo.env.require_tools`); `.ci/run` checks every tool it
+  runs and installs a missing one from Debian's packages.
+- Fresh results only: every result file records the hash of each file it was computed from (the design
+  netlists, sizes and extracted netlists its decks included, the deck templates, the bench's modules)
+  and its options. `make check` shows a result whose inputs changed since as STALE; a bench run marks
+  its results folder while it runs (`<bench>.running`, `<bench>.failed` when it raises), so the old
+  file of a failed or killed run is kept but shown STALE, never PASS. A malformed record (null, missing
+  or non-numeric value) is an error naming the file and the record.
+- Counts, not seconds: ngspice's own iteration limits stop a point that does not converge, and every
+  `.control` block gets `stop after N` (`adjudo/ngspice.py` MAX_POINTS accepted points per analysis).
+  The wall-clock limit is only a last-resort guard no test relies on.
+- Every limit has a case just past it that must FAIL and one just inside that must PASS, generated from
+  `spec/spec.yaml` (tests/test_spec.py); so has every sign-off gate (DRC spacing, LVS size, guard ring,
+  IR drop, coupling, PEX port order).
 
 ## Layout of the repository
 

@@ -1,5 +1,5 @@
 """Fresh results only (adjudo/results.py): a result whose inputs changed since its run, a bench whose
-run failed and a bench killed in its run are never shown as PASS by `make check`, and the earlier
+run failed and a bench killed in its run are never shown as PASS by `make check` (run here as it is), and the earlier
 result file is kept (nothing is lost).
 
 The bench is the power bench at tt/27 on the WTA (one ngspice deck, a few seconds), run on a copy of
@@ -26,11 +26,12 @@ ARGS = ["--corners", "tt/27", "--blocks", "wta", "--no-plots"]
 
 
 def _line(res_dir):
-    """The power_per_cell line of the WTA at tt/27 as `python -m adjudo.spec` prints it, and its exit code."""
-    p = subprocess.run([sys.executable, "-m", "adjudo.spec", "--results", str(res_dir)], cwd=ROOT,
-                       capture_output=True, text=True)
-    line = [ln for ln in p.stdout.splitlines() if ln.startswith("power_per_cell") and " wta " in ln
-            and "tt/27C" in ln]
+    """The power_per_cell line of the WTA at tt/27 as `make check` prints it (pre-layout table, results
+    from `res_dir`), and the completed process."""
+    p = subprocess.run(["make", "-s", "--no-print-directory", "check", f"RESULTS={res_dir}",
+                        f"POST={res_dir}/no_post"], cwd=ROOT, capture_output=True, text=True)
+    line = [ln for ln in p.stdout.split("== post-layout")[0].splitlines()
+            if ln.startswith("power_per_cell") and " wta " in ln and "tt/27C" in ln]
     assert len(line) == 1, p.stdout + p.stderr
     return line[0], p
 
@@ -54,7 +55,7 @@ def test_changed_input_is_stale(sized):
     sizes, res = sized
     sizes.write_text(sizes.read_text() + "* an edit after the run\n")
     line, p = _line(res)
-    assert line.rstrip().endswith("STALE") and p.returncode == 1, line
+    assert line.rstrip().endswith("STALE") and p.returncode != 0, line
     assert f"input {sizes} changed since the run" in p.stdout
     sizes.unlink()
     line, p = _line(res)

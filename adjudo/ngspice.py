@@ -35,7 +35,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import env
+from . import env, results
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MM_CORNERS = tuple(c + "_mm" for c in CORNERS)
@@ -172,7 +172,6 @@ def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
              extra_header: str = "", max_points: int = MAX_POINTS) -> SimResult:
     """Run one deck at one corner and temperature; return its figures or raise SimError.
     `max_points`: the count limit of accepted points per analysis (module docstring)."""
-    from . import results
     results.track_deck(deck)
     header = f"* {name} corner={corner} temp={temp}\n{lib_line(corner, deck)}\n.temp {temp}\n{extra_header}"
     full = header + limit_points(deck, max_points)

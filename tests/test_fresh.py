@@ -106,3 +106,14 @@ def test_check_and_spec_agree_on_stale(sized):
     lines = [ln for ln in S.check(S.load_spec(), r, "short", benches=["power"], stale=why)
              if ln.block == "wta" and ln.corner == "tt/27C"]
     assert [ln.status for ln in lines] == ["STALE"]
+
+
+def test_report_rewritten_only_when_its_figures_change(tmp_path):
+    """A generated report whose only difference is the commit it names is left as it is (a clean
+    clone stays clean after `make`); any other difference rewrites it."""
+    f = tmp_path / "r.md"
+    f.write_text("From design sizes of commit 609b4aeb945e+dirty: 1.96 mV; results of commit(s) abc1234, 1234567\n")
+    assert not env.write_report(f, "From design sizes of commit 2a5f5dc50509: 1.96 mV; results of commit(s) 89abcde\n")
+    assert "609b4aeb945e+dirty" in f.read_text()
+    assert env.write_report(f, "From design sizes of commit 2a5f5dc50509: 1.97 mV; results of commit(s) 89abcde\n")
+    assert "1.97 mV" in f.read_text()

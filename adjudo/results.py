@@ -150,8 +150,6 @@ def write(bench: str, records: list[dict], *, form: str = "short", info: dict | 
     doc = {"bench": bench, "form": form, "commit": env.git_commit(),
            "date": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()),
            "inputs": ins, "options": options or {},
-           "fingerprint": hashlib.sha1(json.dumps([ins, options or {}], sort_keys=True,
-                                                  default=str).encode()).hexdigest(),
            "info": info or {}, "records": records}
     out = d / f"{bench}.json"
     tmp = d / f".{bench}.json.{os.getpid()}.tmp"

@@ -107,6 +107,11 @@ class Line:
     note: str = ""
 
 
+def meets(row: dict, value: float) -> bool:
+    """The row's limit judged: max -> value <= limit, min -> value >= limit."""
+    return value <= row["limit"] if row["kind"] == "max" else value >= row["limit"]
+
+
 def _margin(kind: str, value: float, limit: float) -> float:
     if limit == 0:
         return (limit - value) if kind == "max" else (value - limit)
@@ -127,6 +132,8 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
                 stale[b] = f"{b}.json was computed on {stage_of(doc)}-layout netlists, not {stage}-layout"
     if form not in spec["forms"]:
         raise SpecError(f"no form {form!r} in the specification (have {list(spec['forms'])})")
+    for b, doc in res.items():
+        results.check_records(f"{b}.json", doc)
     if benches:
         unknown = sorted(set(benches) - {r["bench"] for r in spec["rows"]})
         if unknown:
@@ -137,8 +144,6 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
             continue
         corners = [tuple(c) for c in r.get("corners", spec["forms"][form])]
         doc = res.get(r["bench"])
-        if doc:
-            results.check_records(f"{r['bench']}.json", doc)
         recs = [x for x in (doc["records"] if doc else []) if x.get("row") == r["id"]]
         for block in r["blocks"]:
             for corner, temp in corners:
@@ -154,8 +159,7 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
                     raise SpecError(f"{r['bench']}.json: row {r['id']} ({block}, {tag}) counts, but a "
                                     f"value is not a whole number: {vals}")
                 worst = max(vals) if r["kind"] == "max" else min(vals)
-                ok = worst <= r["limit"] if r["kind"] == "max" else worst >= r["limit"]
-                st, why = ("PASS" if ok else "FAIL"), ""
+                st, why = ("PASS" if meets(r, worst) else "FAIL"), ""
                 if r["bench"] in stale:
                     st, why = "STALE", stale[r["bench"]]
                 lines.append(Line(r["id"], block, tag, worst, r["limit"], r["brief"], r["unit"],

@@ -68,8 +68,7 @@ def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
             raise spec.SpecError(f"{where}: issue must be an issue number")
         if isinstance(k["measured"], bool) or not isinstance(k["measured"], (int, float)):
             raise spec.SpecError(f"{where}: measured must be a number")
-        ok = k["measured"] <= r["limit"] if r["kind"] == "max" else k["measured"] >= r["limit"]
-        if ok:
+        if spec.meets(r, k["measured"]):
             raise spec.SpecError(f"{where}: its recorded figure {k['measured']} meets the limit "
                                  f"{r['limit']}: it is not an unmet figure")
         key = (k["row"], k["block"], k["corner"], k["stage"])

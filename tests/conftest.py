@@ -33,3 +33,18 @@ def record_lines(lines, stage: str, tag: str) -> None:
     LINES.mkdir(parents=True, exist_ok=True)
     f = LINES / f"{tag}-{stage}-{os.getpid()}.json"
     f.write_text(json.dumps(unmet.as_dicts(list(lines), stage)))
+
+
+def hold_lines(lines, stage: str, tag: str) -> None:
+    """Record the lines (record_lines) and hold them against the list: every line PASSes except those
+    listed for `stage` in tests/cases/known_failures.yaml, and no listed one PASSes (the list only
+    shrinks by fixing: take it off)."""
+    lines = list(lines)
+    record_lines(lines, stage, tag)
+    known = known_failures(stage)
+    bad = [(ln.row, ln.block, ln.corner, ln.measured, ln.status) for ln in lines
+           if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in known]
+    assert lines and not bad, f"{stage}-layout rows failing, not listed with stage: {stage} in known_failures.yaml: {bad}"
+    fixed = [(ln.row, ln.block, ln.corner) for ln in lines
+             if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in known]
+    assert not fixed, f"listed with stage: {stage} in known_failures.yaml but PASS now (take them off the list): {fixed}"

@@ -6,17 +6,15 @@ measure must PASS the specification check, except rows listed with their issue i
 tests/cases/known_failures.yaml; the planted faults must make their rows FAIL.
 """
 import json
-from pathlib import Path
 
 import pytest
-from conftest import known_failures, record_lines
+from conftest import hold_lines
 
 from adjudo import results, spec
 from adjudo.benches import mc, offset, power, step, ties
 
 BENCHES = {"step": step, "ties": ties, "power": power, "offset": offset, "mc": mc}
 EXTRA_ROWS = ("ties_multiple_winners", "mc_correct_2lsb")
-KNOWN = Path(__file__).parent / "cases" / "known_failures.yaml"
 
 
 @pytest.fixture(scope="module")
@@ -36,14 +34,12 @@ def _lines(d, benches):
 
 def _extra(d, row):
     """(block, corner, value, ok) of a row, held against its limit in spec/spec.yaml."""
-    r = next(r for r in spec.load_spec()["rows"] if r["id"] == row)
-    kind, lim = r["kind"], r["limit"]
+    sr = next(x for x in spec.load_spec()["rows"] if x["id"] == row)
     out = []
     for doc in results.load_all(d).values():
         for r in doc["records"]:
             if r["row"] == row:
-                ok = r["value"] <= lim if kind == "max" else r["value"] >= lim
-                out.append((r["block"], f"{r['corner']}/{r['temp']:g}", r["value"], ok))
+                out.append((r["block"], f"{r['corner']}/{r['temp']:g}", r["value"], spec.meets(sr, r["value"])))
     return out
 
 
@@ -57,15 +53,7 @@ def test_short_benches_pass_the_spec(short_results):
     """Every row the benches measure must PASS, except the ones tests/cases/known_failures.yaml lists
     with the issue that owns them. A new failure fails this test, and so does a listed one that now
     PASSes (the list only shrinks by fixing: take it off)."""
-    allowed = known_failures()
-    lines = _lines(short_results, BENCHES)
-    record_lines(lines, "pre", "arrays")
-    bad = [(ln.row, ln.block, ln.corner, ln.measured, ln.status) for ln in lines
-           if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in allowed]
-    assert not bad, f"rows failing the specification (not in {KNOWN.name}): {bad}"
-    now_pass = [k for k in allowed if any(ln.status == "PASS" and (ln.row, ln.block, ln.corner) == k
-                                          for ln in lines)]
-    assert not now_pass, f"listed in {KNOWN.name} but PASS now (take them off the list): {now_pass}"
+    hold_lines(_lines(short_results, BENCHES), "pre", "arrays")
 
 
 def test_extra_rows_recorded(short_results):

@@ -2,7 +2,7 @@
 fails it, off-state current of the whole core, the latch holds with PD high."""
 import json
 
-from conftest import known_failures, record_lines
+from conftest import hold_lines, known_failures, record_lines
 
 from adjudo import env, spec
 from adjudo.benches import common as C
@@ -52,13 +52,8 @@ def test_core_startup_short_valid_in_time(tmp_path):
     tv = _recs(tmp_path, "core_startup", "t_valid_powerup")
     assert all(tv[k]["block"] == "core" for k in SHORT)
     lines = _spec_lines(tmp_path, "core_startup")
-    record_lines(lines, "pre", "core_startup")
     assert len(lines) == len(SHORT)
-    bad = [(ln.corner, ln.measured, ln.status) for ln in lines
-           if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in known]
-    assert not bad, f"decision not valid within 5 us of power-up: {bad}"
-    fixed = [ln.corner for ln in lines if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in known]
-    assert not fixed, f"listed as unmet but PASS now (take them off the list): {fixed}"
+    hold_lines(lines, "pre", "core_startup")      # decision valid within 5 us of power-up, or listed
     assert ok or any(k[0] == "t_valid_powerup" for k in known)
 
 

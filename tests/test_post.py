@@ -21,7 +21,7 @@ A missing magic, netgen or ngspice, or a missing kit, is an error naming it (adj
 from pathlib import Path
 
 import pytest
-from conftest import known_failures, record_lines
+from conftest import hold_lines
 
 from adjudo import env, results, signoff, spec
 from adjudo.benches import core_startup, postplan, startup, step
@@ -54,19 +54,6 @@ def _lines(res_dir, benches, tags):
     return [ln for ln in lines if ln.corner in tags]
 
 
-def _judge(lines, tag):
-    """Every post-layout line PASSes except those listed with stage: post in known_failures.yaml, and
-    no listed one PASSes (the list only shrinks by fixing); the lines go to the printed list."""
-    record_lines(lines, "post", tag)
-    known = known_failures("post")
-    bad = [(ln.row, ln.block, ln.corner, ln.measured, ln.status) for ln in lines
-           if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in known]
-    assert lines and not bad, f"post-layout rows failing (not listed with stage: post in known_failures.yaml): {bad}"
-    fixed = [(ln.row, ln.block, ln.corner) for ln in lines
-             if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in known]
-    assert not fixed, f"listed with stage: post but PASS now (take them off the list): {fixed}"
-
-
 def test_post_layout_step(out, tmp_path, monkeypatch):
     p = CI["step"]
     nets = {b: _pex(f"{b}8", out, mode=p["mode"]) for b in ("wta", "lta")}
@@ -74,7 +61,7 @@ def test_post_layout_step(out, tmp_path, monkeypatch):
     assert Path(pattern.format(arr="lta8")).is_file()
     monkeypatch.setenv("ADJUDO_ARRAY_NETLIST", pattern)
     step.main([*postplan.corner_args(p), "--results", str(tmp_path), "--no-plots", "--netlist-from", pattern])
-    _judge(_lines(tmp_path, ["step"], _tags("step")), "post_step")
+    hold_lines(_lines(tmp_path, ["step"], _tags("step")), "post", "post_step")
 
 
 def test_post_layout_bias_starts_and_startup_open_is_dead(out, tmp_path, monkeypatch):
@@ -98,4 +85,4 @@ def test_post_layout_core_powerup(out, tmp_path, monkeypatch):
     monkeypatch.setenv("ADJUDO_CORE_NETLIST", core)
     core_startup.main([*postplan.corner_args(p), "--results", str(tmp_path), "--core-netlist", core,
                        "--cases", "ramp1n", "pdrel"])
-    _judge(_lines(tmp_path, ["core_startup"], _tags("core_startup")), "post_core_startup")
+    hold_lines(_lines(tmp_path, ["core_startup"], _tags("core_startup")), "post", "post_core_startup")

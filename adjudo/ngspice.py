@@ -256,13 +256,6 @@ def run_many(jobs: list[dict], *, label: str = "", workers: int | None = None,
     return results
 
 
-def pdk_env_ok() -> None:
-    """Raise a clear KitError when the kit or ngspice is missing."""
-    env.pdk_root()
-    if shutil.which("ngspice") is None:
-        raise SimError("ngspice is not on PATH")
-
-
 if __name__ == "__main__":  # tiny smoke run
     r = run_deck("V1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@ i $&v1#branch\"\necho \"@@ done 1\"\n.endc\n",
                  name="smoke")

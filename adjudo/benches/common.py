@@ -116,16 +116,16 @@ def options(a) -> dict:
     o.update(array_netlist=array_netlist_source() or "design",
              bias_netlist=os.environ.get("ADJUDO_BIAS_NETLIST") or "design",
              core_netlist=os.environ.get("ADJUDO_CORE_NETLIST") or "design",
-             sizes=str(sizes_file()))
+             sizes=os.environ.get("ADJUDO_SIZES") or "design/sizes.spice")   # named, not checked: a
+    #                                                  missing file must still mark the run failed
     return json.loads(json.dumps(o, default=str))
 
 
 def write_results(bench: str, a, recs: list[dict], info: dict) -> Path:
+    o = options(a)
     info = dict(info, fault=a.fault, blocks=list(a.blocks),
-                array_netlist=array_netlist_source() or "design",
-                bias_netlist=os.environ.get("ADJUDO_BIAS_NETLIST") or "design",
-                core_netlist=os.environ.get("ADJUDO_CORE_NETLIST") or "design")
-    out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a), options=options(a))
+                **{k: o[k] for k in ("array_netlist", "bias_netlist", "core_netlist")})
+    out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a), options=o)
     print(f"{bench}: {len(recs)} records -> {out}", file=sys.stderr)
     return out
 

@@ -6,7 +6,7 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: unmet post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: arrays-ideal core-codes reports-real unmet post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
 all: install lut size hand mismatch arrays bias signoff post verdict  ## the main job: install, tables, sizing, benches, spec table
 
@@ -44,12 +44,26 @@ arrays: size                                  ## short form of every array bench
 arrays-full: size                             ## full form: ss/tt/ff x -40/27/125 + sf/fs
 	@for b in $(ARRAY_BENCHES); do echo "== bench $$b (full)"; $(PY) -m adjudo.benches.$$b --form full || exit 1; done
 
-BIAS_BENCHES := startup trim offstate refcurve core_startup core_step sequence
-bias: size                                    ## short form of the bias and core benches (start-up, trim, off-state, line/temperature, core decision, duty cycle)
+BIAS_BENCHES := startup trim offstate refcurve core_startup core_step sequence core_decide
+bias: size                                    ## short form of the bias and core benches (start-up, trim, off-state, line/temperature, core power-up, core step, duty cycle, core decisions and power)
 	@for b in $(BIAS_BENCHES); do echo "== bench $$b (short)"; $(PY) -m adjudo.benches.$$b --form short || echo "== bench $$b exited non-zero: its rows show FAIL or MISSING in the table at the end (make check fails on them)"; done
 
 bias-full: size
 	@for b in $(BIAS_BENCHES); do echo "== bench $$b (full)"; $(PY) -m adjudo.benches.$$b --form full || exit 1; done
+
+# The diagnostic beside the judge: the array benches with an ideal IBIAS source at its 27 C nominal (never
+# judged: adjudo/spec.py shows such results STALE), for reports/arrays.md's real-against-ideal columns.
+IDEAL := build/results_ideal
+arrays-ideal: size                            ## diagnostic: step, ties, power, loopgain with the ideal IBIAS source, full form -> build/results_ideal (never judged)
+	@for b in step ties power loopgain; do echo "== bench $$b (full, ideal IBIAS)"; $(PY) -m adjudo.benches.$$b --form full --ideal-bias --results $(IDEAL) --no-plots || exit 1; done
+
+CODES := build/results_codes
+core-codes: size                              ## the core's power and decisions at every trim code, tt/27 and the hottest full-form corners -> build/results_codes
+	$(PY) -m adjudo.benches.core_report --sweep --codes-results $(CODES)
+
+reports-real: $(STAMP)                        ## reports/arrays.md (real bias beside the ideal diagnostic) and reports/core.md from the full-form results
+	$(PY) -m adjudo.benches.arrays_report --results $(RESULTS) --ideal $(IDEAL) --form full
+	$(PY) -m adjudo.benches.core_report --results $(RESULTS) --codes-results $(CODES)
 
 mc500: size                                   ## 500-run Monte Carlo at 2 LSB (parallel, seeded by run index)
 	$(PY) -m adjudo.benches.mc --n 500

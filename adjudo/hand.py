@@ -12,10 +12,10 @@ import math
 import sys
 
 from . import sizing
-from .benches.common import LSB
+from .benches.common import LSB, form_corners
 from .lut import Lut
 
-CORNERS = [("ss", -40), ("tt", 27), ("ff", 125)]
+CORNERS = form_corners("short")     # spec/spec.yaml forms.short
 K_Q = 8.617e-5          # Boltzmann / q, V/K
 
 

@@ -119,18 +119,21 @@ def lib_line(corner: str, deck: str = "") -> str:
 
 _STEP_FAILED = re.compile(r"(dynamic gmin|gmin|source) stepping failed", re.I)
 _STEP_DONE = re.compile(r"(true gmin|gmin|source) stepping completed", re.I)
+_SINGULAR = re.compile(r"singular matrix", re.I)
 
 
 def _check_output(text: str, name: str, corner: str, temp: float) -> None:
     """Raise on the first fatal line. A failed continuation step (gmin or source stepping) is fatal
     only when no later continuation step completed: ngspice tries dynamic gmin stepping, then true
     gmin stepping, then source stepping, and the operating point is valid once one of them completes
-    (the extracted R+C arrays need true gmin stepping at ss/-40 C)."""
+    (the extracted R+C arrays need true gmin stepping at ss/-40 C). A "singular matrix" warning is
+    the same: Newton's first try at the operating point, fatal only when no continuation step completes
+    after it (one Monte Carlo sample of the bias block's resistor chain needs dynamic gmin stepping)."""
     lines = text.splitlines()
     for i, ln in enumerate(lines):
         if ln.startswith("@@"):
             continue
-        if _STEP_FAILED.search(ln) and any(_STEP_DONE.search(x) for x in lines[i + 1:]):
+        if (_STEP_FAILED.search(ln) or _SINGULAR.search(ln)) and any(_STEP_DONE.search(x) for x in lines[i + 1:]):
             continue
         if any(p.search(ln) for p in _FATAL) and not any(p.search(ln) for p in _BENIGN[1:]):
             raise SimError(f"{name} [{corner}, {temp} C]: ngspice reports: {ln.strip()}")

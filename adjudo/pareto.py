@@ -106,7 +106,7 @@ OFFSET_LIMIT = LIMITS["offset_sigma"]
 # marginal, possibly unfinished decision. The spec's 1 us limit is drawn on the plot, not imposed, so the
 # front shows the whole trade-off.
 DELAY_MAX = 3e-6
-CORNERS = [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
+CORNERS = C.form_corners("short")   # spec/spec.yaml forms.short (the hot corners since issue 13)
 LEVELS = [C.VLO, round(C.VHI - C.LSB, 6)]   # the 1-LSB pattern at both ends of the input range
 ROOT = env.BUILD / "pareto"
 

@@ -11,7 +11,14 @@ result whose inputs changed since its run, or whose bench's last run failed or w
 (adjudo/results.py), or that was computed on the other stage's netlists.
 --benches holds only the rows those benches measure (the post-layout table of `make check`: the step,
 ties and start-up benches run on the extracted netlists into build/results_post/); --stage says which
-netlists the results must come from (pre: design/, post: extracted).
+netlists the results must come from (pre: design/, post: extracted). A result computed with
+`--ideal-bias` (the arrays fed by an ideal IBIAS source instead of the bias block) is a diagnostic:
+its lines show STALE, never PASS.
+
+A row names the bench that measures it, or a mapping bench -> blocks (several benches, e.g. the array
+bench and the core bench), each optionally with the trim codes the row is guaranteed at
+(`{blocks: [...], codes: [...]}`; default the shipped `trim_code`): a line is the worst over those
+codes and MISSING when one of them has no record.
 
 Kinds of row: `max` (PASS when measured <= limit), `min` (PASS when measured >= limit); a row with
 `count: true` counts things (outputs past threshold): its limit and every measured value must be
@@ -68,6 +75,10 @@ def load_spec(path: Path | None = None) -> dict:
         for c in r.get("corners", []):
             if not (isinstance(c, list) and len(c) == 2):
                 raise SpecError(f"{where}: corners must be [corner, temp] pairs")
+        ent = row_benches(r, doc, where)
+        union = [b for e in ent.values() for b in e["blocks"]]
+        if sorted(union) != sorted(r["blocks"]) or len(set(union)) != len(union):
+            raise SpecError(f"{where}: blocks {r['blocks']} must be the blocks of its benches {union}, each once")
         if r.get("count") and float(r["limit"]) != int(r["limit"]):
             raise SpecError(f"{where}: a count row needs a whole-number limit, not {r['limit']!r}")
     return doc
@@ -76,10 +87,75 @@ def load_spec(path: Path | None = None) -> dict:
 STAGES = ("pre", "post")
 
 
+def shipped_code(spec: dict) -> int:
+    code = spec.get("trim_code")
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
+        raise SpecError(f"spec: trim_code must be a 3-bit code 0..7, not {code!r}")
+    return code
+
+
+def _codes(codes, ship: list[int], spec: dict, form: str | None, where: str) -> list[int]:
+    """A bench entry's trim codes: a list, or a mapping form -> list (e.g. the short form at the shipped
+    code, the full form at the extremes too); None -> the shipped code."""
+    if codes is None:
+        return ship
+    if isinstance(codes, dict):
+        if set(codes) != set(spec["forms"]):
+            raise SpecError(f"{where}: codes by form must name every form {sorted(spec['forms'])}, not {sorted(codes)}")
+        lists = [codes[f] for f in ([form] if form else spec["forms"])]
+    else:
+        lists = [codes]
+    for c in lists:
+        if (not isinstance(c, list) or not c
+                or any(not isinstance(x, int) or isinstance(x, bool) or not 0 <= x <= 7 for x in c)):
+            raise SpecError(f"{where}: codes must be a list of trim codes 0..7, not {c!r}")
+    return sorted(set(lists[0])) if form or len(lists) == 1 else sorted({x for c in lists for x in c})
+
+
+def bench_codes(spec: dict, bench: str, form: str) -> list[int]:
+    """Every trim code some row of the specification is guaranteed at on `bench` in `form`: the codes
+    the bench must run."""
+    out = {c for r in spec["rows"] for b, e in row_benches(r, spec, form=form).items() if b == bench
+           for c in e["codes"]}
+    return sorted(out) or [shipped_code(spec)]
+
+
+def row_benches(r: dict, spec: dict, where: str = "", form: str | None = None) -> dict[str, dict]:
+    """The benches that measure a row: {bench: {"blocks": [...], "codes": [...]}}.
+
+    `bench: NAME` -> that bench measures every block of the row at the shipped trim code. The mapping
+    form names each bench's blocks, as a list or as {blocks: [...], codes: [...]}: the trim codes the
+    row is guaranteed at on that bench (spec `trim_codes`), a list or one per form; without codes, the
+    shipped `trim_code`. `form` resolves per-form codes (without it: their union over the forms)."""
+    where = where or f"row {r.get('id', '?')}"
+    b = r["bench"]
+    try:
+        ship = [shipped_code(spec)]
+    except SpecError:          # a malformed trim_code is reported where it is used (check, the benches)
+        ship = []
+    if isinstance(b, str):
+        return {b: {"blocks": list(r["blocks"]), "codes": ship}}
+    if not isinstance(b, dict) or not b:
+        raise SpecError(f"{where}: bench must be a name or a mapping bench -> blocks")
+    out = {}
+    for name, v in b.items():
+        if isinstance(v, list):
+            v = {"blocks": v}
+        if not isinstance(v, dict) or not isinstance(v.get("blocks"), list) or not v["blocks"]:
+            raise SpecError(f"{where}: bench {name}: needs a non-empty list of blocks")
+        out[name] = {"blocks": list(v["blocks"]),
+                     "codes": _codes(v.get("codes"), ship, spec, form, f"{where}: bench {name}")}
+    return out
+
+
+def benches_of(spec: dict) -> set[str]:
+    return {b for r in spec["rows"] for b in row_benches(r, spec)}
+
+
 def post_benches(spec: dict) -> list[str]:
     """The benches with rows that `make post` runs on extracted netlists (spec post_layout.make)."""
     paired = set((spec.get("post_layout") or {}).get("make") or {})
-    return sorted({r["bench"] for r in spec["rows"]} & paired)
+    return sorted(benches_of(spec) & paired)
 
 
 def stage_of(doc: dict) -> str:
@@ -130,40 +206,57 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
         for b, doc in res.items():
             if stage_of(doc) != stage and b not in stale:
                 stale[b] = f"{b}.json was computed on {stage_of(doc)}-layout netlists, not {stage}-layout"
+    for b, doc in res.items():
+        if (doc.get("options") or {}).get("ideal_bias") and b not in stale:
+            stale[b] = f"{b}.json was computed with --ideal-bias (the bench's ideal IBIAS source): a diagnostic, never the judge"
     if form not in spec["forms"]:
         raise SpecError(f"no form {form!r} in the specification (have {list(spec['forms'])})")
     for b, doc in res.items():
         results.check_records(f"{b}.json", doc)
     if benches:
-        unknown = sorted(set(benches) - {r["bench"] for r in spec["rows"]})
+        unknown = sorted(set(benches) - benches_of(spec))
         if unknown:
             raise SpecError(f"no row of the specification is measured by bench(es) {unknown}")
+    ship = shipped_code(spec)
     lines: list[Line] = []
     for r in spec["rows"]:
-        if benches and r["bench"] not in benches:
-            continue
         corners = [tuple(c) for c in r.get("corners", spec["forms"][form])]
-        doc = res.get(r["bench"])
-        recs = [x for x in (doc["records"] if doc else []) if x.get("row") == r["id"]]
-        for block in r["blocks"]:
-            for corner, temp in corners:
-                tag = f"{corner}/{temp:g}C"
-                mine = [x for x in recs if x.get("block", "") == block and x.get("corner") == corner
-                        and float(x.get("temp")) == float(temp)]
-                if not mine:
-                    st = "MISSING" if (doc or bench_exists(r["bench"]) or strict) else "MISSING (no bench yet)"
-                    lines.append(Line(r["id"], block, tag, None, r["limit"], r["brief"], r["unit"], st))
-                    continue
-                vals = [float(x["value"]) for x in mine]
-                if r.get("count") and any(v != int(v) for v in vals):
-                    raise SpecError(f"{r['bench']}.json: row {r['id']} ({block}, {tag}) counts, but a "
-                                    f"value is not a whole number: {vals}")
-                worst = max(vals) if r["kind"] == "max" else min(vals)
-                st, why = ("PASS" if meets(r, worst) else "FAIL"), ""
-                if r["bench"] in stale:
-                    st, why = "STALE", stale[r["bench"]]
-                lines.append(Line(r["id"], block, tag, worst, r["limit"], r["brief"], r["unit"],
-                                  st, _margin(r["kind"], worst, r["limit"]), why))
+        for bench, ent in row_benches(r, spec, form=form).items():
+            if benches and bench not in benches:
+                continue
+            doc = res.get(bench)
+            recs = [x for x in (doc["records"] if doc else []) if x.get("row") == r["id"]]
+            for block in ent["blocks"]:
+                for corner, temp in corners:
+                    lines.append(_line(r, bench, ent["codes"], ship, block, corner, temp, recs, doc, strict, stale))
+    return lines
+
+
+def _line(r, bench, codes, ship, block, corner, temp, recs, doc, strict, stale) -> Line:
+    """One table line: the worst record of (row, block, corner) over the trim codes the row is guaranteed
+    at on this bench (a record without a `code` ran at the shipped code); a code without a record is
+    MISSING, never a pass."""
+    tag = f"{corner}/{temp:g}C"
+    mine = [x for x in recs if x.get("block", "") == block and x.get("corner") == corner
+            and float(x.get("temp")) == float(temp)]
+    by_code = {c: [x for x in mine if int(x.get("code", ship)) == c] for c in codes}
+    absent = [c for c, xs in by_code.items() if not xs]
+    if absent:
+        st = "MISSING" if (doc or bench_exists(bench) or strict) else "MISSING (no bench yet)"
+        note = "" if len(absent) == len(codes) else f"trim code(s) {absent} not measured"
+        return Line(r["id"], block, tag, None, r["limit"], r["brief"], r["unit"], st, note=note)
+    vals = [(float(x["value"]), c) for c, xs in by_code.items() for x in xs]
+    if r.get("count") and any(v != int(v) for v, _ in vals):
+        raise SpecError(f"{bench}.json: row {r['id']} ({block}, {tag}) counts, but a "
+                        f"value is not a whole number: {[v for v, _ in vals]}")
+    worst, wcode = max(vals) if r["kind"] == "max" else min(vals)
+    st, why = ("PASS" if meets(r, worst) else "FAIL"), ""
+    if len(codes) > 1:
+        why = f"worst of trim codes {codes}: code {wcode}"
+    if bench in stale:
+        st, why = "STALE", stale[bench]
+    return Line(r["id"], block, tag, worst, r["limit"], r["brief"], r["unit"],
+                st, _margin(r["kind"], worst, r["limit"]), why)
     return lines
 
 

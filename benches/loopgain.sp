@@ -8,6 +8,7 @@
 .control
 op
 echo "@@ vout $&v(%%OUT%%)"
+%%BIASPROBE%%
 ac dec 40 1e3 3e9
 wrdata loop.dat v(g) v(%%OUT%%)
 echo "@@ done 1"

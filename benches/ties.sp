@@ -14,5 +14,6 @@ tran 1n %%TSTOP%% 0 %%TMAX%%
 wrdata waves.dat %%VECTORS%%
 let vm = v(vth)[0]
 echo "@@ vm $&vm"
+%%BIASPROBE%%
 echo "@@ done 1"
 .endc

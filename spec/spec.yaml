@@ -11,9 +11,24 @@
 # blocks:  the blocks each corner must be measured on.
 # bench:   the bench that measures it (benches/<bench>*, results in build/results/<bench>.json).
 supply: 1.8
-# The shipped default bias trim code (T2 T1 T0 as a 3-bit number, 0..7); read by adjudo/benches/biasdeck.py.
+# The shipped default bias trim code (T2 T1 T0 as a 3-bit number, 0..7); read by adjudo/benches/biasdeck.py
+# and by every bench that feeds the arrays from the bias block (adjudo/benches/common.py, --code).
 trim_code: 4
 trim_code_reason: "the WTA Pareto pick, the fastest code inside 50 uW/cell (reports/pareto_wta.md); the bias mirrors are calibrated at it (design/bias.spice)"
+# Which trim codes each row is guaranteed at (issue 13). A row's bench entry may carry `codes` (a list, or
+# one list per form); without it the row holds at the shipped trim_code only. adjudo/spec.py judges a line
+# as the worst over its codes (a code without a record is MISSING); a bench runs the codes its rows name
+# (adjudo.spec.bench_codes). Records at other codes are reported, not judged.
+trim_codes:
+  # Decisions (lsb_correct, ties_multiple_winners and t_valid_powerup at the core) are guaranteed at EVERY
+  # code: a user may trim, and a trimmed chip must still decide right. The full form checks the two end
+  # codes and the shipped one: the bias current is monotonic in the code (R(code) falls strictly with it,
+  # reports/bias.md trim table, column `monotonic`), and each way a decision fails moves one way with the
+  # bias current (more current: a wider steering window, two winners hot (reports/steering.md section 7);
+  # less current: slower, later decisions), so the end codes bound the codes between them. The short form
+  # (CI, make check) runs the shipped code. Power and delay are guaranteed at the shipped code only: a
+  # higher code buys speed with power by design (reports/core.md tabulates power at every code).
+  decisions: &decision_codes {short: [4], full: [0, 4, 7]}
 # The post-layout pairing: which extraction each post-layout bench runs on (pex_rc = R+C, pex_c = C only;
 # dut: arrays = wta8 + lta8, bias, core = adjudo_core) and at which corners (a form or a corner list).
 # make: `make post` -> build/results_post/ (held by `make check`); ci: tests/test_post.py.
@@ -28,8 +43,11 @@ post_layout:
     step:         {dut: arrays, extraction: pex_c, corners: [[tt, 27]], reason: "an R+C deck takes 3-6 min: CI runs the C-only arrays at the typical corner (make post runs R+C)"}
     startup:      {dut: bias, extraction: pex_rc, corners: [[ss, -40]], reason: "the cold slow corner is where a dead start-up shows (the planted layout fault startup_open)"}
     core_startup: {dut: core, extraction: pex_c, corners: [[tt, 27]], reason: "the R+C core is too slow for CI (more than 15 min a case)"}
+# short: the CI form. tt/27, the cold slow corner (start-up, slowest bias) and the fast hot one (leakage,
+# fastest), and since issue 13 the hot corners where the design fails today with the real bias: ss/125
+# and tt/125 (core power, two WTA winners), so that CI sees every miss it can afford.
 forms:
-  short: [[tt, 27], [ss, -40], [ff, 125]]
+  short: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [tt, 125]]
   full:  [[tt, 27], [tt, -40], [tt, 125], [ss, 27], [ss, -40], [ss, 125], [ff, 27], [ff, -40], [ff, 125],
           [sf, 27], [fs, 27]]
 rows:
@@ -64,25 +82,27 @@ rows:
     bench: step
     reason: confirmed; (1.3 - 0.5) V / 64 = 12.5 mV
   - id: lsb_correct
-    blocks: [wta, lta]
+    blocks: [wta, lta, core_wta, core_lta]
     what: fraction of 1-LSB step patterns with the correct single winner (loser) and no other output past the logic threshold
     brief: "The correct single winner or loser must appear for a 1-LSB step"
     limit: 1.0
     unit: ""
     kind: min
-    condition: every form corner, WTA and LTA, levels near 0.5 V, mid-range and near 1.3 V
-    bench: step
-    reason: confirmed
+    condition: every form corner, WTA and LTA fed by the bias block at the shipped code; the arrays (step) at levels near 0.5 V, mid-range and near 1.3 V, one input 1 LSB off seven equal, a runner-up 1 LSB behind the leader with the others far away, an incumbent overtaken by 1 LSB; the core (core_decide) at its pins after power-up, the same families plus ties and random vectors, at every guaranteed trim code
+    bench:
+      step: [wta, lta]
+      core_decide: {blocks: [core_wta, core_lta], codes: *decision_codes}
+    reason: confirmed; judged at the core too (issue 13), as the chip drives the arrays
   - id: power_per_cell
-    blocks: [wta, lta]
-    what: supply power of an array divided by its 8 cells, bias included
+    blocks: [core]
+    what: supply power of the core (adjudo_core, bias block, both arrays, restoring buffers and latches) divided by its 16 cells
     brief: "Power at most 50 uW per cell"
     limit: 50.0e-6
     unit: W
     kind: max
-    condition: every form corner, 1.8 V, WTA and LTA
-    bench: power
-    reason: confirmed; the sized cell needs far less (hand analysis), the brief's figure stays the bound
+    condition: every form corner, 1.8 V, PD low, shipped trim code, worst over the core_decide cases (1-LSB, runner-up, incumbent, tied, full-scale, random); the arrays alone are reported (bench power, power_per_cell_array)
+    bench: core_decide
+    reason: confirmed; the sized cell needs far less (hand analysis), the brief's figure stays the bound. Judged on the core since issue 13 (was each array with an ideal 27 C bias current, which hid the PTAT bias's 1.9x rise to 125 C)
   - id: delay_1lsb
     blocks: [wta, lta]
     what: time from a 1-LSB input step to the new winner (loser) output reaching 90 % of its range
@@ -94,14 +114,16 @@ rows:
     bench: step
     reason: confirmed by hand analysis (slew of the 1-LSB current difference into 0.1 pF)
   - id: t_valid_powerup
-    blocks: [core]
+    blocks: [core, core_wta, core_lta]
     what: time from supply/PD release to a valid decision at the core outputs
     brief: "From power-up, the decision is valid within 5 us"
     limit: 5.0e-6
     unit: s
     kind: max
-    condition: every form corner including ss/-40 C, supply ramps 1 ns .. 100 us measured from the end of the ramp
-    bench: core_startup
+    condition: every form corner including ss/-40 C, supply ramps 1 ns .. 100 us measured from the end of the ramp (core_startup); every core_decide case decided right, 1 us ramp, at every guaranteed trim code (core_wta, core_lta)
+    bench:
+      core_startup: [core]
+      core_decide: {blocks: [core_wta, core_lta], codes: *decision_codes}
     reason: confirmed by hand analysis (start-up kick plus bias settling plus one decision)
   - id: i_off
     blocks: [core]
@@ -127,15 +149,17 @@ rows:
     reason: confirmed by Pelgrom hand analysis on the sized M1 and mirror areas
   # Rows the issues add (no brief figure of their own; they refine the brief's acceptance list).
   - id: ties_multiple_winners
-    blocks: [wta, lta]
+    blocks: [wta, lta, core_wta, core_lta]
     what: largest number of outputs judged winners (WTA high / LTA low) with 2, 3 or 8 inputs tied at the top (or within 0.25 LSB)
     brief: "A ties bench checks for multiple-winner failure (acceptance list)"
     limit: 1
     unit: ""
     kind: max
     count: true
-    condition: every form corner; threshold VDD/2 (the restoring inverter that follows); criterion in spec/ties.md
-    bench: ties
+    condition: every form corner; the arrays (ties) against their restoring buffer's threshold VM, the core (core_decide) at its pins against VDD/2 after power-up, at every guaranteed trim code; criterion in spec/ties.md
+    bench:
+      ties: [wta, lta]
+      core_decide: {blocks: [core_wta, core_lta], codes: *decision_codes}
     reason: an exact tie cannot be decided by a symmetric circuit; the failure the brief names is several winners
   - id: mc_correct_2lsb
     blocks: [wta, lta]

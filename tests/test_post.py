@@ -57,10 +57,14 @@ def _lines(res_dir, benches, tags):
 def test_post_layout_step(out, tmp_path, monkeypatch):
     p = CI["step"]
     nets = {b: _pex(f"{b}8", out, mode=p["mode"]) for b in ("wta", "lta")}
+    bias = _pex("bias", out, mode=p["mode"])       # the arrays' bias block, extracted alike (postplan)
     pattern = str(Path(nets["wta"]).parent.parent / "{arr}" / f"{{arr}}.{p['extraction']}.spice")
     assert Path(pattern.format(arr="lta8")).is_file()
+    assert postplan.options("step", "ci")[-2:] == ["--bias-netlist", p["extraction"]]
     monkeypatch.setenv("ADJUDO_ARRAY_NETLIST", pattern)
-    step.main([*postplan.corner_args(p), "--results", str(tmp_path), "--no-plots", "--netlist-from", pattern])
+    monkeypatch.setenv("ADJUDO_BIAS_NETLIST", bias)
+    step.main([*postplan.corner_args(p), "--results", str(tmp_path), "--no-plots", "--netlist-from", pattern,
+               "--bias-netlist", bias])
     hold_lines(_lines(tmp_path, ["step"], _tags("step")), "post", "post_step")
 
 

@@ -103,3 +103,17 @@ def test_failed_continuation_step_is_fatal_only_without_a_later_success():
           "Warning: source stepping failed\n"
     with pytest.raises(SimError, match="stepping failed"):
         _check_output(bad, "deck", "ss", -40.0)
+
+
+def test_singular_matrix_is_fatal_only_without_a_later_continuation():
+    """A singular-matrix warning at Newton's first try is recovered when a continuation step completes
+    after it (a Monte Carlo sample of the bias's resistor chain, offset seed 5004); alone it is fatal."""
+    from adjudo.ngspice import SimError, _check_output
+    ok = "Warning: singular matrix:  check node xb_wta.n4b\n\nNote: Starting dynamic gmin stepping\n" \
+         "Note: Dynamic gmin stepping completed\n@@ done 1\n"
+    _check_output(ok, "deck", "tt_mm", 27.0)
+    with pytest.raises(SimError, match="singular matrix"):
+        _check_output("Warning: singular matrix:  check node x\n@@ done 1\n", "deck", "tt_mm", 27.0)
+    with pytest.raises(SimError, match="singular matrix"):
+        _check_output("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node x\n",
+                      "deck", "tt_mm", 27.0)

@@ -50,16 +50,23 @@ def _fresh(bench, recs, stage="pre"):
 
 
 def _all_pass_results(doc):
+    """Records that pass every row, of every bench that measures it, at every trim code of any form."""
     by_bench = {}
     for r in doc["rows"]:
         good = r["limit"] * (0.5 if r["kind"] == "max" else 1.0)
         if r.get("count"):
             good = r["limit"]
-        for block in r["blocks"]:
-            for c, t in r.get("corners", doc["forms"]["short"]):
-                by_bench.setdefault(r["bench"], []).append(
-                    {"row": r["id"], "value": good, "corner": c, "temp": t, "block": block})
+        for bench, ent in S.row_benches(r, doc).items():
+            for block in ent["blocks"]:
+                for c, t in r.get("corners", doc["forms"]["full"]):
+                    for code in ent["codes"]:
+                        by_bench.setdefault(bench, []).append(
+                            {"row": r["id"], "value": good, "corner": c, "temp": t, "block": block, "code": code})
     return by_bench
+
+
+def _index(recs, row):
+    return next(i for i, x in enumerate(recs) if x["row"] == row)
 
 
 def _write(d: Path, by_bench, stage="pre"):
@@ -95,7 +102,7 @@ def test_check_fails_on_planted_failure(tmp_path):
 
 def test_check_missing_is_not_a_pass(tmp_path):
     res = _all_pass_results(S.load_spec())
-    res["power"] = [x for x in res["power"] if x["corner"] != "ff"]
+    res["core_decide"] = [x for x in res["core_decide"] if not (x["row"] == "power_per_cell" and x["corner"] == "ff")]
     _write(tmp_path, res)
     p = _check(tmp_path)
     assert p.returncode == 1
@@ -128,12 +135,12 @@ def test_check_rejects_malformed_results(tmp_path):
 SPEC = S.load_spec()
 
 
-def _stages(r):
-    return ["pre"] + (["post"] if r["bench"] in S.post_benches(SPEC) else [])
+def _stages(bench):
+    return ["pre"] + (["post"] if bench in S.post_benches(SPEC) else [])
 
 
-CASES = [(form, r["id"], block, stage) for form in SPEC["forms"] for r in SPEC["rows"]
-         for block in r["blocks"] for stage in _stages(r)]
+CASES = [(form, r["id"], bench, block, stage) for form in SPEC["forms"] for r in SPEC["rows"]
+         for bench, ent in S.row_benches(r, SPEC).items() for block in ent["blocks"] for stage in _stages(bench)]
 
 
 def _inside_past(r):
@@ -144,42 +151,105 @@ def _inside_past(r):
     return (lim - d, lim + d) if kind == "max" else (lim + d, lim - d)
 
 
-def _lines_of(r, block, form, stage, values):
+def _lines_of(r, bench, block, form, stage, values, past_code=None):
+    """The lines of (row, bench, block) for records at every trim code the row is guaranteed at on the
+    bench in `form`, one value per corner; `past_code`: only that code carries the corner's value, the
+    others the value 0.1 % inside."""
     corners = r.get("corners", SPEC["forms"][form])
-    recs = [{"row": r["id"], "value": v, "corner": c, "temp": t, "block": block}
-            for (c, t), v in zip(corners, values)]
-    res = {r["bench"]: _fresh(r["bench"], recs, stage)}
-    lines = S.check(SPEC, res, form, benches=[r["bench"]], stage=stage)
+    codes = S.row_benches(r, SPEC, form=form)[bench]["codes"]
+    inside = _inside_past(r)[0]
+    recs = [{"row": r["id"], "value": v if (past_code is None or code == past_code) else inside,
+             "corner": c, "temp": t, "block": block, "code": code}
+            for (c, t), v in zip(corners, values) for code in codes]
+    res = {bench: _fresh(bench, recs, stage)}
+    lines = S.check(SPEC, res, form, benches=[bench], stage=stage)
     return [ln for ln in lines if ln.row == r["id"] and ln.block == block]
 
 
 def test_cases_cover_every_row_block_and_both_stages():
     assert {c[1] for c in CASES} == {r["id"] for r in SPEC["rows"]}
-    assert {c[3] for c in CASES} == {"pre", "post"}
+    assert {c[4] for c in CASES} == {"pre", "post"}
     assert any(r.get("count") for r in SPEC["rows"]), "no count row: the count side is not exercised"
+    assert any(len(S.row_benches(r, SPEC)) > 1 for r in SPEC["rows"]), "no row measured by two benches"
+    assert any(len(e["codes"]) > 1 for r in SPEC["rows"] for e in S.row_benches(r, SPEC, form="full").values()), \
+        "no row guaranteed at several trim codes"
 
 
-@pytest.mark.parametrize("form,row,block,stage", CASES)
-def test_just_past_every_limit(form, row, block, stage):
+@pytest.mark.parametrize("form,row,bench,block,stage", CASES)
+def test_just_past_every_limit(form, row, bench, block, stage):
     r = next(x for x in SPEC["rows"] if x["id"] == row)
     n = len(r.get("corners", SPEC["forms"][form]))
     inside, past = _inside_past(r)
     for v in (inside, r["limit"]):
-        lines = _lines_of(r, block, form, stage, [v] * n)
+        lines = _lines_of(r, bench, block, form, stage, [v] * n)
         assert len(lines) == n and all(ln.status == "PASS" for ln in lines), (v, lines)
         assert all(ln.margin >= 0 for ln in lines), lines
-    for k in range(n):
-        vals = [inside] * n
-        vals[k] = past
-        lines = _lines_of(r, block, form, stage, vals)
-        assert [ln.status for ln in lines] == ["PASS" if i != k else "FAIL" for i in range(n)], (k, lines)
-        assert lines[k].measured == past and lines[k].margin < 0, lines[k]
+    codes = S.row_benches(r, SPEC, form=form)[bench]["codes"]
+    for code in codes:            # the past value at one code only: the line is the worst over the codes
+        for k in range(n):
+            vals = [inside] * n
+            vals[k] = past
+            lines = _lines_of(r, bench, block, form, stage, vals, past_code=code)
+            assert [ln.status for ln in lines] == ["PASS" if i != k else "FAIL" for i in range(n)], (code, k, lines)
+            assert lines[k].measured == past and lines[k].margin < 0, lines[k]
 
 
 def test_count_row_refuses_a_fraction():
     r = next(x for x in SPEC["rows"] if x.get("count"))
+    bench, ent = next(iter(S.row_benches(r, SPEC).items()))
     with pytest.raises(S.SpecError, match="whole number"):
-        _lines_of(r, r["blocks"][0], "short", "pre", [r["limit"] + 0.5] * len(SPEC["forms"]["short"]))
+        _lines_of(r, bench, ent["blocks"][0], "short", "pre", [r["limit"] + 0.5] * len(SPEC["forms"]["short"]))
+
+
+def test_a_guaranteed_code_without_a_record_is_missing():
+    """A row guaranteed at several trim codes (full form): a code left unmeasured is MISSING, never a
+    pass; records at a code the row is not guaranteed at are not judged."""
+    r, bench, ent = next((r, b, e) for r in SPEC["rows"] for b, e in S.row_benches(r, SPEC, form="full").items()
+                         if len(e["codes"]) > 1)
+    n = len(r.get("corners", SPEC["forms"]["full"]))
+    inside, past = _inside_past(r)
+    lines = _lines_of(r, bench, ent["blocks"][0], "full", "pre", [inside] * n)
+    assert all(ln.status == "PASS" for ln in lines)
+    corners = r.get("corners", SPEC["forms"]["full"])
+    recs = [{"row": r["id"], "value": inside, "corner": c, "temp": t, "block": ent["blocks"][0], "code": code}
+            for c, t in corners for code in ent["codes"][1:]]
+    other = [x for x in range(8) if x not in ent["codes"]][0]
+    recs += [{"row": r["id"], "value": past, "corner": c, "temp": t, "block": ent["blocks"][0], "code": other}
+             for c, t in corners]
+    lines = [ln for ln in S.check(SPEC, {bench: _fresh(bench, recs)}, "full", benches=[bench], stage="pre")
+             if ln.row == r["id"] and ln.block == ent["blocks"][0]]
+    assert lines and all(ln.status == "MISSING" and str(ent["codes"][0]) in ln.note for ln in lines), lines
+
+
+def test_ideal_bias_results_are_never_the_judge(tmp_path):
+    """A bench run with --ideal-bias (the diagnostic) is STALE in the table, never PASS."""
+    res = _all_pass_results(SPEC)
+    _write(tmp_path, res)
+    doc = json.loads((tmp_path / "step.json").read_text())
+    doc["options"] = {"ideal_bias": True}
+    (tmp_path / "step.json").write_text(json.dumps(doc))
+    p = _check(tmp_path)
+    assert p.returncode == 1
+    step_rows = {r["id"] for r in SPEC["rows"] if "step" in S.row_benches(r, SPEC)}
+    got = [ln for ln in p.stdout.splitlines() if ln.split()[:1] and ln.split()[0] in step_rows
+           and ln.split()[1] in ("wta", "lta")]
+    assert got and all("STALE" in ln for ln in got), p.stdout
+    assert "--ideal-bias" in p.stdout
+
+
+@pytest.mark.parametrize("edit,what", [
+    (lambda r: r.update(blocks=["wta"]), "must be the blocks of its benches"),
+    (lambda r: r["bench"]["core_decide"].update(codes=[9]), "codes must be a list of trim codes"),
+    (lambda r: r["bench"]["core_decide"].update(codes={"short": [4]}), "codes by form must name every form"),
+    (lambda r: r.update(bench={}), "bench must be a name or a mapping"),
+])
+def test_malformed_bench_mapping_is_refused(tmp_path, edit, what):
+    doc = yaml.safe_load((ROOT / "spec/spec.yaml").read_text())
+    edit(next(r for r in doc["rows"] if r["id"] == "lsb_correct"))
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(yaml.safe_dump(doc))
+    with pytest.raises(S.SpecError, match=what):
+        S.load_spec(bad)
 
 
 def test_just_past_through_the_command_line(tmp_path):
@@ -192,7 +262,8 @@ def test_just_past_through_the_command_line(tmp_path):
             x["value"] = inside
     _write(tmp_path / "in", res)
     assert _check(tmp_path / "in").returncode == 0
-    res["step"][[i for i, x in enumerate(res["step"]) if x["row"] == "delay_1lsb"][-1]]["value"] = past
+    res["step"][[i for i, x in enumerate(res["step"]) if x["row"] == "delay_1lsb"
+                 and [x["corner"], x["temp"]] == SPEC["forms"]["short"][-1]][-1]]["value"] = past
     _write(tmp_path / "past", res)
     p = _check(tmp_path / "past")
     assert p.returncode == 1
@@ -205,9 +276,9 @@ def test_just_past_through_the_command_line(tmp_path):
 def test_result_without_inputs_is_stale(tmp_path):
     res = _all_pass_results(SPEC)
     _write(tmp_path, res)
-    doc = json.loads((tmp_path / "power.json").read_text())
+    doc = json.loads((tmp_path / "core_decide.json").read_text())
     del doc["inputs"]
-    (tmp_path / "power.json").write_text(json.dumps(doc))
+    (tmp_path / "core_decide.json").write_text(json.dumps(doc))
     p = _check(tmp_path)
     assert p.returncode == 1
     assert all("STALE" in ln for ln in p.stdout.splitlines() if ln.startswith("power_per_cell")), p.stdout
@@ -234,7 +305,8 @@ def test_result_of_the_other_stage_is_stale(tmp_path):
 ])
 def test_malformed_record_is_a_clear_error(tmp_path, bad, what):
     res = _all_pass_results(SPEC)
-    rec = res["power"][2]
+    k = _index(res["core_decide"], "power_per_cell")
+    rec = res["core_decide"][k]
     if bad is None:
         del rec["value"]
     else:
@@ -242,7 +314,7 @@ def test_malformed_record_is_a_clear_error(tmp_path, bad, what):
     _write(tmp_path, res)
     p = _check(tmp_path)
     assert p.returncode == 2, p.stdout + p.stderr
-    assert "power.json: record 2" in p.stderr and "power_per_cell" in p.stderr and what in p.stderr, p.stderr
+    assert f"core_decide.json: record {k}" in p.stderr and "power_per_cell" in p.stderr and what in p.stderr, p.stderr
     assert "PASS" not in p.stdout
 
 
@@ -255,7 +327,8 @@ def test_main_job_exit_code_says_malformed(tmp_path):
     mk = ["make", "-s", "--no-print-directory", "verdict", f"POST={tmp_path / 'post'}"]
     p = subprocess.run(mk + [f"RESULTS={tmp_path / 'ok'}"], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    res["power"][0]["value"] = None
+    k = _index(res["core_decide"], "power_per_cell")
+    res["core_decide"][k]["value"] = None
     _write(tmp_path / "bad", res)
     p = subprocess.run(mk + [f"RESULTS={tmp_path / 'bad'}"], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode != 0 and "power.json: record 0" in p.stderr, p.stdout + p.stderr
+    assert p.returncode != 0 and f"core_decide.json: record {k}" in p.stderr, p.stdout + p.stderr

@@ -354,15 +354,26 @@ def check_patterns(doc) -> list[str]:
             ones = [p for p in pats if p.kind == "1lsb"]
             for p in pats:
                 bad += _in_range(f"{sf} patterns({b!r}, {form!r}) {p.name}", p.before + p.after, lo, hi)
+            far = lo if s > 0 else hi
             for p in ones:
                 L = p.info["level"]
-                for when, v, k in (("before", p.before, p.old), ("after", p.after, p.new)):
-                    if not same(v[k] - L, s * lsb) or any(not same(x, L) for i, x in enumerate(v) if i != k):
-                        bad.append(f"{sf} patterns({b!r}, {form!r}) {p.name} {when}: input {k + 1} at "
-                                   f"{v[k]:.6g} V against {L:.6g} V, a step of {v[k] - L:+.6g} V; the spec's "
-                                   f"1-LSB step is {s * lsb:+g} V")
+                if p.info["family"] == "seven":
+                    for when, v, k in (("before", p.before, p.old), ("after", p.after, p.new)):
+                        if not same(v[k] - L, s * lsb) or any(not same(x, L) for i, x in enumerate(v) if i != k):
+                            bad.append(f"{sf} patterns({b!r}, {form!r}) {p.name} {when}: input {k + 1} at "
+                                       f"{v[k]:.6g} V against {L:.6g} V, a step of {v[k] - L:+.6g} V; the spec's "
+                                       f"1-LSB step is {s * lsb:+g} V")
+                    continue
+                # runner-up / incumbent: after the step the new leader at L, 1 LSB past the old one; every
+                # other input at the far end of the spec's range
+                v = p.after
+                rest = [x for i, x in enumerate(v) if i not in (p.new, p.old)]
+                if not same(v[p.new], L) or not same(v[p.new] - v[p.old], s * lsb) or any(not same(x, far) for x in rest):
+                    bad.append(f"{sf} patterns({b!r}, {form!r}) {p.name}: leader {v[p.new]:.6g} V, old {v[p.old]:.6g} V "
+                               f"(a lead of {v[p.new] - v[p.old]:+.6g} V; the spec's 1-LSB step is {s * lsb:+g} V), "
+                               f"the others at {sorted(set(rest))} (the range end {far:g} V)")
             if ones:
-                vals = [x for p in ones for x in p.before + p.after]
+                vals = [x for p in ones if p.info["family"] == "seven" for x in p.before + p.after]
                 if not same(min(vals), lo) or not same(max(vals), hi):
                     bad.append(f"{sf} patterns({b!r}, {form!r}): the 1-LSB patterns span {min(vals):.6g} .. "
                                f"{max(vals):.6g} V; input_range_low/high are measured at the spec's {lo:g} .. {hi:g} V")
@@ -394,6 +405,23 @@ def check_patterns(doc) -> list[str]:
         bad.append(f"{rel(offset.__file__)}: deck has {len(far)} far-input sources VF<block>, expected 2")
     bad += _in_range(f"{rel(offset.__file__)} deck (far inputs, VMID -+ SPAN)",
                      far + [offset.VMID - offset.SPAN, offset.VMID + offset.SPAN], lo, hi)
+    from adjudo.benches import core_decide
+    for form in FORMS:
+        for c in core_decide.cases(form):
+            where = f"{rel(core_decide.__file__)} cases({form!r}) {c.name}"
+            bad += _in_range(where, c.vin + (c.step or []), lo, hi)
+            for b in BLOCKS:      # each array: a decision by at least 1 LSB, or a tie within 0.25 LSB
+                try:
+                    kind, _ = core_decide.expect(c.final(), b)
+                except ValueError as e:
+                    bad.append(f"{where}: {e}")
+                    continue
+                srt = sorted(c.final(), reverse=C.polarity(b) > 0)
+                if c.family in ("onelsb", "runnerup", "incumbent") and kind == "decision" \
+                        and not same(abs(srt[0] - srt[1]), lsb):
+                    bad.append(f"{where}: the {b.upper()}'s lead is {abs(srt[0] - srt[1]):.6g} V; the spec's LSB is {lsb:g} V")
+    if not same(core_decide.TIE, ties.SPREAD):
+        bad.append(f"{rel(core_decide.__file__)}: TIE = {core_decide.TIE:g} V; the ties criterion's spread is {ties.SPREAD:g} V")
     text, _ = core_startup.case_deck("ramp1n", None)
     bad += _in_range(f"{rel(core_startup.__file__)} case_deck", _deck_inputs(text), lo, hi)
     bad += _in_range(f"{rel(core_step.__file__)} deck", _deck_inputs(core_step.deck(None)), lo, hi)
@@ -434,8 +462,8 @@ def _uses_form_corners(path: Path) -> bool:
 CI_TESTS = ["tests/test_arrays.py", "tests/test_bias.py", "tests/test_core.py", "tests/test_post.py"]
 
 
-# module constants that repeat the short form's corners: the Pareto search's corners, the hand-analysis corners
-SHORT_FORM_CONSTANTS = [("adjudo/pareto.py", "CORNERS"), ("adjudo/hand.py", "CORNERS")]
+# module constants that repeat the short form's corners (pareto.py and hand.py read the spec since issue 13)
+SHORT_FORM_CONSTANTS = []
 
 
 def _arg_runs(tree) -> list[tuple[int, list]]:
@@ -465,21 +493,22 @@ def check_corners(doc, makefile: Path | None = None) -> list[str]:
         bad.append(f"{rel(C.__file__)}: arg_parser --form choices {act.choices}, default {act.default!r}; spec forms "
                    f"{sorted(doc['forms'])} with the CI form 'short'")
     # benches: a row with its own corners is measured at exactly those; the others at the form's
-    for r in doc["rows"]:
-        p = ROOT / "adjudo" / "benches" / f"{r['bench']}.py"
+    from adjudo.spec import row_benches
+    for r, bench in [(r, b) for r in doc["rows"] for b in row_benches(r, doc)]:
+        p = ROOT / "adjudo" / "benches" / f"{bench}.py"
         if not p.is_file():
             continue
         ev = _fixed_corners(p, r["id"])
         if "corners" in r:
             if ev != corner_set(r["corners"]):
-                bad.append(f"{rel(p)}: {r['bench']} measures {r['id']} at {fmt_corners(ev) or 'no fixed corner'}; "
+                bad.append(f"{rel(p)}: {bench} measures {r['id']} at {fmt_corners(ev) or 'no fixed corner'}; "
                            f"spec row {r['id']} corners = {fmt_corners(r['corners'])}")
         else:
             if not _uses_form_corners(p):
-                bad.append(f"{rel(p)}: {r['bench']} does not run the form's corners (common.corners_of); spec row "
+                bad.append(f"{rel(p)}: {bench} does not run the form's corners (common.corners_of); spec row "
                            f"{r['id']} is measured at every form corner")
             if ev:
-                bad.append(f"{rel(p)}: {r['bench']} fixes corners {fmt_corners(ev)}; spec row {r['id']} is "
+                bad.append(f"{rel(p)}: {bench} fixes corners {fmt_corners(ev)}; spec row {r['id']} is "
                            f"measured at every form corner")
     # the Makefile's array and bias targets
     mk = Path(makefile or ROOT / "Makefile")
@@ -889,7 +918,6 @@ def test_planted_corners(tmp_path):
     assert _has(bad, "adjudo/benches/common.py", "form_corners('short')", "ff/125", "ff/85"), bad
     assert _has(bad, "adjudo/benches/offset.py", "tt/27", "ss/27"), bad
     assert _has(bad, "adjudo/benches/offstate.py", "tt/27", "ff/125"), bad
-    assert _has(bad, "adjudo/pareto.py", "CORNERS = ff/125 ss/-40 tt/27"), bad
 
 
 def test_planted_ci_corners(tmp_path):

@@ -13,8 +13,10 @@ Start-up is simulated as a transient from all nodes at 0 V (`uic`), with the sup
 ideal source: an operating-point analysis could land on either state of the self-biased loop
 (ngspice's DC solution at ss/-40 C is not reliable here), and a real power-up starts from zero.
 
-Planted fault `startup_open`: the start-up branch opened (the kick device MSK's drain cut from PG)
-in a copy of bias.spice written under build/variants/startup_open/, never in design/.
+Planted faults, in a copy of bias.spice written under build/variants/<fault>/, never in design/:
+`startup_open`: the start-up branch opened (the kick device MSK's drain cut from PG);
+`bias_mw_x2`: the WTA output mirror MW twice as wide (twice the WTA's bias current; the power row
+must FAIL on it, issue 13).
 """
 from __future__ import annotations
 
@@ -30,7 +32,7 @@ from .. import env, results
 from ..ngspice import SimError
 from . import common as C
 
-FAULTS = ("startup_open",)
+FAULTS = ("startup_open", "bias_mw_x2")
 
 
 def _from_spec() -> tuple[int, float]:
@@ -75,13 +77,20 @@ def bias_file(fault: str | None) -> Path:
         raise SimError(f"unknown bias fault {fault!r} ({' | '.join(FAULTS)})")
     results.track(src)
     text = src.read_text()
-    new, n = re.subn(r"^(XMSK\s+)PG(\s)", r"\1SU_OPEN\2", text, flags=re.M | re.I)
+    if fault == "startup_open":
+        new, n = re.subn(r"^(XMSK\s+)PG(\s)", r"\1SU_OPEN\2", text, flags=re.M | re.I)
+        what, line = "start-up kick MSK's drain opened", "'XMSK PG ...'"
+    else:   # bias_mw_x2: the WTA output mirror MW twice as wide (twice the fingers): twice IBW
+        new, n = re.subn(r"^(XMW\s.*)$", lambda m: m.group(1).replace("bias_mw", "(2*bias_mw)"), text,
+                         count=1, flags=re.M | re.I)
+        n = n if "(2*bias_mw)" in new else 0
+        what, line = "WTA output mirror MW doubled", "'XMW ... bias_mw ...'"
     if n != 1:
-        raise SimError("fault startup_open: no 'XMSK PG ...' line in design/bias.spice")
+        raise SimError(f"fault {fault}: no {line} line in design/bias.spice")
     d = env.BUILD / "variants" / fault
     d.mkdir(parents=True, exist_ok=True)
     out = d / "bias.spice"
-    new = f"* planted fault {fault}: start-up kick MSK's drain opened (copy of {src})\n" + new
+    new = f"* planted fault {fault}: {what} (copy of {src})\n" + new
     return env.write_if_changed(out, new)
 
 
@@ -109,7 +118,7 @@ def netlist(fault: str | None, load: str) -> str:
         raise SimError(f"fault {fault!r} applies to design/bias.spice, not to {src}")
     lines = [f'.include "{env.DESIGN / "sizes.spice"}"', f'.include "{src or bias_file(fault)}"']
     if load == "array":
-        lines += C.netlist(["wta", "lta"]).splitlines()[1:]     # the arrays (design/ or extracted), sizes already in
+        lines += C.netlist(["wta", "lta"], bias=False).splitlines()[1:]     # the arrays (design/ or extracted), sizes already in
     return "\n".join(lines)
 
 
@@ -153,7 +162,7 @@ def common_sources() -> str:
 
 
 def arg_parser(doc: str):
-    ap = C.arg_parser(doc)
+    ap = C.arg_parser(doc, code=False, ideal=False)
     ap.add_argument("--load", choices=("array", "diode"), default="array",
                     help="what the outputs drive: the real arrays (default) or one diode each")
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice processes (default nproc)")

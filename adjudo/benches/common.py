@@ -1,14 +1,13 @@
 """Shared machinery of the array benches: deck assembly, instruments, fault variants, thresholds,
 corners, waveform reading and the command line every bench takes.
 
-Instruments (ideal, bench-top): the supply VDD per array, the array bias current (IBIAS, see below),
-the input voltage sources. Nothing ideal is put inside a block.
+Instruments (ideal, bench-top): the supplies, the trim-code logic levels, the ammeters, the input
+voltage sources (and with --ideal-bias the IBIAS source). Nothing ideal is put inside a block.
 
-IBIAS direction (design/wta8.spice, design/lta8.spice): the WTA's IBIAS is its VBN diode, a current
-`wta_ibias` sunk INTO the pin; the bench feeds it from the array's own VDD, so the supply current
-counts it (in the chip the bias block delivers it from VDD). The LTA's IBIAS is its VBP diode, a
-current `lta_ibias` sourced OUT of the pin to VSS; it comes from VDD through the array's pfet diode,
-so the supply current counts it too.
+IBIAS direction (design/wta8.spice, design/lta8.spice): the WTA's IBIAS is its VBN diodes, a current
+sunk INTO the pin (the bias block's IBW, sourced from VDD); the LTA's IBIAS is its VBP diodes, a
+current sourced OUT of the pin to VSS (the bias block's IBL, which comes from VDD through the array's
+pfet diodes, so the array's supply current counts it).
 
 Logic threshold: an output is judged "high" / "low" against the switching threshold VM of the
 restoring buffer that really follows it in the core (design/restore.spice: restore_w after the WTA,
@@ -19,7 +18,13 @@ winner when it is above VM, an LTA output a loser when it is below VM.
 
 Planted faults (`--fault`), applied to copies of the netlists written under build/, never to
 design/:  `ms4_half` halves Ms4's width in every cell of both arrays;  `m1_half:K` halves M1's
-width in cell K (1..8) of both arrays.
+width in cell K (1..8) of both arrays;  `bias_mw_x2` doubles the bias block's WTA output mirror MW
+(design/bias.spice through biasdeck.bias_file: twice the WTA's bias current).
+
+Bias (issue 13): every array is fed by the bias block the chip gives it (design/bias.spice, PD low, the
+trim code `--code`, default the shipped `trim_code` of spec/spec.yaml), one instance per array
+instance on its own supply (`supply`). `--ideal-bias` feeds IBIAS from an ideal source at the 27 C
+nominal of design/sizes.spice instead: a diagnostic that adjudo/spec.py never judges.
 """
 from __future__ import annotations
 
@@ -43,9 +48,45 @@ LSB = 0.0125           # V: (1.3 - 0.5) V / 64
 VLO, VHI = 0.5, 1.3    # V: input range
 VDD = 1.8
 BLOCKS = ("wta", "lta")
+# planted faults of the bias block (adjudo/benches/biasdeck.py) that the array benches take too
+BIAS_FAULTS = ("bias_mw_x2",)
 
 T_STEP = 100e-9        # s: input step time in transient decks (settled initial state from the op)
 T_EDGE = 1e-9          # s: input edge
+
+
+@dataclass
+class BiasMode:
+    """How the array benches bias the arrays: the bias block at a trim code (the judge), or the ideal
+    IBIAS source (--ideal-bias, a diagnostic: adjudo/spec.py never judges its results)."""
+    ideal: bool = False
+    code: int | None = None      # None: the shipped code (bias_code())
+
+
+BIAS = BiasMode()
+
+
+def bias_code() -> int:
+    """The trim code the benches drive now: --code, else spec/spec.yaml trim_code."""
+    return shipped_code() if BIAS.code is None else BIAS.code
+
+
+def shipped_code() -> int:
+    from ..spec import load_spec, shipped_code as sc
+    return sc(load_spec())
+
+
+def set_bias(a) -> None:
+    """Take the bias mode from a bench's options (`--ideal-bias`, `--code`; default the shipped code of
+    spec/spec.yaml, written back into the options so the result records it)."""
+    code = getattr(a, "code", None)
+    if code is None:
+        code = shipped_code()
+        if hasattr(a, "code"):
+            a.code = code
+    if not 0 <= int(code) <= 7:
+        raise SimError(f"trim code {code}: a 3-bit code 0..7")
+    BIAS.ideal, BIAS.code = bool(getattr(a, "ideal_bias", False)), int(code)
 
 
 def polarity(block: str) -> int:
@@ -68,7 +109,9 @@ def parse_corner(s: str) -> tuple[str, float]:
     return m.group(1), float(m.group(2))
 
 
-def arg_parser(doc: str, *, mc: bool = False) -> argparse.ArgumentParser:
+def arg_parser(doc: str, *, mc: bool = False, code: bool = True, ideal: bool = True) -> argparse.ArgumentParser:
+    """The command line every bench takes. `code`: the bench takes the bias trim code (--code);
+    `ideal`: it feeds arrays and may offer the ideal-IBIAS diagnostic (--ideal-bias)."""
     ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", choices=("short", "full"), default="short")
     ap.add_argument("--blocks", nargs="+", choices=BLOCKS, default=list(BLOCKS))
@@ -84,6 +127,17 @@ def arg_parser(doc: str, *, mc: bool = False) -> argparse.ArgumentParser:
                     default=os.environ.get("ADJUDO_CORE_NETLIST"), metavar="SRC",
                     help="core netlist for the core benches: design (default) | pex_rc | pex_c | a path "
                     "(sets $ADJUDO_CORE_NETLIST)")
+    if code:
+        ap.add_argument("--code", type=int, choices=range(8), default=None, metavar="0..7",
+                        help="trim code of the bias block that feeds the arrays (default: spec/spec.yaml trim_code)")
+    if ideal:
+        ap.add_argument("--bias-netlist", action=_EnvFrom, dest="bias_netlist", env="ADJUDO_BIAS_NETLIST",
+                        default=os.environ.get("ADJUDO_BIAS_NETLIST"), metavar="SRC",
+                        help="the bias block that feeds the arrays: design (default) | pex_rc | pex_c | a path "
+                        "(sets $ADJUDO_BIAS_NETLIST)")
+        ap.add_argument("--ideal-bias", action="store_true",
+                        help="diagnostic: feed IBIAS from an ideal source at the 27 C nominal instead of the bias "
+                        "block (its results are never judged: make check shows them STALE)")
     if not mc:
         ap.add_argument("--corners", nargs="+", type=parse_corner, default=None,
                         help="override the form's corners, e.g. tt/27 ss/-40")
@@ -123,6 +177,9 @@ def options(a) -> dict:
 
 def write_results(bench: str, a, recs: list[dict], info: dict) -> Path:
     o = options(a)
+    if hasattr(a, "code"):          # the trim code each record ran at (a bench that sweeps codes sets its own)
+        recs = [dict(r, code=int(r.get("code", bias_code()))) for r in recs]
+        info = dict(info, bias="ideal IBIAS source (diagnostic)" if BIAS.ideal else f"bias block, trim code {bias_code()}")
     info = dict(info, fault=a.fault, blocks=list(a.blocks),
                 **{k: o[k] for k in ("array_netlist", "bias_netlist", "core_netlist")})
     out = results.write(bench, recs, form=a.form, info=info, directory=results_dir(a), options=o)
@@ -140,6 +197,7 @@ def bench(name: str):
 
         @functools.wraps(run)
         def marked(a, *args, **kw):
+            set_bias(a)
             if getattr(a, "run", None) is not None:
                 return run(a, *args, **kw)
             d = results_dir(a)
@@ -179,7 +237,7 @@ def _half_w(line: str, what: str) -> str:
 
 def apply_fault(block: str, cell: str, array: str, fault: str | None) -> tuple[str, str]:
     """Return (cell text, array text) with the planted fault applied."""
-    if not fault:
+    if not fault or fault in BIAS_FAULTS:
         return cell, array
     if fault == "ms4_half":
         lines, n = [], 0
@@ -210,6 +268,18 @@ def apply_fault(block: str, cell: str, array: str, fault: str | None) -> tuple[s
             raise SimError(f"fault {fault}: no instance line XC{k} ... {block}_cell in {block}8")
         return cell + "\n* planted fault " + fault + "\n" + copy + "\n", arr
     raise SimError(f"unknown fault {fault!r} (ms4_half | m1_half:K)")
+
+
+def bias_netlist(fault: str | None = None) -> Path:
+    """The bias block the arrays are fed from: the extracted one ($ADJUDO_BIAS_NETLIST, see biasdeck),
+    a planted bias fault's copy under build/variants/, or design/bias.spice."""
+    from . import biasdeck as B
+    src = B.bias_netlist_source()
+    if src:
+        if fault in BIAS_FAULTS:
+            raise SimError(f"fault {fault!r} applies to design/bias.spice, not to {src}")
+        return src
+    return B.bias_file(fault if fault in BIAS_FAULTS else None)
 
 
 def sizes_file(sizes: Path | str | None = None) -> Path:
@@ -252,13 +322,19 @@ class _NetlistFrom(argparse.Action):
         setattr(ns, self.dest, value)
 
 
-def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None) -> str:
+def netlist(blocks, fault: str | None = None, sizes: Path | str | None = None, bias: bool = True) -> str:
     """.include lines for sizes.spice and the cells/arrays of `blocks` (fault variants under build/).
     `sizes`: an alternative size-parameter file (default: $ADJUDO_SIZES or design/sizes.spice).
     With $ADJUDO_ARRAY_NETLIST (bench option --netlist-from) each array is included from that
     (extracted) netlist instead of design/<b>_cell.spice + design/<b>8.spice; sizes stays included
-    (unused by an extracted netlist, harmless). Planted faults are netlist edits of design/: refused."""
+    (unused by an extracted netlist, harmless). Planted faults are netlist edits of design/: refused.
+    `bias`: include the bias block that feeds the arrays (unless --ideal-bias); the bias benches, which
+    include their own, say False."""
     lines = [f'.include "{sizes_file(sizes)}"']
+    if bias and not BIAS.ideal:
+        lines.append(f'.include "{bias_netlist(fault)}"')
+    if fault in BIAS_FAULTS:
+        fault = None                       # applied to the bias block above, not to the arrays
     src = array_netlist_source()
     if src:
         if fault:
@@ -322,10 +398,99 @@ def threshold_probe(blocks, vdd: float = VDD) -> str:
 
 
 def supply(block: str, tag: str, vdd: float = VDD) -> str:
-    """Supply and bias instruments of one array instance `tag` (nodes vdd_<tag>, ib_<tag>)."""
-    ib = (f"IB_{tag} vdd_{tag} ib_{tag} DC {{wta_ibias}}" if block == "wta"
-          else f"IB_{tag} ib_{tag} 0 DC {{lta_ibias}}")
-    return f"VDD_{tag} vdd_{tag} 0 {vdd}\n{ib}"
+    """Supply and bias of one array instance `tag` (nodes vdd_<tag>, ib_<tag>): the bias block the chip
+    gives it (BIAS, see `set_bias`), or with --ideal-bias the ideal IBIAS source (a diagnostic).
+
+    Real bias: an instance XB_<tag> of design/bias.spice (PD low, the trim code on 1.8 V logic sources)
+    on its own supply VDDB_<tag>, so that its current is measured apart from the array's. Its output for
+    this array feeds the array's IBIAS pin through the ammeter VMW_<tag> (WTA: IBW, sourced into the pin)
+    or VML_<tag> (LTA: IBL, sunk out of the pin); its other output drives a dummy of the other array's
+    bias diodes (the eight M8 of its cells, m=8), the WTA's on the bias's ground, the LTA's on a supply
+    of its own (VDDD_<tag>, not counted), so that both mirrors sit where the core puts them.
+    Ideal: IB_<tag> = wta_ibias (from vdd_<tag>) / lta_ibias (to ground), through the same ammeter."""
+    if BIAS.ideal:
+        if block == "wta":
+            return (f"VDD_{tag} vdd_{tag} 0 {vdd}\nIB_{tag} vdd_{tag} ibx_{tag} DC {{wta_ibias}}\n"
+                    f"VMW_{tag} ibx_{tag} ib_{tag} 0")
+        return f"VDD_{tag} vdd_{tag} 0 {vdd}\nVML_{tag} ib_{tag} ibx_{tag} 0\nIB_{tag} ibx_{tag} 0 DC {{lta_ibias}}"
+    code = bias_code()
+    bits = (code & 1, (code >> 1) & 1, (code >> 2) & 1)
+    L = [f"VDD_{tag} vdd_{tag} 0 {vdd}", f"VDDB_{tag} vddb_{tag} 0 {vdd}"]
+    L += [f"ET{i}_{tag} t{i}_{tag} 0 vddb_{tag} 0 {bits[i]}" for i in range(3)]
+    L.append(f"XB_{tag} vddb_{tag} 0 0 t0_{tag} t1_{tag} t2_{tag} ibw_{tag} ibl_{tag} bias")
+    if block == "wta":
+        L += [f"VMW_{tag} ibw_{tag} ib_{tag} 0", f"VML_{tag} ibd_{tag} ibl_{tag} 0",
+              f"VDDD_{tag} vddd_{tag} 0 {vdd}",
+              f"XDL_{tag} ibd_{tag} ibd_{tag} vddd_{tag} vddd_{tag} sky130_fd_pr__pfet_01v8 "
+              f"W={{lta_m8_w}} L={{lta_m8_l}} nf={{lta_m8_nf}} m=8"]
+    else:
+        L += [f"VML_{tag} ib_{tag} ibl_{tag} 0", f"VMW_{tag} ibw_{tag} ibd_{tag} 0",
+              f"XDW_{tag} ibd_{tag} ibd_{tag} 0 0 sky130_fd_pr__nfet_01v8 "
+              f"W={{wta_m8_w}} L={{wta_m8_l}} nf={{wta_m8_nf}} m=8"]
+    return "\n".join(L)
+
+
+def bias_ammeter(block: str, tag: str) -> str:
+    """The ammeter in series with the array's IBIAS pin (positive: the current the array's bias diodes
+    carry)."""
+    return f"vmw_{tag}" if block == "wta" else f"vml_{tag}"
+
+
+def bias_probe(pairs, first: bool = True) -> str:
+    """.control lines that print the bias current each array instance gets at the first point of the
+    analysis (a transient's operating point; `first=False` after an `op`): `@@ ibias_<tag>`.
+    `pairs`: (block, tag)."""
+    out = []
+    for block, tag in pairs:
+        out += [f"let ibias_{tag} = i({bias_ammeter(block, tag)}){'[0]' if first else ''}",
+                f'echo "@@ ibias_{tag} $&ibias_{tag}"']
+    return "\n".join(out)
+
+
+def power_probe(pairs, vdd: float = VDD) -> str:
+    """.control lines (after an `op`) that print the supply power of each array instance with its share
+    of the bias block: `@@ pw_<tag>` in W for the whole array (divide by 8 for a cell).
+
+    Real bias: the array's own supply current, plus (WTA) the current IBW the bias block sources into
+    its IBIAS pin, plus half of the bias block's own current (its supply current less IBW: the
+    reference, its start-up residual and the LTA mirror leg), the half the core charges each of its two
+    arrays. (The LTA's IBL comes out of the LTA's own supply through its bias diodes: already counted.)
+    Ideal bias: the array's supply current, which carries IBIAS too (IB_<tag> hangs from vdd_<tag>
+    for the WTA; for the LTA it flows out of the supply through its bias diodes)."""
+    out = []
+    for block, tag in pairs:
+        if BIAS.ideal:
+            out.append(f"let pw_{tag} = -i(vdd_{tag}) * {vdd}")
+        else:
+            own = f"(-i(vddb_{tag}) - i(vmw_{tag}))"
+            extra = f" + i(vmw_{tag})" if block == "wta" else ""
+            out.append(f"let pw_{tag} = (-i(vdd_{tag}){extra} + 0.5 * {own}) * {vdd}")
+        out.append(f'echo "@@ pw_{tag} $&pw_{tag}"')
+    return "\n".join(out)
+
+
+def check_bias(r, pairs, where: str) -> dict[str, float]:
+    """The bias current each array instance got ({tag: A}, from `bias_probe`), refused when the bias block
+    gave less than a quarter of its nominal (a dead reference: every figure would be wrong)."""
+    p = _sizes_values()
+    out = {}
+    for block, tag in pairs:
+        v = float(np.atleast_1d(r[f"ibias_{tag}"])[0])
+        nom = p[f"{block}_ibias"]
+        if not v > 0.25 * nom:
+            raise SimError(f"{where}: the {block.upper()}'s bias current is {v * 1e6:.3f} uA, under a quarter of "
+                           f"its nominal {nom * 1e6:.2f} uA: the bias block did not start (deck {r.workdir})")
+        out[tag] = v
+    return out
+
+
+def _sizes_values() -> dict:
+    out = {}
+    for ln in sizes_file().read_text().splitlines():
+        if ln.lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", ln):
+                out[k] = float(v)
+    return out
 
 
 def array(block: str, tag: str, inputs: list[str]) -> str:
@@ -383,7 +548,8 @@ def tran_deck(template: Path, block: str, patterns: list[Pattern], tstop: float,
     inst = "\n".join(pattern_netlist(block, f"p{j}", p, vdd) for j, p in enumerate(patterns))
     vecs = " ".join(f"v({o})" for j in range(len(patterns)) for o in outs(f"p{j}")) + " v(vth)"
     return fill(template, NETLIST=netlist([block], fault, sizes), PROBE=threshold_probe(block, vdd),
-                INSTANCES=inst, TSTOP=f"{tstop:.4g}", TMAX=f"{tstop / 400:.3g}", VECTORS=vecs)
+                INSTANCES=inst, TSTOP=f"{tstop:.4g}", TMAX=f"{tstop / 400:.3g}", VECTORS=vecs,
+                BIASPROBE=bias_probe([(block, f"p{j}") for j in range(len(patterns))]))
 
 
 def read_waves(workdir: Path, npat: int) -> tuple[np.ndarray, np.ndarray, float]:

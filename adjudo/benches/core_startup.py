@@ -79,7 +79,7 @@ def run(a) -> tuple[list[dict], bool]:
         all_ok &= ok
         worst = max(rows, key=lambda r: r[2])
         recs.append(record("t_valid_powerup", worst[2], c, t, block="core",
-                           note=f"worst case {worst[0]}; 1-LSB pattern (IN3 +1 LSB, IN6 -1 LSB), code {B.NOMINAL_CODE}; "
+                           note=f"worst case {worst[0]}; 1-LSB pattern (IN3 +1 LSB, IN6 -1 LSB), code {C.bias_code()}; "
                                 + ", ".join(f"{r[0]} {r[2] * 1e6:.2f} us" if r[1] else f"{r[0]} DEAD" for r in rows)))
     C.write_results(BENCH, a, recs, dict(cases={k: list(v) for k, v in CASES.items()}, win=WIN + 1,
                                          lose=LOSE + 1, dv=D.LSB, levels=[D.LO, D.HI]))
@@ -87,7 +87,7 @@ def run(a) -> tuple[list[dict], bool]:
 
 
 def arg_parser(doc: str):
-    ap = C.arg_parser(doc)
+    ap = C.arg_parser(doc, ideal=False)
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice processes (default nproc)")
     ap.add_argument("--cases", nargs="+", choices=list(CASES), default=None,
                     help="run only these cases (default all; the CI's post-layout form runs ramp1n pdrel)")

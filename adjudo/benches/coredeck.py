@@ -91,7 +91,9 @@ def pattern(win: int, lose: int, dv: float = LSB, level: float = VIN) -> list[fl
 
 
 def sources(before: list[float], after: list[float] | None = None, t_step: float = 0.0,
-            code: int = B.NOMINAL_CODE, vdd_node: str = "vdd") -> str:
+            code: int | None = None, vdd_node: str = "vdd") -> str:
+    """Trim bits (the bench's --code, default the shipped code), the eight inputs (PWL when they step)."""
+    code = C.bias_code() if code is None else code
     L = []
     b = B.code_bits(code)
     for i in range(3):

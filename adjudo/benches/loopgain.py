@@ -5,7 +5,8 @@
 The steering loop of the arrays (OUT -> Ms1 -> P -> Ms3 -> CN -> M1 -> A -> mirror -> OUT) carries its
 largest gain when several cells sit at their clamp together: k inputs tied at 0.9 V, the others 2 LSB
 away (k = 2, 3 and all 8). The old cell oscillated there at ~9 MHz (reports/steering.md). The deck
-breaks the loop at the Ms1 gates of the k tied cells together (a copy of the cell with Ms1's gate on a
+breaks the loop at the Ms1 gates of the k tied cells together (the array fed by its bias block,
+common.supply) (a copy of the cell with Ms1's gate on a
 port G, bench-side; the array netlist is otherwise design/<block>8.spice) and measures
 T = -v(OUT)/v(G) with an AC analysis at the tied operating point.
 Records per block and corner (informative, not in the frozen table): `loop_phase_margin` (deg, worst of
@@ -48,21 +49,24 @@ def broken_netlist(block: str, k: int) -> str:
     arr, n = re.subn(rf"^\.subckt\s+{block}8\s+VDD\s+VSS\s+", f".subckt {block}8 VDD VSS G ", arr, flags=re.M | re.I)
     if n != 1:
         raise SimError(f"{block}8: unexpected port list")
-    return "\n".join([f'.include "{C.sizes_file()}"', cell, copy, arr])
+    bias = [] if C.BIAS.ideal else [f'.include "{C.bias_netlist()}"']
+    return "\n".join([f'.include "{C.sizes_file()}"', *bias, cell, copy, arr])
 
 
 def instances(block: str, k: int) -> str:
     s = C.polarity(block)
     vin = [LEVEL] * k + [round(LEVEL - s * 2 * C.LSB, 6)] * (8 - k)
-    ib = "IB vdd ib DC {wta_ibias}" if block == "wta" else "IB ib 0 DC {lta_ibias}"
-    lines = [f"VDD vdd 0 {C.VDD}", ib] + [f"VI{i} in{i} 0 {v}" for i, v in enumerate(vin, 1)]
-    lines.append(f"X1 vdd 0 g ib {' '.join(f'in{i}' for i in range(1, 9))} "
+    lines = [C.supply(block, "x")] + [f"VI{i} in{i} 0 {v}" for i, v in enumerate(vin, 1)]
+    lines.append(f"X1 vdd_x 0 g ib_x {' '.join(f'in{i}' for i in range(1, 9))} "
                  f"{' '.join(f'o{i}' for i in range(1, 9))} {block}8")
     lines += ["LB o1 g 1e9", "CB g inj 1", "VAC inj 0 dc 0 ac 1"]
     return "\n".join(lines)
 
 
-def margin(workdir) -> dict:
+def margin(workdir) -> dict | None:
+    """DC gain, unity-gain frequency and phase margin of T; None when |T| < 1 already at the lowest
+    frequency: the operating point is not a tied clamp state (the tied outputs left the clamp: with the
+    real bias at the hot corners they go to the rail together, two winners, which ties and step judge)."""
     d = np.loadtxt(workdir / "loop.dat", ndmin=2)
     f = d[:, 0]
     g = d[:, 1] + 1j * d[:, 2]
@@ -72,8 +76,7 @@ def margin(workdir) -> dict:
     ph = np.degrees(np.unwrap(np.angle(T)))
     c = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
     if mag[0] <= 0:
-        raise SimError(f"{workdir}: loop gain {mag[0]:.1f} dB at {f[0]:.0f} Hz: the loop is not closed "
-                       "(the operating point is not a tied clamp state)")
+        return None      # the loop is not closed: the tied outputs are not at their clamp (they saturate)
     if not len(c):
         raise SimError(f"{workdir}: loop gain never crosses 0 dB below {f[-1]:.3g} Hz")
     i = c[0]
@@ -89,23 +92,34 @@ def run(a) -> list[dict]:
     for block in a.blocks:
         for corner, temp in C.corners_of(a):
             for k in TIES:
-                deck = C.fill(TEMPLATE, NETLIST=broken_netlist(block, k), INSTANCES=instances(block, k), OUT="o1")
+                deck = C.fill(TEMPLATE, NETLIST=broken_netlist(block, k), INSTANCES=instances(block, k), OUT="o1",
+                              BIASPROBE=C.bias_probe([(block, "x")], first=False))
                 jobs.append(dict(deck=deck, name=f"{BENCH}_{block}_k{k}", corner=corner, temp=temp))
                 keys.append((block, corner, temp, k))
     res = run_many(jobs, label=BENCH)
     meas = {}
     for (block, corner, temp, k), r in zip(keys, res):
+        C.check_bias(r, [(block, "x")], f"{BENCH} {block} k={k} {corner}/{temp:g}C")
         m = margin(r.workdir)
-        meas.setdefault((block, corner, temp), {})[k] = dict(m, vout=r["vout"])
-        print(f"  {block} {corner}/{temp:g}C k={k}: DC {m['dc']:.1f} dB, UGF {m['ugf'] / 1e6:.1f} MHz, "
-              f"PM {m['pm']:.0f} deg (tied outputs at {r['vout']:.3f} V)", file=sys.stderr)
+        meas.setdefault((block, corner, temp), {})[k] = dict(m or {}, vout=r["vout"], closed=m is not None)
+        print(f"  {block} {corner}/{temp:g}C k={k}: " + (f"DC {m['dc']:.1f} dB, UGF {m['ugf'] / 1e6:.1f} MHz, "
+              f"PM {m['pm']:.0f} deg" if m else "loop not closed (no tied clamp state)")
+              + f" (tied outputs at {r['vout']:.3f} V)", file=sys.stderr)
     recs = []
     for (block, corner, temp), ms in meas.items():
-        kw = min(ms, key=lambda k: ms[k]["pm"])
-        recs += [record("loop_phase_margin", ms[kw]["pm"], corner, temp, block=block,
-                        note=f"worst of k = {list(ms)} tied at {LEVEL} V: k = {kw}"),
-                 record("loop_ugf", ms[kw]["ugf"], corner, temp, block=block, note=f"k = {kw}"),
-                 record("loop_gain_dc", max(m["dc"] for m in ms.values()), corner, temp, block=block)]
+        shut = {k: m for k, m in ms.items() if m["closed"]}
+        opened = [k for k in ms if k not in shut]
+        recs.append(record("loop_open_ties", len(opened), corner, temp, block=block,
+                           note=f"tied states k = {opened} not at their clamp (outputs at "
+                           + ", ".join(f"{ms[k]['vout']:.3f} V" for k in opened) + "): no loop to measure" if opened
+                           else "every tied state at its clamp"))
+        if not shut:
+            continue
+        kw = min(shut, key=lambda k: shut[k]["pm"])
+        recs += [record("loop_phase_margin", shut[kw]["pm"], corner, temp, block=block,
+                        note=f"worst of k = {list(shut)} tied at {LEVEL} V: k = {kw}"),
+                 record("loop_ugf", shut[kw]["ugf"], corner, temp, block=block, note=f"k = {kw}"),
+                 record("loop_gain_dc", max(m["dc"] for m in shut.values()), corner, temp, block=block)]
     C.write_results(BENCH, a, recs, dict(level=LEVEL, ties=list(TIES),
                                          detail={f"{b}/{c}/{t:g}": ms for (b, c, t), ms in meas.items()}))
     return recs

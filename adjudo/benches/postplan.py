@@ -3,8 +3,8 @@ runs on, and at which corners, for `make post` (`make`) and for the CI form test
 
     python -m adjudo.benches.postplan BENCH [--ci]
 
-prints the options BENCH takes (e.g. `--form short --netlist-from pex_rc`); the Makefile's `post:`
-recipe passes them on. Exits 2 naming the problem when the specification has no such entry.
+prints the options BENCH takes (e.g. `--form short --netlist-from pex_rc --bias-netlist pex_rc`: the
+arrays are fed by the bias block extracted alike, issue 13); the Makefile's `post:` recipe passes them on. Exits 2 naming the problem when the specification has no such entry.
 """
 from __future__ import annotations
 
@@ -65,7 +65,8 @@ def options(bench: str, which: str = "make", spec: dict | None = None) -> list[s
     if bench not in pl:
         raise SpecError(f"spec post_layout.{which} has no bench {bench!r} (has {list(pl)})")
     p = pl[bench]
-    return corner_args(p) + [p["option"], p["extraction"]]
+    extra = [OPTION["bias"], p["extraction"]] if p["dut"] == "arrays" else []   # the arrays' own bias block, extracted alike
+    return corner_args(p) + [p["option"], p["extraction"]] + extra
 
 
 def main(argv=None) -> int:

@@ -40,6 +40,9 @@ from . import common as C
 BENCH = "step"
 TEMPLATE = env.BENCHES / "step.sp"
 WIN_1LSB, WIN_FS = 6e-6, 3e-6
+# leader levels of the runner-up and incumbent patterns (the other inputs at the far end of the range)
+RUNNER_UP = {"wta": (1.3, 0.9, 0.6), "lta": (0.5, 0.9, 1.2)}
+INCUMBENT = {"wta": (1.3, 0.9), "lta": (0.5, 0.9)}
 
 
 def patterns(block: str, form: str) -> list[C.Pattern]:
@@ -54,13 +57,31 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
         b, a = [L] * 8, [L] * 8
         b[old] = a[new] = round(L + s * d, 6)
         pats.append(C.Pattern(name, "1lsb", b, a, new=new, old=old,
-                              info=dict(level=L, lo=min(L, L + s * d), hi=max(L, L + s * d))))
+                              info=dict(family="seven", level=L, lo=min(L, L + s * d), hi=max(L, L + s * d))))
 
     for L in levels:
         one(L, 0, 1, f"1lsb_{L:.4f}")
     if form == "full":
         for k in range(1, 8):
             one(0.9, k, (k + 1) % 8, f"1lsb_rot{k + 1}to{(k + 1) % 8 + 1}")
+    far = C.VLO if s > 0 else C.VHI
+    # runner-up: two inputs 1 LSB apart at level L (the leader at L), the other six far away at the other
+    # end of the range; at the step the two swap (IN1, the runner-up, takes the lead)
+    for L in RUNNER_UP[block]:
+        b, a = [far] * 8, [far] * 8
+        b[1], b[0] = L, round(L - s * d, 6)
+        a[0], a[1] = L, round(L - s * d, 6)
+        pats.append(C.Pattern(f"runnerup_{L:.4f}", "1lsb", b, a, new=0, old=1,
+                              info=dict(family="runnerup", level=L, lo=min(b[0], L), hi=max(b[0], L))))
+    # incumbent overtaken: IN1 leads alone at L - 1 LSB (the six others and IN2 far away); at the step IN2
+    # jumps from far to L, 1 LSB past the incumbent
+    for L in INCUMBENT[block]:
+        b = [far] * 8
+        b[0] = round(L - s * d, 6)
+        a = list(b)
+        a[1] = L
+        pats.append(C.Pattern(f"incumbent_{L:.4f}", "1lsb", b, a, new=1, old=0,
+                              info=dict(family="incumbent", level=L, lo=min(b[0], L), hi=max(b[0], L))))
     hi, lo = (C.VHI, C.VLO) if s > 0 else (C.VLO, C.VHI)
     b, a = [lo] * 8, [lo] * 8
     b[0], a[1] = hi, hi
@@ -99,7 +120,10 @@ def run(a) -> list[dict]:
                 keys.append((block, corner, temp, p))
     res = run_many(jobs, label=BENCH)
     meas, waves = {}, {}
+    ibias = {}
     for (block, corner, temp, p), r in zip(keys, res):
+        ib = C.check_bias(r, [(block, "p0")], f"{BENCH} {block} {p.name} {corner}/{temp:g}C")["p0"]
+        ibias.setdefault((block, corner, temp), ib)
         t, o, vm = C.read_waves(r.workdir, 1)
         m = measure(block, p, t, o[0], vm)
         meas.setdefault((block, corner, temp), []).append(m)
@@ -107,6 +131,8 @@ def run(a) -> list[dict]:
     recs = []
     for (block, corner, temp), ms in meas.items():
         recs += records(block, corner, temp, ms)
+        recs.append(record("ibias", ibias[(block, corner, temp)], corner, temp, block=block,
+                           note="current into the array's IBIAS pin at the operating point"))
         for m in ms:
             print(f"  {block} {corner}/{temp:g}C {m['pattern']:<16} {'ok ' if m['correct'] else 'BAD'} "
                   f"past={[i + 1 for i in m['past']]} delay={m['delay'] * 1e9:7.1f} ns "
@@ -124,10 +150,11 @@ def run(a) -> list[dict]:
 def records(block: str, corner: str, temp: float, ms: list[dict]) -> list[dict]:
     r = lambda row, v, note="": record(row, v, corner, temp, block=block, note=note)
     l1 = [m for m in ms if m["kind"] == "1lsb"]
+    seven = [m for m in l1 if m["family"] == "seven"]
     fs = [m for m in ms if m["kind"] == "fs"]
-    good = [m for m in l1 if m["correct"]]
-    lowest = min(l1, key=lambda m: m["lo"])
-    highest = max(l1, key=lambda m: m["hi"])
+    good = [m for m in seven if m["correct"]]
+    lowest = min(seven, key=lambda m: m["lo"])
+    highest = max(seven, key=lambda m: m["hi"])
     if lowest["correct"]:
         lo, nlo = lowest["lo"], "lowest tested level correct"
     else:
@@ -139,8 +166,11 @@ def records(block: str, corner: str, temp: float, ms: list[dict]) -> list[dict]:
         hi = max((m["hi"] for m in good), default=C.VLO - C.LSB)
         nhi = f"FAILED at {highest['hi']:.4f} V; highest correct level" if good else "no level correct"
     worst = max(l1, key=lambda m: m["delay"])
+    ok = [m for m in l1 if m["correct"]]
+    bad = [m["pattern"] for m in l1 if not m["correct"]]
     out = [r("lsb", C.LSB, "step applied between the competing inputs"),
-           r("lsb_correct", len(good) / len(l1), f"{len(good)}/{len(l1)} 1-LSB patterns correct"),
+           r("lsb_correct", len(ok) / len(l1), f"{len(ok)}/{len(l1)} 1-LSB patterns correct (seven-equal, "
+             "runner-up, incumbent)" + (f"; wrong: {', '.join(bad)}" if bad else "")),
            r("delay_1lsb", worst["delay"], f"worst: {worst['pattern']}" + (" (no decision in window)" if worst["censored"] else "")),
            r("input_range_low", lo, nlo), r("input_range_high", hi, nhi),
            r("rise_time", max(m["rise"] for m in l1), "10-90 % of the new winner/loser output, worst 1-LSB pattern"),
@@ -167,7 +197,7 @@ def plots(outdir, meas, waves, blocks) -> None:
         if others:
             pick.append(max(others, key=lambda k: cs[k]))
         for corner, temp in pick:
-            names = [m["pattern"] for m in meas[(block, corner, temp)] if not m["pattern"].startswith("1lsb_rot")]
+            names = [m["pattern"] for m in meas[(block, corner, temp)] if not m["pattern"].startswith(("1lsb_rot", "incumbent"))]
             fig, axs = plt.subplots(len(names), 1, figsize=(7, 2.0 * len(names)), sharex=True, squeeze=False)
             for ax, name in zip(axs[:, 0], names):
                 t, o, vm, p = waves[(block, corner, temp, name)]

@@ -78,7 +78,9 @@ def run(a) -> list[dict]:
                 keys.append((block, corner, temp, p))
     res = run_many(jobs, label=BENCH)
     meas = {}
+    ibias = {}
     for (block, corner, temp, p), r in zip(keys, res):
+        ibias.setdefault((block, corner, temp), C.check_bias(r, [(block, "p0")], f"{BENCH} {block} {p.name} {corner}/{temp:g}C")["p0"])
         t, o, vm = C.read_waves(r.workdir, 1)
         past = C.judged(block, o[0][:, -1], vm)
         meas.setdefault((block, corner, temp), []).append(
@@ -92,6 +94,8 @@ def run(a) -> list[dict]:
                            note=f"most outputs past VM: {worst['pattern']} {worst['past']}"))
         recs.append(record("ties_zero_winners", zero, corner, temp, block=block,
                            note=f"of {len(ms)} patterns, no output past VM (informative)"))
+        recs.append(record("ibias", ibias[(block, corner, temp)], corner, temp, block=block,
+                           note="current into the array's IBIAS pin at the operating point"))
         for m in ms:
             print(f"  {block} {corner}/{temp:g}C {m['pattern']:<18} past VM: {m['past']}", file=sys.stderr)
     C.write_results(BENCH, a, recs, dict(window=WIN, spread=SPREAD, below=BELOW,

@@ -1,0 +1,349 @@
+"""Decisions and power at the core (issue 13): the arrays as the chip drives them.
+
+    python -m adjudo.benches.core_decide [--form short|full] [--corners tt/27 ...] [--codes K ...]
+                                         [--family F ...] [--case NAME] [--fault bias_mw_x2]
+                                         [--results DIR]
+
+DUT: design/adjudo_core.spice as shipped (its own bias block, PD low, STB high: the latches are
+transparent), at the trim codes spec/spec.yaml guarantees the rows at (`trim_codes`, per form; `--codes`
+overrides, e.g. every code for the power table of reports/core.md). Each case is a transient from all
+nodes at 0 V: VDD ramps 0 -> 1.8 V in 1 us with the inputs already applied, the core powers up and
+decides; judged at the pins WOUT1..8 / LOUT1..8 at the end of the run, 5 us after the end of the ramp
+(the brief's power-up limit). An `incumbent` case first decides (4 us), then a challenger steps 1 LSB
+past the incumbent and the run goes on 6 us.
+
+What each array must do, from the inputs alone (`expect`): where the highest input (WTA; the lowest for
+the LTA) is alone by at least 1 LSB, that input's pin alone is high (WTA) / low (LTA), the others at the
+other rail (90 % / 10 % of VDD): a *decision*. Where two or more inputs share the top (bottom) within
+0.25 LSB, it is a *tie*: at most one pin may be past VDD/2 (spec/ties.md). Each case is a decision or a
+tie for each array on its own (the WTA's 1-LSB pattern is a seven-way tie for the LTA).
+
+Cases (families; short form / full form adds):
+  onelsb     one input 1 LSB above six equal ones and another 1 LSB below them, at the bottom, middle
+             and top of the range (both arrays decide); full: the brief's own patterns, one input 1 LSB
+             off seven equal ones, for each array at three levels (the other array sees a 7-way tie)
+  runnerup   two inputs 1 LSB apart near the top / middle / bottom of the range, the six others far away
+             at the other end (WTA; the LTA mirrored)
+  incumbent  a decided winner (loser) overtaken by a challenger 1 LSB past it (top; full: and mid-range)
+  tie        two inputs tied at the end of the range with the six others at the other end (the far tie,
+             WTA and LTA), all eight tied at 0.9 V; full: three tied far, all eight at both ends
+  fullscale  IN1 at 1.3 V, IN8 at 0.5 V, the others at 0.9 V
+  random     fixed-seed vectors of eight distinct 6-bit levels (minimum gap 1 LSB), over the whole range
+             and clustered at each end (short: one of each; full: eight of each); vector k of a set is
+             drawn from numpy's default_rng(SEED + 1000 * set + k), so any one replays alone (--case)
+
+Records (block `core_wta` / `core_lta` for each array's decisions, `core` for power), per corner and code:
+  lsb_correct            fraction of decision cases decided right (judged, limit 1)
+  ties_multiple_winners  most pins past VDD/2 in a tie case (judged, limit 1)
+  t_valid_powerup        worst time from the end of the ramp until the decision is right and stays so,
+                         over the decision cases that are right at the end (judged, limit 5 us)
+  power_per_cell         the core's supply power / 16 cells, averaged over the last microsecond of the
+                         run (decided, static), worst case (judged, limit 50 uW; bias block, restoring
+                         buffers and latches included: what the chip draws)
+  core_delay_1lsb        informative: incumbent cases, step to the new decision valid
+Exit 1 when a judged figure misses its limit (the table of `make check` names it).
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import spec as S
+from ..ngspice import run_many
+from ..results import record
+from . import common as C
+from . import coredeck as D
+
+BENCH = "core_decide"
+T0, TR = 10e-9, 1e-6          # ramp start, ramp time
+T_RAMP_END = T0 + TR
+T_READ = 5e-6                 # judged this long after the end of the ramp (the brief's power-up limit)
+T_POWER = 1e-6                # power averaged over the last microsecond before the read
+T_INC = 4e-6                  # incumbent: the challenger steps this long after the ramp end
+T_AFTER_INC = 6e-6            # and the run goes on this long
+TIE = 0.25 * C.LSB            # inputs within this of the top (bottom) are tied
+SEED = 1301
+FAMILIES = ("onelsb", "runnerup", "incumbent", "tie", "fullscale", "random")
+WINDOW = T_READ               # t_valid of a right decision is at most the read time; a wrong one is not counted
+CELLS = 16
+
+
+@dataclass
+class Case:
+    name: str
+    family: str
+    vin: list[float]                          # the inputs from t = 0
+    step: list[float] | None = None           # the inputs after the incumbent's step (or None)
+    info: dict = field(default_factory=dict)
+
+    def final(self) -> list[float]:
+        return self.step or self.vin
+
+
+def expect(vin: list[float], block: str) -> tuple[str, list[int]]:
+    """('decision', [k]) when input k leads alone by at least 1 LSB (the highest for the WTA, the lowest
+    for the LTA); ('tie', [tied ...]) when two or more lead within 0.25 LSB; anything between is not a
+    case this bench may pose (ValueError)."""
+    s = C.polarity(block)
+    order = sorted(range(8), key=lambda i: -s * vin[i])
+    top = vin[order[0]]
+    tied = [i for i in order if abs(vin[i] - top) <= TIE + 1e-9]
+    if len(tied) > 1:
+        return "tie", sorted(tied)
+    gap = abs(top - vin[order[1]])
+    if gap < C.LSB - 1e-9:
+        raise ValueError(f"inputs {vin}: the {block.upper()}'s lead {gap * 1e3:.2f} mV is neither a tie nor 1 LSB")
+    return "decision", [order[0]]
+
+
+def _lv(k: int) -> float:
+    return round(C.VLO + k * C.LSB, 6)
+
+
+def cases(form: str) -> list[Case]:
+    d, lo, hi = C.LSB, C.VLO, C.VHI
+    out: list[Case] = []
+    # onelsb: IN3 1 LSB above six equal, IN6 1 LSB below them (both arrays decide)
+    for L in (lo + d, 0.9, hi - d):
+        v = [L] * 8
+        v[2], v[5] = round(L + d, 6), round(L - d, 6)
+        out.append(Case(f"onelsb_{L:.4f}", "onelsb", v, info=dict(level=L)))
+    if form == "full":       # the brief's own: one input 1 LSB off seven equal ones
+        for L in (lo, 0.9, hi - d):
+            v = [L] * 8
+            v[3] = round(L + d, 6)
+            out.append(Case(f"seven_w_{L:.4f}", "onelsb", v, info=dict(level=L)))
+        for L in (lo + d, 0.9, hi):
+            v = [L] * 8
+            v[4] = round(L - d, 6)
+            out.append(Case(f"seven_l_{L:.4f}", "onelsb", v, info=dict(level=L)))
+    # runner-up: leader and runner-up 1 LSB apart, the six others at the far end
+    for L in (hi, 0.9, 0.6):
+        v = [lo] * 8
+        v[0], v[1] = L, round(L - d, 6)
+        out.append(Case(f"runnerup_w_{L:.4f}", "runnerup", v, info=dict(level=L)))
+    for L in (lo, 0.9, 1.2):
+        v = [hi] * 8
+        v[6], v[7] = L, round(L + d, 6)
+        out.append(Case(f"runnerup_l_{L:.4f}", "runnerup", v, info=dict(level=L)))
+    # incumbent: IN1 leads alone 1 LSB short of L; IN2 jumps from the far end to L
+    for L in ((hi, 0.9) if form == "full" else (hi,)):
+        v = [lo] * 8
+        v[0] = round(L - d, 6)
+        a = list(v)
+        a[1] = L
+        out.append(Case(f"incumbent_w_{L:.4f}", "incumbent", v, a, info=dict(level=L)))
+    for L in ((lo, 0.9) if form == "full" else (lo,)):
+        v = [hi] * 8
+        v[0] = round(L + d, 6)
+        a = list(v)
+        a[1] = L
+        out.append(Case(f"incumbent_l_{L:.4f}", "incumbent", v, a, info=dict(level=L)))
+    # ties
+    for k in ((2, 3) if form == "full" else (2,)):
+        v = [lo] * 8
+        v[:k] = [hi] * k
+        out.append(Case(f"tie{k}_far_w", "tie", v, info=dict(k=k)))
+        v = [hi] * 8
+        v[:k] = [lo] * k
+        out.append(Case(f"tie{k}_far_l", "tie", v, info=dict(k=k)))
+    for L in ((0.9, lo, hi) if form == "full" else (0.9,)):
+        out.append(Case(f"tie8_{L:.4f}", "tie", [L] * 8, info=dict(k=8, level=L)))
+    v = [0.9] * 8
+    v[0], v[7] = hi, lo
+    out.append(Case("fullscale", "fullscale", v))
+    out += random_cases(1 if form == "short" else 8)
+    return out
+
+
+RANDOM_SETS = {0: ("whole", 0, 64), 1: ("low", 0, 15), 2: ("high", 49, 64)}
+
+
+def random_cases(n: int) -> list[Case]:
+    """n vectors per set: eight distinct 6-bit levels drawn from the set's span (whole range, the lowest
+    16 levels, the highest 16), so every gap is at least 1 LSB."""
+    out = []
+    for sid, (name, a, b) in RANDOM_SETS.items():
+        for k in range(n):
+            rng = np.random.default_rng(SEED + 1000 * sid + k)
+            codes = rng.choice(np.arange(a, b + 1), size=8, replace=False)
+            out.append(Case(f"random_{name}_{k}", "random", [_lv(int(c)) for c in codes],
+                            info=dict(set=name, seed=SEED + 1000 * sid + k, codes=[int(c) for c in codes])))
+    return out
+
+
+def deck(c: Case, fault, code: int) -> tuple[str, float]:
+    ramp = f"0 0 {T0:.4g} 0 {T_RAMP_END:.6g} {D.VDD}"
+    if c.step is None:
+        srcs, tstop = D.sources(c.vin, code=code), T_RAMP_END + T_READ
+    else:
+        t_step = T_RAMP_END + T_INC
+        srcs, tstop = D.sources(c.vin, c.step, t_step, code=code), t_step + T_AFTER_INC
+    text = D.deck(fault, vddpwl=ramp, pdpwl="0 0 1 0", stbpwl=ramp, srcs=srcs, tstop=tstop, tmax=20e-9,
+                  analog=False)
+    return text, tstop
+
+
+def _valid(w: dict, block: str, k: int) -> np.ndarray:
+    """Per time point: pin k of the block right alone (WTA high, LTA low; 90 % / 10 % of VDD)."""
+    vdd = np.maximum(w["vdd"], 1e-3)
+    pins = w["w"] if block == "wta" else w["l"]
+    ok = w["vdd"] > 0.95 * D.VDD
+    for i in range(8):
+        win = (i == k) == (block == "wta")        # this pin must be high
+        ok = ok & ((pins[i] > D.HI * vdd) if win else (pins[i] < D.LO * vdd))
+    return ok
+
+
+def _t_valid(ok: np.ndarray, t: np.ndarray, t0: float) -> float | None:
+    if not ok[-1]:
+        return None
+    bad = np.nonzero((~ok) & (t >= t0))[0]
+    return 0.0 if len(bad) == 0 else float(max(0.0, t[min(bad[-1] + 1, len(t) - 1)] - t0))
+
+
+def judge(c: Case, w: dict) -> dict:
+    """Per array: kind, expected pins, right (decision) or count past VDD/2 (tie), t_valid; the power."""
+    t = w["t"]
+    out = dict(case=c.name, family=c.family, vin=c.vin, step=c.step, **c.info)
+    for block in C.BLOCKS:
+        kind, exp = expect(c.final(), block)
+        pins = w["w"] if block == "wta" else w["l"]
+        half = 0.5 * w["vdd"][-1]
+        past = [i for i in range(8) if ((pins[i][-1] > half) if block == "wta" else (pins[i][-1] < half))]
+        r = dict(kind=kind, expect=[i + 1 for i in exp], past=[i + 1 for i in past])
+        if kind == "decision":
+            ok = _valid(w, block, exp[0])
+            r["right"] = bool(ok[-1])
+            t0 = T_RAMP_END if c.step is None else T_RAMP_END + T_INC
+            tv = _t_valid(ok, t, t0)
+            r["t_valid"] = tv
+            if c.step is not None:       # the incumbent must have been right before the step
+                kind0, exp0 = expect(c.vin, block)
+                i0 = int(np.searchsorted(t, t0)) - 1
+                r["right_before"] = bool(kind0 == "decision" and _valid(w, block, exp0[0])[i0])
+                r["right"] = r["right"] and r["right_before"]
+        else:
+            r["n_past"] = len(past)
+        out[block] = r
+    m = t >= t[-1] - T_POWER
+    p = -w["vdd"][m] * w["idd"][m]
+    out["power"] = float(np.trapezoid(p, t[m]) / (t[m][-1] - t[m][0]))
+    return out
+
+
+def codes_of(a) -> list[int]:
+    """The trim codes to run: --codes, else --code, else every code spec/spec.yaml guarantees a row of
+    this bench at in this form."""
+    if getattr(a, "codes", None):
+        return sorted(set(a.codes))
+    return S.bench_codes(S.load_spec(), BENCH, a.form)
+
+
+@C.bench(BENCH)
+def run(a) -> tuple[list[dict], bool]:
+    corners = C.corners_of(a)
+    todo = [c for c in cases(a.form) if (not a.family or c.family in a.family)]
+    if a.case:
+        todo = [c for c in cases("full") if c.name == a.case]
+        if not todo:
+            raise SystemExit(f"core_decide: no case {a.case!r} (names: {[c.name for c in cases('full')]})")
+    codes = codes_of(a)
+    jobs, meta = [], []
+    for corner, temp in corners:
+        for code in codes:
+            for c in todo:
+                text, _ = deck(c, a.fault, code)
+                jobs.append(dict(deck=text, name=f"{BENCH}_{c.name}_code{code}", corner=corner, temp=temp))
+                meta.append((corner, temp, code, c))
+    res = run_many(jobs, label=BENCH, workers=getattr(a, "workers", None))
+    per: dict = {}
+    for (corner, temp, code, c), r in zip(meta, res):
+        m = judge(c, D.read(r.workdir, analog=False))
+        per.setdefault((corner, temp, code), []).append(m)
+        marks = []
+        for b in C.BLOCKS:
+            x = m[b]
+            if x["kind"] == "decision":
+                marks.append(f"{b} {'ok ' if x['right'] else 'BAD'} {x['expect']}->{x['past']}"
+                             + (f" {x['t_valid'] * 1e6:.2f} us" if x["t_valid"] is not None else ""))
+            else:
+                marks.append(f"{b} tie{'   ' if x['n_past'] <= 1 else ' BAD'} {x['past']}")
+        print(f"  {corner}/{temp:g}C code {code} {c.name:20s} {m['power'] / CELLS * 1e6:6.2f} uW/cell  "
+              + "; ".join(marks), file=sys.stderr)
+    recs, all_ok = [], True
+    for (corner, temp, code), ms in per.items():
+        got, ok = records(corner, temp, code, ms)
+        recs += got
+        all_ok &= ok
+    C.write_results(BENCH, a, recs, dict(
+        codes=codes, t_ramp=TR, t_read=T_READ, t_power=T_POWER, t_incumbent=T_INC, tie=TIE, seed=SEED,
+        cases={c.name: dict(family=c.family, vin=c.vin, step=c.step) for c in todo},
+        detail={f"{c}/{t:g}/code{k}": ms for (c, t, k), ms in per.items()}))
+    return recs, all_ok
+
+
+def records(corner: str, temp: float, code: int, ms: list[dict]) -> tuple[list[dict], bool]:
+    """The records of one corner and code, and whether every judged one meets its spec/spec.yaml limit."""
+    r = lambda row, v, block, note="": record(row, v, corner, temp, block=block, code=code, note=note)
+    out = []
+    for b in C.BLOCKS:
+        blk = f"core_{b}"
+        dec = [m for m in ms if m[b]["kind"] == "decision"]
+        tie = [m for m in ms if m[b]["kind"] == "tie"]
+        if dec:
+            right = [m for m in dec if m[b]["right"]]
+            wrong = [f"{m['case']} {m[b]['expect']}->{m[b]['past']}" for m in dec if not m[b]["right"]]
+            frac = len(right) / len(dec)
+            out.append(r("lsb_correct", frac, blk, f"{len(right)}/{len(dec)} decision cases right at the pins"
+                         + (f"; wrong: {', '.join(wrong)}" if wrong else "")))
+            tv = [(m[b]["t_valid"], m["case"]) for m in right if m["step"] is None and m[b]["t_valid"] is not None]
+            if tv:
+                worst = max(tv)
+                out.append(r("t_valid_powerup", worst[0], blk, f"worst of {len(tv)} right power-up cases: {worst[1]}"))
+            else:
+                out.append(r("t_valid_powerup", WINDOW + T_POWER, blk, "no power-up case decided right: the read time past the limit"))
+            inc = [(m[b]["t_valid"] if m[b]["right"] else T_AFTER_INC, m["case"]) for m in dec if m["step"] is not None]
+            if inc:
+                worst = max(inc)
+                out.append(r("core_delay_1lsb", worst[0], blk, f"incumbent overtaken by 1 LSB: {worst[1]} (informative)"))
+        if tie:
+            worst = max(tie, key=lambda m: m[b]["n_past"])
+            out.append(r("ties_multiple_winners", worst[b]["n_past"], blk,
+                         f"most pins past VDD/2 over {len(tie)} tie cases: {worst['case']} {worst[b]['past']}"))
+    pw = max(ms, key=lambda m: m["power"])
+    out.append(r("power_per_cell", pw["power"] / CELLS, "core",
+                 f"core supply power / {CELLS} cells, worst of {len(ms)} cases: {pw['case']} (bias block, "
+                 "buffers and latches included)"))
+    out.append(r("power_per_cell_typ", float(np.median([m["power"] for m in ms])) / CELLS, "core",
+                 "median over the cases (informative)"))
+    rows = {x["id"]: x for x in S.load_spec()["rows"]}
+    ok = all(S.meets(rows[x["row"]], x["value"]) for x in out if x["row"] in rows)
+    return out, ok
+
+
+def arg_parser(doc: str):
+    ap = C.arg_parser(doc, ideal=False)
+    ap.add_argument("--codes", type=int, nargs="+", choices=range(8), default=None, metavar="K",
+                    help="run these trim codes (default: the codes spec/spec.yaml guarantees this bench's rows at)")
+    ap.add_argument("--family", nargs="+", choices=FAMILIES, default=None, help="run only these case families")
+    ap.add_argument("--case", default=None, help="replay one case by name (from the full form's list)")
+    ap.add_argument("--workers", type=int, default=None, help="parallel ngspice processes (default nproc)")
+    return ap
+
+
+def main(argv=None) -> int:
+    a = arg_parser(__doc__).parse_args(argv)
+    a.blocks = ["core"]
+    if a.code is not None and not a.codes:
+        a.codes = [a.code]
+    _, ok = run(a)
+    if not ok:
+        print("core_decide: a judged figure misses its limit (see the lines above and make check)", file=sys.stderr)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -74,7 +74,7 @@ def headroom(r: dict, vdd: float = 1.8) -> list[dict]:
                 cnl = cn_at(0.5, 0.3)
                 a = vgs_at(m2, i1, c, t, 0.25, 0.0) + vdsat4
                 low = cnl - a - vdsat1
-            out.append({"array": arr, "corner": f"{c}/{t}", "margin_low": low, "margin_high": high,
+            out.append({"array": arr, "corner": f"{c}/{t:g}", "margin_low": low, "margin_high": high,
                         "vdsat_tail": vdsat6})
     return out
 
@@ -113,7 +113,7 @@ def delay(r: dict, vdd: float = 1.8, cl: float = 0.1e-12) -> list[dict]:
             di = itot * (ratio - 1) / (7 + ratio)
             di0 = 8 * i1 * (ratio - 1) / (7 + ratio)
             c_out = cl * 1.15
-            out.append({"array": arr, "corner": f"{c}/{t}", "gmid1": g, "dI_before": di0, "dI_after": di,
+            out.append({"array": arr, "corner": f"{c}/{t:g}", "gmid1": g, "dI_before": di0, "dI_after": di,
                         "t_lo": c_out * 0.9 * vdd / di0, "t_hi": c_out * 0.9 * vdd / di})
     return out
 

@@ -1,5 +1,6 @@
 """The array benches of issue 3 (step, ties, power, offset, mc) in their short form, and the planted
-faults that must fail. Slow (minutes): it runs ngspice over the short-form corners.
+faults that must fail. Slow (minutes): it runs ngspice over the short-form corners. Every array is fed
+by the bias block the chip gives it (issue 13); the ideal IBIAS source is a diagnostic never judged.
 
 Results go to a temporary directory (--results), never to build/results. The rows the benches
 measure must PASS the specification check, except rows listed with their issue in
@@ -11,10 +12,11 @@ import pytest
 from conftest import hold_lines
 
 from adjudo import results, spec
+from adjudo.benches import common as C
 from adjudo.benches import mc, offset, power, step, ties
 
 BENCHES = {"step": step, "ties": ties, "power": power, "offset": offset, "mc": mc}
-EXTRA_ROWS = ("ties_multiple_winners", "mc_correct_2lsb")
+EXTRA_ROWS = ("ties_multiple_winners", "mc_correct_2lsb", "power_per_cell_array", "ibias")
 
 
 @pytest.fixture(scope="module")
@@ -28,18 +30,19 @@ def short_results(tmp_path_factory):
 def _lines(d, benches):
     sp = spec.load_spec()
     res, why = spec.load_results(d)
-    return [ln for ln in spec.check(sp, res, "short", stale=why, stage="pre")
-            if next(r for r in sp["rows"] if r["id"] == ln.row)["bench"] in benches]
+    return spec.check(sp, res, "short", benches=[b for b in benches if b in spec.benches_of(sp)], stale=why, stage="pre")
 
 
 def _extra(d, row):
-    """(block, corner, value, ok) of a row, held against its limit in spec/spec.yaml."""
-    sr = next(x for x in spec.load_spec()["rows"] if x["id"] == row)
+    """(block, corner, value, ok) of a row, held against its limit in spec/spec.yaml (ok None: a reported
+    row without a limit)."""
+    sr = next((x for x in spec.load_spec()["rows"] if x["id"] == row), None)
     out = []
     for doc in results.load_all(d).values():
         for r in doc["records"]:
             if r["row"] == row:
-                out.append((r["block"], f"{r['corner']}/{r['temp']:g}", r["value"], spec.meets(sr, r["value"])))
+                out.append((r["block"], f"{r['corner']}/{r['temp']:g}", r["value"],
+                            spec.meets(sr, r["value"]) if sr else None))
     return out
 
 
@@ -60,6 +63,34 @@ def test_extra_rows_recorded(short_results):
     for row in EXTRA_ROWS:
         got = _extra(short_results, row)
         assert {b for b, *_ in got} == {"wta", "lta"}, f"{row} not recorded for both blocks"
+
+
+def test_arrays_are_fed_by_the_bias_block(short_results):
+    """Every record of the array benches ran at the shipped trim code, fed by the bias block; the IBIAS each
+    array gets is the nominal the bias is calibrated to at tt/27 (within 3 %) and rises with temperature
+    (PTAT: at least 1.2x from 27 C to the hot corners): the benches see the chip's bias, not an ideal one."""
+    ship = spec.shipped_code(spec.load_spec())
+    p = C._sizes_values()
+    for name in ("step", "ties", "power", "offset", "mc"):
+        doc = json.loads((short_results / f"{name}.json").read_text())
+        assert doc["info"]["bias"] == f"bias block, trim code {ship}", (name, doc["info"].get("bias"))
+        assert not doc["options"]["ideal_bias"] and doc["options"]["code"] == ship
+        assert {r["code"] for r in doc["records"]} == {ship}, name
+    doc = json.loads((short_results / "step.json").read_text())
+    for b in ("wta", "lta"):
+        got = {f"{r['corner']}/{r['temp']:g}": r["value"] for r in doc["records"] if r["row"] == "ibias" and r["block"] == b}
+        assert abs(got["tt/27"] / p[f"{b}_ibias"] - 1) < 0.03, (b, got)
+        hot = [v for c, v in got.items() if c.endswith("/125")]
+        assert hot and min(hot) > 1.2 * got["tt/27"], (b, got)
+
+
+def test_ideal_bias_is_a_diagnostic_never_the_judge(tmp_path):
+    """--ideal-bias runs (the old ideal IBIAS source) but its rows are STALE in the table, never PASS."""
+    step.main(["--corners", "tt/27", "--blocks", "wta", "--ideal-bias", "--results", str(tmp_path), "--no-plots"])
+    doc = json.loads((tmp_path / "step.json").read_text())
+    assert doc["options"]["ideal_bias"] and doc["info"]["bias"].startswith("ideal")
+    lines = [ln for ln in _lines(tmp_path, ["step"]) if ln.block == "wta" and ln.corner == "tt/27C"]
+    assert lines and all(ln.status == "STALE" and "--ideal-bias" in ln.note for ln in lines), lines
 
 
 def test_mc_run_replays_alone(short_results):
@@ -94,8 +125,6 @@ def _fault_lines(tmp_path, fault, benches):
     for b in benches:
         BENCHES[b].main(["--corners", "tt/27", "--fault", fault, "--results", str(tmp_path), "--no-plots"])
     fails = [(ln.row, ln.block) for ln in _lines(tmp_path, benches) if ln.status == "FAIL" and ln.corner == "tt/27C"]
-    if "ties" in benches and "ties_multiple_winners" not in {r["id"] for r in spec.load_spec()["rows"]}:
-        fails += [("ties_multiple_winners", b) for b, c, v, ok in _extra(tmp_path, "ties_multiple_winners") if not ok]
     return fails
 
 

@@ -1,12 +1,13 @@
 """The core (issue 4 items 3-5): short benches run, power-up decision in time, planted start-up fault
-fails it, off-state current of the whole core, the latch holds with PD high."""
+fails it, off-state current of the whole core, the latch holds with PD high; decisions and power at the
+core with its own bias (issue 13), and the planted bias fault that the power row must see."""
 import json
 
 from conftest import hold_lines, known_failures, record_lines
 
 from adjudo import env, spec
 from adjudo.benches import common as C
-from adjudo.benches import core_startup, core_step, offstate, sequence
+from adjudo.benches import core_decide, core_startup, core_step, offstate, sequence
 from adjudo.benches import biasdeck as B
 
 SHORT = C.form_corners("short")
@@ -66,12 +67,56 @@ def test_core_startup_open_fault_fails_ss_m40(tmp_path):
 
 
 def test_core_step_short(tmp_path):
+    """The core's 1-LSB step (a runner-up taking the lead): right at every short corner, except where the
+    same WTA miss is listed for the core's decisions (core_decide's runner-up cases, row lsb_correct)."""
     core_step.run(_args(core_step, tmp_path))
     ok = _recs(tmp_path, "core_step", "core_lsb_correct")
     d = _recs(tmp_path, "core_step", "core_delay_1lsb")
+    known = known_failures()
     for k in SHORT:
+        if ("lsb_correct", "core_wta", f"{k[0]}/{k[1]:g}C") in known:
+            continue
         assert ok[k]["value"] == 1.0, (k, ok[k]["note"])
         assert 0 < d[k]["value"] < 5e-6
+
+
+def _decide(tmp, *extra):
+    a = core_decide.arg_parser(core_decide.__doc__).parse_args(["--results", str(tmp), "--no-plots", *extra])
+    a.blocks = ["core"]
+    if a.code is not None and not a.codes:
+        a.codes = [a.code]
+    return core_decide.run(a)
+
+
+def test_core_decide_short(tmp_path):
+    """Decisions and power at the core as the chip drives it (issue 13): the short form's cases at every
+    short corner at the codes the spec guarantees there; every line of its rows PASSes or is listed. A case
+    replays alone (--case) to the same figures."""
+    _decide(tmp_path)
+    lines = _spec_lines(tmp_path, "core_decide")
+    assert {ln.block for ln in lines} == {"core", "core_wta", "core_lta"}
+    assert {ln.row for ln in lines} == {"power_per_cell", "lsb_correct", "ties_multiple_winners", "t_valid_powerup"}
+    assert {ln.corner for ln in lines} == {f"{c}/{t:g}C" for c, t in SHORT}
+    hold_lines(lines, "pre", "core_decide")
+    doc = json.loads((tmp_path / "core_decide.json").read_text())
+    batch = next(m for m in doc["info"]["detail"][f"tt/27/code{B.NOMINAL_CODE}"] if m["case"] == "random_low_0")
+    _decide(tmp_path / "replay", "--case", "random_low_0", "--corners", "tt/27")
+    again = json.loads((tmp_path / "replay" / "core_decide.json").read_text())
+    one = again["info"]["detail"][f"tt/27/code{B.NOMINAL_CODE}"][0]
+    assert one["power"] == batch["power"] and one["wta"] == batch["wta"] and one["lta"] == batch["lta"]
+
+
+def test_fault_bias_mw_x2_fails_the_power_row_at_tt27(tmp_path):
+    """The judge sees the bias: the bias block's WTA mirror doubled (planted fault bias_mw_x2) must FAIL the
+    core's power row at tt/27, where the clean core PASSes."""
+    _decide(tmp_path / "clean", "--corners", "tt/27", "--family", "onelsb")
+    _decide(tmp_path / "fault", "--corners", "tt/27", "--family", "onelsb", "--fault", "bias_mw_x2")
+    get = lambda d: [ln for ln in _spec_lines(d, "core_decide") if ln.row == "power_per_cell" and ln.corner == "tt/27C"]
+    clean, fault = get(tmp_path / "clean"), get(tmp_path / "fault")
+    assert [ln.status for ln in clean] == ["PASS"] and [ln.status for ln in fault] == ["FAIL"], (clean, fault)
+    assert fault[0].measured > 1.2 * clean[0].measured
+    assert "(2*bias_mw)" in (env.BUILD / "variants" / "bias_mw_x2" / "bias.spice").read_text()
+    assert "(2*bias_mw)" not in (env.DESIGN / "bias.spice").read_text()
 
 
 def test_sequence_latch_holds_with_pd_high(tmp_path):

@@ -597,6 +597,31 @@ def check_trim_code(doc, files=None) -> list[str]:
                     bad.append(f"{rel(p)}:{i}: literal 'code {n}' in the code: format it from biasdeck.NOMINAL_CODE")
                 elif n != code:
                     bad.append(f"{rel(p)}:{i}: 'code {n}' ({ln.strip()[:70]!r}); spec trim_code = {code}")
+    # the trim codes each bench runs (spec trim_codes, per row and form): a bench guaranteed at codes other
+    # than the shipped one must run them (its `codes_of`, read from the live spec, against this spec)
+    import argparse
+    import importlib
+    from adjudo.spec import bench_codes, benches_of, row_benches
+    for form in FORMS:
+        if form not in doc.get("forms", {}):
+            continue
+        for bench in sorted(benches_of(doc)):
+            want = bench_codes(doc, bench, form)
+            try:
+                mod = importlib.import_module(f"adjudo.benches.{bench}")
+            except ImportError:
+                continue
+            if hasattr(mod, "codes_of"):
+                got = mod.codes_of(argparse.Namespace(codes=None, code=None, form=form))
+            else:
+                got = [B.NOMINAL_CODE]          # the benches without codes_of run the shipped code
+            if got != want:
+                bad.append(f"{rel(mod.__file__)}: {bench} runs trim codes {got} in the {form} form; spec rows "
+                           f"measured by it are guaranteed at {want} (trim_codes)")
+    for r in doc.get("rows", []):
+        for bench, e in row_benches(r, doc).items():
+            if any(c not in range(8) for c in e["codes"]):
+                bad.append(f"spec row {r['id']}: bench {bench} codes {e['codes']} are not 3-bit trim codes")
     return bad
 
 
@@ -949,6 +974,19 @@ def test_planted_trim_code(tmp_path):
     assert _has(bad, "design/bias.spice", "code 4"), bad
     f = _literal(tmp_path, "adjudo/benches/startup.py", "code {B.NOMINAL_CODE}", "code 4")
     assert _has(check_trim_code(load_spec(SPEC_FILE), [f]), f"{f}:", "literal 'code 4'")
+
+
+def test_planted_decision_codes(tmp_path):
+    """The full form's decision codes changed in the spec: core_decide (reading the live spec) no longer
+    runs what the planted spec guarantees, and the check says so."""
+    def edit(d):
+        d["trim_codes"]["decisions"]["full"] = [0, 3, 4, 7]
+        for r in d["rows"]:
+            if isinstance(r["bench"], dict) and "core_decide" in r["bench"] and isinstance(r["bench"]["core_decide"], dict) \
+                    and "codes" in r["bench"]["core_decide"]:
+                r["bench"]["core_decide"]["codes"] = d["trim_codes"]["decisions"]
+    bad = check_trim_code(_planted(tmp_path, edit))
+    assert _has(bad, "adjudo/benches/core_decide.py", "full form", "[0, 3, 4, 7]"), bad
 
 
 def test_planted_new_keys(tmp_path):

@@ -9,7 +9,14 @@ Patterns (WTA; the LTA mirrors them: its loser 1 LSB *below* seven equal inputs,
   outputs must switch. Levels: the winner at the bottom of the range (L = 0.5 V), mid (0.9 V) and at
   the top (L + 1 LSB = 1.3 V); the full form adds 0.7 and 1.1 V and a rotation at 0.9 V that makes
   every cell the new winner once (cell k+1 taking over from cell k).
+* runner-up (issue 13): two inputs 1 LSB apart, the leader at L, the six others far away at the other
+  end of the range (WTA: 0.5 V); at the step the two swap, IN1 taking the lead. L = 1.3, 0.9, 0.6 V
+  (LTA mirrored: 0.5, 0.9, 1.2 V with the others at 1.3 V). Here each competing cell carries a large
+  share of the tail: the case the seven-equal pattern never shows.
+* incumbent overtaken (issue 13): IN1 leads alone at L - 1 LSB, the others far away; at the step IN2
+  jumps from the far end to L, 1 LSB past the incumbent. L = 1.3 and 0.9 V (LTA: 0.5, 0.9 V).
 * full scale: IN1 at 1.3 V and the others at 0.5 V; at the step IN1 goes to 0.5 V and IN2 to 1.3 V.
+Every array is fed by its own instance of the bias block (common.supply, the shipped trim code).
 
 Each pattern is simulated from its DC operating point (old winner established), the inputs step at
 100 ns with a 1 ns edge, the run lasts 6 us after the step (3 us full scale). Judged at the end:
@@ -21,10 +28,11 @@ Measured (per pattern, from the written waveforms):
   (the paper's definition; range = its value at the step to its value at the end of the run).
   A pattern judged wrong gets the whole window as its delay. The old winner's fall to 90 % of its
   range is reported as `release` (informative: a loser's slow tail far past VM is no decision).
-Records per block and corner: lsb (the step applied), lsb_correct (fraction of 1-LSB patterns
-correct), delay_1lsb (worst 1-LSB delay), input_range_low / input_range_high (lowest / highest input
-of the extreme 1-LSB pattern decided correctly; when none is, a value beyond the limit so the row
-FAILs), and informative rise_time, delay_fullscale, rise_time_fullscale, fullscale_correct, vm.
+Records per block and corner: lsb (the step applied), lsb_correct (fraction of 1-LSB patterns -- seven
+equal, runner-up, incumbent -- correct), delay_1lsb (worst 1-LSB delay), input_range_low /
+input_range_high (lowest / highest input of the extreme seven-equal pattern decided correctly; when
+none is, a value beyond the limit so the row FAILs), and informative rise_time, delay_fullscale,
+rise_time_fullscale, fullscale_correct, vm, ibias (the current the bias block feeds the array).
 Plots: reports/step_<block>_<corner>.png at tt/27 and at the corner with the worst 1-LSB delay.
 """
 from __future__ import annotations

@@ -33,10 +33,13 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make size` | gm/ID sizing of the WTA/LTA cells from `spec/sizing.yaml` | `design/sizes.spice`, `reports/sizing.md` |
 | `make mismatch` | sigma(Vth) against W*L from the kit's `tt_mm` models (Pelgrom A_VT) | `build/results/mismatch.json`, `reports/mismatch.md` |
 | `make hand` | hand-analysis figures from the sized devices and the LUTs | `reports/hand-figures.md` |
-| `make arrays` | short form of every array bench: step (1 LSB, full scale), ties, power, offset (MC), mc (40 runs at 2 LSB), loopgain (steering-loop phase margin in tied states) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
+| `make arrays` | short form of every array bench, each array fed by its own instance of the bias block at the shipped trim code (`--code K` for another, `--ideal-bias` for the old ideal IBIAS source: a diagnostic `make check` never judges): step (1 LSB off seven equal, runner-up, incumbent overtaken; full scale), ties, power (array + its share of the bias, reported), offset (MC), mc (40 runs at 2 LSB), loopgain (steering-loop phase margin in tied states) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
 | `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs | |
+| `make arrays-ideal` | diagnostic: step, ties, power, loopgain with the ideal IBIAS source, full form (never judged) | `build/results_ideal/` |
+| `make core-codes` | the core's decisions and power at every trim code, tt/27 and the hottest full-form corners | `build/results_codes/` |
+| `make reports-real` | `reports/arrays.md` (real bias beside the ideal diagnostic, per corner) and `reports/core.md` (the core's decisions and power per corner and per trim code) from the full-form results | `reports/arrays.md`, `reports/core.md` |
 | `make mc500` | 500-run Monte Carlo (`python -m adjudo.benches.mc --run K` replays run K alone) | |
-| `make bias` | short form of the bias and core benches: start-up (ramps 1 ns..100 us, PD release), trim sweep, off-state current, line/temperature, core power-up decision, core step, one duty cycle | `reports/bias.md`, `reports/trim.png` |
+| `make bias` | short form of the bias and core benches: start-up (ramps 1 ns..100 us, PD release), trim sweep, off-state current, line/temperature, core power-up decision, core step, one duty cycle, and `core_decide`: the core as the chip drives it (its own bias, PD low), power-up then decide, 1-LSB, runner-up, incumbent, tie, full-scale and fixed-seed random cases read at WOUT/LOUT, with the core's supply power per cell (the judged power row) | `reports/bias.md`, `reports/trim.png` |
 | `make layout` / `rules` / `drc` / `lvs` | Magic layouts of every block and of the core `adjudo_core` (cells, arrays, restoring buffers, latch, bias, the core top; Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS (the core hierarchically) | `build/layout/<cell>/`, `reports/layout.md` |
 | `make pex` | flattened extraction (R+C and C-only) of wta8, lta8, the bias and the core, ports checked against design/ | `build/layout/<cell>/<cell>.pex_rc.spice`, `.pex_c.spice` |
 | `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything | `reports/signoff.md` |

@@ -31,3 +31,12 @@ found the previous cell giving two winners there). Every input starts at the oth
 
 **Planted fault.** `--fault ms4_half` (Ms4 halved in every cell: too little steering) must make
 this row FAIL; `tests/test_arrays.py` checks it.
+
+**At the core** (issue 13; bench `core_decide`, blocks `core_wta` / `core_lta`). The same criterion is
+held at the core's logic pins, fed by the core's own bias block, after power-up: in every case whose
+top (WTA) or bottom (LTA) inputs are tied within 0.25 LSB, at most one WOUT may be past VDD/2 (at most
+one LOUT below it). The core's tie cases: two and three inputs tied at one end of the range with the
+others at the other end (the far tie), all eight tied at mid-range and at both ends, and every case
+whose other array sees a tie (the WTA's one-LSB pattern is a seven-way tie for the LTA, and the
+runner-up patterns leave six inputs tied at the far end). The pins are rail-to-rail, so VDD/2 is the
+threshold any logic reading them applies.

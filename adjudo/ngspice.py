@@ -119,21 +119,37 @@ def lib_line(corner: str, deck: str = "") -> str:
 
 _STEP_FAILED = re.compile(r"(dynamic gmin|gmin|source) stepping failed", re.I)
 _STEP_DONE = re.compile(r"(true gmin|gmin|source) stepping completed", re.I)
-_SINGULAR = re.compile(r"singular matrix", re.I)
+# Newton's first try at an operating point that ngspice abandons and then recovers by a continuation step:
+# a singular matrix, or a kit model's behavioural source evaluated out of range at a wild first iterate
+# (res_xhigh_po's body term, `x ^ 2` of a huge negative voltage, in one Monte Carlo sample of the bias)
+_NEWTON = re.compile(r"singular matrix|out of range for \^", re.I)
+_STEP_START = re.compile(r"starting (dynamic gmin|true gmin|gmin|source) stepping", re.I)
+
+
+def _recovered(lines: list[str], i: int) -> bool:
+    """A failed Newton try at line i is recovered when, within the next few lines (the error's own
+    `in line ...` and blank lines), ngspice starts a continuation step, and one completes later."""
+    for j in range(i + 1, min(i + 5, len(lines))):
+        if _STEP_START.search(lines[j]):
+            return any(_STEP_DONE.search(x) for x in lines[j + 1:])
+    return False
 
 
 def _check_output(text: str, name: str, corner: str, temp: float) -> None:
     """Raise on the first fatal line. A failed continuation step (gmin or source stepping) is fatal
     only when no later continuation step completed: ngspice tries dynamic gmin stepping, then true
     gmin stepping, then source stepping, and the operating point is valid once one of them completes
-    (the extracted R+C arrays need true gmin stepping at ss/-40 C). A "singular matrix" warning is
-    the same: Newton's first try at the operating point, fatal only when no continuation step completes
-    after it (one Monte Carlo sample of the bias block's resistor chain needs dynamic gmin stepping)."""
+    (the extracted R+C arrays need true gmin stepping at ss/-40 C). A failed Newton try (_NEWTON: a
+    singular matrix, a kit model's source out of range) is the same when ngspice starts a continuation
+    step right after it and one completes (a few Monte Carlo samples of the bias block's resistor chain
+    need dynamic gmin stepping); otherwise it is fatal."""
     lines = text.splitlines()
     for i, ln in enumerate(lines):
         if ln.startswith("@@"):
             continue
-        if (_STEP_FAILED.search(ln) or _SINGULAR.search(ln)) and any(_STEP_DONE.search(x) for x in lines[i + 1:]):
+        if _STEP_FAILED.search(ln) and any(_STEP_DONE.search(x) for x in lines[i + 1:]):
+            continue
+        if _NEWTON.search(ln) and _recovered(lines, i):
             continue
         if any(p.search(ln) for p in _FATAL) and not any(p.search(ln) for p in _BENIGN[1:]):
             raise SimError(f"{name} [{corner}, {temp} C]: ngspice reports: {ln.strip()}")

@@ -201,8 +201,7 @@ def loop_deck(sizes: Path) -> str:
     old = os.environ.get("ADJUDO_SIZES")
     os.environ["ADJUDO_SIZES"] = str(sizes)
     try:
-        return C.fill(loopgain.TEMPLATE, NETLIST=loopgain.broken_netlist(BLOCK, 8),
-                      INSTANCES=loopgain.instances(BLOCK, 8), OUT="o1")
+        return loopgain.deck(BLOCK, 8)
     finally:
         if old is None:
             os.environ.pop("ADJUDO_SIZES", None)
@@ -271,7 +270,11 @@ def finish(rec: dict, jobs: list[dict], res: list, levels) -> dict:
                 rec.update(pm=-180.0, pm_error=str(r)[:300])
             else:
                 try:
-                    rec["pm"] = loopgain.margin(r.workdir)["pm"]
+                    m = loopgain.margin(r.workdir)
+                    if m is None:
+                        rec.update(pm=-180.0, pm_error="loop not closed: the tied outputs left their clamp")
+                    else:
+                        rec["pm"] = m["pm"]
                 except SimError as e:
                     rec.update(pm=-180.0, pm_error=str(e)[:300])
             continue

@@ -3,7 +3,7 @@
     python -m adjudo.unmet [--lines DIR] [--results DIR --post DIR] [--known FILE]
 
 Every entry names a row of spec/spec.yaml, a block, a corner (`ff/125C`), a stage (pre: design/
-netlists, post: extracted), the figure measured when it was listed (`measured`, with `source`: the
+netlists, post: extracted), optionally the form whose cases show it (`form: full`; default short), the figure measured when it was listed (`measured`, with `source`: the
 bench, form and commit it came from) and the open issue that owns it. No release is cut while the
 list holds an entry; it only shrinks by fixing.
 
@@ -13,7 +13,10 @@ Judged against the specification lines of a run, either those the tests of `make
   * a line that FAILs and is not listed is an error (a new failure);
   * a listed entry whose line PASSes in this run is an error (fixed: take it off the list);
   * a listed entry the run did not measure (another form's corner, a stage CI does not run) is
-    printed with the figure recorded in the list.
+    printed with the figure recorded in the list;
+  * an entry with `form: full` fails only with the full form's cases (more levels, codes and vectors
+    than CI poses at the same corner): a short-form run that PASSes its line prints it with the
+    recorded figure; a full-form run that PASSes it is an error like any other.
 Prints the list (row, block, corner, stage, measured, limit, owning issue) and its length; exit 1 on
 an error, 2 on a malformed list.
 """
@@ -71,6 +74,8 @@ def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
         if spec.meets(r, k["measured"]):
             raise spec.SpecError(f"{where}: its recorded figure {k['measured']} meets the limit "
                                  f"{r['limit']}: it is not an unmet figure")
+        if k.get("form", "short") not in sp["forms"]:
+            raise spec.SpecError(f"{where}: form {k.get('form')!r} is not a form of the specification")
         key = (k["row"], k["block"], k["corner"], k["stage"])
         if key in seen:
             raise spec.SpecError(f"{where}: listed twice")
@@ -78,9 +83,10 @@ def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
     return doc
 
 
-def keys(entries: list[dict], stage: str = "pre") -> set[tuple[str, str, str]]:
-    """(row, block, corner) of the entries of one stage."""
-    return {(k["row"], k["block"], k["corner"]) for k in entries if k["stage"] == stage}
+def keys(entries: list[dict], stage: str = "pre", form: str | None = None) -> set[tuple[str, str, str]]:
+    """(row, block, corner) of the entries of one stage (and, with `form`, listed for that form)."""
+    return {(k["row"], k["block"], k["corner"]) for k in entries if k["stage"] == stage
+            and (form is None or k.get("form", "short") == form)}
 
 
 def as_dicts(lines: list[spec.Line], stage: str) -> list[dict]:
@@ -88,8 +94,9 @@ def as_dicts(lines: list[spec.Line], stage: str) -> list[dict]:
                  measured=ln.measured) for ln in lines]
 
 
-def judge(entries: list[dict], measured: list[dict], sp: dict) -> tuple[list[dict], list[str]]:
-    """Rows of the printed list and the errors (see the module docstring)."""
+def judge(entries: list[dict], measured: list[dict], sp: dict, form: str = "short") -> tuple[list[dict], list[str]]:
+    """Rows of the printed list and the errors (see the module docstring). `form`: the form of the run
+    the lines come from."""
     rows = {r["id"]: r for r in sp["rows"]}
     by = {}
     for m in measured:
@@ -107,6 +114,8 @@ def judge(entries: list[dict], measured: list[dict], sp: dict) -> tuple[list[dic
         passes = [m for m in ms if m["status"] == "PASS"]
         if fails:
             value, where = fails[0]["measured"], "this run"
+        elif passes and k.get("form", "short") == "full" and form != "full":
+            value, where = k["measured"], f"listed (full form's cases; {form} passes): {k['source']}"
         elif passes:
             value, where = passes[0]["measured"], "this run: PASSES"
             errors.append(f"{' '.join(key)}: listed (issue {k['issue']}) but PASSES in this run "
@@ -167,7 +176,7 @@ def main(argv=None) -> int:
         else:
             measured = from_lines(a.lines or LINES)
             src = f"the lines the tests recorded in {a.lines or LINES}"
-        rows, errors = judge(entries, measured, sp)
+        rows, errors = judge(entries, measured, sp, a.form if (a.results or a.post) else "short")
     except (spec.SpecError, ValueError) as e:
         print(f"unmet: ERROR: {e}", file=sys.stderr)
         return 2

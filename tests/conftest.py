@@ -45,6 +45,8 @@ def hold_lines(lines, stage: str, tag: str) -> None:
     bad = [(ln.row, ln.block, ln.corner, ln.measured, ln.status) for ln in lines
            if ln.status != "PASS" and (ln.row, ln.block, ln.corner) not in known]
     assert lines and not bad, f"{stage}-layout rows failing, not listed with stage: {stage} in known_failures.yaml: {bad}"
+    from adjudo import unmet
+    short = unmet.keys(unmet.load(), stage, form="short")     # a `form: full` entry may pass the short cases
     fixed = [(ln.row, ln.block, ln.corner) for ln in lines
-             if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in known]
+             if ln.status == "PASS" and (ln.row, ln.block, ln.corner) in short]
     assert not fixed, f"listed with stage: {stage} in known_failures.yaml but PASS now (take them off the list): {fixed}"

@@ -105,15 +105,25 @@ def test_failed_continuation_step_is_fatal_only_without_a_later_success():
         _check_output(bad, "deck", "ss", -40.0)
 
 
-def test_singular_matrix_is_fatal_only_without_a_later_continuation():
-    """A singular-matrix warning at Newton's first try is recovered when a continuation step completes
-    after it (a Monte Carlo sample of the bias's resistor chain, offset seed 5004); alone it is fatal."""
+def test_failed_newton_try_is_fatal_only_without_a_continuation_right_after():
+    """A singular matrix (offset seed 5004) or a kit model's source out of range (mc seed 7031) at Newton's
+    first try is recovered when ngspice starts a continuation step right after it and one completes;
+    otherwise it is fatal."""
     from adjudo.ngspice import SimError, _check_output
     ok = "Warning: singular matrix:  check node xb_wta.n4b\n\nNote: Starting dynamic gmin stepping\n" \
          "Note: Dynamic gmin stepping completed\n@@ done 1\n"
     _check_output(ok, "deck", "tt_mm", 27.0)
+    ok = "Error: -5.54978e+156, 2 out of range for ^\n    in line b.xb_lta.xrt2.x0.brbody\n\n" \
+         "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n@@ done 1\n"
+    _check_output(ok, "deck", "tt_mm", 27.0)          # mc run 30 (seed 7031)
     with pytest.raises(SimError, match="singular matrix"):
         _check_output("Warning: singular matrix:  check node x\n@@ done 1\n", "deck", "tt_mm", 27.0)
     with pytest.raises(SimError, match="singular matrix"):
         _check_output("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node x\n",
                       "deck", "tt_mm", 27.0)
+    with pytest.raises(SimError, match="out of range"):      # no continuation right after it: fatal
+        _check_output("Error: 1e+200, 2 out of range for ^\n    in line b.x\n\n\n\n\nNote: Starting dynamic gmin stepping\n"
+                      "Note: Dynamic gmin stepping completed\n", "deck", "tt_mm", 27.0)
+    with pytest.raises(SimError, match="out of range"):      # a continuation that never completes: fatal
+        _check_output("Error: 1e+200, 2 out of range for ^\n    in line b.x\nNote: Starting dynamic gmin stepping\n"
+                      "Warning: Dynamic gmin stepping failed\n", "deck", "tt_mm", 27.0)

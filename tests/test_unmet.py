@@ -55,9 +55,24 @@ def test_listed_not_measured_is_printed_from_the_list():
     assert "delay_1lsb" in text and "1.35 us" in text and "1 us" in text and "5" in text
 
 
+def test_full_form_entry_may_pass_the_short_cases_but_not_the_full_ones():
+    """An entry listed with `form: full` fails only with the full form's cases: a short run that PASSes
+    its line prints it from the list; a full run that PASSes it is an error; a short run that FAILs it is
+    printed with this run."""
+    e = dict(ENTRY, form="full")
+    rows, errors = unmet.judge([e], [_m("PASS", 0.9e-6)], SPEC, "short")
+    assert not errors and rows[0]["value"] == 1.35e-6 and "full form" in rows[0]["where"]
+    rows, errors = unmet.judge([e], [_m("PASS", 0.9e-6)], SPEC, "full")
+    assert len(errors) == 1 and "take it off" in errors[0]
+    rows, errors = unmet.judge([e], [_m("FAIL", 1.2e-6)], SPEC, "short")
+    assert not errors and rows[0]["value"] == 1.2e-6
+    assert unmet.keys([e], "post", form="short") == set() and unmet.keys([e], "post") == {("delay_1lsb", "lta", "ff/125C")}
+
+
 @pytest.mark.parametrize("change,what", [
+    ({"form": "medium"}, "is not a form of the specification"),
     ({"row": "speed"}, "no row 'speed'"),
-    ({"block": "core"}, "has no block 'core'"),
+    ({"block": "core_x"}, "has no block 'core_x'"),
     ({"corner": "ff/125"}, "corner must read like"),
     ({"stage": "layout"}, "stage must be one of"),
     ({"issue": "five"}, "issue must be an issue number"),

@@ -22,8 +22,8 @@ Cases (families; short form / full form adds):
   onelsb     one input 1 LSB above six equal ones and another 1 LSB below them, at the bottom, middle
              and top of the range (both arrays decide); full: the brief's own patterns, one input 1 LSB
              off seven equal ones, for each array at three levels (the other array sees a 7-way tie)
-  runnerup   two inputs 1 LSB apart near the top / middle / bottom of the range, the six others far away
-             at the other end (WTA; the LTA mirrored)
+  runnerup   two inputs 1 LSB apart at the end of the range (full: also mid-range and near the other end),
+             the six others far away at the other end (WTA; the LTA mirrored)
   incumbent  a decided winner (loser) overtaken by a challenger 1 LSB past it (top; full: and mid-range)
   tie        two inputs tied at the end of the range with the six others at the other end (the far tie,
              WTA and LTA), all eight tied at 0.9 V; full: three tied far, all eight at both ends
@@ -119,12 +119,14 @@ def cases(form: str) -> list[Case]:
             v = [L] * 8
             v[4] = round(L - d, 6)
             out.append(Case(f"seven_l_{L:.4f}", "onelsb", v, info=dict(level=L)))
-    # runner-up: leader and runner-up 1 LSB apart, the six others at the far end
-    for L in (hi, 0.9, 0.6):
+    # runner-up: leader and runner-up 1 LSB apart, the six others at the far end (short: at the end of the
+    # range, where the leading pair shares the whole tail; full: mid-range and near the far end too)
+    full = form == "full"
+    for L in ((hi, 0.9, 0.6) if full else (hi,)):
         v = [lo] * 8
         v[0], v[1] = L, round(L - d, 6)
         out.append(Case(f"runnerup_w_{L:.4f}", "runnerup", v, info=dict(level=L)))
-    for L in (lo, 0.9, 1.2):
+    for L in ((lo, 0.9, 1.2) if full else (lo,)):
         v = [hi] * 8
         v[6], v[7] = L, round(L + d, 6)
         out.append(Case(f"runnerup_l_{L:.4f}", "runnerup", v, info=dict(level=L)))

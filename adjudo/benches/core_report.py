@@ -56,19 +56,41 @@ def _by(doc, row, block):
 
 
 def _wrong(doc, corner, temp, code) -> list[str]:
+    """Per array, the wrong cases of one corner and code counted by family (wrong / cases), with the
+    first wrong case of each family as an example."""
     ms = doc["info"]["detail"].get(f"{corner}/{temp:g}/code{code}", [])
     out = []
-    for m in ms:
-        for b in C.BLOCKS:
+    for b in C.BLOCKS:
+        fam: dict = {}
+        for m in ms:
             x = m[b]
-            if x["kind"] == "decision" and not x["right"]:
-                out.append(f"{b.upper()} {m['case']} (expected {x['expect']}, high/low {x['past']})")
-            elif x["kind"] == "tie" and x["n_past"] > 1:
-                out.append(f"{b.upper()} {m['case']} (tie: {x['past']} past VDD/2)")
+            bad = (x["kind"] == "decision" and not x["right"]) or (x["kind"] == "tie" and x["n_past"] > 1)
+            f = fam.setdefault(m["family"], [0, 0, None])
+            f[1] += 1
+            if bad:
+                f[0] += 1
+                f[2] = f[2] or (f"{m['case']}: expected {x['expect']}, got {x['past']}" if x["kind"] == "decision"
+                                else f"{m['case']}: {x['past']} past VDD/2")
+        parts = [f"{k} {v[0]}/{v[1]} (e.g. {v[2]})" for k, v in fam.items() if v[0]]
+        if parts:
+            out.append(f"{b.upper()}: " + "; ".join(parts))
     return out
 
 
-def build(res: Path, codes_dir: Path) -> str:
+def _old_power(ideal: Path | None) -> dict:
+    """{(corner, temp): (wta, lta)} the per-array power with the ideal IBIAS source: what the power row
+    judged until issue 13."""
+    if not ideal or not Path(ideal).is_dir():
+        return {}
+    doc = results.load_all(ideal).get("power")
+    out: dict = {}
+    for r in (doc or {}).get("records", []):
+        if r["row"] == "power_per_cell_array":
+            out.setdefault((r["corner"], float(r["temp"])), {})[r["block"]] = r["value"]
+    return {k: (v.get("wta"), v.get("lta")) for k, v in out.items()}
+
+
+def build(res: Path, codes_dir: Path, ideal: Path | None = None) -> str:
     spec = load_spec()
     ship = spec["trim_code"]
     lim = {r["id"]: r["limit"] for r in spec["rows"]}
@@ -87,11 +109,15 @@ def build(res: Path, codes_dir: Path) -> str:
         codes = sorted({int(r["code"]) for r in main_doc["records"]})
         out += [f"## Per corner ({main_doc['form']} form, trim codes {codes}, commit {main_doc['commit']})", "",
                 f"Power: the core's supply power / 16 cells, worst case (limit {lim['power_per_cell'] * 1e6:g} uW, "
-                f"judged at the shipped code {ship}). Right: decision cases right / all, per array; ties: most pins "
+                f"judged at the shipped code {ship})" + (f"; beside it what the row judged until issue 13: each array "
+                f"alone with an ideal IBIAS source at its 27 C nominal (results of commit(s) "
+                f"{', '.join(sorted({d.get('commit', '?') for d in results.load_all(ideal).values()}))})" if _old_power(ideal) else "")
+                + ". Right: decision cases right / all, per array; ties: most pins "
                 "past VDD/2 in a tie case; t_valid: worst time from the end of the ramp to a right decision that "
                 f"stays (limit {lim['t_valid_powerup'] * 1e6:g} us).", ""]
         pw = _by(main_doc, "power_per_cell", "core")
-        hdr = ["corner", f"power/cell (code {ship})"]
+        old = _old_power(ideal)
+        hdr = ["corner", f"power/cell (code {ship})"] + (["old judge: WTA / LTA array, ideal IBIAS"] if old else [])
         for k in codes:
             hdr += [f"WTA right @{k}", f"LTA right @{k}", f"WTA ties @{k}", f"LTA ties @{k}"]
         hdr += [f"t_valid WTA/LTA @{ship}"]
@@ -106,6 +132,8 @@ def build(res: Path, codes_dir: Path) -> str:
         for c, t in sorted(pw, key=_key):
             p = pw[(c, t)].get(ship)
             cells = [f"{c}/{t:g} C", "-" if p is None else f"{p * 1e6:.1f} uW" + (" FAIL" if p > lim["power_per_cell"] else "")]
+            if old:
+                cells.append(" / ".join("-" if v is None else f"{v * 1e6:.1f} uW" for v in old.get((c, t), (None, None))))
             for k in codes:
                 for b in C.BLOCKS:
                     v, n = right[b].get((c, t), {}).get(k), ncase.get((c, t, k), {}).get(b, 0)
@@ -124,7 +152,8 @@ def build(res: Path, codes_dir: Path) -> str:
                 if w:
                     wrongs.append(f"- {c}/{t:g} C, code {k}: " + "; ".join(w))
         if wrongs:
-            out += ["Wrong cases (case names: adjudo/benches/core_decide.py `cases`):", ""] + wrongs + [""]
+            out += ["Wrong cases by family, wrong / cases of the family (case names: adjudo/benches/core_decide.py "
+                    "`cases`; every case in the result file's detail):", ""] + wrongs + [""]
     if codes_doc:
         codes = sorted({int(r["code"]) for r in codes_doc["records"]})
         out += [f"## Power per trim code ({codes_doc['form']} form's cases, commit {codes_doc['commit']})", "",
@@ -158,12 +187,13 @@ def main(argv=None) -> int:
     ap.add_argument("--results", type=Path, default=None)
     ap.add_argument("--codes-results", type=Path, default=CODES_DIR)
     ap.add_argument("--out", type=Path, default=env.REPORTS / "core.md")
+    ap.add_argument("--ideal", type=Path, default=None, help="results of the --ideal-bias diagnostic (the old power judge)")
     ap.add_argument("--sweep", action="store_true", help="run core_decide at every trim code on the table's corners")
     a = ap.parse_args(argv)
     if a.sweep:
         return sweep(a.codes_results)
     try:
-        text = build(a.results or env.RESULTS, a.codes_results)
+        text = build(a.results or env.RESULTS, a.codes_results, a.ideal)
     except (ValueError, OSError, KeyError) as e:
         print(f"core_report: ERROR: {e}", file=sys.stderr)
         return 2

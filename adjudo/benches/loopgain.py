@@ -86,15 +86,19 @@ def margin(workdir) -> dict | None:
     return dict(dc=float(mag[0]), ugf=float(ugf), pm=float(pm))
 
 
+def deck(block: str, k: int) -> str:
+    """The loop-gain deck of k tied cells (also adjudo/pareto.py's phase-margin constraint)."""
+    return C.fill(TEMPLATE, NETLIST=broken_netlist(block, k), INSTANCES=instances(block, k), OUT="o1",
+                  BIASPROBE=C.bias_probe([(block, "x")], first=False))
+
+
 @C.bench(BENCH)
 def run(a) -> list[dict]:
     jobs, keys = [], []
     for block in a.blocks:
         for corner, temp in C.corners_of(a):
             for k in TIES:
-                deck = C.fill(TEMPLATE, NETLIST=broken_netlist(block, k), INSTANCES=instances(block, k), OUT="o1",
-                              BIASPROBE=C.bias_probe([(block, "x")], first=False))
-                jobs.append(dict(deck=deck, name=f"{BENCH}_{block}_k{k}", corner=corner, temp=temp))
+                jobs.append(dict(deck=deck(block, k), name=f"{BENCH}_{block}_k{k}", corner=corner, temp=temp))
                 keys.append((block, corner, temp, k))
     res = run_many(jobs, label=BENCH)
     meas = {}

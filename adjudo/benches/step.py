@@ -10,11 +10,12 @@ Patterns (WTA; the LTA mirrors them: its loser 1 LSB *below* seven equal inputs,
   the top (L + 1 LSB = 1.3 V); the full form adds 0.7 and 1.1 V and a rotation at 0.9 V that makes
   every cell the new winner once (cell k+1 taking over from cell k).
 * runner-up (issue 13): two inputs 1 LSB apart, the leader at L, the six others far away at the other
-  end of the range (WTA: 0.5 V); at the step the two swap, IN1 taking the lead. L = 1.3, 0.9, 0.6 V
-  (LTA mirrored: 0.5, 0.9, 1.2 V with the others at 1.3 V). Here each competing cell carries a large
+  end of the range (WTA: 0.5 V); at the step the two swap, IN1 taking the lead. L = 1.3 V; the full
+  form adds 0.9 and 0.6 V (LTA mirrored: 0.5 V; full 0.9, 1.2 V, with the others at 1.3 V). Here each competing cell carries a large
   share of the tail: the case the seven-equal pattern never shows.
 * incumbent overtaken (issue 13): IN1 leads alone at L - 1 LSB, the others far away; at the step IN2
-  jumps from the far end to L, 1 LSB past the incumbent. L = 1.3 and 0.9 V (LTA: 0.5, 0.9 V).
+  jumps from the far end to L, 1 LSB past the incumbent. L = 1.3 V, full form also 0.9 V (LTA: 0.5,
+  0.9 V).
 * full scale: IN1 at 1.3 V and the others at 0.5 V; at the step IN1 goes to 0.5 V and IN2 to 1.3 V.
 Every array is fed by its own instance of the bias block (common.supply, the shipped trim code).
 
@@ -75,7 +76,7 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
     far = C.VLO if s > 0 else C.VHI
     # runner-up: two inputs 1 LSB apart at level L (the leader at L), the other six far away at the other
     # end of the range; at the step the two swap (IN1, the runner-up, takes the lead)
-    for L in RUNNER_UP[block]:
+    for L in RUNNER_UP[block] if form == "full" else RUNNER_UP[block][:1]:
         b, a = [far] * 8, [far] * 8
         b[1], b[0] = L, round(L - s * d, 6)
         a[0], a[1] = L, round(L - s * d, 6)
@@ -83,7 +84,7 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
                               info=dict(family="runnerup", level=L, lo=min(b[0], L), hi=max(b[0], L))))
     # incumbent overtaken: IN1 leads alone at L - 1 LSB (the six others and IN2 far away); at the step IN2
     # jumps from far to L, 1 LSB past the incumbent
-    for L in INCUMBENT[block]:
+    for L in INCUMBENT[block] if form == "full" else INCUMBENT[block][:1]:
         b = [far] * 8
         b[0] = round(L - s * d, 6)
         a = list(b)

@@ -37,6 +37,7 @@ Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and t
 | `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs | |
 | `make arrays-ideal` | diagnostic: step, ties, power, loopgain with the ideal IBIAS source, full form (never judged) | `build/results_ideal/` |
 | `make core-codes` | the core's decisions and power at every trim code, tt/27 and the hottest full-form corners | `build/results_codes/` |
+| `make table-full` | the full form's table (every row, corner and guaranteed trim code) and the list, as `make check-full` prints them | `reports/full-form.md` |
 | `make reports-real` | `reports/arrays.md` (real bias beside the ideal diagnostic, per corner) and `reports/core.md` (the core's decisions and power per corner and per trim code) from the full-form results | `reports/arrays.md`, `reports/core.md` |
 | `make mc500` | 500-run Monte Carlo (`python -m adjudo.benches.mc --run K` replays run K alone) | |
 | `make bias` | short form of the bias and core benches: start-up (ramps 1 ns..100 us, PD release), trim sweep, off-state current, line/temperature, core power-up decision, core step, one duty cycle, and `core_decide`: the core as the chip drives it (its own bias, PD low), power-up then decide, 1-LSB, runner-up, incumbent, tie, full-scale and fixed-seed random cases read at WOUT/LOUT, with the core's supply power per cell (the judged power row) | `reports/bias.md`, `reports/trim.png` |

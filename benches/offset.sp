@@ -24,6 +24,7 @@ dowhile k < %%N%%
   setseed $&seed
   mc_source
   tran %%TSTEP%% %%TEND%% 0 %%TMAX%%
+%%BIASPROBE%%
   linearize
   wrdata sweeps.dat %%VECTORS%%
   echo "@@ seed $&seed"

@@ -418,6 +418,7 @@ def supply(block: str, tag: str, vdd: float = VDD) -> str:
     L = [f"VDD_{tag} vdd_{tag} 0 {vdd}", f"VDDB_{tag} vddb_{tag} 0 {vdd}"]
     L += [f"ET{i}_{tag} t{i}_{tag} 0 vddb_{tag} 0 {bits[i]}" for i in range(3)]
     L.append(f"XB_{tag} vddb_{tag} 0 0 t0_{tag} t1_{tag} t2_{tag} ibw_{tag} ibl_{tag} bias")
+    L.append(bias_nodeset(f"xb_{tag}", vdd))
     if block == "wta":
         L += [f"VMW_{tag} ibw_{tag} ib_{tag} 0", f"VML_{tag} ibd_{tag} ibl_{tag} 0",
               f"VDDD_{tag} vddd_{tag} 0 {vdd}",
@@ -428,6 +429,18 @@ def supply(block: str, tag: str, vdd: float = VDD) -> str:
               f"XDW_{tag} ibd_{tag} ibd_{tag} 0 0 sky130_fd_pr__nfet_01v8 "
               f"W={{wta_m8_w}} L={{wta_m8_l}} nf={{wta_m8_nf}} m=8"]
     return "\n".join(L)
+
+
+# Where the running reference sits (tt/27, code 4: PG 1.21 V, G1D 1.26 V, RT 0.68 V, NG 0.62 V; within
+# ~0.2 V over the corners): the first guess of every operating point that holds a bias block. Without it
+# ngspice's operating point can land on a non-physical solution of the self-biased loop (seen at tt/-40 C:
+# PG at -0.19 V and RT at -0.35 V, the res_xhigh_po model driven far outside its range, IBW 2.6 mA), from
+# which the arrays never recover. A .nodeset only starts Newton there; the solution is then free.
+BIAS_GUESS = {"pg": -0.59, "g1d": 1.26, "rt": 0.68, "ng": 0.62}     # pg: below VDD; the others above VSS
+
+
+def bias_nodeset(inst: str, vdd: float = VDD) -> str:
+    return ".nodeset " + " ".join(f"v({inst}.{n})={(vdd + v) if v < 0 else v:.3g}" for n, v in BIAS_GUESS.items())
 
 
 def bias_ammeter(block: str, tag: str) -> str:
@@ -470,16 +483,22 @@ def power_probe(pairs, vdd: float = VDD) -> str:
 
 
 def check_bias(r, pairs, where: str) -> dict[str, float]:
-    """The bias current each array instance got ({tag: A}, from `bias_probe`), refused when the bias block
-    gave less than a quarter of its nominal (a dead reference: every figure would be wrong)."""
+    """The bias current each array instance got ({tag: A}, from `bias_probe`; the first analysis's when a
+    deck runs several), every one refused outside a quarter to
+    four times its nominal: a dead reference, or an operating point on a non-physical solution of the
+    self-biased loop (BIAS_GUESS); every figure would be wrong. (The PTAT current spans about 0.7x to 1.4x
+    over -40..125 C, and the trim codes 0.7x to 1.4x of code 4.)"""
     p = _sizes_values()
     out = {}
     for block, tag in pairs:
-        v = float(np.atleast_1d(r[f"ibias_{tag}"])[0])
+        vals = np.atleast_1d(r[f"ibias_{tag}"]).astype(float)      # one per analysis (Monte Carlo: per sample)
         nom = p[f"{block}_ibias"]
-        if not v > 0.25 * nom:
-            raise SimError(f"{where}: the {block.upper()}'s bias current is {v * 1e6:.3f} uA, under a quarter of "
-                           f"its nominal {nom * 1e6:.2f} uA: the bias block did not start (deck {r.workdir})")
+        bad = [x for x in vals if not 0.25 * nom < x < 4 * nom]
+        v = float(bad[0] if bad else vals[0])
+        if bad:
+            raise SimError(f"{where}: the {block.upper()}'s bias current is {v * 1e6:.3f} uA, outside a quarter to "
+                           f"four times its nominal {nom * 1e6:.2f} uA: the bias block is dead or on a non-physical "
+                           f"operating point (deck {r.workdir})")
         out[tag] = v
     return out
 

@@ -67,7 +67,7 @@ def deck(blocks, first: int, n: int, fault) -> str:
         lines += [f"setseed {seed}", "mc_source"]
         for nlsb in (2, 1):
             lines += alters(blocks, k, nlsb) + [f"tran 1n {C.T_STEP + WIN:.4g} 0 {WIN / 400:.3g}",
-                                                ]
+                                                C.bias_probe([(b, b) for b in blocks])]
             for b in blocks:
                 lines += [f"let vm = v(vth_{b})[0]", f'echo "@@ vm{nlsb}_{b} $&vm"']
             for b in blocks:
@@ -83,6 +83,7 @@ def analyse(res, blocks) -> dict:
     out = {b: {1: [], 2: []} for b in blocks}
     for r in res:
         C.check_seed_log(r)
+        C.check_bias(r, [(b, b) for b in blocks], f"{BENCH} {r.name}")
         ks = np.atleast_1d(r["run"]).astype(int)
         for nlsb in (1, 2):
             for b in blocks:

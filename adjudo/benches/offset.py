@@ -48,7 +48,8 @@ def deck(blocks, seed0: int, n: int, fault, mmf=None) -> str:
     return C.fill(TEMPLATE, PARAMS="" if mmf is None else f".param mismatch_factor={mmf}",
                   NETLIST=C.netlist(blocks, fault), INSTANCES="\n".join(inst), VMID=VMID,
                   SEED0=seed0, N=n, SPAN=SPAN, TRAMP=f"{RAMP:.4g}", TEND=f"{2 * RAMP:.4g}",
-                  TSTEP=f"{TSTEP:.4g}", TMAX=f"{RAMP / 200:.4g}", VECTORS=" ".join(vecs))
+                  TSTEP=f"{TSTEP:.4g}", TMAX=f"{RAMP / 200:.4g}", VECTORS=" ".join(vecs),
+                  BIASPROBE=C.bias_probe([(b, b) for b in blocks]))
 
 
 def flip(x: np.ndarray, y: np.ndarray) -> tuple[float, bool]:
@@ -68,6 +69,7 @@ def analyse(res, blocks, n_expect) -> dict:
     out = {b: dict(off=[], hyst=[], found=[]) for b in blocks}
     for r in res:
         C.check_seed_log(r)
+        C.check_bias(r, [(b, b) for b in blocks], f"{BENCH} {r.name}")
         d = np.loadtxt(r.workdir / "sweeps.dat", ndmin=2)
         n = len(np.atleast_1d(r["seed"]))
         if d.shape != (n * npts, 1 + 2 * len(blocks)):

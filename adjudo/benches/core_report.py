@@ -3,9 +3,10 @@
     python -m adjudo.benches.core_report [--results DIR] [--codes-results DIR] [--out FILE]
     python -m adjudo.benches.core_report --sweep [--codes-results DIR]
 
-`--sweep` runs core_decide (the short form's cases) at EVERY trim code at tt/27 and at every corner of
-the full form at its hottest temperature, into --codes-results (default build/results_codes): the table
-of power per trim code the issue asks for, and decisions at the codes the full form does not run.
+`--sweep` runs core_decide (the short form's tie and runner-up cases, SWEEP_FAMILIES) at EVERY trim code
+at tt/27 and at every corner of the full form at its hottest temperature, into --codes-results (default
+build/results_codes): the table of power per trim code, and those decisions at the codes the full form
+does not run.
 Without it, the report is written from --results (the judged core_decide run, e.g. the full form:
 default build/results) and --codes-results. Every figure is read from a result file, with its commit.
 """
@@ -31,8 +32,14 @@ def sweep_corners() -> list[tuple[str, float]]:
     return [("tt", 27.0)] + [(c, t) for c, t in full if t == hot]
 
 
+# the case families the sweep runs: the far ties and the runner-ups hold the worst power at every corner
+# and code of the full form (46 of 48 corner-codes of commit a22f3e4 a tie, the others within 1 %), and
+# they are the WTA's failing decisions; codes 0, 4 and 7 are judged with every family in the full form
+SWEEP_FAMILIES = ("tie", "runnerup")
+
+
 def sweep(out: Path) -> int:
-    args = ["--form", "short", "--codes", *map(str, range(8)), "--results", str(out),
+    args = ["--form", "short", "--codes", *map(str, range(8)), "--results", str(out), "--family", *SWEEP_FAMILIES,
             "--corners", *(f"{c}/{t:g}" for c, t in sweep_corners())]
     print("core_report: core_decide " + " ".join(args), file=sys.stderr)
     CD.main(args)
@@ -156,7 +163,9 @@ def build(res: Path, codes_dir: Path, ideal: Path | None = None) -> str:
                     "`cases`; every case in the result file's detail):", ""] + wrongs + [""]
     if codes_doc:
         codes = sorted({int(r["code"]) for r in codes_doc["records"]})
-        out += [f"## Power per trim code ({codes_doc['form']} form's cases, commit {codes_doc['commit']})", "",
+        fams = sorted({v["family"] for v in codes_doc["info"]["cases"].values()})
+        out += [f"## Power per trim code ({codes_doc['form']} form's {', '.join(fams)} cases: "
+                f"{', '.join(codes_doc['info']['cases'])}; commit {codes_doc['commit']})", "",
                 "The core's supply power / 16 cells, worst case, at every trim code; tt/27 and every full-form "
                 f"corner at its hottest temperature (`make core-codes`). Limit {lim['power_per_cell'] * 1e6:g} uW, "
                 f"judged at the shipped code {ship} only (spec/spec.yaml `trim_codes`). The WTA/LTA columns: decision "

@@ -86,10 +86,10 @@ def test_arrays_are_fed_by_the_bias_block(short_results):
 
 def test_ideal_bias_is_a_diagnostic_never_the_judge(tmp_path):
     """--ideal-bias runs (the old ideal IBIAS source) but its rows are STALE in the table, never PASS."""
-    step.main(["--corners", "tt/27", "--blocks", "wta", "--ideal-bias", "--results", str(tmp_path), "--no-plots"])
-    doc = json.loads((tmp_path / "step.json").read_text())
+    mc.main(["--n", "2", "--blocks", "wta", "--ideal-bias", "--results", str(tmp_path), "--no-plots"])
+    doc = json.loads((tmp_path / "mc.json").read_text())
     assert doc["options"]["ideal_bias"] and doc["info"]["bias"].startswith("ideal")
-    lines = [ln for ln in _lines(tmp_path, ["step"]) if ln.block == "wta" and ln.corner == "tt/27C"]
+    lines = [ln for ln in _lines(tmp_path, ["mc"]) if ln.block == "wta" and ln.corner == "tt/27C"]
     assert lines and all(ln.status == "STALE" and "--ideal-bias" in ln.note for ln in lines), lines
 
 
@@ -134,8 +134,8 @@ def test_fault_m1_half_fails_the_1lsb_check(tmp_path):
     assert ("lsb_correct", "wta") in fails and ("lsb_correct", "lta") in fails, fails
 
 
-def test_fault_ms4_half_fails_step_or_ties(tmp_path):
-    """Ms4 halved in every cell: too little steering, several winners on a tie."""
-    fails = _fault_lines(tmp_path, "ms4_half", ["step", "ties"])
+def test_fault_ms4_half_fails_the_ties(tmp_path):
+    """Ms4 halved in every cell: too little steering, several winners on a tie (both arrays)."""
+    fails = _fault_lines(tmp_path, "ms4_half", ["ties"])
     for b in ("wta", "lta"):
-        assert any(blk == b for _, blk in fails), f"ms4_half passes for {b}: {fails}"
+        assert ("ties_multiple_winners", b) in fails, f"ms4_half passes the ties for {b}: {fails}"

@@ -66,14 +66,19 @@ def test_core_startup_open_fault_fails_ss_m40(tmp_path):
     assert "XMSK PG " in (env.DESIGN / "bias.spice").read_text()
 
 
+# the informative core benches (core_step, sequence) run at the short form's first corners in CI; the
+# core's decisions at every short corner are core_decide's (test_core_decide_short)
+INFORMATIVE = ["tt/27", "ss/-40"]
+
+
 def test_core_step_short(tmp_path):
-    """The core's 1-LSB step (a runner-up taking the lead): right at every short corner, except where the
-    same WTA miss is listed for the core's decisions (core_decide's runner-up cases, row lsb_correct)."""
-    core_step.run(_args(core_step, tmp_path))
+    """The core's 1-LSB step (a runner-up taking the lead): right, except where the same WTA miss is listed
+    for the core's decisions (core_decide's runner-up cases, row lsb_correct)."""
+    core_step.run(_args(core_step, tmp_path, "--corners", *INFORMATIVE))
     ok = _recs(tmp_path, "core_step", "core_lsb_correct")
     d = _recs(tmp_path, "core_step", "core_delay_1lsb")
     known = known_failures()
-    for k in SHORT:
+    for k in ok:
         if ("lsb_correct", "core_wta", f"{k[0]}/{k[1]:g}C") in known:
             continue
         assert ok[k]["value"] == 1.0, (k, ok[k]["note"])
@@ -120,10 +125,11 @@ def test_fault_bias_mw_x2_fails_the_power_row_at_tt27(tmp_path):
 
 
 def test_sequence_latch_holds_with_pd_high(tmp_path):
-    sequence.run(_args(sequence, tmp_path))
+    sequence.run(_args(sequence, tmp_path, "--corners", *INFORMATIVE))
     hold = _recs(tmp_path, "sequence", "latch_hold_ok")
     e = _recs(tmp_path, "sequence", "energy_per_decision")
-    for k in SHORT:
+    assert len(hold) == len(INFORMATIVE)
+    for k in hold:
         assert hold[k]["value"] == 1.0, (k, hold[k]["note"])
         assert 0 < e[k]["value"] < 1e-8
 

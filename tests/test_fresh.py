@@ -2,9 +2,9 @@
 run failed and a bench killed in its run are never shown as PASS by `make check` (run here as it is), and the earlier
 result file is kept (nothing is lost).
 
-The bench is the step bench at tt/27 on the WTA (nine short decks), run on a copy of design/sizes.spice
-($ADJUDO_SIZES) so that the test can change its input without touching design/; the line held is its
-delay_1lsb row.
+The bench is the Monte Carlo bench with two samples on the WTA (one short deck), run on a copy of
+design/sizes.spice ($ADJUDO_SIZES) so that the test can change its input without touching design/; the
+line held is its mc_correct_2lsb row (tt/27).
 """
 import json
 import os
@@ -18,21 +18,21 @@ import pytest
 
 from adjudo import env, results
 from adjudo import spec as S
-from adjudo.benches import step
+from adjudo.benches import mc
 
 env.require_tools("ngspice")
 
 ROOT = Path(__file__).resolve().parent.parent
-ARGS = ["--corners", "tt/27", "--blocks", "wta", "--no-plots"]
+ARGS = ["--n", "2", "--blocks", "wta", "--no-plots"]
 
 
 def _line(res_dir):
-    """The delay_1lsb line of the WTA at tt/27 as `make check` prints it (pre-layout table, results
+    """The mc_correct_2lsb line of the WTA at tt/27 as `make check` prints it (pre-layout table, results
     from `res_dir`), and the completed process."""
     p = subprocess.run(["make", "-s", "--no-print-directory", "check", f"RESULTS={res_dir}",
                         f"POST={res_dir}/no_post"], cwd=ROOT, capture_output=True, text=True)
     line = [ln for ln in p.stdout.split("== post-layout")[0].splitlines()
-            if ln.startswith("delay_1lsb") and " wta " in ln and "tt/27C" in ln]
+            if ln.startswith("mc_correct_2lsb") and " wta " in ln and "tt/27C" in ln]
     assert len(line) == 1, p.stdout + p.stderr
     return line[0], p
 
@@ -43,12 +43,12 @@ def sized(tmp_path, monkeypatch):
     sizes.write_text((env.DESIGN / "sizes.spice").read_text())
     monkeypatch.setenv("ADJUDO_SIZES", str(sizes))
     res = tmp_path / "results"
-    assert step.main([*ARGS, "--results", str(res)]) == 0
+    assert mc.main([*ARGS, "--results", str(res)]) == 0
     line, _ = _line(res)
     assert line.rstrip().endswith("PASS"), line
-    doc = json.loads((res / "step.json").read_text())
+    doc = json.loads((res / "mc.json").read_text())
     assert doc["inputs"][str(sizes)] == results.sha1(sizes)
-    assert "design/wta_cell.spice" in doc["inputs"] and "benches/step.sp" in doc["inputs"]
+    assert "design/wta_cell.spice" in doc["inputs"] and "benches/mc.sp" in doc["inputs"]
     assert "design/bias.spice" in doc["inputs"]         # the bias block that feeds the array
     return sizes, res
 
@@ -66,24 +66,24 @@ def test_changed_input_is_stale(sized):
 
 def test_failed_run_marks_the_old_result(sized):
     sizes, res = sized
-    before = (res / "step.json").read_text()
+    before = (res / "mc.json").read_text()
     sizes.write_text(sizes.read_text().replace(".param", ".param broken = {", 1))
     with pytest.raises(Exception):
-        step.main([*ARGS, "--results", str(res)])
-    assert (res / "step.failed").is_file() and not (res / "step.running").exists()
-    assert (res / "step.json").read_text() == before          # the earlier result is kept
+        mc.main([*ARGS, "--results", str(res)])
+    assert (res / "mc.failed").is_file() and not (res / "mc.running").exists()
+    assert (res / "mc.json").read_text() == before          # the earlier result is kept
     line, p = _line(res)
-    assert line.rstrip().endswith("STALE") and "the last run of step failed" in p.stdout, line
+    assert line.rstrip().endswith("STALE") and "the last run of mc failed" in p.stdout, line
 
 
 def test_killed_run_marks_the_old_result(sized):
     """SIGKILL the bench (and its ngspice) while it runs: nothing can clean up, the marker stays."""
     sizes, res = sized
-    before = (res / "step.json").read_text()
-    proc = subprocess.Popen([sys.executable, "-m", "adjudo.benches.step", *ARGS, "--results", str(res)],
+    before = (res / "mc.json").read_text()
+    proc = subprocess.Popen([sys.executable, "-m", "adjudo.benches.mc", *ARGS, "--results", str(res)],
                             cwd=ROOT, start_new_session=True, stdout=subprocess.DEVNULL,
                             stderr=subprocess.DEVNULL, env=dict(os.environ))
-    marker = res / "step.running"
+    marker = res / "mc.running"
     for _ in range(20000):           # a count of polls, not a time limit
         if marker.exists() or proc.poll() is not None:
             break
@@ -91,11 +91,11 @@ def test_killed_run_marks_the_old_result(sized):
     assert marker.exists(), "the bench never marked its run"
     os.killpg(proc.pid, signal.SIGKILL)
     proc.wait()
-    assert marker.exists() and (res / "step.json").read_text() == before
+    assert marker.exists() and (res / "mc.json").read_text() == before
     line, p = _line(res)
     assert line.rstrip().endswith("STALE") and "killed or is still running" in p.stdout, line
     # the next good run clears the mark
-    assert step.main([*ARGS, "--results", str(res)]) == 0
+    assert mc.main([*ARGS, "--results", str(res)]) == 0
     assert not marker.exists()
     assert _line(res)[0].rstrip().endswith("PASS")
 
@@ -105,8 +105,8 @@ def test_check_and_spec_agree_on_stale(sized):
     sizes, res = sized
     sizes.write_text(sizes.read_text() + "*\n")
     r, why = S.load_results(res)
-    lines = [ln for ln in S.check(S.load_spec(), r, "short", benches=["step"], stale=why)
-             if ln.row == "delay_1lsb" and ln.block == "wta" and ln.corner == "tt/27C"]
+    lines = [ln for ln in S.check(S.load_spec(), r, "short", benches=["mc"], stale=why)
+             if ln.row == "mc_correct_2lsb" and ln.block == "wta" and ln.corner == "tt/27C"]
     assert [ln.status for ln in lines] == ["STALE"]
 
 

@@ -29,7 +29,7 @@ Cases (families; short form / full form adds):
              WTA and LTA), all eight tied at 0.9 V; full: three tied far, all eight at both ends
   fullscale  IN1 at 1.3 V, IN8 at 0.5 V, the others at 0.9 V
   random     fixed-seed vectors of eight distinct 6-bit levels (minimum gap 1 LSB), over the whole range
-             and clustered at each end (short: one of each; full: eight of each); vector k of a set is
+             and clustered at each end (short: the first of the whole range; full: eight of each); vector k of a set is
              drawn from numpy's default_rng(SEED + 1000 * set + k), so any one replays alone (--case)
 
 Records (block `core_wta` / `core_lta` for each array's decisions, `core` for power), per corner and code:
@@ -156,18 +156,19 @@ def cases(form: str) -> list[Case]:
     v = [0.9] * 8
     v[0], v[7] = hi, lo
     out.append(Case("fullscale", "fullscale", v))
-    out += random_cases(1 if form == "short" else 8)
+    out += random_cases(1, sets=(0,)) if form == "short" else random_cases(8)
     return out
 
 
 RANDOM_SETS = {0: ("whole", 0, 64), 1: ("low", 0, 15), 2: ("high", 49, 64)}
 
 
-def random_cases(n: int) -> list[Case]:
+def random_cases(n: int, sets=tuple(RANDOM_SETS)) -> list[Case]:
     """n vectors per set: eight distinct 6-bit levels drawn from the set's span (whole range, the lowest
     16 levels, the highest 16), so every gap is at least 1 LSB."""
     out = []
-    for sid, (name, a, b) in RANDOM_SETS.items():
+    for sid in sets:
+        name, a, b = RANDOM_SETS[sid]
         for k in range(n):
             rng = np.random.default_rng(SEED + 1000 * sid + k)
             codes = rng.choice(np.arange(a, b + 1), size=8, replace=False)

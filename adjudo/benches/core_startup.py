@@ -6,7 +6,8 @@
 DUT: design/adjudo_core.spice with STB high (latches transparent), trim code 4, inputs at 0.9 V except
 IN3 one LSB (12.5 mV) above (the winner) and IN6 one LSB below (the loser). Cases, each a transient from
 all nodes at 0 V (`uic`, method=gear; coredeck.py):
-  ramp1n / ramp1u / ramp100u: VDD 0 -> 1.8 V in 1 ns / 1 us / 100 us with PD low;
+  ramp1n / ramp1u / ramp100u: VDD 0 -> 1.8 V in 1 ns / 1 us / 100 us with PD low (the short form runs
+  ramp100u at its coldest corner only, FULL_ONLY);
   pdrel: VDD up in 1 us with PD high (following VDD), PD released at 10 us.
 t_valid per case: from the end of the ramp (or the PD release) until WOUT3 is high alone and LOUT6
 low alone (pins beyond 90 % / 10 % of VDD) and stay so to the end of the run (15 us later). A case
@@ -34,6 +35,10 @@ WIN, LOSE = 2, 5        # 0-based: IN3 highest, IN6 lowest
 DEAD = 1.0
 
 CASES = {"ramp1n": (1e-9, None), "ramp1u": (1e-6, None), "ramp100u": (100e-6, None), "pdrel": (1e-6, T_PD)}
+# the 100 us ramp is 115 us of core transient: the short form (CI) runs it at its coldest corner only, where
+# the bias starts slowest; the full form at every corner. (Measured from the end of the ramp it decides at
+# 0.000 us at every full-form corner, reports/bias.md, commit b299853: the core starts during the ramp.)
+FULL_ONLY = ("ramp100u",)
 
 
 def case_deck(name: str, fault, dv: float = D.LSB) -> tuple[str, float]:
@@ -55,8 +60,11 @@ def run(a) -> tuple[list[dict], bool]:
     corners = C.corners_of(a)
     jobs, meta = [], []
     cases = list(getattr(a, "cases", None) or CASES)
+    cold = min(corners, key=lambda x: x[1])
     for c, t in corners:
         for name in cases:
+            if name in FULL_ONLY and a.form == "short" and (c, t) != cold and not getattr(a, "cases", None):
+                continue
             text, tref = case_deck(name, a.fault)
             jobs.append(dict(deck=text, name=f"{BENCH}_{name}", corner=c, temp=t))
             meta.append((c, t, name, tref))

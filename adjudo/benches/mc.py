@@ -9,7 +9,7 @@ below). The winner cell rotates with k (cell k mod 8 + 1) and takes over at 100 
 (k+3) mod 8 + 1, which held the odd input before, so the output must switch. Run 4 us after the
 step, judged at the end: correct when the new winner (loser) is the only output past the buffer
 threshold VM (first stage of the block's restoring buffer, restore_w / restore_l, measured in the same deck, its own mismatch included). The
-same die is then tested at 1 LSB (informative; the project aims to reach it later).
+same die is then tested at 1 LSB in the full form (informative; the project aims to reach it later).
 Samples are unrolled into ngspice processes (one process per chunk, several in parallel); any run
 replays alone with --run K. Short form 40 runs (`make test`), `--n 500` for `make mc500`.
 Records per block at tt/27: mc_correct_2lsb (fraction), mc_correct_1lsb (informative), with the
@@ -54,7 +54,11 @@ def alters(blocks, k: int, nlsb: int) -> list[str]:
     return out
 
 
-def deck(blocks, first: int, n: int, fault) -> str:
+# the steps each sample sees: 2 LSB (the row) and, in the full form, 1 LSB (informative)
+NLSB = {"short": (2,), "full": (2, 1)}
+
+
+def deck(blocks, first: int, n: int, fault, nlsbs=(2, 1)) -> str:
     inst = []
     for b in blocks:
         inst += [C.supply(b, b)] + [f"VI{b}_{i + 1} i{b}_{i + 1} 0 PULSE({pulse(LEVEL, LEVEL)})" for i in range(8)]
@@ -65,7 +69,7 @@ def deck(blocks, first: int, n: int, fault) -> str:
         if seed < 1:
             raise ValueError("ngspice ignores seeds < 1")
         lines += [f"setseed {seed}", "mc_source"]
-        for nlsb in (2, 1):
+        for nlsb in nlsbs:
             lines += alters(blocks, k, nlsb) + [f"tran 1n {C.T_STEP + WIN:.4g} 0 {WIN / 400:.3g}",
                                                 C.bias_probe([(b, b) for b in blocks])]
             for b in blocks:
@@ -79,13 +83,13 @@ def deck(blocks, first: int, n: int, fault) -> str:
                   INSTANCES="\n".join(inst), SAMPLES="\n".join(lines))
 
 
-def analyse(res, blocks) -> dict:
-    out = {b: {1: [], 2: []} for b in blocks}
+def analyse(res, blocks, nlsbs=(2, 1)) -> dict:
+    out = {b: {k: [] for k in nlsbs} for b in blocks}
     for r in res:
         C.check_seed_log(r)
         C.check_bias(r, [(b, b) for b in blocks], f"{BENCH} {r.name}")
         ks = np.atleast_1d(r["run"]).astype(int)
-        for nlsb in (1, 2):
+        for nlsb in nlsbs:
             for b in blocks:
                 vm = np.atleast_1d(r[f"vm{nlsb}_{b}"])
                 s = C.polarity(b)
@@ -112,12 +116,13 @@ def run(a) -> list[dict]:
                       f"past VM {m['past']}, {'correct' if m['ok'] else 'WRONG'}, margin {m['margin'] * 1e3:.0f} mV")
         return [dict(block=b, nlsb=k, **st[b][k][0]) for b in a.blocks for k in (2, 1)]  # replay: nothing written
     n = a.n
-    jobs = [dict(deck=deck(a.blocks, first, cnt, a.fault), name=f"{BENCH}_{first}", corner="tt_mm", temp=27)
+    nl = NLSB[a.form]
+    jobs = [dict(deck=deck(a.blocks, first, cnt, a.fault, nl), name=f"{BENCH}_{first}", corner="tt_mm", temp=27)
             for first, cnt in C.chunks(n, 2 * env.nworkers())]
-    st = analyse(run_many(jobs, label=BENCH), a.blocks)
+    st = analyse(run_many(jobs, label=BENCH), a.blocks, nl)
     recs = []
     for b in a.blocks:
-        for nlsb in (2, 1):
+        for nlsb in nl:
             ms = st[b][nlsb]
             if len(ms) != n:
                 raise RuntimeError(f"mc: {len(ms)} runs read, expected {n}")
@@ -136,7 +141,7 @@ def run(a) -> list[dict]:
         out.mkdir(parents=True, exist_ok=True)
         for b in a.blocks:
             fig, ax = plt.subplots(figsize=(5.5, 3.2))
-            for nlsb in (2, 1):
+            for nlsb in nl:
                 mg = np.array([m["margin"] for m in st[b][nlsb]]) * 1e3
                 ax.hist(mg, bins=max(10, n // 10), alpha=0.6,
                         label=f"{nlsb} LSB: {int(sum(m['ok'] for m in st[b][nlsb]))}/{n} correct")

@@ -3,8 +3,8 @@
     python -m adjudo.benches.ties [--form short|full] [--corners ...] [--blocks ...] [--fault ...]
                                   [--results DIR]
 
-Patterns (WTA; the LTA mirrors them, its tied inputs at the bottom): k = 2, 3 and all 8 inputs tied
-at the top level T, the others 2 LSB below; each exactly equal and spread within 0.25 LSB (the tied
+Patterns (WTA; the LTA mirrors them, its tied inputs at the bottom): k = 2 and all 8 inputs tied (the
+full form adds k = 3) at the top level T, the others 2 LSB below; each exactly equal and spread within 0.25 LSB (the tied
 inputs at T, T - 0.25 LSB/(k-1), ..., T - 0.25 LSB). Before the step every input sits at the lower
 level (T - 2 LSB; nobody is ahead); at 100 ns the tied inputs rise together to their tie values, so
 the array must resolve the tie from a symmetric start. Run 4 us, judged at the end. T: mid-range
@@ -46,7 +46,7 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
     pats = []
     for T in tops:
         low = T - s * BELOW
-        for k in (2, 3, 8):
+        for k in ((2, 3, 8) if form == "full" else (2, 8)):
             for spread in (0.0, SPREAD):
                 a = [low] * 8
                 for j in range(k):

@@ -105,8 +105,21 @@ subprocess, because spicelib's runner passes `ngbehavior=kiltpsa`, which breaks 
   (worst short-form 1-LSB delay 0.97 us, 47.8 uW/cell) and its front is to be re-run.
 - Layout power: level-1 VDD/VSS tracks are wide and strapped every 40 um (layout/route.py); the
   extracted wta8's supply IR drop is held by tests/test_pex.py, with the planted fault `thin_power`.
-- Rows that still FAIL at the short-form corners are listed, with their issue, in
+- Rows that still FAIL are listed, with their stage, corner and issue, in
   `tests/cases/known_failures.yaml`; `make check` prints them as FAIL, `make test` fails on any other.
 - The benches judge every array output against the switching threshold of the restoring buffer that
   follows it in the core (`restore_w` / `restore_l`, design/restore.spice), measured in every deck
-  (`spec/ties.md`); they drive IBIAS from an ideal source (a bench-top instrument).
+  (`spec/ties.md`). Since issue 13 every array is fed by the bias block the chip gives it
+  (design/bias.spice, PD low, the shipped trim code): the PTAT current runs from ~0.74x of its 27 C value
+  at -40 C to ~1.39x at 125 C, and with it the core's power and the WTA's steering window. The power row
+  is judged on the whole core (`core_decide`, supply / 16 cells), and the core's decisions are judged at
+  its pins after power-up, at every trim code the spec guarantees them at (`spec/spec.yaml`
+  `trim_codes`: the shipped code in the short form, codes 0, 4 and 7 in the full form).
+  `reports/core.md`, `reports/arrays.md` (the real bias beside the old ideal IBIAS) and
+  `reports/full-form.md` hold the full form of this design: the core draws 66-70 uW per cell at 125 C
+  (limit 50), and the WTA keeps two winners in the far tie and with a runner-up 1 LSB behind the leader
+  when hot (and at ss/27, and at code 7 from 27 C); every miss is on the list.
+- The short form (CI, `make check`) is tt/27, ss/-40, ff/125 and, since issue 13, the hot corners where
+  the design fails today, ss/125 and tt/125. An entry of the list with `form: full` fails only with the
+  full form's cases (more levels, trim codes and random vectors at the same corner); the short form may
+  pass it.

@@ -22,7 +22,7 @@ no correct winner to lose. Inputs closer than 0.25 LSB are below the 6-bit resol
 asks for, so either of them winning is acceptable - but never both. Zero-winner patterns are
 counted in the informative row `ties_zero_winners`.
 
-**Patterns** (adjudo/benches/ties.py). k = 2, 3, 8 tied inputs at level T, the others 2 LSB
+**Patterns** (adjudo/benches/ties.py). k = 2 and 8 (the full form adds 3) tied inputs at level T, the others 2 LSB
 away; exact and 0.25-LSB spread; T = 0.9 V and the range end (WTA 1.3 V, LTA 0.5 V), the full form
 adds the other end. Far ties: k = 2, 3 tied at the range end with the others at the other end (the
 tied cells then share the whole tail: the hardest case for the steering, added after the pareto search

@@ -115,13 +115,13 @@ def build(res: Path, codes_dir: Path, ideal: Path | None = None) -> str:
     if main_doc:
         codes = sorted({int(r["code"]) for r in main_doc["records"]})
         out += [f"## Per corner ({main_doc['form']} form, trim codes {codes}, commit {main_doc['commit']})", "",
-                f"Power: the core's supply power / 16 cells, worst case (limit {lim['power_per_cell'] * 1e6:g} uW, "
+                f"Power: the core's supply power / 16 cells, worst case (held against the spec's power_per_cell row, "
                 f"judged at the shipped code {ship})" + (f"; beside it what the row judged until issue 13: each array "
                 f"alone with an ideal IBIAS source at its 27 C nominal (results of commit(s) "
                 f"{', '.join(sorted({d.get('commit', '?') for d in results.load_all(ideal).values()}))})" if _old_power(ideal) else "")
                 + ". Right: decision cases right / all, per array; ties: most pins "
                 "past VDD/2 in a tie case; t_valid: worst time from the end of the ramp to a right decision that "
-                f"stays (limit {lim['t_valid_powerup'] * 1e6:g} us).", ""]
+                "stays (held against t_valid_powerup).", ""]
         pw = _by(main_doc, "power_per_cell", "core")
         old = _old_power(ideal)
         hdr = ["corner", f"power/cell (code {ship})"] + (["old judge: WTA / LTA array, ideal IBIAS"] if old else [])
@@ -167,14 +167,15 @@ def build(res: Path, codes_dir: Path, ideal: Path | None = None) -> str:
         out += [f"## Power per trim code ({codes_doc['form']} form's {', '.join(fams)} cases: "
                 f"{', '.join(codes_doc['info']['cases'])}; commit {codes_doc['commit']})", "",
                 "The core's supply power / 16 cells, worst case, at every trim code; tt/27 and every full-form "
-                f"corner at its hottest temperature (`make core-codes`). Limit {lim['power_per_cell'] * 1e6:g} uW, "
-                f"judged at the shipped code {ship} only (spec/spec.yaml `trim_codes`). The WTA/LTA columns: decision "
+                f"corner at its hottest temperature (`make core-codes`). A figure past the spec's power_per_cell row is "
+                f"marked FAIL; the row is judged at the shipped code {ship} only (spec/spec.yaml `trim_codes`). The WTA/LTA columns: decision "
                 "cases right and most pins past VDD/2 in a tie, per code.", ""]
         pw = _by(codes_doc, "power_per_cell", "core")
         out += ["| corner | " + " | ".join(f"code {k}" for k in codes) + " |", "|---|" + "---|" * len(codes)]
         for c, t in sorted(pw, key=_key):
             out.append(f"| {c}/{t:g} C | " + " | ".join(
-                "-" if pw[(c, t)].get(k) is None else f"{pw[(c, t)][k] * 1e6:.1f}" for k in codes) + " |")
+                "-" if pw[(c, t)].get(k) is None else f"{pw[(c, t)][k] * 1e6:.1f}"
+                + (" FAIL" if pw[(c, t)][k] > lim["power_per_cell"] else "") for k in codes) + " |")
         out += ["", "Decisions per code (WTA right / LTA right / WTA ties / LTA ties):", "",
                 "| corner | " + " | ".join(f"code {k}" for k in codes) + " |", "|---|" + "---|" * len(codes)]
         right = {b: _by(codes_doc, "lsb_correct", f"core_{b}") for b in C.BLOCKS}

@@ -5,6 +5,7 @@ import functools
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -99,6 +100,20 @@ def write_report(path: Path, text: str) -> bool:
         return False
     write_if_changed(path, text)
     return True
+
+
+def generate_report(name: str, path: Path, build) -> int:
+    """`build()` -> the report's text, written with write_report. A malformed or missing result it reads
+    (ValueError, OSError, KeyError) is an error naming the generator: nothing is written, the exit status
+    is 2."""
+    try:
+        text = build()
+    except (ValueError, OSError, KeyError) as e:
+        print(f"{name}: ERROR: {e}", file=sys.stderr)
+        return 2
+    write_report(path, text)
+    print(f"wrote {path}")
+    return 0
 
 
 def write_if_changed(path: Path, text: str) -> Path:

@@ -104,8 +104,8 @@ def test_core_decide_short(tmp_path):
     assert {ln.corner for ln in lines} == {f"{c}/{t:g}C" for c, t in SHORT}
     hold_lines(lines, "pre", "core_decide")
     doc = json.loads((tmp_path / "core_decide.json").read_text())
-    batch = next(m for m in doc["info"]["detail"][f"tt/27/code{B.NOMINAL_CODE}"] if m["case"] == "random_low_0")
-    _decide(tmp_path / "replay", "--case", "random_low_0", "--corners", "tt/27")
+    batch = next(m for m in doc["info"]["detail"][f"tt/27/code{B.NOMINAL_CODE}"] if m["case"] == "random_whole_0")
+    _decide(tmp_path / "replay", "--case", "random_whole_0", "--corners", "tt/27")
     again = json.loads((tmp_path / "replay" / "core_decide.json").read_text())
     one = again["info"]["detail"][f"tt/27/code{B.NOMINAL_CODE}"][0]
     assert one["power"] == batch["power"] and one["wta"] == batch["wta"] and one["lta"] == batch["lta"]

@@ -118,14 +118,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, default=env.REPORTS / "arrays.md")
     ap.add_argument("--ideal", type=Path, default=None, help="results of the --ideal-bias diagnostic, shown beside")
     a = ap.parse_args(argv)
-    try:
-        text = build(a.results or env.RESULTS, a.form, a.ideal)
-    except (ValueError, OSError) as e:
-        print(f"arrays_report: ERROR: {e}", file=sys.stderr)
-        return 2
-    env.write_report(a.out, text)
-    print(f"wrote {a.out}")
-    return 0
+    return env.generate_report("arrays_report", a.out, lambda: build(a.results or env.RESULTS, a.form, a.ideal))
 
 
 if __name__ == "__main__":

@@ -3,10 +3,9 @@
     python -m adjudo.benches.core_report [--results DIR] [--codes-results DIR] [--out FILE]
     python -m adjudo.benches.core_report --sweep [--codes-results DIR]
 
-`--sweep` runs core_decide (the short form's tie and runner-up cases, SWEEP_FAMILIES) at EVERY trim code
-at tt/27 and at every corner of the full form at its hottest temperature, into --codes-results (default
-build/results_codes): the table of power per trim code, and those decisions at the codes the full form
-does not run.
+`--sweep` runs core_decide (the short form's cases) at EVERY trim code at tt/27 and at every corner of
+the full form at its hottest temperature, into --codes-results (default build/results_codes): the table
+of power per trim code, and the decisions at the codes the full form does not run.
 Without it, the report is written from --results (the judged core_decide run, e.g. the full form:
 default build/results) and --codes-results. Every figure is read from a result file, with its commit.
 """
@@ -32,14 +31,8 @@ def sweep_corners() -> list[tuple[str, float]]:
     return [("tt", 27.0)] + [(c, t) for c, t in full if t == hot]
 
 
-# the case families the sweep runs: the far ties and the runner-ups hold the worst power at every corner
-# and code of the full form (46 of 48 corner-codes of commit a22f3e4 a tie, the others within 1 %), and
-# they are the WTA's failing decisions; codes 0, 4 and 7 are judged with every family in the full form
-SWEEP_FAMILIES = ("tie", "runnerup")
-
-
 def sweep(out: Path) -> int:
-    args = ["--form", "short", "--codes", *map(str, range(8)), "--results", str(out), "--family", *SWEEP_FAMILIES,
+    args = ["--form", "short", "--codes", *map(str, range(8)), "--results", str(out),
             "--corners", *(f"{c}/{t:g}" for c, t in sweep_corners())]
     print("core_report: core_decide " + " ".join(args), file=sys.stderr)
     CD.main(args)
@@ -202,14 +195,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.sweep:
         return sweep(a.codes_results)
-    try:
-        text = build(a.results or env.RESULTS, a.codes_results, a.ideal)
-    except (ValueError, OSError, KeyError) as e:
-        print(f"core_report: ERROR: {e}", file=sys.stderr)
-        return 2
-    env.write_report(a.out, text)
-    print(f"wrote {a.out}")
-    return 0
+    return env.generate_report("core_report", a.out, lambda: build(a.results or env.RESULTS, a.codes_results, a.ideal))
 
 
 if __name__ == "__main__":

@@ -31,12 +31,12 @@
    source: "core_decide, full form (trim codes 0, 4, 7), commit 9cbb5cb; worst of trim codes [0, 4, 7]: code 7"}
 - {row: lsb_correct, block: core_wta, corner: tt/27C, stage: pre, measured: 0.8889, issue: 14, form: full,
    source: "core_decide, full form (trim codes 0, 4, 7), commit 9cbb5cb; worst of trim codes [0, 4, 7]: code 7"}
-- {row: lsb_correct, block: wta, corner: ff/125C, stage: pre, measured: 0.6, issue: 14,
-   source: "step, short form, commit 84bf023"}
-- {row: lsb_correct, block: wta, corner: ss/125C, stage: pre, measured: 0.6, issue: 14,
-   source: "step, short form, commit 84bf023"}
-- {row: lsb_correct, block: wta, corner: tt/125C, stage: pre, measured: 0.6, issue: 14,
-   source: "step, short form, commit 84bf023"}
+- {row: lsb_correct, block: wta, corner: ff/125C, stage: pre, measured: 0.7647, issue: 14,
+   source: "step, full form, commit 9cbb5cb"}
+- {row: lsb_correct, block: wta, corner: ss/125C, stage: pre, measured: 0.7059, issue: 14,
+   source: "step, full form, commit 9cbb5cb"}
+- {row: lsb_correct, block: wta, corner: tt/125C, stage: pre, measured: 0.7059, issue: 14,
+   source: "step, full form, commit 9cbb5cb"}
 - {row: power_per_cell, block: core, corner: ff/125C, stage: pre, measured: 6.953e-05, issue: 14,
    source: "core_decide, full form, commit 9cbb5cb"}
 - {row: power_per_cell, block: core, corner: ss/125C, stage: pre, measured: 6.615e-05, issue: 14,
@@ -44,11 +44,11 @@
 - {row: power_per_cell, block: core, corner: tt/125C, stage: pre, measured: 6.783e-05, issue: 14,
    source: "core_decide, full form, commit 9cbb5cb"}
 - {row: delay_1lsb, block: wta, corner: ff/125C, stage: pre, measured: 6.0e-06, issue: 14,
-   source: "step, short form, commit 84bf023"}
+   source: "step, full form, commit 9cbb5cb"}
 - {row: delay_1lsb, block: wta, corner: ss/125C, stage: pre, measured: 6.0e-06, issue: 14,
-   source: "step, short form, commit 84bf023"}
+   source: "step, full form, commit 9cbb5cb"}
 - {row: delay_1lsb, block: wta, corner: tt/125C, stage: pre, measured: 6.0e-06, issue: 14,
-   source: "step, short form, commit 84bf023"}
+   source: "step, full form, commit 9cbb5cb"}
 - {row: ties_multiple_winners, block: core_wta, corner: ff/125C, stage: pre, measured: 3, issue: 14,
    source: "core_decide, full form (trim codes 0, 4, 7), commit 9cbb5cb; worst of trim codes [0, 4, 7]: code 7"}
 - {row: ties_multiple_winners, block: core_wta, corner: fs/27C, stage: pre, measured: 2, issue: 14,
@@ -64,11 +64,13 @@
 - {row: ties_multiple_winners, block: core_wta, corner: tt/27C, stage: pre, measured: 2, issue: 14, form: full,
    source: "core_decide, full form (trim codes 0, 4, 7), commit 9cbb5cb; worst of trim codes [0, 4, 7]: code 7"}
 - {row: ties_multiple_winners, block: wta, corner: ff/125C, stage: pre, measured: 2, issue: 14,
-   source: "ties, short form, commit 84bf023"}
+   source: "ties, full form, commit 9cbb5cb"}
 - {row: ties_multiple_winners, block: wta, corner: ss/125C, stage: pre, measured: 3, issue: 14,
-   source: "ties, short form, commit 84bf023"}
+   source: "ties, full form, commit 9cbb5cb"}
+- {row: ties_multiple_winners, block: wta, corner: ss/27C, stage: pre, measured: 2, issue: 14,
+   source: "ties, full form, commit 9cbb5cb"}
 - {row: ties_multiple_winners, block: wta, corner: tt/125C, stage: pre, measured: 2, issue: 14,
-   source: "ties, short form, commit 84bf023"}
+   source: "ties, full form, commit 9cbb5cb"}
 # Post-layout: the LTA's 1-LSB decision at ff/125 C on the extracted (R+C) array; the wiring adds
 # ~45 fF to every output and ~0.4 pF to CN (reports/signoff.md). Measured with the ideal IBIAS source
 # before issue 13; `make post` now feeds the extracted arrays from the extracted bias block, and has not

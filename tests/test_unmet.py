@@ -94,15 +94,19 @@ def test_entry_listed_twice_is_an_error(tmp_path):
 
 
 def test_command_line_prints_the_list_and_its_length(tmp_path):
+    """A recorded FAIL of a listed delay entry is printed with this run's figure; an unlisted one fails."""
     d = tmp_path / "lines"
     d.mkdir()
-    (d / "a.json").write_text(json.dumps([_m("FAIL", 1.5e-6)]))
+    k = next(e for e in unmet.load() if e["row"] == "delay_1lsb")          # a listed delay entry
+    line = dict(row=k["row"], block=k["block"], corner=k["corner"], stage=k["stage"], status="FAIL",
+                measured=7.5e-6)
+    (d / "a.json").write_text(json.dumps([line]))
     p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     n = len(unmet.load())
-    assert f"{n} unmet figure(s) on the list" in p.stdout and "1.5 us" in p.stdout
-    (d / "b.json").write_text(json.dumps([dict(_m("FAIL", 1.5e-6), block="wta")]))
+    assert f"{n} unmet figure(s) on the list" in p.stdout and "7.5 us" in p.stdout
+    (d / "b.json").write_text(json.dumps([dict(line, block="lta", corner="tt/27C")]))
     p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 1 and "not on the list" in p.stdout

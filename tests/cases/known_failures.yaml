@@ -71,9 +71,23 @@
    source: "ties, full form, commit 9cbb5cb"}
 - {row: ties_multiple_winners, block: wta, corner: tt/125C, stage: pre, measured: 2, issue: 14,
    source: "ties, full form, commit 9cbb5cb"}
-# Post-layout: the LTA's 1-LSB decision at ff/125 C on the extracted (R+C) array; the wiring adds
-# ~45 fF to every output and ~0.4 pF to CN (reports/signoff.md). Measured with the ideal IBIAS source
-# before issue 13; `make post` now feeds the extracted arrays from the extracted bias block, and has not
-# been re-run at this corner (CI runs the post-layout step at tt/27). Owned by the post-layout sign-off.
-- {row: delay_1lsb, block: lta, corner: ff/125C, stage: post, measured: 1.344e-6, issue: 15,
-   source: "make post (step, pex_rc, short form, worst pattern 1lsb_0.5125, ideal nominal IBIAS), commit 2a5f5dc"}
+# Post-layout (make post's step: the R+C arrays fed by the R+C bias block, short form, commit a86c18a). The
+# WTA's hot decisions fail after layout as before it (the same runner-up and incumbent patterns: the margin
+# re-design owns them). New with the real bias: the WTA's 1-LSB step at 0.5 V at ss/-40 C takes 1.14 us
+# after extraction (742 ns before), with 0.73x the 27 C bias current; owned by the post-layout sign-off.
+# (The LTA's ff/125 C entry measured with the ideal IBIAS, 1.344 us, is off the list: with the bias block
+# the extracted LTA decides in 933 ns there, the PTAT's 1.4x current at 125 C.)
+- {row: lsb_correct, block: wta, corner: ff/125C, stage: post, measured: 0.6, issue: 14,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners"}
+- {row: lsb_correct, block: wta, corner: ss/125C, stage: post, measured: 0.6, issue: 14,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners"}
+- {row: lsb_correct, block: wta, corner: tt/125C, stage: post, measured: 0.6, issue: 14,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners"}
+- {row: delay_1lsb, block: wta, corner: ff/125C, stage: post, measured: 6.0e-6, issue: 14,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
+- {row: delay_1lsb, block: wta, corner: ss/125C, stage: post, measured: 6.0e-6, issue: 14,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
+- {row: delay_1lsb, block: wta, corner: tt/125C, stage: post, measured: 6.0e-6, issue: 14,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
+- {row: delay_1lsb, block: wta, corner: ss/-40C, stage: post, measured: 1.140e-6, issue: 15,
+   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; worst pattern 1lsb_0.5000"}

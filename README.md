@@ -23,7 +23,7 @@ listed figure that now PASSes: the list only shrinks, and only by fixing.
 Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). `make` stops with a clear error if either is missing.
 `bash .ci/run` is what CI runs on a clean clone: it installs and calls `make test`. Measured on 2 cores
-(`taskset -c 0,1`, a clean clone with an empty HOME, commit 8fc6a66): 2500 s, of which pytest 2281 s;
+(`taskset -c 0,1`, a clean clone with an empty HOME, commit a86c18a): 2418 s, of which pytest 2298 s;
 the budget is 60 minutes.
 
 ## Targets

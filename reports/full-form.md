@@ -236,7 +236,7 @@ mc_correct_2lsb        lta       tt/27C   1         1        A 40-run fixed-seed
 
 == The list of unmet figures (known_failures.yaml), judged against results build/results / -
 row                    block     corner   stage  measured  limit  issue  measured in
----------------------  --------  -------  -----  --------  -----  -----  ------------------------------------------------------------------------------------------------------------
+---------------------  --------  -------  -----  --------  -----  -----  ---------------------------------------------------------------------------------------------------------------------------
 lsb_correct            core_wta  ff/125C  pre    0.25      1      14     this run
 lsb_correct            core_wta  fs/27C   pre    0.8889    1      14     this run
 lsb_correct            core_wta  sf/27C   pre    0.8889    1      14     this run
@@ -264,6 +264,12 @@ ties_multiple_winners  wta       ff/125C  pre    2         1      14     this ru
 ties_multiple_winners  wta       ss/125C  pre    3         1      14     this run
 ties_multiple_winners  wta       ss/27C   pre    2         1      14     this run
 ties_multiple_winners  wta       tt/125C  pre    2         1      14     this run
-delay_1lsb             lta       ff/125C  post   1.344 us  1 us   15     listed: make post (step, pex_rc, short form, worst pattern 1lsb_0.5125, ideal nominal IBIAS), commit 2a5f5dc
-28 unmet figure(s) on the list: no release is cut while it holds a row.
+lsb_correct            wta       ff/125C  post   0.6       1      14     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners
+lsb_correct            wta       ss/125C  post   0.6       1      14     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners
+lsb_correct            wta       tt/125C  post   0.6       1      14     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners
+delay_1lsb             wta       ff/125C  post   6 us      1 us   14     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window
+delay_1lsb             wta       ss/125C  post   6 us      1 us   14     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window
+delay_1lsb             wta       tt/125C  post   6 us      1 us   14     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window
+delay_1lsb             wta       ss/-40C  post   1.14 us   1 us   15     listed: make post (step, pex_rc arrays and bias, short form), commit a86c18a; worst pattern 1lsb_0.5000
+34 unmet figure(s) on the list: no release is cut while it holds a row.
 ```

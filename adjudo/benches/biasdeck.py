@@ -52,21 +52,11 @@ VSTEP = 0.05     # input 1 of the WTA 50 mV above the rest, of the LTA 50 mV bel
 
 def sizes_params() -> dict:
     """The .param values of design/sizes.spice (wta_ibias, lta_ibias, ...)."""
-    out = {}
-    for ln in (env.DESIGN / "sizes.spice").read_text().splitlines():
-        if ln.lower().startswith(".param"):
-            for k, v in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", ln):
-                out[k] = float(v)
-    return out
+    return C.params_of(env.DESIGN / "sizes.spice")
 
 
 def bias_params() -> dict:
-    out = {}
-    for ln in (env.DESIGN / "bias.spice").read_text().splitlines():
-        if ln.lower().startswith(".param"):
-            for k, v in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", ln):
-                out[k] = float(v)
-    return out
+    return C.params_of(env.DESIGN / "bias.spice")
 
 
 def bias_file(fault: str | None) -> Path:

@@ -503,13 +503,18 @@ def check_bias(r, pairs, where: str) -> dict[str, float]:
     return out
 
 
-def _sizes_values() -> dict:
+def params_of(path: Path) -> dict:
+    """The numeric .param values of a netlist file (name -> float)."""
     out = {}
-    for ln in sizes_file().read_text().splitlines():
+    for ln in Path(path).read_text().splitlines():
         if ln.lower().startswith(".param"):
             for k, v in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", ln):
                 out[k] = float(v)
     return out
+
+
+def _sizes_values() -> dict:
+    return params_of(sizes_file())
 
 
 def array(block: str, tag: str, inputs: list[str]) -> str:

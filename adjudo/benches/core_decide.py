@@ -200,13 +200,6 @@ def _valid(w: dict, block: str, k: int) -> np.ndarray:
     return ok
 
 
-def _t_valid(ok: np.ndarray, t: np.ndarray, t0: float) -> float | None:
-    if not ok[-1]:
-        return None
-    bad = np.nonzero((~ok) & (t >= t0))[0]
-    return 0.0 if len(bad) == 0 else float(max(0.0, t[min(bad[-1] + 1, len(t) - 1)] - t0))
-
-
 def judge(c: Case, w: dict) -> dict:
     """Per array: kind, expected pins, right (decision) or count past VDD/2 (tie), t_valid; the power."""
     t = w["t"]
@@ -221,7 +214,7 @@ def judge(c: Case, w: dict) -> dict:
             ok = _valid(w, block, exp[0])
             r["right"] = bool(ok[-1])
             t0 = T_RAMP_END if c.step is None else T_RAMP_END + T_INC
-            tv = _t_valid(ok, t, t0)
+            tv = D.settled(ok, t, t0)
             r["t_valid"] = tv
             if c.step is not None:       # the incumbent must have been right before the step
                 kind0, exp0 = expect(c.vin, block)

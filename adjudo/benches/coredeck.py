@@ -149,14 +149,17 @@ def valid_mask(w: dict, win: int, lose: int) -> np.ndarray:
 
 def t_valid(w: dict, win: int, lose: int, t0: float) -> float | None:
     """Time after t0 from which the decision is valid and stays so to the end; None if not valid at the end."""
-    ok = valid_mask(w, win, lose)
+    return settled(valid_mask(w, win, lose), w["t"], t0)
+
+
+def settled(ok: np.ndarray, t: np.ndarray, t0: float) -> float | None:
+    """Time after t0 from which the per-point condition `ok` holds to the end; None if not at the end."""
     if not ok[-1]:
         return None
-    bad = np.nonzero((~ok) & (w["t"] >= t0))[0]
+    bad = np.nonzero((~ok) & (t >= t0))[0]
     if len(bad) == 0:
         return 0.0
-    i = bad[-1] + 1
-    return float(max(0.0, w["t"][i] - t0))
+    return float(max(0.0, t[bad[-1] + 1] - t0))
 
 
 def decided(w: dict, idx: int = -1) -> tuple[list[int], list[int]]:

@@ -13,7 +13,7 @@ import sys
 
 from . import sizing
 from .benches.common import LSB, form_corners
-from .lut import Lut
+from .lut import Lut, LutError
 
 CORNERS = form_corners("short")     # spec/spec.yaml forms.short
 K_Q = 8.617e-5          # Boltzmann / q, V/K
@@ -151,6 +151,18 @@ def leakage(r: dict, vdd: float = 1.8) -> float:
     return tot
 
 
+def _figure(L: list, what: str, fn, *args) -> list:
+    """fn(*args) as a list of rows; a figure our tables cannot give (a device outside the LUT's grid, a
+    gm/ID out of reach) is written into the report as not computed, with the reason, and named on stderr:
+    the rest of the hand analysis still runs."""
+    try:
+        return list(fn(*args))
+    except (ValueError, LutError) as e:
+        L.append(f"**Not computed: {what}** ({e}).")
+        print(f"hand: {what} not computed: {e}", file=sys.stderr)
+        return []
+
+
 def tables(r: dict) -> str:
     avt = r["inputs"]["avt_mv_um"]
     c, t = r["inputs"]["sizing_corner"]
@@ -162,26 +174,28 @@ def tables(r: dict) -> str:
          "the mirror node A = VDD - VSG2 - Vdsat4 minus CN + Vdsat1. LTA: the duals. Vdsat = max(2/(gm/ID), 4 kT/q). "
          "Negative = the device leaves saturation.", "",
          "| array | corner | margin at 0.5 V | margin at 1.3 V | tail Vdsat |", "|---|---|---|---|---|"]
-    for h in headroom(r):
+    for h in _figure(L, "the input-range headroom", headroom, r):
         L.append(f"| {h['array'].upper()} | {h['corner']} | {h['margin_low'] * 1e3:+.0f} mV | "
                  f"{h['margin_high'] * 1e3:+.0f} mV | {h['vdsat_tail'] * 1e3:.0f} mV |")
     L += ["", "## Input-referred offset sigma of two cells (Pelgrom, tt)", "",
           "| array | M1 | mirror device (referred) | sink (referred) | pair sigma |", "|---|---|---|---|---|"]
-    for o in offset(r, avt):
+    for o in _figure(L, "the offset sigma", offset, r, avt):
         L.append(f"| {o['array'].upper()} | {o['M1'] * 1e3:.2f} mV | {o['M2/M3 mirror'] * 1e3:.2f} mV | "
                  f"{o['M7 sink'] * 1e3:.2f} mV | **{o['sigma'] * 1e3:.2f} mV** |")
     L += ["", "## 1-LSB delay estimate", "",
           "The current difference 1 LSB makes between the winner and a loser sharing CN, exp((gm/ID)_1 LSB) "
           "in weak inversion, slews 1.15 x C_L over 90 % of VDD; before and after the steering removes s I_D1.", "",
           "| array | corner | (gm/ID)_1 | dI before / after steering | delay estimate |", "|---|---|---|---|---|"]
-    for d in delay(r):
+    for d in _figure(L, "the 1-LSB delay estimate", delay, r):
         L.append(f"| {d['array'].upper()} | {d['corner']} | {d['gmid1']:.1f} | {d['dI_before'] * 1e9:.0f} / "
                  f"{d['dI_after'] * 1e9:.0f} nA | {d['t_lo'] * 1e9:.0f} .. {d['t_hi'] * 1e9:.0f} ns |")
     L += ["", "## Power per cell (branch currents at balance, IBIAS included)", "",
           "| array | current per cell | power per cell |", "|---|---|---|"]
-    for p in power(r):
+    for p in _figure(L, "the power per cell", power, r):
         L.append(f"| {p['array'].upper()} | {p['i_cell'] * 1e6:.2f} uA | {p['p_cell'] * 1e6:.1f} uW |")
-    L += ["", f"## Off-state leakage bound, both arrays, tt/27 C: **{leakage(r) * 1e9:.2f} nA**", "",
+    leak = _figure(L, "the off-state leakage bound", lambda x: [leakage(x)], r)
+    L += ["", "## Off-state leakage bound, both arrays, tt/27 C: "
+          + (f"**{leak[0] * 1e9:.2f} nA**" if leak else "not computed (above)"), "",
           "Every VDD-to-VSS path of an array runs through a bias-gated current source (tail, sink, steering "
           "tail, keep-alive, cascode-bias feed); with PD their gates sit at the rail. Bound: each at VGS = 0 "
           "with the full supply across it, channel current from our LUT (junction leakage not included).", ""]

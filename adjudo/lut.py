@@ -32,8 +32,8 @@ along VBS, a cubic spline in sqrt(VDS), then a cubic spline along VGS (25 mV gri
 gmb are interpolated as logarithms.
 
 Grid: VGS -0.2 .. 1.8 V in 25 mV (negative VGS so the weak-inversion plateau is inside the table),
-16 VDS from 0.05 to 1.8 V, VBS 0, -0.2 .. -0.8 V, 37 lengths 0.15 .. 4 um (28 from 0.35 um for
-pfet_01v8_lvt), corners tt/ss/ff at -40/27/125 C: 36 tables, one ngspice process each (all lengths
+16 VDS from 0.05 to 1.8 V, VBS 0, -0.2 .. -0.8 V, 46 lengths 0.15 .. 10 um (37 from 0.35 um for
+pfet_01v8_lvt; the longest L the sizing draws is 8 um, the VT family's l_vt), corners tt/ss/ff at -40/27/125 C: 36 tables, one ngspice process each (all lengths
 as parallel instances, one dc sweep of VG per (VBS, VDS), results in a binary rawfile).
 Measured against direct ngspice operating points at 900 random off-grid points in moderate/strong
 inversion (6 device/corner/temperature cases): id <= 0.8 %, gm <= 0.7 %, gds <= 2.1 %; weak
@@ -80,7 +80,9 @@ _L_STD = (0.15, 0.155, 0.16, 0.17, 0.179,
           0.25, 0.26, 0.275, 0.3, 0.35, 0.4, 0.499,
           0.5, 0.52, 0.55, 0.6, 0.75, 0.999,
           1.0, 1.04, 1.1, 1.25, 1.5, 1.999,
-          2.0, 2.08, 2.2, 2.5, 3.0, 3.999, 4.0)
+          2.0, 2.08, 2.2, 2.5, 3.0, 3.999,
+          4.0, 4.16, 4.4, 5.0, 6.0, 7.999,
+          8.0, 8.32, 8.8, 10.0)
 DEVICES = {
     # name: (polarity, lengths um)
     "nfet_01v8": ("n", _L_STD),
@@ -91,7 +93,9 @@ DEVICES = {
                             0.5, 0.52, 0.55, 0.6, 0.75, 0.999,
                             1.0, 1.04, 1.1, 1.25, 1.499,
                             1.5, 1.56, 1.65, 1.8, 1.999,
-                            2.0, 2.08, 2.2, 2.5, 3.0, 3.999, 4.0)),
+                            2.0, 2.08, 2.2, 2.5, 3.0, 3.999,
+                            4.0, 4.16, 4.4, 5.0, 6.0, 7.999,
+                            8.0, 8.32, 8.8, 10.0)),
 }
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)

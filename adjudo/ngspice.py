@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import hashlib
+import json
 import math
 import os
 import re
@@ -186,6 +187,20 @@ def limit_points(deck: str, max_points: int) -> str:
                   deck, flags=re.M | re.I)
 
 
+def _log_time(name: str, corner: str, temp: float, seconds: float, rc: int) -> None:
+    """One line per ngspice run in build/runs/times.jsonl (a benchmark record for reports/ci-time.md and
+    the README's stage times; nothing judges it): the deck's name, corner, wall seconds, the test that ran
+    it under pytest."""
+    try:
+        line = json.dumps({"name": name, "corner": corner, "temp": temp, "s": round(seconds, 3), "rc": rc,
+                           "pid": os.getpid(), "test": os.environ.get("PYTEST_CURRENT_TEST", "")})
+        (env.BUILD / "runs").mkdir(parents=True, exist_ok=True)
+        with open(env.BUILD / "runs" / "times.jsonl", "a") as f:
+            f.write(line + "\n")
+    except OSError:
+        pass
+
+
 def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
              timeout: float = 4 * 3600, workdir: Path | None = None, keep: bool = True,
              extra_header: str = "", max_points: int = MAX_POINTS) -> SimResult:
@@ -214,6 +229,7 @@ def run_deck(deck: str, *, name: str, corner: str = "tt", temp: float = 27.0,
     dt = time.time() - t0
     out = p.stdout + "\n" + p.stderr
     (workdir / "ngspice.log").write_text(out)
+    _log_time(name, corner, temp, dt, p.returncode)
     if _STOPPED.search(out):
         raise SimError(f"{name} [{corner}, {temp} C]: an analysis passed its count limit of {int(max_points)} "
                        f"points and was stopped (deck {deckfile})")

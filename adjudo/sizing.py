@@ -269,7 +269,10 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
             o = lut.at_gmid(d.gmid, d.L, vds, d.vbs)
             d.W = _round_w(ids / o["id_w"])
         elif wrule.startswith("vt:"):
-            lq = min(d.L, 4.0)      # beyond the LUT's 4 um: W scales with L (I ~ W/L)
+            # the VT family's width rule: current density read at L = 4 um and W scaled by L/4 (I ~ W/L in
+            # strong inversion). The rule the drawn sizes were made with; the tables reach 10 um (issue 24,
+            # for the hand analysis) but the rule is kept so that design/sizes.spice does not move.
+            lq = min(d.L, VT_L_RULE)
             o = lut.at_gmid(d.gmid, lq, 0.6, 0.0)
             w = id1 * factor(wrule[3:]) / o["id_w"] * d.L / lq
             if w < 0.42:
@@ -291,7 +294,7 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
     for d in devs.values():
         # operating point at the drawn size: the gm/ID the drawn W actually gives at I_D
         lut = lut_of(d.model)
-        lq = min(d.L, 4.0)          # the LUT's L grid ends at 4 um: a longer device is reported at 4 um x W 4/L
+        lq = min(d.L, VT_L_RULE)    # as the width rule above: a longer device is reported at 4 um x W 4/L
         idw = d.ids / (d.W * lq / d.L)
         vg = _vgs_for_idw(lut, idw, lq, d.vds, d.vbs)
         q = {k: lut.lookup(k, lq, vg, d.vds, d.vbs) for k in ("id", "gm", "gds", "cgg", "vth")}
@@ -301,6 +304,7 @@ def size_array(inp: dict, array: str, luts: dict) -> tuple[list[Device], dict]:
     return list(devs.values()), notes
 
 
+VT_L_RULE = 4.0    # um: the L the VT family's width rule reads the tables at (see size_array)
 DRAW_GRID = 0.01    # um: Magic's device generator centres each finger, so it draws widths and lengths on
 #                     2 x the 5 nm manufacturing grid (it rounds 7.995 -> 8.000, L 1.105 -> 1.110)
 

@@ -107,10 +107,12 @@ post: pex                                     ## post-layout benches on the extr
 	o=$$($(PY) -m adjudo.benches.postplan ties) && echo "== post ties: $$o" && $(PY) -m adjudo.benches.ties $$o --results $(POST)
 	o=$$($(PY) -m adjudo.benches.postplan startup) && echo "== post startup: $$o" && { $(PY) -m adjudo.benches.startup $$o --results $(POST) || true; }
 	o=$$($(PY) -m adjudo.benches.postplan core_startup) && echo "== post core_startup: $$o" && { $(PY) -m adjudo.benches.core_startup $$o --results $(POST) || true; }
+	$(PY) -m adjudo.postreport --pre $(RESULTS) --post $(POST) > /dev/null && echo "== wrote reports/signoff.md's pre/post table"
 
 post-step: post
 
-signoff: rules drc lvs pex                    ## layout -> rules -> DRC -> LVS -> PEX of every block and the core (post-layout benches: post-step)
+signoff: rules drc lvs pex                    ## layout -> rules -> DRC -> LVS -> PEX of every block and the core; reports/signoff.md's table from this run (post-layout benches: post)
+	$(PY) -m adjudo.signoff report
 
 signoff-cells: signoff
 

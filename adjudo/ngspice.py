@@ -77,10 +77,15 @@ class SimResult:
 
 
 def fast_lib() -> Path:
-    """A copy of the combined library without the legacy `corners/<c>.spice` includes.
+    """A copy of the combined library without the legacy `corners/<c>.spice` includes (RF, SONOS, ESD,
+    varactor and special-cell models none of our circuits uses).
 
-    Loads in ~0.1 s instead of ~3 s and is identical for nfet/pfet, res and cap (KIT-NOTES); NOT
-    valid for the pnp at non-tt corners, so decks that use a pnp get the kit's library.
+    It loads seconds faster per deck. For every device our circuits use (nfet/pfet_01v8 and _lvt,
+    pnp_05v5 both sizes, res_xhigh_po, cap_mim_m3_1) it gives the kit library's figures bit for bit at
+    tt, ss, ff, sf, fs and the _mm mismatch sections (issue 24, measured on this kit: operating points at
+    -40 / 27 / 125 C; ../shared/KIT-NOTES.md's caution about the pnp at non-tt corners did not hold here,
+    tests/test_runner.py holds the equality at ss, ff and ss_mm). Decks at the process Monte Carlo
+    section `mc`, which this was not checked at, keep the kit's library.
     Generated into build/ at run time from the kit, regenerated when the kit's file changes.
     """
     src = env.combined_lib()
@@ -114,7 +119,7 @@ def lib_line(corner: str, deck: str = "") -> str:
     base = corner.replace("_mm", "")
     if base not in CORNERS and base not in ("ll", "hh", "hl", "lh") and corner != "mc":
         raise ValueError(f"unknown corner {corner!r}")
-    lib = env.combined_lib() if "pnp_05v5" in deck.lower() else fast_lib()
+    lib = env.combined_lib() if corner == "mc" else fast_lib()
     return f'.lib "{lib}" {corner}'
 
 

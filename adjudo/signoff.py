@@ -8,6 +8,8 @@ CLI (from the repository root, PDK_ROOT=/opt/pdk):
   python -m adjudo.signoff rules  [CELL] [--fault F]      # closed guard ring: arrays, the reference
   python -m adjudo.signoff all    [CELL]                  # layout, rules, drc, lvs
   python -m adjudo.signoff pex    CELL [--mode rc|c]      # flattened R+C (or C) -> <cell>.pex_<mode>.spice
+  python -m adjudo.signoff report [--layout DIR] [--report FILE]   # the sign-off table of reports/signoff.md
+  python -m adjudo.signoff cells                          # the cells the sign-off covers
 CELL: wta_cell, lta_cell, restore, dlatch, bias_ref, bias_aux, pdclamp (layout/blockgen.py),
 the arrays wta8, lta8 (layout/arraygen.py), bias and the core adjudo_core (layout/coregen.py).
 Faults (--fault): no_guard, spacing, short, m1_narrow, startup_open, thin_power (see the generators),
@@ -18,15 +20,31 @@ Exit 0 = pass, 1 = check failed, 2 = a tool failed or the kit is missing (messag
 its log, or the kit). Everything is written under build/layout/<cell>/ (or <--out>/<cell>/),
 a fault's under fault_<name>/ (fault_<name>_<value>/ for NAME:VALUE).
 
+Result records: a step run on a cell without --fault and without --out writes its result to
+build/layout/<cell>/signoff_<step>.json (step: layout, rules, drc_magic, drc_klayout, lvs, pex_rc, pex_c):
+name, ok, detail, the commit and the SHA-256 of the cell's GDS the step judged (written). The record is
+removed when the step starts, so a killed run leaves none; a step that raises (tool failed, kit missing)
+writes a record with ok false and the error, and removes the records of the steps of its group it did
+not reach. `report` reads them for every cell of `cells` (pex: PEX_CELLS) with the GDS bounding box of
+build/layout/<cell>/<cell>.gds and replaces the section between `<!-- signoff:begin -->` and
+`<!-- signoff:end -->` of reports/signoff.md. A missing record shows "not run", a record whose GDS hash
+is not the present GDS's "stale": exit 1 naming each (the file is written); a malformed record or GDS is
+an error naming the file, exit 2, nothing written. The section holds no timing: the same results give
+the same bytes.
+
 LVS runs netgen with layout/netgen_setup.tcl: the kit's setup (sourced from the kit) with the MOS W/L
 tolerance tightened from 1 % to 1e-6 (reasoned there), so a width one grid step off is an error.
 """
 from __future__ import annotations
 
 import argparse
+import functools
+import hashlib
 import json
 import os
+import platform
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -119,11 +137,27 @@ def outdir(cell: str, out: Path | None, fault: str | None) -> Path:
     return (base / f"fault_{fault.replace(':', '_')}" if fault else base).resolve()
 
 
-def _magic(tcl: Path, cwd: Path, log: Path, tool: str):
+@functools.lru_cache(maxsize=1)
+def no_aslr() -> tuple[str, ...]:
+    """The prefix that runs a program with address-space randomisation off (`setarch <arch> -R`), or ()
+    when this machine does not allow it. Magic writes an extraction's nodes and capacitors in the order
+    of its pointer-keyed hash tables, so with randomisation the order changes from run to run, and
+    extresist's R network with it: the core's R+C extraction of one layout gave between 34 727 and
+    34 740 resistors and 18 879 and 18 889 capacitors in repeated runs; with it off, the same file
+    every run (the wta8, lta8 and bias counts did not move either way)."""
+    cmd = ("setarch", platform.machine(), "-R")
+    try:
+        ok = subprocess.run([*cmd, "true"], capture_output=True, timeout=30).returncode == 0
+    except (OSError, subprocess.SubprocessError):
+        ok = False
+    return cmd if ok else ()
+
+
+def _magic(tcl: Path, cwd: Path, log: Path, tool: str, prefix: tuple[str, ...] = ()):
     rc = tech() / "magic/sky130A.magicrc"
     if not rc.exists():
         raise ToolError(f"{tool}: kit magicrc not found: {rc} (PDK_ROOT={os.environ.get('PDK_ROOT')})")
-    p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd, log, tool=tool)
+    p = _run([*prefix, "magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd, log, tool=tool)
     both = p.stdout + p.stderr
     if "technology sky130A" not in both and 'technology "sky130A"' not in both or "MAGIC_DONE" not in both:
         raise ToolError(f"{tool}: magic did not run to the end with the sky130A tech (log {log})")
@@ -265,7 +299,29 @@ quit -noprompt
     pins = "failed pin matching" not in txt and "**Mismatch**" not in txt
     ok = match and not prop and not bad and pins
     return Result("lvs", ok, {"match": match, "property_errors": prop, "pins_matched": pins, "bad": bad,
-                              "mos_tolerance": float(m.group(1)), "report": str(rpt)}, time.time() - t)
+                              "mos_tolerance": float(m.group(1)), "report": str(rpt),
+                              "devices": lvs_devices(data, txt, cell)}, time.time() - t)
+
+
+def lvs_devices(data, txt: str, cell: str) -> dict | None:
+    """Device counts of the top cell `cell` as netgen compared them: `layout` and `reference` (after
+    netgen merged parallel devices, from its JSON), `layout_extracted` (the layout's devices before the
+    merge, the left column of the report's last subcircuit summary: `model (n->m)` or `model (n)`).
+    None when netgen's output does not hold them (the sign-off table then shows "-")."""
+    try:
+        top = [c for c in (data if isinstance(data, list) else [data]) if c.get("name", [None])[0] == cell]
+        lay, ref = top[-1]["devices"]
+        out = {"layout": sum(int(n) for _, n in lay), "reference": sum(int(n) for _, n in ref)}
+    except (IndexError, KeyError, TypeError, ValueError, AttributeError):
+        return None
+    blocks = txt.split("Subcircuit summary:")
+    if len(blocks) > 1:
+        head = re.search(rf"^Circuit 1: {re.escape(cell)}\s", blocks[-1], re.M)
+        body = blocks[-1].split("Number of devices:")[0]
+        counts = [int(a) for a, _ in re.findall(r"^\S+ \((\d+)(?:->(\d+))?\)", body, re.M)]
+        if head and counts:
+            out["layout_extracted"] = sum(counts)
+    return out
 
 
 def rules(cell="wta_cell", fault=None, out=None) -> Result:
@@ -313,12 +369,22 @@ def pex(cell="wta8", fault=None, out=None, mode="rc") -> Result:
     for f in w.iterdir():
         if f.is_file():
             f.unlink()
+    # Magic reads a private copy of the layout with every timestamp set to one value: the layout step
+    # writes new ones every run, and they moved the core's R+C extraction even with randomisation off
+    # (no_aslr): 34 740 / 18 889 and 34 732 / 18 883 R / C elements from two layout runs; normalised,
+    # three layout runs gave the same. The C-only extraction of the core is the same element for
+    # element with or without the copy.
+    lib = w / "mag"
+    shutil.rmtree(lib, ignore_errors=True)
+    lib.mkdir()
+    for f in d.glob("*.mag"):
+        (lib / f.name).write_text(re.sub(r"^timestamp \d+$", "timestamp 1", f.read_text(), flags=re.M))
     flat = f"{cell}_flat"
     raw = w / f"{flat}.spice"
     res = ("extract do resistance\nextract all\next2sim labels on\next2sim\n"
            "extresist tolerance 10\nextresist all\n") if mode == "rc" else "extract all\n"
     tcl = w / f"{cell}_pex.tcl"
-    tcl.write_text(f"""addpath {d}
+    tcl.write_text(f"""addpath {lib}
 load {cell}
 flatten {flat}
 load {flat}
@@ -331,7 +397,8 @@ puts "MAGIC_DONE"
 quit -noprompt
 """)
     log = w / f"{cell}.pex.log"
-    _magic(tcl, w, log, f"magic pex ({mode})")
+    fixed = no_aslr()        # the same layout, the same extracted netlist (no_aslr)
+    _magic(tcl, w, log, f"magic pex ({mode})", prefix=fixed)
     if not raw.exists() or raw.stat().st_size == 0:
         raise ToolError(f"magic pex: no netlist written (log {log})")
     txt = raw.read_text()
@@ -364,7 +431,7 @@ quit -noprompt
     (d / f"{cell}.pex_{mode}.spice").write_text(head + body)
     sec = time.time() - t
     return Result("pex", True, {"mode": mode, "netlist": str(final), "devices": dev, "R": nr, "C": nc,
-                                "wrapped": wrapped, "ports": len(want)}, sec)
+                                "wrapped": wrapped, "ports": len(want), "aslr_off": bool(fixed)}, sec)
 
 
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
@@ -450,29 +517,300 @@ def _fault_arg(v: str) -> str:
     return v
 
 
+# ---- result records and the sign-off table of reports/signoff.md
+
+# The cells `make pex` extracts (the Makefile's PEX_CELLS): the report expects a pex_rc and a pex_c
+# record for each of them, and none for the others.
+PEX_CELLS = ("wta8", "lta8", "bias", "adjudo_core")
+# The records of a cell, signoff_<key>.json; each holds the Result of its step (pex_<mode>: "pex").
+RECORD_STEPS = ("layout", "rules", "drc_magic", "drc_klayout", "lvs", "pex_rc", "pex_c")
+BEGIN, END = "<!-- signoff:begin -->", "<!-- signoff:end -->"
+
+
+def record_path(cell: str, key: str, layout_dir: Path | None = None) -> Path:
+    """build/layout/<cell>/signoff_<key>.json (or <layout_dir>/<cell>/...)."""
+    return Path(layout_dir or ROOT / "build" / "layout") / cell / f"signoff_{key}.json"
+
+
+def gds_sha256(gds: Path) -> str | None:
+    """SHA-256 of a GDS file, None when it does not exist."""
+    gds = Path(gds)
+    if not gds.is_file():
+        return None
+    return hashlib.sha256(gds.read_bytes()).hexdigest()
+
+
+def write_record(cell: str, key: str, r: Result | None, gds_hash: str | None, error: str | None = None,
+                 layout_dir: Path | None = None) -> Path:
+    """Write the record of one step run (atomically): its Result's name, ok and detail (no seconds), the
+    commit, and `gds_hash`, the hash of the cell's GDS the step judged (the layout step: the one it
+    wrote). `error`: the step raised (a tool failed or the kit is missing): ok false, the message, no
+    detail."""
+    rec = {"cell": cell, "step": key,
+           "name": r.name if r else ("pex" if key.startswith("pex_") else key),
+           "ok": bool(r.ok) if r and error is None else False,
+           "detail": r.detail if r else {},
+           "commit": env.git_commit(),
+           "gds_sha256": gds_hash}
+    if error is not None:
+        rec["error"] = error
+    return env.write_if_changed(record_path(cell, key, layout_dir),
+                                json.dumps(rec, indent=1, sort_keys=True, default=str) + "\n")
+
+
+class RecordError(ValueError):
+    """A result record or GDS the report reads is malformed (the message names the file)."""
+
+
+def _need(cond: bool, f: Path, what: str, kind: str = "malformed sign-off record") -> None:
+    if not cond:
+        raise RecordError(f"{f}: {kind}: {what}")
+
+
+def _is_count(v) -> bool:
+    return isinstance(v, int) and not isinstance(v, bool) and v >= 0
+
+
+def load_record(f: Path, cell: str, key: str) -> dict | None:
+    """The record of `key` for `cell`, None when the file does not exist; RecordError naming the file
+    when it is not the JSON record write_record writes, for this cell and step."""
+    f = Path(f)
+    if not f.is_file():
+        return None
+    try:
+        rec = json.loads(f.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise RecordError(f"{f}: malformed sign-off record: not JSON ({e})") from None
+    _need(isinstance(rec, dict), f, "not an object")
+    _need(rec.get("cell") == cell and rec.get("step") == key, f,
+          f"cell/step {rec.get('cell')!r}/{rec.get('step')!r}, expected {cell!r}/{key!r}")
+    _need(rec.get("name") == ("pex" if key.startswith("pex_") else key), f, f"name {rec.get('name')!r}")
+    _need(isinstance(rec.get("ok"), bool), f, "ok is not true/false")
+    _need(isinstance(rec.get("detail"), dict), f, "detail is not an object")
+    _need(isinstance(rec.get("commit"), str) and rec["commit"] != "", f, "no commit")
+    _need(rec.get("gds_sha256") is None or isinstance(rec.get("gds_sha256"), str), f, "gds_sha256")
+    if "error" in rec:
+        _need(isinstance(rec["error"], str) and not rec["ok"], f, "error with ok true or not a string")
+        return rec
+    d = rec["detail"]
+    if key in ("drc_magic", "drc_klayout"):
+        _need(_is_count(d.get("errors")), f, "detail.errors is not a count")
+        _need(rec["ok"] == (d["errors"] == 0), f, "ok disagrees with detail.errors")
+        _need(isinstance(d.get("rules", []), (list, dict)), f, "detail.rules is not a list or an object")
+    elif key == "lvs":
+        for k in ("match", "pins_matched", "property_errors"):
+            _need(isinstance(d.get(k), bool), f, f"detail.{k} is not true/false")
+        _need(isinstance(d.get("bad"), dict) and all(_is_count(v) for v in d["bad"].values()), f,
+              "detail.bad is not an object of counts")
+        dev = d.get("devices")
+        _need(dev is None or (isinstance(dev, dict) and all(_is_count(v) for v in dev.values())), f,
+              "detail.devices is not an object of counts")
+    elif key == "rules":
+        _need(isinstance(d.get("missing_guard_ring"), list), f, "detail.missing_guard_ring is not a list")
+        _need(rec["ok"] == (not d["missing_guard_ring"]), f, "ok disagrees with detail.missing_guard_ring")
+    elif key.startswith("pex_"):
+        _need(d.get("mode") == key[4:], f, f"detail.mode {d.get('mode')!r}, expected {key[4:]!r}")
+        _need(_is_count(d.get("R")) and _is_count(d.get("C")), f, "detail.R / detail.C are not counts")
+    return rec
+
+
+def gds_box(gds: Path, cell: str) -> tuple[float, float] | None:
+    """Width and height (um) of the top cell `cell` of a GDS; None when the file does not exist;
+    RecordError naming the file when it does not read or has no such cell."""
+    import gdstk
+    gds = Path(gds)
+    if not gds.is_file():
+        return None
+    try:
+        lib = gdstk.read_gds(str(gds), unit=1e-6)
+    except (RuntimeError, OSError, ValueError) as e:
+        raise RecordError(f"{gds}: unreadable GDS ({e})") from None
+    c = next((c for c in lib.cells if c.name == cell), None)
+    _need(c is not None, gds, f"no cell {cell}", "GDS")
+    box = c.bounding_box()
+    _need(box is not None, gds, f"cell {cell} is empty", "GDS")
+    (x0, y0), (x1, y1) = box
+    return x1 - x0, y1 - y0
+
+
+def _size_area(w: float, h: float) -> tuple[str, str]:
+    """'W x H' to 0.1 um and the area to 1 um^2 (thousands spaced), from the box on the 1 nm grid and
+    rounded half up in integers: a float a hair either side of a half never moves a digit."""
+    wn, hn = round(w * 1000), round(h * 1000)
+    tenths = lambda n: f"{(n + 50) // 100 // 10}.{(n + 50) // 100 % 10}"  # noqa: E731
+    return f"{tenths(wn)} x {tenths(hn)}", f"{(wn * hn + 500_000) // 1_000_000:,}".replace(",", " ")
+
+
+def _rules_list(names, n=3) -> str:
+    names = [str(x).replace("|", "/") for x in names]
+    return "; ".join(names[:n]) + (f"; +{len(names) - n} more" if len(names) > n else "")
+
+
+def _cell_text(key: str, rec: dict) -> str:
+    """The table cell of one fresh record (see report_section)."""
+    if "error" in rec:
+        return "**TOOL FAILED**"
+    d = rec["detail"]
+    if key in ("drc_magic", "drc_klayout"):
+        if rec["ok"]:
+            return "0"
+        rules_ = d.get("rules") or []
+        if isinstance(rules_, dict):
+            rules_ = [f"{k} x{v}" for k, v in sorted(rules_.items())]
+        return f"**FAIL** {d['errors']}" + (f" ({_rules_list(rules_)})" if rules_ else "")
+    if key == "rules":
+        missing = ", ".join(map(str, d["missing_guard_ring"]))
+        return "closed ring" if rec["ok"] else f"**FAIL** no closed ring: {missing}"
+    if key == "lvs":
+        parts = ["match uniquely" if d["match"] else "no match",
+                 "pins matched" if d["pins_matched"] else "pins NOT matched",
+                 "property errors" if d["property_errors"] else "no property errors"]
+        if d["bad"]:
+            parts.append("netgen " + ", ".join(f"{k} {v}" for k, v in sorted(d["bad"].items())))
+        return ("" if rec["ok"] else "**FAIL** ") + ", ".join(parts)
+    if key.startswith("pex_"):
+        n = f"{d['R']:,} / {d['C']:,}" if key == "pex_rc" else f"{d['C']:,}"
+        return ("" if rec["ok"] else "**FAIL** ") + n.replace(",", " ")
+    return "PASS" if rec["ok"] else "**FAIL**"
+
+
+def report_section(layout_dir: Path | None = None, cells: list[str] | None = None,
+                   pex_cells=PEX_CELLS) -> tuple[str, list[str]]:
+    """The sign-off section (without the markers) from the records under `layout_dir` and each cell's
+    GDS, and the list of what is not a pass (missing, stale, failed), each naming the cell, the step and
+    the file relative to `layout_dir`. RecordError (a malformed record or GDS, naming the file)."""
+    layout_dir = Path(layout_dir or ROOT / "build" / "layout")
+    cells = list(cells or signoff_cells())
+    commits, problems, rows = set(), [], []
+    for cell in cells:
+        gds = layout_dir / cell / f"{cell}.gds"
+        now = gds_sha256(gds)
+        keys = [k for k in RECORD_STEPS if not k.startswith("pex_") or cell in pex_cells]
+        txt = {}
+        for key in keys:
+            f = record_path(cell, key, layout_dir)
+            rel = f.relative_to(layout_dir)
+            rec = load_record(f, cell, key)
+            if rec is None:
+                txt[key] = "not run"
+                problems.append(f"{cell} {key}: not run (no {rel})")
+                continue
+            commits.add(rec["commit"])
+            failed_run = "error" in rec or (key == "layout" and not rec["ok"])   # whatever the GDS now
+            if not failed_run and (rec["gds_sha256"] is None or rec["gds_sha256"] != now):
+                txt[key] = "stale"
+                problems.append(f"{cell} {key}: stale: {gds.relative_to(layout_dir)} "
+                                f"{'is missing' if now is None else 'changed'} since the step ran ({rel})")
+                continue
+            txt[key] = _cell_text(key, rec)
+            if not rec["ok"]:
+                problems.append(f"{cell} {key}: " + (rec["error"] if "error" in rec
+                                                     else f"FAIL: {txt[key].replace('**FAIL** ', '')}") + f" ({rel})")
+            if key == "lvs":
+                dev = rec["detail"].get("devices") or {}
+                if "layout" in dev:
+                    txt["devices"] = (f"{dev['layout']}" + (f" / {dev['layout_extracted']}"
+                                                            if "layout_extracted" in dev else ""))
+        size = area = txt["layout"]
+        if txt["layout"] == "PASS":
+            size, area = _size_area(*gds_box(gds, cell))
+        rows.append(f"| {cell} | {size} | {area} | {txt['drc_magic']} | {txt['drc_klayout']} | {txt['rules']} | "
+                    f"{txt['lvs']} | {txt.get('devices', '-')} | {txt.get('pex_rc', '-')} | {txt.get('pex_c', '-')} |")
+    head = (f"Sign-off results of commit(s) {', '.join(sorted(commits))}" if commits
+            else "Sign-off results of commit(s) none (no result recorded)")
+    lines = [head, "",
+             "Generated by `python -m adjudo.signoff report` from build/layout/<cell>/signoff_<step>.json "
+             "(written by each step run without --fault/--out) and the bounding box of each cell's GDS; "
+             "\"not run\" = no result recorded, \"stale\" = the GDS changed since the step ran. "
+             "Devices: netgen's count at the top cell, the layout after netgen merged parallel devices / as "
+             "extracted (the core: its instances at the top). PEX: element counts of the flattened "
+             "extraction, R+C (`--mode rc`) and C only (`--mode c`); \"-\" = not extracted.", "",
+             "| block | size (um) | area (um^2) | Magic drc(full) | KLayout sky130A_mr (feol, beol, offgrid) "
+             "| rules (guard ring) | netgen LVS | devices (merged / extracted) | PEX R+C: R / C elements "
+             "| PEX C only: C elements |",
+             "|---|---|---|---|---|---|---|---|---|---|", *rows]
+    if problems:
+        lines += ["", "Not passed:", ""] + [f"- {p}" for p in problems]
+    return "\n".join(lines), problems
+
+
+def write_section(report: Path, section: str) -> bool:
+    """Replace what is between BEGIN and END in `report` by `section` (the rest kept byte for byte);
+    without the markers the section is appended under its own heading. RecordError when only one
+    marker is there or they are out of order. Written with env.write_report (a change in the commit
+    alone leaves the file as it is). True when written."""
+    report = Path(report)
+    text = report.read_text() if report.is_file() else ""
+    block = f"{BEGIN}\n{section}\n{END}"
+    nb, ne = text.count(BEGIN), text.count(END)
+    if nb == ne == 0:
+        text = (text.rstrip() + "\n\n" if text.strip() else "") + \
+            "## Sign-off table (`python -m adjudo.signoff report`)\n\n" + block + "\n"
+    elif nb == ne == 1 and text.index(BEGIN) < text.index(END):
+        text = text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):]
+    else:
+        raise RecordError(f"{report}: the markers {BEGIN} / {END} are not one pair in order")
+    return env.write_report(report, text)
+
+
+def report_main(layout_dir: Path, report: Path) -> int:
+    try:
+        section, problems = report_section(layout_dir)
+        write_section(report, section)
+    except RecordError as e:
+        print(f"signoff report: ERROR: {e}", file=sys.stderr)
+        return 2
+    print(section)
+    print(f"wrote the sign-off section of {report}")
+    if problems:
+        print(f"signoff report: not passed (files under {layout_dir}):\n  " + "\n  ".join(problems),
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=sorted(GROUPS) + ["cells"])
+    ap.add_argument("step", choices=sorted(GROUPS) + ["cells", "report"])
     ap.add_argument("cell", nargs="?", default="wta_cell")
     ap.add_argument("--fault", type=_fault_arg, metavar="F",
                     help=f"one of {', '.join(FAULTS)} (m2_gap:G, finger_dw:D: um)")
     ap.add_argument("--out", type=Path)
     ap.add_argument("--mode", choices=("rc", "c"), default="rc", help="pex: R+C (rc) or C only (c)")
+    ap.add_argument("--layout", type=Path, default=ROOT / "build" / "layout",
+                    help="report: the folder of the per-cell results (default build/layout)")
+    ap.add_argument("--report", type=Path, default=env.REPORTS / "signoff.md",
+                    help="report: the file whose sign-off section is replaced (default reports/signoff.md)")
     a = ap.parse_args(argv)
     if a.step == "cells":
         print(" ".join(signoff_cells()))
         return 0
+    if a.step == "report":
+        return report_main(a.layout, a.report)
+    # only the default folder's unfaulted runs are the sign-off's results
+    record = a.fault is None and a.out is None and a.cell in signoff_cells()
+    gds = outdir(a.cell, a.out, a.fault) / f"{a.cell}.gds"
+    steps = GROUPS[a.step]
+    keys = [f"pex_{a.mode}" if s == "pex" else s for s in steps]
     ok = True
-    for s in GROUPS[a.step]:
+    for i, s in enumerate(steps):
+        if record:      # a killed run leaves no record, never the old one
+            record_path(a.cell, keys[i]).unlink(missing_ok=True)
+        judged = gds_sha256(gds) if s != "layout" else None     # the GDS this step judges
         try:
             r = (STEPS[s](a.cell, a.fault, a.out, a.mode) if s == "pex"
                  else STEPS[s](a.cell, a.fault, a.out))
-        except ToolError as e:
-            print(f"{s}: TOOL FAILED: {e}", file=sys.stderr)
+        except (ToolError, env.KitError) as e:
+            what = "TOOL FAILED" if isinstance(e, ToolError) else "KIT MISSING"
+            print(f"{s}: {what}: {e}", file=sys.stderr)
+            if record:
+                write_record(a.cell, keys[i], None, gds_sha256(gds) if s == "layout" else judged,
+                             error=f"{what}: {e}")
+                for k in keys[i + 1:]:      # not reached in this run: no old result stands for it
+                    record_path(a.cell, k).unlink(missing_ok=True)
             return 2
-        except env.KitError as e:
-            print(f"{s}: KIT MISSING: {e}", file=sys.stderr)
-            return 2
+        if record:
+            write_record(a.cell, keys[i], r, gds_sha256(gds) if s == "layout" else judged)
         print(r.line(), flush=True)
         ok &= r.ok
     return 0 if ok else 1

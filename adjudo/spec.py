@@ -268,6 +268,23 @@ def stage_of(doc: dict) -> str:
     return "pre" if all(x == "design" for x in srcs) else "post"
 
 
+# The make target that runs each bench's short form (the Makefile's ARRAY_BENCHES and BIAS_BENCHES; a test
+# holds the two against each other); the post-layout benches run under `make post`.
+MAKE_TARGETS = {"arrays": ("step", "ties", "power", "offset", "mc", "loopgain", "window"),
+                "bias": ("startup", "trim", "offstate", "refcurve", "biasmargin", "core_startup", "core_step",
+                         "sequence", "core_decide")}
+
+
+def rerun_hint(bench: str, stage: str | None = None, form: str = "short") -> str:
+    """How to write a bench's result file again: the module and the make target that runs it."""
+    if stage == "post":
+        return f"`make post` (python -m adjudo.benches.{bench} on the extracted netlists)"
+    tgt = next((t for t, bs in MAKE_TARGETS.items() if bench in bs), None)
+    if tgt and form == "full":
+        tgt += "-full"
+    return f"`python -m adjudo.benches.{bench} --form {form}`" + (f" (make {tgt})" if tgt else "")
+
+
 def bench_exists(bench: str) -> bool:
     return any(env.BENCHES.glob(f"{bench}.*")) or (env.ROOT / "adjudo" / "benches" / f"{bench}.py").is_file()
 
@@ -334,8 +351,11 @@ def check(spec: dict, res: dict[str, dict], form: str = "short", strict: bool = 
             recs = [x for x in (doc["records"] if doc else []) if x.get("row") == r["id"]]
             for block in ent["blocks"]:
                 for corner, temp in corners:
-                    lines.append(_line(r, bench, ent["codes"], ship, vdds, supply, block, corner, temp, recs, doc,
-                                       strict, stale))
+                    ln = _line(r, bench, ent["codes"], ship, vdds, supply, block, corner, temp, recs, doc,
+                               strict, stale)
+                    if doc is None and ln.status == "MISSING":
+                        ln.note = f"no {bench}.json: written by {rerun_hint(bench, stage, form)}"
+                    lines.append(ln)
     return lines
 
 
@@ -453,6 +473,9 @@ def main(argv=None) -> int:
     notes = sorted({ln.note for ln in lines if ln.status == "STALE"})
     for w in notes:
         print(f"STALE: {w}")
+    where = Path(a.results or env.RESULTS)
+    for w in sorted({ln.note for ln in lines if ln.status == "MISSING" and ln.note.startswith("no ")}):
+        print(f"MISSING: {w.replace('no ', f'no {where}/', 1)}")
     for b, w in results.markers(a.results).items():
         print(f"no result: {w}")
     n = {s: sum(1 for ln in lines if ln.status == s) for s in ("PASS", "THIN", "FAIL", "MISSING", "STALE")}

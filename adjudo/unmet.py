@@ -27,8 +27,14 @@ Judged against the specification lines of a run, either those the tests of `make
     explicit `form: short` is the converse, for a figure only the short form's smaller sample shows (the
     offset bound over 40 seeds, where the full form's 200 meet it): a full-form run that PASSes it prints
     the recorded figure; a short-form run that PASSes it is an error. Without `form`, every form holds it.
-Prints the list (row, block, corner, stage, status, measured, limit, target, owning issue) and its
-length; exit 1 on an error, 2 on a malformed list.
+The list also holds every item of the brief not built yet (`status: NOT BUILT`: the item, the artefact, a
+path in the repository, that will show it built, the make target that will build it and the owning issue,
+or `issue: null` where none is filed yet). Such an entry is judged against the tree, not a run: its
+artefact existing while the entry stands is an error (built: take it off the list).
+
+Prints the list (row, block, corner, stage, status, measured, limit, target, owning issue), then the items
+not built, and its length (both kinds: no release while either holds an entry); exit 1 on an error, 2 on a
+malformed list.
 """
 from __future__ import annotations
 
@@ -46,12 +52,43 @@ KNOWN = env.ROOT / "tests" / "cases" / "known_failures.yaml"
 LINES = env.BUILD / "test-lines"
 ENTRY_KEYS = ("row", "block", "corner", "stage", "measured", "source", "issue")
 HELD = ("FAIL", "THIN")          # what an entry may hold (`status`, default FAIL)
+NOT_BUILT = "NOT BUILT"         # an item of the brief not built yet (no row, block, corner: an artefact)
+NB_KEYS = ("item", "artefact", "target", "issue")
 RANK = {"PASS": 0, "THIN": 1, "FAIL": 2}
 
 
 def held(k: dict) -> str:
     """What a list entry holds: its `status`, default FAIL."""
     return k.get("status", "FAIL")
+
+
+def not_built(k: dict) -> bool:
+    """An entry for an item of the brief not built yet (`status: NOT BUILT`)."""
+    return k.get("status") == NOT_BUILT
+
+
+def figures(entries: list[dict]) -> list[dict]:
+    """The entries that hold a measured figure (every entry but the NOT BUILT ones)."""
+    return [k for k in entries if not not_built(k)]
+
+
+def _check_not_built(k: dict, where: str) -> None:
+    missing = [x for x in NB_KEYS if x not in k]
+    if missing:
+        raise spec.SpecError(f"{where}: a NOT BUILT entry needs {list(NB_KEYS)}; missing {missing}")
+    extra = sorted(set(k) - set(NB_KEYS) - {"status", "note"})
+    if extra:
+        raise spec.SpecError(f"{where}: a NOT BUILT entry holds no {extra} (it has no measured figure)")
+    for f in ("item", "artefact", "target"):
+        if not isinstance(k[f], str) or not k[f].strip():
+            raise spec.SpecError(f"{where}: NOT BUILT entry names no {f}")
+    a = Path(k["artefact"])
+    if a.is_absolute() or ".." in a.parts:
+        raise spec.SpecError(f"{where}: artefact {k['artefact']!r} must be a path inside the repository")
+    if not k["target"].startswith("make "):
+        raise spec.SpecError(f"{where}: target {k['target']!r} must read `make <target>`")
+    if k["issue"] is not None and (not isinstance(k["issue"], int) or isinstance(k["issue"], bool)):
+        raise spec.SpecError(f"{where}: issue must be an issue number or null (none filed yet)")
 
 
 def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
@@ -71,6 +108,13 @@ def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
         where = f"{path}: entry {i + 1}"
         if not isinstance(k, dict):
             raise spec.SpecError(f"{where}: not a mapping")
+        if not_built(k):
+            _check_not_built(k, where)
+            key = ("NOT BUILT", k["item"])
+            if key in seen:
+                raise spec.SpecError(f"{where}: item {k['item']!r} listed twice")
+            seen.add(key)
+            continue
         missing = [x for x in ENTRY_KEYS if x not in k]
         if missing:
             raise spec.SpecError(f"{where}: missing {missing}")
@@ -116,7 +160,7 @@ def load(path: Path | None = None, sp: dict | None = None) -> list[dict]:
 
 def keys(entries: list[dict], stage: str = "pre", form: str | None = None) -> set[tuple[str, str, str]]:
     """(row, block, corner) of the entries of one stage (and, with `form`, listed for that form)."""
-    return {(k["row"], k["block"], k["corner"]) for k in entries if k["stage"] == stage
+    return {(k["row"], k["block"], k["corner"]) for k in figures(entries) if k["stage"] == stage
             and (form is None or k.get("form", "short") == form)}
 
 
@@ -133,7 +177,7 @@ def judge(entries: list[dict], measured: list[dict], sp: dict, form: str = "shor
     by = {}
     for m in measured:
         by.setdefault((m["row"], m["block"], m["corner"], m["stage"]), []).append(m)
-    listed = {(k["row"], k["block"], k["corner"], k["stage"]) for k in entries}
+    listed = {(k["row"], k["block"], k["corner"], k["stage"]) for k in figures(entries)}
     errors, out = [], []
     for key, ms in sorted(by.items()):
         bad = [m for m in ms if m["status"] in HELD]
@@ -143,6 +187,8 @@ def judge(entries: list[dict], measured: list[dict], sp: dict, form: str = "shor
                           + (", inside the limit, past the target" if m["status"] == "THIN" else "")
                           + f") and is not on the list {KNOWN.name}")
     for k in entries:
+        if not_built(k):
+            continue
         key = (k["row"], k["block"], k["corner"], k["stage"])
         ms = [m for m in by.get(key, []) if m["status"] in RANK]
         hold = held(k)
@@ -169,10 +215,38 @@ def judge(entries: list[dict], measured: list[dict], sp: dict, form: str = "shor
                               f"({value:.4g}, inside the limit): re-list it with status: {st}")
         else:
             value, where = k["measured"], f"listed: {k['source']}"
+            gone = sorted({m["status"] for m in by.get(key, []) if m["status"] not in RANK})
+            if gone:          # the run holds the line but has no figure for it: say so, then the recorded one
+                where = (f"this run: {'/'.join(gone)} (no figure: its result file is missing or stale, "
+                         f"make check names it); {where}")
         r = rows[k["row"]]
         out.append(dict(k, status=hold, value=value, where=where, limit=r["limit"], unit=r["unit"],
                         target=r.get("target") if k["stage"] == "pre" else None))     # targets hold pre-layout
     return out, errors
+
+
+def judge_built(entries: list[dict], root: Path | None = None) -> tuple[list[dict], list[str]]:
+    """The NOT BUILT entries as printed rows, and the errors: an entry whose artefact exists in the tree
+    (`root`, default the repository) is built and must come off the list."""
+    root = Path(root or env.ROOT)
+    rows, errors = [], []
+    for k in entries:
+        if not not_built(k):
+            continue
+        rows.append(dict(k))
+        if (root / k["artefact"]).exists():
+            errors.append(f"NOT BUILT {k['item']!r}: its artefact {k['artefact']} exists: built, take it off the list")
+    return rows, errors
+
+
+def table_built(rows: list[dict]) -> str:
+    hdr = ("item of the brief", "status", "artefact", "target", "issue")
+    body = [(r["item"], NOT_BUILT, r["artefact"], r["target"], "none filed" if r["issue"] is None else str(r["issue"]))
+            for r in rows]
+    w = [max(len(str(x[i])) for x in [hdr, *body]) for i in range(len(hdr))]
+    out = ["  ".join(str(c).ljust(w[i]) for i, c in enumerate(hdr)).rstrip(), "  ".join("-" * x for x in w)]
+    out += ["  ".join(str(c).ljust(w[i]) for i, c in enumerate(r)).rstrip() for r in body]
+    return "\n".join(out)
 
 
 def table(rows: list[dict]) -> str:
@@ -226,12 +300,17 @@ def main(argv=None) -> int:
             measured = from_lines(a.lines or LINES)
             src = f"the lines the tests recorded in {a.lines or LINES}"
         rows, errors = judge(entries, measured, sp, a.form if (a.results or a.post) else "short")
+        built, berr = judge_built(entries)
+        errors += berr
     except (spec.SpecError, ValueError) as e:
         print(f"unmet: ERROR: {e}", file=sys.stderr)
         return 2
     print(f"== The list of unmet figures ({Path(a.known).name}), judged against {src}")
-    print(table(rows) if rows else "(empty)")
-    print(f"{len(rows)} unmet figure(s) on the list: no release is cut while it holds a row.")
+    print(table(rows) if rows else "(no unmet figure)")
+    print(f"\n== Items of the brief not built yet (same list; judged against the tree {env.ROOT})")
+    print(table_built(built) if built else "(none)")
+    print(f"{len(rows) + len(built)} entries on the list ({len(rows)} unmet figure(s), {len(built)} not built): "
+          "no release is cut while it holds an entry.")
     for e in errors:
         print(f"unmet: ERROR: {e}")
     return 1 if errors else 0

@@ -192,3 +192,22 @@ def test_fault_ms4_half_fails_the_ties(tmp_path):
     fails = _fault_lines(tmp_path, "ms4_half", ["ties"])
     for b in ("wta", "lta"):
         assert ("ties_multiple_winners", b) in fails, f"ms4_half passes the ties for {b}: {fails}"
+
+
+def test_sequence_deck_gives_the_waves_of_a_deck_per_pattern():
+    """A sequence deck (common.seq_deck: one instance, the patterns one after another in one ngspice process,
+    issue 24) gives the second pattern's waveforms as a deck of its own does: the same outputs to the last
+    printed digits and the same judged outputs; its figures come once per pattern."""
+    from adjudo.ngspice import run_deck
+    pats = step.patterns("wta", "short")
+    first, second = pats[-1], pats[1]         # full scale, then the 1-LSB step at mid-range
+    tstops = [C.T_STEP + step.WIN_FS, C.T_STEP + step.WIN_1LSB]
+    seq = run_deck(C.seq_deck(step.TEMPLATE, "wta", [first, second], tstops, None), name="t_seq", corner="tt", temp=27)
+    one = run_deck(C.tran_deck(step.TEMPLATE, "wta", [second], tstops[1], None), name="t_one", corner="tt", temp=27)
+    t1, o1, vm1 = C.read_waves(seq.workdir, 1, "waves_1.dat")
+    t2, o2, vm2 = C.read_waves(one.workdir, 1)
+    assert len(seq["vm"]) == 2 and len(seq["ibias_p0"]) == 2 and vm1 == pytest.approx(vm2, abs=1e-6)
+    assert t1.shape == t2.shape and abs(t1 - t2).max() < 1e-12 and abs(o1 - o2).max() < 1e-6
+    assert C.judged("wta", o1[0][:, -1], vm1) == C.judged("wta", o2[0][:, -1], vm2) == [second.new]
+    t0, o0, _ = C.read_waves(seq.workdir, 1, "waves_0.dat")
+    assert C.judged("wta", o0[0][:, -1], vm1) == [first.new]      # the first pattern ran with its own inputs

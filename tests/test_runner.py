@@ -127,3 +127,66 @@ def test_failed_newton_try_is_fatal_only_without_a_continuation_right_after():
     with pytest.raises(SimError, match="out of range"):      # a continuation that never completes: fatal
         _check_output("Error: 1e+200, 2 out of range for ^\n    in line b.x\nNote: Starting dynamic gmin stepping\n"
                       "Warning: Dynamic gmin stepping failed\n", "deck", "tt_mm", 27.0)
+
+
+# Every device kind our circuits use, in a few operating points (both pnp sizes as diodes and as a
+# transistor with its base current, the poly resistor, the MiM cap's charge, nfet/pfet and their _lvt).
+DEVICES_DECK = """I1 0 e 1u
+X1 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
+I2 0 e2 10u
+X2 0 0 e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+V3 e3 0 1.0
+VB b3 0 0.3
+X3 0 b3 e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+V4 a4 0 0.1
+XR4 a4 0 0 sky130_fd_pr__res_xhigh_po_0p69 L=10
+V5 d 0 0.9
+XN d d 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
+XNL d d 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1
+V6 s 0 1.8
+XP g g s s sky130_fd_pr__pfet_01v8 W=2 L=0.5
+RG g 0 20k
+XPL gl gl s s sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5
+RGL gl 0 20k
+VC c 0 PWL(0 0 1n 1)
+XC c 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.control
+set numdgt=10
+foreach t -40 27 125
+set temp=$t
+op
+echo "@@ ve $&v(e)"
+echo "@@ ve2 $&v(e2)"
+echo "@@ ic $&v3#branch"
+echo "@@ ib $&vb#branch"
+echo "@@ ir $&v4#branch"
+echo "@@ in $&v5#branch"
+echo "@@ vg $&v(g)"
+echo "@@ vgl $&v(gl)"
+end
+tran 10p 1n
+meas tran q integ vc#branch from=0 to=1n
+echo "@@ q $&q"
+echo "@@ done 1"
+.endc
+"""
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff", "ss_mm"])
+def test_fast_lib_equals_the_kit_library_for_our_devices(corner, monkeypatch):
+    """The trimmed library (ngspice.fast_lib: the kit's combined library less its legacy corners/ includes)
+    gives the kit library's figures bit for bit for every device kind our circuits use, the pnp included,
+    at a non-tt corner and in a mismatch section (seeded): every deck may load it. The kit library itself
+    is what runs at the process Monte Carlo section `mc`."""
+    got, fast, kit = {}, str(ngspice.fast_lib()), str(env.combined_lib())
+    for which in ("fast", "kit"):
+        if which == "kit":
+            monkeypatch.setattr(ngspice, "fast_lib", env.combined_lib)
+        hdr = ".option seed=11\n" if corner.endswith("_mm") else ""
+        r = ngspice.run_deck(hdr + DEVICES_DECK, name=f"t_fastlib_{which}", corner=corner, temp=27)
+        got[which] = (r.figures, r.workdir / "deck.sp")
+    assert fast not in got["kit"][1].read_text() and kit in got["kit"][1].read_text()
+    assert fast in got["fast"][1].read_text()
+    assert got["fast"][0] == got["kit"][0] and len(got["fast"][0]) == 9 and len(got["fast"][0]["ve"]) == 3
+    monkeypatch.undo()
+    assert kit in ngspice.lib_line("mc") and fast in ngspice.lib_line("ss", "X1 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40")

@@ -109,3 +109,28 @@ def test_committed_sizes_are_current(sized):
     _, d = sized
     strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("*")]
     assert strip((d / "sizes.spice").read_text()) == strip((sizing.env.DESIGN / "sizes.spice").read_text())
+
+
+def test_hand_analysis_runs_on_the_drawn_sizes(sized):
+    """`make hand` from a clean clone (issue 24: it crashed on the VT family's L = 8 um, past the old 4 um
+    tables): every figure is computed for the drawn design, the 8 um devices included."""
+    from adjudo import hand
+    r, _ = sized
+    assert max(d.L for d in r["arrays"]["wta"]) == 8.0
+    text = hand.tables(r)
+    assert "Not computed" not in text and "Off-state leakage bound, both arrays, tt/27 C: **" in text
+    assert hand.leakage(r) > 0
+
+
+def test_hand_analysis_names_a_figure_it_cannot_compute(sized):
+    """A device outside the tables (L = 50 um) does not crash the hand analysis: the figures that need it are
+    written as not computed, with the reason (the table's range), and the others are still there."""
+    import copy
+    from adjudo import hand
+    r, _ = sized
+    r2 = dict(r, arrays=copy.deepcopy(r["arrays"]))
+    next(d for d in r2["arrays"]["wta"] if d.name == "ms4").L = 50.0
+    text = hand.tables(r2)
+    assert "**Not computed: the off-state leakage bound**" in text and "L (um) = 50 is outside the table" in text
+    assert "not computed (above)" in text
+    assert "## Input-referred offset sigma" in text and "| WTA | tt/27 |" in text     # the rest still computed

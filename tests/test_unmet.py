@@ -24,7 +24,7 @@ def _m(status, value, **k):
 
 def test_the_list_loads_and_every_entry_fails_its_limit_or_target():
     """A FAIL entry (the default) misses the limit; a `status: THIN` entry meets the limit, misses the target."""
-    entries = unmet.load()
+    entries = unmet.figures(unmet.load())
     for k in entries:
         r = next(x for x in SPEC["rows"] if x["id"] == k["row"])
         past_limit = (k["measured"] > r["limit"]) if r["kind"] == "max" else (k["measured"] < r["limit"])
@@ -175,16 +175,93 @@ def test_command_line_prints_the_list_and_its_length(tmp_path):
     """A recorded FAIL of a listed delay entry is printed with this run's figure; an unlisted one fails."""
     d = tmp_path / "lines"
     d.mkdir()
-    k = next(e for e in unmet.load() if e["row"] == "delay_1lsb" and e.get("status", "FAIL") == "FAIL")   # a listed FAIL
+    k = next(e for e in unmet.figures(unmet.load()) if e["row"] == "delay_1lsb" and e.get("status", "FAIL") == "FAIL")   # a listed FAIL
     line = dict(row=k["row"], block=k["block"], corner=k["corner"], stage=k["stage"], status="FAIL",
                 measured=7.5e-6)
     (d / "a.json").write_text(json.dumps([line]))
     p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    n = len(unmet.load())
-    assert f"{n} unmet figure(s) on the list" in p.stdout and "7.5 us" in p.stdout
+    n, nb = len(unmet.figures(unmet.load())), len(unmet.load()) - len(unmet.figures(unmet.load()))
+    assert nb > 0 and f"{n + nb} entries on the list ({n} unmet figure(s), {nb} not built)" in p.stdout and "7.5 us" in p.stdout
+    assert p.stdout.count("== The list of unmet figures") == 1 and "NOT BUILT" in p.stdout
     (d / "b.json").write_text(json.dumps([dict(line, block="lta", corner="tt/27C")]))
     p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 1 and "not on the list" in p.stdout
+
+
+# ------------------------------------------------------------------ items of the brief not built yet
+NB = dict(item="tile top", status="NOT BUILT", artefact="design/adjudo_tile.spice", target="make tile", issue=18)
+
+
+def test_every_brief_item_not_built_is_listed():
+    """The list holds the brief's items that do not exist yet (issue 24), each naming its artefact, target and
+    issue (or null), and none of their artefacts exists in the tree."""
+    built = [k for k in unmet.load() if unmet.not_built(k)]
+    arts = {k["artefact"] for k in built}
+    for a in ("design/probe_mux.spice", "design/adjudo_tile.spice", "docs/measurement-plan.md", "views/adjudo_core.sym",
+              "views/adjudo_core.lef", "views/adjudo_core.va", "docs/datasheet.md", "reports/trim-codes.md",
+              "design/wta16.spice", "design/td_detect.spice", "design/trim_bank2.spice", "spec/pads.yaml"):
+        assert a in arts, a
+    rows, errors = unmet.judge_built(built)
+    assert not errors and len(rows) == len(built)
+
+
+def test_a_built_item_still_listed_is_an_error(tmp_path):
+    """The artefact exists while its entry stands: an error naming it (take it off); the same entry with the
+    artefact absent is printed as NOT BUILT without error."""
+    rows, errors = unmet.judge_built([NB], root=tmp_path)
+    assert not errors and rows[0]["artefact"] == NB["artefact"]
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "adjudo_tile.spice").write_text("* built\n")
+    rows, errors = unmet.judge_built([NB, dict(NB, item="pads", artefact="spec/pads.yaml")], root=tmp_path)
+    assert len(errors) == 1 and "design/adjudo_tile.spice exists" in errors[0] and "take it off" in errors[0]
+    assert "NOT BUILT" in unmet.table_built(rows) and "none filed" in unmet.table_built([dict(NB, issue=None)])
+
+
+@pytest.mark.parametrize("change,what", [
+    ({"artefact": ""}, "names no artefact"),
+    ({"artefact": None}, "names no artefact"),
+    ({"artefact": "/abs/x.spice"}, "must be a path inside the repository"),
+    ({"artefact": "../x.spice"}, "must be a path inside the repository"),
+    ({"target": "tile"}, "must read `make <target>`"),
+    ({"issue": "18"}, "issue must be an issue number or null"),
+    ({"measured": 1.0}, "holds no \\['measured'\\]"),
+])
+def test_malformed_not_built_entry_is_a_clear_error(tmp_path, change, what):
+    f = tmp_path / "known.yaml"
+    f.write_text(yaml.safe_dump([dict(NB, **change)]))
+    with pytest.raises(spec.SpecError, match=what):
+        unmet.load(f)
+
+
+def test_not_built_entry_without_artefact_key_is_an_error(tmp_path):
+    f = tmp_path / "known.yaml"
+    f.write_text(yaml.safe_dump([{k: v for k, v in NB.items() if k != "artefact"}]))
+    with pytest.raises(spec.SpecError, match="missing \\['artefact'\\]"):
+        unmet.load(f)
+    f.write_text(yaml.safe_dump([NB, NB]))
+    with pytest.raises(spec.SpecError, match="listed twice"):
+        unmet.load(f)
+
+
+def test_command_line_fails_on_a_built_item(tmp_path, monkeypatch):
+    """`python -m adjudo.unmet` exits 1 when a NOT BUILT entry's artefact exists (here: a list naming a file that
+    is in the tree), and counts both kinds in the list's length."""
+    f = tmp_path / "known.yaml"
+    f.write_text(yaml.safe_dump([dict(NB, artefact="README.md")]))
+    d = tmp_path / "lines"
+    d.mkdir()
+    p = subprocess.run([sys.executable, "-m", "adjudo.unmet", "--lines", str(d), "--known", str(f)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and "README.md exists" in p.stdout, p.stdout + p.stderr
+    assert "1 entries on the list (0 unmet figure(s), 1 not built)" in p.stdout
+
+
+def test_a_listed_figure_whose_result_is_missing_says_so():
+    """A listed line the run holds as MISSING (its result file deleted) is printed with the recorded figure and
+    says the run's own result is missing."""
+    rows, errors = unmet.judge([ENTRY], [_m("MISSING", None)], SPEC)
+    assert not errors and rows[0]["value"] == ENTRY["measured"]
+    assert rows[0]["where"].startswith("this run: MISSING (no figure") and "listed: test" in rows[0]["where"]

@@ -118,7 +118,7 @@ def arg_parser(doc: str, *, mc: bool = False, code: bool = True, ideal: bool = T
     ap.add_argument("--fault", default=None, help="planted fault: ms4_half | m1_half:K")
     ap.add_argument("--results", type=Path, default=None,
                     help="results directory (default build/results; build/results/fault_<f> with --fault)")
-    ap.add_argument("--reports", type=Path, default=None, help="directory for PNGs (default reports/)")
+    ap.add_argument("--reports", type=Path, default=None, help="directory for PNGs (default: reports/ in the full form, build/plots otherwise)")
     ap.add_argument("--no-plots", action="store_true")
     ap.add_argument("--netlist-from", action=_NetlistFrom, default=os.environ.get("ADJUDO_ARRAY_NETLIST"),
                     metavar="SRC", help="array netlists: design (default) | pex | pex_rc | pex_c | a path "
@@ -154,12 +154,21 @@ def results_dir(a) -> Path:
     return env.RESULTS / f"fault_{fault_tag(a.fault)}" if a.fault else env.RESULTS
 
 
+PLOTS = env.BUILD / "plots"
+
+
 def reports_dir(a) -> Path | None:
+    """Where a bench draws its PNGs: --reports; else the committed reports/ for the full form (the run the
+    reports' figures come from: make arrays-full, bias-full), build/plots for any other run (the short form
+    of `make`, which must leave a clone's tree as it found it); none for a planted fault or another results
+    folder."""
     if a.no_plots:
         return None
     if a.reports:
         return Path(a.reports)
-    return None if (a.fault or a.results) else env.REPORTS
+    if a.fault or a.results:
+        return None
+    return env.REPORTS if getattr(a, "form", "short") == "full" else PLOTS
 
 
 def options(a) -> dict:
@@ -566,17 +575,23 @@ class Pattern:
     info: dict = field(default_factory=dict)
 
 
-def pattern_netlist(block: str, tag: str, p: Pattern, vdd: float = VDD) -> str:
+def _pwl(v0: float, v1: float) -> str:
+    """The input step of a pattern: v0 until T_STEP, v1 after a T_EDGE edge."""
+    return f"0 {v0:.6f} {T_STEP:.4g} {v0:.6f} {T_STEP + T_EDGE:.4g} {v1:.6f}"
+
+
+def pattern_netlist(block: str, tag: str, p: Pattern, vdd: float = VDD, all_pwl: bool = False) -> str:
+    """One array instance with its supply, bias and input sources VI<tag>_1..8 (a constant input as a DC
+    source; with `all_pwl` every input a PWL, so that a sequence deck can alter it to the next pattern's)."""
     lines = [supply(block, tag, vdd)]
     ins = []
     for i, (v0, v1) in enumerate(zip(p.before, p.after)):
         node = f"i{tag}_{i + 1}"
         ins.append(node)
-        if abs(v0 - v1) < 1e-12:
+        if abs(v0 - v1) < 1e-12 and not all_pwl:
             lines.append(f"VI{tag}_{i + 1} {node} 0 {v0:.6f}")
         else:
-            lines.append(f"VI{tag}_{i + 1} {node} 0 PWL(0 {v0:.6f} {T_STEP:.4g} {v0:.6f} "
-                         f"{T_STEP + T_EDGE:.4g} {v1:.6f})")
+            lines.append(f"VI{tag}_{i + 1} {node} 0 PWL({_pwl(v0, v1)})")
     lines.append(array(block, tag, ins))
     return "\n".join(lines)
 
@@ -597,14 +612,39 @@ def tran_deck(template: Path, block: str, patterns: list[Pattern], tstop: float,
     """A transient deck with one array instance per pattern; waveforms go to waves.dat."""
     inst = "\n".join(pattern_netlist(block, f"p{j}", p, vdd) for j, p in enumerate(patterns))
     vecs = " ".join(f"v({o})" for j in range(len(patterns)) for o in outs(f"p{j}")) + " v(vth)"
+    runs = [f"tran 1n {tstop:.4g} 0 {tstop / 400:.3g}", f"wrdata waves.dat {vecs}", "let vm = v(vth)[0]",
+            'echo "@@ vm $&vm"', bias_probe([(block, f"p{j}") for j in range(len(patterns))])]
     return fill(template, NETLIST=netlist([block], fault, sizes), PROBE=threshold_probe(block, vdd),
-                INSTANCES=inst, TSTOP=f"{tstop:.4g}", TMAX=f"{tstop / 400:.3g}", VECTORS=vecs,
-                BIASPROBE=bias_probe([(block, f"p{j}") for j in range(len(patterns))]))
+                INSTANCES=inst, RUNS="\n".join(runs))
 
 
-def read_waves(workdir: Path, npat: int) -> tuple[np.ndarray, np.ndarray, float]:
-    """time, outputs [npat, 8, nt] and the threshold VM from waves.dat (wr_singlescale, vecnames)."""
-    f = Path(workdir) / "waves.dat"
+def seq_deck(template: Path, block: str, patterns: list[Pattern], tstops: list[float], fault: str | None,
+             vdd: float = VDD, sizes: Path | str | None = None) -> str:
+    """A sequence deck (issue 24): ONE array instance (tag p0) taken through `patterns` one after another in
+    one ngspice process, the netlist and the kit's models loaded once. Pattern k: its inputs set by `alter`
+    of the eight PWL sources, then a transient of `tstops[k]` from its own operating point (each `tran`
+    computes its DC point afresh from the new inputs), its waveforms to waves_<k>.dat, then every plot
+    destroyed. Figures: `@@ vm` and `@@ ibias_p0` once per pattern, in order. The same circuit, sources and
+    analysis as a deck per pattern (tran_deck with one pattern): measured, the waveforms agree to the last
+    printed digit (1e-8 V; the operating point's Newton starts from the previous solution), at half the
+    CPU of separate processes (the models and the netlist's expansion are most of a small deck)."""
+    if not patterns or len(tstops) != len(patterns):
+        raise ValueError(f"seq_deck: {len(patterns)} patterns, {len(tstops)} stop times")
+    vecs = " ".join(f"v({o})" for o in outs("p0")) + " v(vth)"
+    runs = []
+    for k, (p, tstop) in enumerate(zip(patterns, tstops)):
+        if k:
+            runs += [f"alter @vip0_{i + 1}[pwl] = [ {_pwl(v0, v1)} ]" for i, (v0, v1) in enumerate(zip(p.before, p.after))]
+        runs += [f"tran 1n {tstop:.4g} 0 {tstop / 400:.3g}", f"wrdata waves_{k}.dat {vecs}",
+                 "let vm = v(vth)[0]", 'echo "@@ vm $&vm"', bias_probe([(block, "p0")]), "destroy all"]
+    return fill(template, NETLIST=netlist([block], fault, sizes), PROBE=threshold_probe(block, vdd),
+                INSTANCES=pattern_netlist(block, "p0", patterns[0], vdd, all_pwl=True), RUNS="\n".join(runs))
+
+
+def read_waves(workdir: Path, npat: int, name: str = "waves.dat") -> tuple[np.ndarray, np.ndarray, float]:
+    """time, outputs [npat, 8, nt] and the threshold VM from a waveform file of the deck (wr_singlescale,
+    vecnames): waves.dat, or waves_<k>.dat of pattern k of a sequence deck."""
+    f = Path(workdir) / name
     if not f.is_file():
         raise SimError(f"no waveform file {f}")
     d = np.loadtxt(f, skiprows=1, ndmin=2)
@@ -649,6 +689,17 @@ def check_seed_log(res) -> None:
     log = (Path(res.workdir) / "ngspice.log").read_text(errors="replace")
     if re.search(r"cannot use .* as seed|setseed.*ignored", log, re.I):
         raise SimError(f"{res.name}: ngspice ignored a seed (see {res.workdir}/ngspice.log)")
+
+
+def seq_chunks(items: list, total: int, workers: int | None = None, per_worker: int = 2) -> list[list]:
+    """`items` (the cases of one group: a block and corner, a code and supply) cut into the lists that run
+    as sequence decks (seq_deck, coredeck.seq_deck): as long as they can be while every worker still gets
+    `per_worker` decks of the bench's `total` cases. A sequence shares the loading of the netlist and the
+    models among its cases but runs them one after another: with few cases per worker (a post-layout run of
+    two cases, `make` on many cores) every case gets its own deck and the workers share them."""
+    nw = workers or env.nworkers()
+    size = max(1, math.ceil(total / (per_worker * nw)))
+    return [items[i:i + size] for i in range(0, len(items), size)]
 
 
 def chunks(n: int, parts: int) -> list[tuple[int, int]]:

@@ -42,12 +42,14 @@ case puts them). Without it a run is at the nominal 1.8 V at its corners, and th
 form's cases at their own corners of the form (adjudo.spec.row_corners: short ss/-40 and ff/125, full every
 -40 C and 125 C corner) among the corners of the run, at the shipped code.
 
-Run time (measured on this machine, 2 ngspice workers, ADJUDO_JOBS=2): a case is one core deck of 22-27 s
-(tt/27 22 s; ss/125 26 s, ff/125 27 s, ss/-40 23 s). Four cases in one deck took 237 s against 22 s alone
-(the shared time step and the four-fold matrix cost more than the processes), so every case keeps its own
-deck. The issue-14 random vectors add 3 x (200 - 24) = 528 decks to the full form, ~25 s each: about
-110 min on 2 workers (28 min on 8). The supply rows add 2 supplies x 2 corners x 12 cases = 48 decks to the
-short form (~10 min on 2 workers) and 2 x 6 x 51 = 612 to the full form (about 2.1 h on 2 workers).
+Run time (measured on this machine, 2 ngspice workers, ADJUDO_JOBS=2): a case is a core transient of 22-27 s
+(tt/27 22 s; ss/125 26 s, ff/125 27 s, ss/-40 23 s), about 6 s of it the loading of the netlist and models. The
+cases of one corner, code and supply run one after another in sequence decks (coredeck.seq_deck, issue 24: each
+from 0 V again, the same waveforms as a deck per case), cut so that every worker gets at least two decks
+(common.seq_chunks). (Four cases as four instances in ONE transient took 237 s against 22 s alone: the shared time step
+and the four-fold matrix; the sequence shares only the loading.) The issue-14 random vectors add
+3 x (200 - 24) = 528 cases to the full form; the supply rows add 2 supplies x 2 corners x 12 cases = 48 to the
+short form and 2 x 6 x 51 = 612 to the full form.
 
 Records (block `core_wta` / `core_lta` for each array's decisions, `core` for power), per corner and code, at
 the nominal supply:
@@ -255,6 +257,22 @@ def deck(c: Case, fault, code: int, vdd: float = D.VDD, tmax: float = TMAX) -> t
     return text, tstop
 
 
+def run_of(c: Case, vdd: float = D.VDD, tmax: float = TMAX) -> D.Run:
+    """The case as one run of a sequence deck (the same sources and transient as deck())."""
+    ramp = f"0 0 {T0:.4g} 0 {T_RAMP_END:.6g} {vdd:.6g}"
+    if c.step is None:
+        return D.Run(ramp, "0 0 1 0", ramp, c.vin, T_RAMP_END + T_READ, tmax)
+    t_step = T_RAMP_END + T_INC
+    return D.Run(ramp, "0 0 1 0", ramp, c.vin, t_step + T_AFTER_INC, tmax, c.step, t_step)
+
+
+def seq_deck(cs: list[Case], fault, code: int, vdd: float = D.VDD) -> str:
+    """Several cases at one code and supply in one sequence deck (coredeck.seq_deck)."""
+    if not 0.5 * D.VDD < vdd < 1.5 * D.VDD:
+        raise ValueError(f"core_decide: supply {vdd:g} V is not a supply of this {D.VDD:g} V core")
+    return D.seq_deck(fault, [run_of(c, vdd) for c in cs], code=code, analog=False, guard=guarded())
+
+
 def _valid(w: dict, block: str, k: int, vdd: float = D.VDD) -> np.ndarray:
     """Per time point: pin k of the block right alone (WTA high, LTA low; 90 % / 10 % of VDD), the supply
     up (95 % of the case's supply `vdd`)."""
@@ -340,20 +358,30 @@ def run(a) -> tuple[list[dict], bool]:
         one = [c for c in all_cases() if c.name == a.case]
         if not one:
             raise SystemExit(f"core_decide: no case {a.case!r} (names: {[c.name for c in all_cases()]})")
-    jobs, meta, names = [], [], {}
+    groups, names = [], {}
     for corner, temp, vdd in plan(a):
         nominal = abs(vdd - D.VDD) < 1e-9
         for code in (codes if nominal or a.vdd else [C.shipped_code()]):   # the supply rows: the shipped code
             todo = one if a.case else [c for c in cases_at(a.form, corner, temp, code)
                                        if not a.family or c.family in a.family]
-            for c in todo:
-                text, _ = deck(c, a.fault, code, vdd)
-                jobs.append(dict(deck=text, name=f"{BENCH}_{c.name}_code{code}{_tag(vdd)}", corner=corner, temp=temp))
+            groups.append(((corner, temp, code, vdd), todo))
+            names.update((c.name, c) for c in todo)
+    # the cases of one corner, code and supply run as sequence decks (coredeck.seq_deck: the core loaded once
+    # for several cases), in chunks small enough that every worker gets at least two (C.seq_chunks)
+    total = sum(len(t) for _, t in groups)
+    jobs, meta, where = [], [], []
+    for (corner, temp, code, vdd), todo in groups:
+        for part in C.seq_chunks(todo, total, getattr(a, "workers", None)):
+            jobs.append(dict(deck=seq_deck(part, a.fault, code, vdd), corner=corner, temp=temp,
+                             name=f"{BENCH}_{part[0].name}_n{len(part)}_code{code}{_tag(vdd)}"))
+            for k, c in enumerate(part):
                 meta.append((corner, temp, code, vdd, c))
-                names[c.name] = c
+                where.append((len(jobs) - 1, k))
     res = run_many(jobs, label=BENCH, workers=getattr(a, "workers", None))
     ng = len(guarded())
-    waves = [D.read(r.workdir, analog=False, nguard=ng) for r in res]
+    waves = [D.read(res[j].workdir, analog=False, nguard=ng, name=f"waves_{k}.dat") for j, k in where]
+    jobs = [dict(jobs[j], name=f"{BENCH}_{c.name}_code{code}{_tag(vdd)}", deck=None)
+            for (j, _), (corner, temp, code, vdd, c) in zip(where, meta)]      # per case: the fine-step re-run
     # The guard: a run whose bias nodes leave the rails found a non-physical solution (coredeck.GUARD); it is
     # re-run with a finer step, and a second non-physical solution is an error, never a figure.
     redo = [i for i, (m, w) in enumerate(zip(meta, waves)) if not physical(w, m[3])]

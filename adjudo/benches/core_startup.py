@@ -13,6 +13,8 @@ t_valid per case: from the end of the ramp (or the PD release) until WOUT3 is hi
 low alone (pins beyond 90 % / 10 % of VDD) and stay so to the end of the run (15 us later). A case
 whose decision is not valid at the end (e.g. a dead reference) is recorded as 1 s.
 
+The cases of a corner run one after another in one sequence deck (coredeck.seq_deck, issue 24).
+
 Records (build/results/core_startup.json), block 'core': `t_valid_powerup` per corner = the worst case
 (judged against spec/spec.yaml, 5 us), and `t_valid_powerup_case` per case (informative).
 Exits 1 when any corner has a case without a valid decision.
@@ -41,7 +43,8 @@ CASES = {"ramp1n": (1e-9, None), "ramp1u": (1e-6, None), "ramp100u": (100e-6, No
 FULL_ONLY = ("ramp100u",)
 
 
-def case_deck(name: str, fault, dv: float = D.LSB) -> tuple[str, float]:
+def case_run(name: str, dv: float = D.LSB) -> tuple[D.Run, float]:
+    """The case as a run of a core deck, and the time its t_valid counts from (ramp end or PD release)."""
     tr, tpd = CASES[name]
     tend = T0 + tr
     ramp = f"0 0 {T0:.4g} 0 {tend:.6g} {D.VDD}"
@@ -49,9 +52,14 @@ def case_deck(name: str, fault, dv: float = D.LSB) -> tuple[str, float]:
         pd, tref = "0 0 1 0", tend
     else:
         pd, tref = f"{ramp} {tpd:.6g} {D.VDD} {tpd + 1e-9:.6g} 0", tpd
-    tstop = tref + T_AFTER
-    text = D.deck(fault, vddpwl=ramp, pdpwl=pd, stbpwl=ramp, srcs=D.sources(D.pattern(WIN, LOSE, dv)),
-                  tstop=tstop, tmax=20e-9 if tr < 50e-6 else 50e-9, analog=False)
+    return D.Run(ramp, pd, ramp, D.pattern(WIN, LOSE, dv), tref + T_AFTER, 20e-9 if tr < 50e-6 else 50e-9), tref
+
+
+def case_deck(name: str, fault, dv: float = D.LSB) -> tuple[str, float]:
+    """One case in a deck of its own."""
+    r, tref = case_run(name, dv)
+    text = D.deck(fault, vddpwl=r.vddpwl, pdpwl=r.pdpwl, stbpwl=r.stbpwl, srcs=D.sources(r.before),
+                  tstop=r.tstop, tmax=r.tmax, analog=False)
     return text, tref
 
 
@@ -61,17 +69,24 @@ def run(a) -> tuple[list[dict], bool]:
     jobs, meta = [], []
     cases = list(getattr(a, "cases", None) or CASES)
     cold = min(corners, key=lambda x: x[1])
-    for c, t in corners:
-        for name in cases:
-            if name in FULL_ONLY and a.form == "short" and (c, t) != cold and not getattr(a, "cases", None):
-                continue
-            text, tref = case_deck(name, a.fault)
-            jobs.append(dict(deck=text, name=f"{BENCH}_{name}", corner=c, temp=t))
-            meta.append((c, t, name, tref))
+    todo = {(c, t): [n for n in cases
+                     if not (n in FULL_ONLY and a.form == "short" and (c, t) != cold and not getattr(a, "cases", None))]
+            for c, t in corners}
+    total = sum(len(v) for v in todo.values())
+    for (c, t), names in todo.items():
+        # the cases of a corner in sequence decks (coredeck.seq_deck: each from 0 V, the core loaded once;
+        # C.seq_chunks), the 100 us ramp (seven times the others' transient) in a deck of its own
+        parts = C.seq_chunks([n for n in names if n not in FULL_ONLY], total, getattr(a, "workers", None))
+        for part in parts + [[n] for n in names if n in FULL_ONLY]:
+            runs = [case_run(n) for n in part]
+            jobs.append(dict(deck=D.seq_deck(a.fault, [r for r, _ in runs], analog=False),
+                             name=f"{BENCH}_{'_'.join(part)}", corner=c, temp=t))
+            meta += [(c, t, n, tref, len(jobs) - 1, k) for k, (n, (_, tref)) in enumerate(zip(part, runs))]
     res = run_many(jobs, label=BENCH, workers=getattr(a, "workers", None))
     recs, per, all_ok = [], {}, True
-    for (c, t, name, tref), r in zip(meta, res):
-        w = D.read(r.workdir, analog=False)
+    for c, t, name, tref, j, k in meta:
+        r = res[j]
+        w = D.read(r.workdir, analog=False, name=f"waves_{k}.dat")
         tv = D.t_valid(w, WIN, LOSE, tref)
         hi, lo = D.decided(w)
         ok = tv is not None

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -91,20 +92,21 @@ def pattern(win: int, lose: int, dv: float = LSB, level: float = VIN) -> list[fl
 
 
 def sources(before: list[float], after: list[float] | None = None, t_step: float = 0.0,
-            code: int | None = None, vdd_node: str = "vdd") -> str:
-    """Trim bits (the bench's --code, default the shipped code), the eight inputs (PWL when they step)."""
+            code: int | None = None, vdd_node: str = "vdd", all_pwl: bool = False) -> str:
+    """Trim bits (the bench's --code, default the shipped code), the eight inputs (PWL when they step; with
+    `all_pwl` every input a PWL, so that a sequence deck can alter it)."""
     code = C.bias_code() if code is None else code
     L = []
     b = B.code_bits(code)
     for i in range(3):
         L.append(f"ET{i} t{i} 0 {vdd_node} 0 {b[i]}")
-    for i in range(8):
+    for i, pts in enumerate(_input_pwl(before, after, t_step)):
         v0 = before[i]
         v1 = v0 if after is None else after[i]
-        if abs(v1 - v0) < 1e-12:
+        if abs(v1 - v0) < 1e-12 and not all_pwl:
             L.append(f"VI{i + 1} in{i + 1} 0 {v0:.6f}")
         else:
-            L.append(f"VI{i + 1} in{i + 1} 0 PWL(0 {v0:.6f} {t_step:.6g} {v0:.6f} {t_step + C.T_EDGE:.6g} {v1:.6f})")
+            L.append(f"VI{i + 1} in{i + 1} 0 PWL({pts})")
     return "\n".join(L)
 
 
@@ -126,18 +128,71 @@ ANALOG = [f"xcore.wa{i}" for i in range(1, 9)] + [f"xcore.la{i}" for i in range(
 GUARD = ("xcore.xb.rt", "xcore.xb.pg", "xcore.xb.od")
 
 
+def _vectors(analog: bool, guard: tuple) -> list[str]:
+    return (["v(vdd)", "i(vdd)"] + [f"v({p})" for p in PINS] + ([f"v({n})" for n in ANALOG] if analog else [])
+            + [f"v({n})" for n in guard])
+
+
 def deck(fault, *, vddpwl: str, pdpwl: str, stbpwl: str, srcs: str, tstop: float, tmax: float,
          meas: str = "", analog: bool = True, guard: tuple = ()) -> str:
-    vecs = (["v(vdd)", "i(vdd)"] + [f"v({p})" for p in PINS] + ([f"v({n})" for n in ANALOG] if analog else [])
-            + [f"v({n})" for n in guard])
+    vecs = _vectors(analog, guard)
+    runs = f"tran 5n {tstop:.6g} 0 {tmax:.3g} uic\nwrdata waves.dat {' '.join(vecs)}\n{meas}"
     return C.fill(TEMPLATE, NETLIST=netlist(fault), VDDPWL=vddpwl, PDPWL=pdpwl, STBPWL=stbpwl,
-                  SOURCES=srcs, DUT=dut(), SAVE=" ".join(vecs[2:]), TSTEP="5n", TSTOP=f"{tstop:.6g}",
-                  TMAX=f"{tmax:.3g}", VECTORS=" ".join(vecs), MEAS=meas)
+                  SOURCES=srcs, DUT=dut(), SAVE=" ".join(vecs[2:]), RUNS=runs)
 
 
-def read(workdir: Path, analog: bool = True, nguard: int = 0) -> dict:
+@dataclass
+class Run:
+    """One case of a sequence deck: the supply, PD and STB waveforms (PWL points), the inputs before and
+    after a step at t_step (after None: no step), the transient's stop time and largest step."""
+    vddpwl: str
+    pdpwl: str
+    stbpwl: str
+    before: list[float]
+    tstop: float
+    tmax: float
+    after: list[float] | None = None
+    t_step: float = 0.0
+
+
+def _input_pwl(before, after, t_step) -> list[str]:
+    """The PWL points of the eight inputs (a constant input as a flat PWL, so that it can be altered)."""
+    out = []
+    for i in range(8):
+        v0 = before[i]
+        v1 = v0 if after is None else after[i]
+        out.append(f"0 {v0:.6f} {t_step:.6g} {v0:.6f} {t_step + C.T_EDGE:.6g} {v1:.6f}" if abs(v1 - v0) >= 1e-12
+                   else f"0 {v0:.6f} 1 {v0:.6f}")
+    return out
+
+
+def seq_deck(fault, runs: list[Run], *, code: int | None = None, analog: bool = True, guard: tuple = ()) -> str:
+    """A sequence deck (issue 24): the core taken through `runs` one after another in ONE ngspice process,
+    the netlist and the kit's models loaded once. Run k: VDD, PD, STB and the eight inputs set by `alter`
+    of their PWL points, a transient from 0 V (`uic`) of its own stop time, waveforms to waves_<k>.dat, every
+    plot destroyed. The trim bits (code) are the sequence's. Measured: a case gives the same waveforms to
+    every printed digit as in a deck of its own (uic starts each transient from zero), at the CPU less the
+    netlist's loading (about 6 s of a 28 s core case)."""
+    if not runs:
+        raise ValueError("seq_deck: no runs")
+    vecs = " ".join(_vectors(analog, guard))
+    first = runs[0]
+    srcs = sources(first.before, first.after, first.t_step, code=code, all_pwl=True)
+    lines = []
+    for k, r in enumerate(runs):
+        if k:
+            lines += [f"alter @vdd[pwl] = [ {r.vddpwl} ]", f"alter @vpd[pwl] = [ {r.pdpwl} ]",
+                      f"alter @vstb[pwl] = [ {r.stbpwl} ]"]
+            lines += [f"alter @vi{i + 1}[pwl] = [ {p} ]" for i, p in enumerate(_input_pwl(r.before, r.after, r.t_step))]
+        lines += [f"tran 5n {r.tstop:.6g} 0 {r.tmax:.3g} uic", f"wrdata waves_{k}.dat {vecs}", "destroy all"]
+    return C.fill(TEMPLATE, NETLIST=netlist(fault), VDDPWL=first.vddpwl, PDPWL=first.pdpwl, STBPWL=first.stbpwl,
+                  SOURCES=srcs, DUT=dut(), SAVE=" ".join(_vectors(analog, guard)[2:]), RUNS="\n".join(lines))
+
+
+def read(workdir: Path, analog: bool = True, nguard: int = 0, name: str = "waves.dat") -> dict:
+    """The waveforms of a core deck: waves.dat, or waves_<k>.dat of run k of a sequence deck."""
     n = 2 + 16 + (16 if analog else 0)
-    d = B.read_table(Path(workdir) / "waves.dat", n + nguard)
+    d = B.read_table(Path(workdir) / name, n + nguard)
     out = dict(t=d[:, 0], vdd=d[:, 1], idd=d[:, 2], w=d[:, 3:11].T, l=d[:, 11:19].T)
     if analog:
         out.update(wa=d[:, 19:27].T, la=d[:, 27:35].T)

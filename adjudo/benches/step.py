@@ -120,23 +120,26 @@ def measure(block: str, p: C.Pattern, t, o, vm: float) -> dict:
 def run(a) -> list[dict]:
     corners = C.corners_of(a)
     jobs, keys = [], []
+    total = sum(len(patterns(b, a.form)) for b in a.blocks) * len(corners)
     for block in a.blocks:
         for corner, temp in corners:
-            for p in patterns(block, a.form):
-                win = WIN_1LSB if p.kind == "1lsb" else WIN_FS
-                jobs.append(dict(deck=C.tran_deck(TEMPLATE, block, [p], C.T_STEP + win, a.fault),
-                                 name=f"{BENCH}_{block}_{p.name}", corner=corner, temp=temp))
-                keys.append((block, corner, temp, p))
+            # the patterns of a block and corner in sequence decks (C.seq_deck, C.seq_chunks)
+            for pats in C.seq_chunks(patterns(block, a.form), total):
+                tstops = [C.T_STEP + (WIN_1LSB if p.kind == "1lsb" else WIN_FS) for p in pats]
+                jobs.append(dict(deck=C.seq_deck(TEMPLATE, block, pats, tstops, a.fault),
+                                 name=f"{BENCH}_{block}_{pats[0].name}_n{len(pats)}", corner=corner, temp=temp))
+                keys.append((block, corner, temp, pats))
     res = run_many(jobs, label=BENCH)
     meas, waves = {}, {}
     ibias = {}
-    for (block, corner, temp, p), r in zip(keys, res):
-        ib = C.check_bias(r, [(block, "p0")], f"{BENCH} {block} {p.name} {corner}/{temp:g}C")["p0"]
+    for (block, corner, temp, pats), r in zip(keys, res):
+        ib = C.check_bias(r, [(block, "p0")], f"{BENCH} {block} {corner}/{temp:g}C")["p0"]
         ibias.setdefault((block, corner, temp), ib)
-        t, o, vm = C.read_waves(r.workdir, 1)
-        m = measure(block, p, t, o[0], vm)
-        meas.setdefault((block, corner, temp), []).append(m)
-        waves[(block, corner, temp, p.name)] = (t, o[0], vm, p)
+        for k, p in enumerate(pats):
+            t, o, vm = C.read_waves(r.workdir, 1, f"waves_{k}.dat")
+            m = measure(block, p, t, o[0], vm)
+            meas.setdefault((block, corner, temp), []).append(m)
+            waves[(block, corner, temp, p.name)] = (t, o[0], vm, p)
     recs = []
     for (block, corner, temp), ms in meas.items():
         recs += records(block, corner, temp, ms)

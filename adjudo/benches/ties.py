@@ -70,22 +70,25 @@ def patterns(block: str, form: str) -> list[C.Pattern]:
 @C.bench(BENCH)
 def run(a) -> list[dict]:
     jobs, keys = [], []
+    total = sum(len(patterns(b, a.form)) for b in a.blocks) * len(C.corners_of(a))
     for block in a.blocks:
         for corner, temp in C.corners_of(a):
-            for p in patterns(block, a.form):
-                jobs.append(dict(deck=C.tran_deck(TEMPLATE, block, [p], C.T_STEP + WIN, a.fault),
-                                 name=f"{BENCH}_{block}_{p.name}", corner=corner, temp=temp))
-                keys.append((block, corner, temp, p))
+            # the patterns of a block and corner in sequence decks (C.seq_deck, C.seq_chunks)
+            for pats in C.seq_chunks(patterns(block, a.form), total):
+                jobs.append(dict(deck=C.seq_deck(TEMPLATE, block, pats, [C.T_STEP + WIN] * len(pats), a.fault),
+                                 name=f"{BENCH}_{block}_{pats[0].name}_n{len(pats)}", corner=corner, temp=temp))
+                keys.append((block, corner, temp, pats))
     res = run_many(jobs, label=BENCH)
     meas = {}
     ibias = {}
-    for (block, corner, temp, p), r in zip(keys, res):
-        ibias.setdefault((block, corner, temp), C.check_bias(r, [(block, "p0")], f"{BENCH} {block} {p.name} {corner}/{temp:g}C")["p0"])
-        t, o, vm = C.read_waves(r.workdir, 1)
-        past = C.judged(block, o[0][:, -1], vm)
-        meas.setdefault((block, corner, temp), []).append(
-            dict(pattern=p.name, past=[i + 1 for i in past], n=len(past), vm=vm,
-                 final=[round(float(v), 4) for v in o[0][:, -1]], **p.info))
+    for (block, corner, temp, pats), r in zip(keys, res):
+        ibias.setdefault((block, corner, temp), C.check_bias(r, [(block, "p0")], f"{BENCH} {block} {corner}/{temp:g}C")["p0"])
+        for k, p in enumerate(pats):
+            t, o, vm = C.read_waves(r.workdir, 1, f"waves_{k}.dat")
+            past = C.judged(block, o[0][:, -1], vm)
+            meas.setdefault((block, corner, temp), []).append(
+                dict(pattern=p.name, past=[i + 1 for i in past], n=len(past), vm=vm,
+                     final=[round(float(v), 4) for v in o[0][:, -1]], **p.info))
     recs = []
     for (block, corner, temp), ms in meas.items():
         worst = max(ms, key=lambda m: m["n"])

@@ -86,3 +86,33 @@
    source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
 - {row: delay_1lsb, block: wta, corner: ss/-40C, stage: post, measured: 1.140e-6, issue: 15,
    source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; worst pattern 1lsb_0.5000"}
+
+# Items of the brief not built yet (adjudo/unmet.py NOT_BUILT): each names the artefact, a path in the
+# repository, that will show it built (an entry whose artefact exists fails CI: take it off), the make target
+# that will build it and the owning issue (null: none filed yet). Counted in the list's length: no release
+# while one stands.
+- {item: "analog probe mux: any array output or bias node to one probe pad (brief requirement 6)", status: NOT BUILT,
+   artefact: design/probe_mux.spice, target: make mux, issue: 17}
+- {item: "tile top: the core and the probe mux with the pads, filled and signed off (brief requirement 6)", status: NOT BUILT,
+   artefact: design/adjudo_tile.spice, target: make tile, issue: 18}
+- {item: "sky130_fd_io analog pads placed as peer cells, the pad order as data (brief requirement 6)", status: NOT BUILT,
+   artefact: spec/pads.yaml, target: make tile, issue: 18}
+- {item: "measurement plan: each bench mapped to a bench-top procedure (brief requirement 6)", status: NOT BUILT,
+   artefact: docs/measurement-plan.md, target: make measurement-plan, issue: 18}
+- {item: "xschem symbol of the core (brief requirement 7)", status: NOT BUILT,
+   artefact: views/adjudo_core.sym, target: make views, issue: 19}
+- {item: "LEF of the core from Magic (brief requirement 7)", status: NOT BUILT,
+   artefact: views/adjudo_core.lef, target: make views, issue: 19}
+- {item: "behavioural Verilog-A model of the core (brief requirement 7; the hand-over issue defers it)", status: NOT BUILT,
+   artefact: views/adjudo_core.va, target: make views, issue: null}
+- {item: "datasheet generated from the results (brief requirement 7)", status: NOT BUILT,
+   artefact: docs/datasheet.md, target: make datasheet, issue: 19}
+# (the fronts of reports/pareto_*.md predate issue 14's design: the shipped code 4 is hand-centred)
+- {item: "shipped trim codes picked from a Pareto front of today's design (brief requirement 4)", status: NOT BUILT,
+   artefact: reports/trim-codes.md, target: make pareto, issue: null}
+- {item: "next release: 16-cell WTA and LTA arrays", status: NOT BUILT,
+   artefact: design/wta16.spice, target: make arrays16, issue: null}
+- {item: "next release: time-domain winner detection with symmetric NAND/NOR gates, as an option", status: NOT BUILT,
+   artefact: design/td_detect.spice, target: make td, issue: null}
+- {item: "next release: a second trim bank", status: NOT BUILT,
+   artefact: design/trim_bank2.spice, target: make bias, issue: null}

@@ -53,7 +53,7 @@ core decks per corner. Not done here.
 | `make bias` | short form of the bias and core benches: start-up (ramps 1 ns..100 us, PD release), trim sweep, off-state current, line/temperature, headroom at 1.62 V and the reference loop's phase margin (biasmargin), core power-up decision, core step, one duty cycle, and `core_decide`: the core as the chip drives it (its own bias, PD low), power-up then decide, 1-LSB, runner-up, incumbent, tie, full-scale and fixed-seed random cases read at WOUT/LOUT, with the core's supply power per cell (the judged power row); the same cases with the whole core on 1.62 V and 1.98 V at the coldest and hottest corners (`lsb_correct_vdd`, `ties_vdd`; `--vdd V` runs any supply); the full form adds 200 random vectors at ss/125, ff/125 and ss/-40 (`--case random_low_42` replays one) | `reports/bias.md`, `reports/trim.png` |
 | `make layout` / `rules` / `drc` / `lvs` | Magic layouts of every block and of the core `adjudo_core` (cells, arrays, restoring buffers, latch, bias, the core top; Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS (the core hierarchically) | `build/layout/<cell>/`, `reports/layout.md` |
 | `make pex` | flattened extraction (R+C and C-only) of wta8, lta8, the bias and the core, ports checked against design/ | `build/layout/<cell>/<cell>.pex_rc.spice`, `.pex_c.spice` |
-| `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything | `reports/signoff.md` |
+| `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything; each step run on a cell without `--fault`/`--out` records its result in `build/layout/<cell>/signoff_<step>.json`, and `python -m adjudo.signoff report` writes the sign-off table (areas, DRC, LVS, devices, PEX element counts) from them between the `<!-- signoff:begin -->` markers ("not run" / "stale": exit 1; a malformed record: exit 2) | `reports/signoff.md` |
 | `make post` | post-layout benches on the extractions `spec/spec.yaml` `post_layout.make` pairs them with (today: step on the R+C arrays, ties on the C-only arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core), short-form corners | `build/results_post/` (held by `make check`) |
 | `make pareto` | pymoo NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, over batch ngspice (cached, resumable; constraints: decision, ties, loop phase margin, offset), then the shipped sizing at the 8 trim codes and the default code confirmed with the benches | `reports/pareto_wta.md`, `reports/pareto_lta.md`, `.png` |
 | `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows of the benches `spec/spec.yaml` `post_layout` pairs with an extraction) against `spec/spec.yaml` (short-form corners), then judges the list of unmet figures against them | two tables: row, block, corner, measured, limit, target, brief figure, margin (against the limit), PASS/THIN/FAIL/MISSING/STALE; the list |

@@ -197,7 +197,7 @@ def _log_time(name: str, corner: str, temp: float, seconds: float, rc: int) -> N
     the README's stage times; nothing judges it): the deck's name, corner, wall seconds, the test that ran
     it under pytest."""
     try:
-        line = json.dumps({"name": name, "corner": corner, "temp": temp, "s": round(seconds, 3), "rc": rc,
+        line = json.dumps({"name": name, "corner": corner, "temp": temp, "s": round(seconds, 3), "end": round(time.time(), 1), "rc": rc,
                            "pid": os.getpid(), "test": os.environ.get("PYTEST_CURRENT_TEST", "")})
         (env.BUILD / "runs").mkdir(parents=True, exist_ok=True)
         with open(env.BUILD / "runs" / "times.jsonl", "a") as f:

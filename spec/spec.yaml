@@ -56,10 +56,14 @@ post_layout:
     startup:      {dut: bias, extraction: pex_rc, corners: [[ss, -40]], reason: "the cold slow corner is where a dead start-up shows (the planted layout fault startup_open)"}
     core_startup: {dut: core, extraction: pex_c, corners: [[tt, 27]], reason: "the R+C core is too slow for CI (more than 15 min a case)"}
 # short: the CI form. tt/27, the cold slow corner (start-up, slowest bias) and the fast hot one (leakage,
-# fastest), and since issue 13 the hot corners where the design fails today with the real bias: ss/125
-# and tt/125 (core power, two WTA winners), so that CI sees every miss it can afford.
+# fastest, the worst core power and 1-LSB delay of every full-form corner: reports/full-form.md). Issue 13 had
+# added ss/125 and tt/125, where the PTAT bias of that time gave two WTA winners and too much power; the
+# temperature-flat bias of issue 14 decides right and draws less there (full form, reports/steering.md 8.7),
+# and their remaining misses are also misses at ff/125 or ss/-40 (the THIN 1-LSB delay, the all-eight-tie
+# phase margin), so issue 24 took them back to the full form to bring CI inside 40 minutes on 2 cores: the
+# brief asks for typical and at least two extreme corners.
 forms:
-  short: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [tt, 125]]
+  short: [[tt, 27], [ss, -40], [ff, 125]]
   full:  [[tt, 27], [tt, -40], [tt, 125], [ss, 27], [ss, -40], [ss, 125], [ff, 27], [ff, -40], [ff, 125],
           [sf, 27], [fs, 27]]
 rows:
@@ -199,8 +203,10 @@ rows:
     limit: 30
     unit: deg
     kind: min
-    condition: the short form's corners (in the full form too, at the same corners), 1.8 V, arrays fed by the bias block at the shipped code; the informative loop_phase_margin (worst of k = 2, 3, 8) stays beside it
-    corners: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [tt, 125]]
+    condition: the short form's corners; in the full form the five corners the short form had until issue 24 (tt/27, ss/-40, ff/125, ss/125, tt/125); 1.8 V, arrays fed by the bias block at the shipped code; the informative loop_phase_margin (worst of k = 2, 3, 8) stays beside it
+    corners:
+      short: [[tt, 27], [ss, -40], [ff, 125]]
+      full: [[tt, 27], [ss, -40], [ff, 125], [ss, 125], [tt, 125]]
     bench: loopgain
     reason: "issue 14: the all-eight tie had 15-21 degrees (ideal bias); >= 30 degrees at every short corner keeps a tied array from ringing while it resolves"
   - id: offset_sigma_ucb95

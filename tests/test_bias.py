@@ -72,15 +72,20 @@ def test_startup_short_all_corners_start(startup_short):
     for k in SHORT:
         assert started[k]["value"] == 1.0, k
         assert settle[k]["value"] < T_SETTLE, (k, settle[k]["value"])
+    # the short form runs the 100 us ramp at its coldest corner only (startup.FULL_ONLY)
+    slow = {(r["corner"], r["temp"]) for r in json.loads((tmp / "startup.json").read_text())["records"]
+            if r["row"] == "t_bias_settle_case" and r["case"] == "ramp100u"}
+    assert slow == {min(SHORT, key=lambda k: k[1])}, slow
 
 
 def test_startup_open_fault_dead_at_ss_m40(tmp_path):
-    a = _args(startup, tmp_path, "--fault", "startup_open", "--corners", "ss/-40")
-    recs, ok = startup.run(a)
-    assert not ok, "the start-up check must FAIL with the start-up branch opened"
-    assert _recs(tmp_path, "startup", "bias_started")[("ss", -40.0)]["value"] == 0.0
+    """The start-up branch opened (planted fault startup_open): the bench exits 1 and records the reference dead
+    at ss/-40 (one run: its exit code and its records)."""
     assert startup.main(["--fault", "startup_open", "--corners", "ss/-40", "--results", str(tmp_path),
-                         "--no-plots"]) == 1
+                         "--no-plots"]) == 1, "the start-up check must FAIL with the start-up branch opened"
+    assert _recs(tmp_path, "startup", "bias_started")[("ss", -40.0)]["value"] == 0.0
+    cases = {r["case"] for r in json.loads((tmp_path / "startup.json").read_text())["records"] if r["row"] == "t_bias_settle_case"}
+    assert cases == set(startup.CASES), cases        # every case at the coldest corner, the slow ramp too
     # the design file itself is untouched
     assert "XMSK PG " in (env.DESIGN / "bias.spice").read_text()
 

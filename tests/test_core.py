@@ -59,7 +59,9 @@ def test_core_startup_short_valid_in_time(tmp_path):
 
 
 def test_core_startup_open_fault_fails_ss_m40(tmp_path):
-    a = _args(core_startup, tmp_path, "--fault", "startup_open", "--corners", "ss/-40")
+    """The bias's start-up branch opened: the core never decides at ss/-40 (the power-up ramp and the PD
+    release, the two ways the core starts; the bias bench runs every case of the same fault)."""
+    a = _args(core_startup, tmp_path, "--fault", "startup_open", "--corners", "ss/-40", "--cases", "ramp1u", "pdrel")
     recs, ok = core_startup.run(a)
     assert not ok
     assert _recs(tmp_path, "core_startup", "t_valid_powerup")[("ss", -40.0)]["value"] > LIMIT
@@ -137,8 +139,9 @@ def test_fault_bias_mw_x2_fails_the_power_row_at_tt27(tmp_path):
     """The judge sees the bias: the bias block's WTA mirror doubled (planted fault bias_mw_x2) must FAIL the
     core's power row at tt/27, where the clean core meets the limit (PASS, or THIN against issue 14's
     42.5 uW target: listed)."""
-    _decide(tmp_path / "clean", "--corners", "tt/27", "--family", "onelsb")
-    _decide(tmp_path / "fault", "--corners", "tt/27", "--family", "onelsb", "--fault", "bias_mw_x2")
+    # one case each (the 1-LSB pattern at the top of the range, the core's highest-power case in the full form)
+    _decide(tmp_path / "clean", "--corners", "tt/27", "--case", "onelsb_1.2875")
+    _decide(tmp_path / "fault", "--corners", "tt/27", "--case", "onelsb_1.2875", "--fault", "bias_mw_x2")
     get = lambda d: [ln for ln in _spec_lines(d, "core_decide") if ln.row == "power_per_cell" and ln.corner == "tt/27C"]
     clean, fault = get(tmp_path / "clean"), get(tmp_path / "fault")
     assert [ln.status for ln in clean] in (["PASS"], ["THIN"]) and [ln.status for ln in fault] == ["FAIL"], (clean, fault)

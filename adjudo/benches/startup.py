@@ -4,7 +4,8 @@
                                      [--load array|diode] [--results DIR]
 
 Cases (each a transient from all nodes at 0 V, `uic`):
-  ramp1n / ramp1u / ramp100u: VDD 0 -> 1.8 V in 1 ns / 1 us / 100 us with PD low;
+  ramp1n / ramp1u / ramp100u: VDD 0 -> 1.8 V in 1 ns / 1 us / 100 us with PD low (the short form runs
+  ramp100u at its coldest corner only, FULL_ONLY);
   pdrel: VDD up in 1 us with PD high (following VDD), PD released at 10 us.
 Figures per case: the time from the end of the ramp (or the PD release) until IBW and IBL both stay
 within 2 % of their final values (mean over the last 2 us), and whether the reference started
@@ -40,6 +41,11 @@ CASES = {
     "ramp100u": (100e-6, None),
     "pdrel": (1e-6, T_PD),
 }
+# The 100 us ramp is 130 us of transient, four times another case's: the short form (CI, make) runs it at its
+# coldest corner only, where the reference starts slowest (as core_startup does, issue 24); the full form at
+# every corner. (Full form, commit b299853 and since: the bias settles during the slow ramp at every corner,
+# reports/bias.md; the fast ramps and the PD release are the cases that take time after it.)
+FULL_ONLY = ("ramp100u",)
 
 
 def case_deck(name: str, fault, load: str) -> tuple[str, float]:
@@ -70,8 +76,11 @@ def run(a) -> tuple[list[dict], bool]:
     sp = B.sizes_params()
     nom = {"ibw": sp["wta_ibias"], "ibl": sp["lta_ibias"]}
     jobs, meta = [], []
+    cold = min(corners, key=lambda x: x[1])
     for c, t in corners:
         for name in CASES:
+            if name in FULL_ONLY and a.form == "short" and (c, t) != cold:
+                continue
             text, tref = case_deck(name, a.fault, a.load)
             jobs.append(dict(deck=text, name=f"{BENCH}_{name}", corner=c, temp=t))
             meta.append((c, t, name, tref))

@@ -15,11 +15,17 @@ itself.
 flow on them (a malformed specification or result file does stop it, exit 2). `make check` is the strict
 judge: non-zero on any FAIL, THIN (inside the limit, past a design target), MISSING or STALE row.
 
-**No release is cut while the list of unmet figures holds a row.** That list is
-`tests/cases/known_failures.yaml` (row, block, corner, stage, measured, owning issue, and `status: THIN`
-for a figure inside its limit but past its design target); `make test`, and so every CI run, ends by
-printing it with its length. A FAIL or THIN that is not on it fails CI, and so does a listed figure that
-now PASSes or is not what its entry holds: the list only shrinks, and only by fixing.
+**No release is cut while the list holds an entry, of either kind.** That list is
+`tests/cases/known_failures.yaml`: every measured miss (row, block, corner, stage, measured, owning issue,
+and `status: THIN` for a figure inside its limit but past its design target) and every item of the brief
+not built yet (`status: NOT BUILT`: the item, the artefact that will show it built, its make target, the
+owning issue or `null` where none is filed: the probe mux, the tile top and its pads, the measurement
+plan, the symbol, the LEF, the Verilog-A model, the datasheet, the trim codes picked from a Pareto front
+of today's design, and the next release's 16 cells, time-domain detection and second trim bank).
+`make test`, and so every CI run, ends by printing it once with its length (both kinds counted), and so do
+`make check` and `make verdict`. A FAIL or THIN that is not on it fails CI, and so does a listed figure
+that now PASSes or is not what its entry holds, and a NOT BUILT entry whose artefact exists: the list
+only shrinks, and only by fixing or building.
 
 Needs the `chip` machine's tools on PATH (ngspice, magic, netgen, klayout) and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). `make` stops with a clear error if either is missing.
@@ -42,8 +48,8 @@ core decks per corner. Not done here.
 | `make size` | gm/ID sizing of the WTA/LTA cells from `spec/sizing.yaml` | `design/sizes.spice`, `reports/sizing.md` |
 | `make mismatch` | sigma(Vth) against W*L from the kit's `tt_mm` models (Pelgrom A_VT) | `build/results/mismatch.json`, `reports/mismatch.md` |
 | `make hand` | hand-analysis figures from the sized devices and the LUTs | `reports/hand-figures.md` |
-| `make arrays` | short form of every array bench, each array fed by its own instance of the bias block at the shipped trim code (`--code K` for another, `--ideal-bias` for the old ideal IBIAS source: a diagnostic `make check` never judges): step (1 LSB off seven equal, runner-up, incumbent overtaken; full scale), ties, power (array + its share of the bias, reported), offset (MC, 40 samples: sigma and its 95 % upper confidence bound `offset_sigma_ucb95`, the hysteresis), mc (40 runs at 2 LSB on two patterns: seven equal and one 2 LSB off, and a runner-up 2 LSB behind the leader with six far away), loopgain (steering-loop phase margin in tied states; `tie8_phase_margin` with all eight tied) | `build/results/*.json`, `reports/step_*.png`, `reports/mc_*.png` |
-| `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs (offset and mc: 200 seeds; mc adds both patterns at 1 LSB, reported) | |
+| `make arrays` | short form of every array bench, each array fed by its own instance of the bias block at the shipped trim code (`--code K` for another, `--ideal-bias` for the old ideal IBIAS source: a diagnostic `make check` never judges): step (1 LSB off seven equal, runner-up, incumbent overtaken; full scale), ties, power (array + its share of the bias, reported), offset (MC, 40 samples: sigma and its 95 % upper confidence bound `offset_sigma_ucb95`, the hysteresis), mc (40 runs at 2 LSB on two patterns: seven equal and one 2 LSB off, and a runner-up 2 LSB behind the leader with six far away), loopgain (steering-loop phase margin in tied states; `tie8_phase_margin` with all eight tied) | `build/results/*.json`, PNGs in `build/plots/` (the short form never rewrites the committed ones) |
+| `make arrays-full` | the same over ss/tt/ff x -40/27/125 and sf/fs (offset and mc: 200 seeds; mc adds both patterns at 1 LSB, reported) | `reports/step_*.png`, `reports/mc_*.png`, `reports/offset_*.png` (the committed figures come from the full form) |
 | `python -m adjudo.benches.window` | in `make arrays` and `arrays-full`: the DC decision window, the chosen outputs held at the restoring buffer's threshold VM and the current the array pushes them with, in tail units u (cell 1's M6), per pattern (1 LSB off seven equal at 0.5, 0.9 and 1.3 V, a loser, the far ties of 2 and 3, the runner-up's leader and runner-up, all eight tied): `window_margin` (the smallest, > 0: pushed the right way), `window_<pattern>`, `vm`; informative, no spec row; `--ideal-bias --scale S` scales the ideal IBIAS (e.g. 0.82, 1.2) | `build/results/window.json` |
 | `make arrays-ideal` | diagnostic: step, ties, power, loopgain with the ideal IBIAS source, full form (never judged) | `build/results_ideal/` |
 | `make core-codes` | the core's decisions and power at every trim code, tt/27 and the hottest full-form corners | `build/results_codes/` |
@@ -54,13 +60,16 @@ core decks per corner. Not done here.
 | `make layout` / `rules` / `drc` / `lvs` | Magic layouts of every block and of the core `adjudo_core` (cells, arrays, restoring buffers, latch, bias, the core top; Python writes Magic Tcl, devices from Magic's generators); guard-ring rule script; Magic `drc(full)` + KLayout `sky130A_mr.drc` (feol, beol, offgrid); netgen LVS (the core hierarchically) | `build/layout/<cell>/`, `reports/layout.md` |
 | `make pex` | flattened extraction (R+C and C-only) of wta8, lta8, the bias and the core, ports checked against design/ | `build/layout/<cell>/<cell>.pex_rc.spice`, `.pex_c.spice` |
 | `make signoff` | layout -> rules -> DRC -> LVS -> PEX of everything; each step run on a cell without `--fault`/`--out` records its result in `build/layout/<cell>/signoff_<step>.json`, and `python -m adjudo.signoff report` writes the sign-off table (areas, DRC, LVS, devices, PEX element counts) from them between the `<!-- signoff:begin -->` markers ("not run" / "stale": exit 1; a malformed record: exit 2) | `reports/signoff.md` |
-| `make post` | post-layout benches on the extractions `spec/spec.yaml` `post_layout.make` pairs them with (today: step on the R+C arrays, ties on the C-only arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core), short-form corners | `build/results_post/` (held by `make check`) |
+| `make post` | post-layout benches on the extractions `spec/spec.yaml` `post_layout.make` pairs them with (today: step on the R+C arrays, ties on the C-only arrays, bias start-up on the R+C bias, the core's power-up decision on the C-only core), short-form corners; then `python -m adjudo.postreport` writes the pre/post table of `reports/signoff.md` from build/results and build/results_post | `build/results_post/` (held by `make check`), `reports/signoff.md` |
 | `make pareto` | pymoo NSGA-II fronts of cell power against 1-LSB delay, WTA and LTA, over batch ngspice (cached, resumable; constraints: decision, ties, loop phase margin, offset), then the shipped sizing at the 8 trim codes and the default code confirmed with the benches | `reports/pareto_wta.md`, `reports/pareto_lta.md`, `.png` |
 | `make check` | holds every `build/results/*.json` (pre-layout) and `build/results_post/*.json` (post-layout rows of the benches `spec/spec.yaml` `post_layout` pairs with an extraction) against `spec/spec.yaml` (short-form corners), then judges the list of unmet figures against them | two tables: row, block, corner, measured, limit, target, brief figure, margin (against the limit), PASS/THIN/FAIL/MISSING/STALE; the list |
 | `make test` | pytest: LUT accuracy, sizing round-trip, spec freeze and the spec held against its users, the checker with a case just past and just inside every limit (generated from the spec), fresh-result checks (a changed input, a failed and a killed bench), runner errors and count limits, the short array, bias and core benches and their planted faults (`--fault ms4_half`, `--fault m1_half:K`, `--fault startup_open`), the layouts' DRC/LVS/rules/PEX with the planted layout faults and each sign-off gate's smallest failing case, and a CI form of the post-layout benches (tests/test_post.py); ends with the list of unmet figures | |
 | `make unmet` | prints the list of unmet figures judged against the lines the last `make test` recorded | |
 
 Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: every core `nproc` gives).
+Every ngspice run appends a line (deck, corner, wall seconds, the test that ran it) to
+`build/runs/times.jsonl`: the record the stage and CI times below were read from (a benchmark, judged by
+nothing).
 
 ## Gates
 
@@ -73,6 +82,17 @@ Set `ADJUDO_JOBS=N` to cap the number of parallel ngspice workers (default: ever
   its results folder while it runs (`<bench>.running`, `<bench>.failed` when it raises), so the old
   file of a failed or killed run is kept but shown STALE, never PASS. A malformed record (null, missing
   or non-numeric value) is an error naming the file and the record.
+- A MISSING line names its result file and the command (and make target) that writes it; the list of
+  unmet figures says when this run has no figure for a listed entry (its result file missing or stale)
+  before it prints the entry's recorded figure.
+- Sequence decks (issue 24): the patterns of one block and corner (step, ties) and the cases of one core
+  corner, code and supply (core_decide, core_startup) run one after another in one ngspice process
+  (`alter` of the sources between transients; the core's from 0 V each time), so the kit's models and the
+  netlist load once: the same figures as a deck per pattern (tests/test_arrays.py holds the waveforms;
+  test_core_decide_short a case replayed alone), at about half the CPU of the array benches. Each bench cuts
+  its sequences so that every worker still gets two decks (`common.seq_chunks`). Every deck loads the kit's
+  combined library less its legacy `corners/` includes (`ngspice.fast_lib`), which gives the kit's figures
+  bit for bit for every device kind we use, the pnp included (tests/test_runner.py at ss, ff and ss_mm).
 - Counts, not seconds: ngspice's own iteration limits stop a point that does not converge, and every
   `.control` block gets `stop after N` (`adjudo/ngspice.py` MAX_POINTS accepted points per analysis).
   The wall-clock limit is only a last-resort guard no test relies on.
@@ -150,6 +170,7 @@ subprocess, because spicelib's runner passes `ngbehavior=kiltpsa`, which breaks 
   shipped trim code). The power row is judged on the whole core (`core_decide`, supply / 16 cells), and the
   core's decisions at its pins after power-up, at every trim code the spec guarantees them at
   (`spec/spec.yaml` `trim_codes`: the shipped code in the short form, codes 0, 4 and 7 in the full form).
-- The short form (CI, `make check`) is tt/27, ss/-40, ff/125, ss/125 and tt/125.
+- The short form (CI, `make check`) is tt/27, ss/-40 and ff/125 (issue 24; ss/125 and tt/125, which issue 13 had
+  added, run in the full form: spec/spec.yaml says why).
 - Post-layout: the entries of the list at stage post were measured on issue 13's design (commit a86c18a);
   `make post` has not been re-run on issue 14's (its layouts are DRC and LVS clean: reports/signoff.md).

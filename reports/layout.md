@@ -96,7 +96,7 @@ an nfet and a MiM cap added to every wta_cell give a wta8 that passes DRC and LV
   and a met3 column in a spine at the right, so neighbouring outputs ran side by side for ~2.4 mm.
   Coupling before/after: reports/signoff.md.
 
-| array | old router (um) | area (um^2) | new router, same design (um) | area (um^2) | present design (um) | area (um^2) |
+| array | old router (um) | area (um^2) | new router, same design (um) | area (um^2) | a later design, since re-sized (today's: reports/signoff.md) (um) | area (um^2) |
 |---|---|---|---|---|---|---|
 | wta8 | 626.6 x 246.7 | 154 596 | 603.8 x 195.1 | 117 785 | 548.8 x 163.4 | 89 655 |
 | lta8 | 674.6 x 189.9 | 128 095 | 654.2 x 145.5 | 95 209 | 794.0 x 180.8 | 143 544 |
@@ -119,20 +119,10 @@ The rows follow from the netlist: stage 1 = the instances on an array's outputs,
 instances on a stage-1 instance's other signal net; each chain pin that faces the array is on the
 bottom edge of its block. pdclamp holds the core's own devices (the PD clamps XCPI XCNI XCLW
 XCLL); netgen flattens it into the core. IN1..8 reach both arrays' bottom pins by met5 columns;
-IBW and IBL run from the bias to the arrays' IBIAS pins. Present design: 961.3 x 532.9 um =
-512 336 um^2 (blocks 274 000 um^2; the free area is above the bias, left of the buffer rows; the
-width is set by lta8).
-
-| block | size (um) | area (um^2) | in the core |
-|---|---|---|---|
-| wta8 | 548.8 x 163.4 | 89 655 | 1 |
-| lta8 | 794.0 x 180.8 | 143 544 | 1 |
-| bias (issue 14: bias_ref 173.6 x 133.1, bias_aux 115.5 x 61.5) | 184.0 x 222.7 | 40 973 | 1 |
-| restore_w | 32.8 x 28.4 | 932 | 8 |
-| restore_l | 38.4 x 28.4 | 1 090 | 8 |
-| dlatch | 48.6 x 28.6 | 1 389 | 16 |
-| pdclamp | 22.6 x 26.5 | 598 | 1 |
-| wta_cell / lta_cell (single cells, not in the core) | 108.7 x 68.5 / 163.6 x 80.3 | 7 442 / 13 138 | - |
+IBW and IBL run from the bias to the arrays' IBIAS pins. The size of the core and
+of every block it is built from is the generated sign-off table of reports/signoff.md (`make signoff`, read
+from that run's GDS); this report no longer repeats it (its typed table had gone stale: it gave the core as
+961.3 x 532.9 um).
 
 ### Pin map of adjudo_core
 

@@ -6,7 +6,7 @@ STAMP := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: arrays-ideal core-codes reports-real table-full unmet post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
+.PHONY: lut-used arrays-ideal core-codes reports-real table-full unmet post pareto layout drc lvs rules signoff signoff-cells pex post-step all install lut size hand mismatch arrays arrays-full bias bias-full mc500 check check-full verdict test clean help
 
 all: install lut size hand mismatch arrays bias signoff post verdict  ## the main job: install, tables, sizing, benches, spec table
 
@@ -24,11 +24,14 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)                             ## project venv with what the project imports
 
-lut: $(STAMP)                                 ## gm/ID lookup tables, swept in ngspice (cached in build/lut)
+lut: $(STAMP)                                 ## gm/ID lookup tables, swept in ngspice: tt/ss/ff x -40/27/125 C (cached in build/lut)
 	$(PY) -m adjudo.lut build
 	$(PY) -m adjudo.lut plots
 
-size: lut                                     ## gm/ID sizing -> design/sizes.spice, reports/sizing.md
+lut-used: $(STAMP)                            ## only the tables the flow's steps and the tests read (the short form's corners, the sizing corner)
+	$(PY) -m adjudo.lut build --used
+
+size: lut-used                                ## gm/ID sizing -> design/sizes.spice, reports/sizing.md
 	$(PY) -m adjudo.sizing
 
 hand: size                                    ## hand-analysis figures -> reports/hand-figures.md
@@ -136,7 +139,7 @@ pareto: size                                  ## NSGA-II fronts of cell power ag
 	$(PY) -m adjudo.pareto --block lta
 
 TEST_LINES := build/test-lines
-test: lut                                     ## the CI regression: short benches, planted faults; ends with the list of unmet figures
+test: lut-used                                ## the CI regression: short benches, planted faults; ends with the list of unmet figures
 	@ADJUDO_TEST_LINES=$(CURDIR)/$(TEST_LINES) $(PY) -m pytest -q -n $$(nproc) --dist loadfile --durations=25 tests; a=$$?; \
 	 $(PY) -m adjudo.unmet --lines $(TEST_LINES); b=$$?; \
 	 test $$a -eq 0 -a $$b -eq 0

@@ -288,14 +288,32 @@ def _quantize(a: np.ndarray) -> np.ndarray:
     return b.view(np.float32)
 
 
+def used_pairs() -> list[tuple[str, float]]:
+    """The (corner, temp) tables the flow's own steps and the tests read: the short form's corners
+    (spec/spec.yaml: the hand analysis, the Pareto search) and the sizing corner (spec/sizing.yaml).
+    `make lut` builds every table (tt/ss/ff x -40/27/125); `make size` and `make test` only these
+    (`build --used`), and a step that asks for another table gets the error naming `make lut`."""
+    import yaml
+    from .spec import load_spec
+    out = [(str(c), float(t)) for c, t in load_spec()["forms"]["short"]]
+    c, t = yaml.safe_load((env.SPEC / "sizing.yaml").read_text())["sizing_corner"]
+    out.append((str(c), float(t)))
+    bad = [p for p in out if p[0] not in CORNERS or p[1] not in [float(x) for x in TEMPS]]
+    if bad:
+        raise LutError(f"corners {bad} of spec/ have no gm/ID table (tables: {CORNERS} x {TEMPS} C)")
+    return sorted(set(out))
+
+
 def build(force: bool = False, devices=None, corners=None, temps=None, workers: int | None = None,
-          progress: bool = True) -> dict:
-    """(Re)build every stale table; returns {'built': n, 'fresh': n, 'seconds': s}."""
+          progress: bool = True, pairs=None) -> dict:
+    """(Re)build every stale table (or those of `pairs`, (corner, temp)); returns {'built': n, 'fresh': n,
+    'seconds': s}."""
     env.pdk_root()
     devices = devices or tuple(DEVICES)
     corners = corners or CORNERS
     temps = temps or TEMPS
-    todo = [(d, c, t) for d in devices for c in corners for t in temps
+    pairs = list(pairs) if pairs else [(c, float(t)) for c in corners for t in temps]
+    todo = [(d, c, t) for d in devices for c, t in pairs
             if force or not is_fresh(d, c, t)]
     for d in devices:
         lengths = DEVICES[d][1]
@@ -307,7 +325,7 @@ def build(force: bool = False, devices=None, corners=None, temps=None, workers: 
             raise RuntimeError(f"LUT grid of {d} must start at or above the model's minimum L "
                                f"{model_bins(d)[0]} um and hold every bin edge (missing {missing})")
     t0 = time.time()
-    nfresh = len(devices) * len(corners) * len(temps) - len(todo)
+    nfresh = len(devices) * len(pairs) - len(todo)
     if progress:
         print(f"lut: {len(todo)} table(s) to build, {nfresh} fresh, in {LUT_DIR}", file=sys.stderr)
     if not todo:
@@ -636,12 +654,14 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="(re)build stale tables")
     b.add_argument("--force", action="store_true", help="rebuild every table")
+    b.add_argument("--used", action="store_true", help="only the tables the flow's steps and the tests read "
+                   "(the short form's corners and the sizing corner: used_pairs)")
     sub.add_parser("plots", help="write reports/lut_*.png")
     sub.add_parser("summary", help="print gm/ID ceilings and VGS at gm/ID = 25, 30")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "build":
-            r = build(force=a.force)
+            r = build(force=a.force, pairs=used_pairs() if a.used else None)
             total = sum(p.stat().st_size for p in LUT_DIR.glob("*.npz"))
             print(f"lut: {r['built']} built, {r['fresh']} already fresh, {r['seconds']:.1f} s; "
                   f"{total / 1e6:.1f} MB in {LUT_DIR}")

@@ -68,9 +68,11 @@ def test_core_startup_open_fault_fails_ss_m40(tmp_path):
     assert "XMSK PG " in (env.DESIGN / "bias.spice").read_text()
 
 
-# the informative core benches (core_step, sequence) run at the short form's first corners in CI; the
-# core's decisions at every short corner are core_decide's (test_core_decide_short)
-INFORMATIVE = ["tt/27", "ss/-40"]
+# the informative core benches (core_step, sequence: no spec row) run in CI at the short form's cold slow
+# corner, where the core's bias starts slowest and decides slowest (issue 24: CI on 2 cores; make bias runs
+# them at every short corner); the core's decisions at every short corner are core_decide's
+# (test_core_decide_short)
+INFORMATIVE = ["ss/-40"]
 
 
 def test_core_step_short(tmp_path):

@@ -157,3 +157,12 @@ def test_missing_table_says_make_lut(tmp_path, monkeypatch):
             L_.Lut.load("nfet_01v8", "tt", 27)
     finally:
         L_._load_cached.cache_clear()
+
+
+def test_the_tables_the_tests_read_are_the_used_ones():
+    """`make test` and `make size` build only lut.used_pairs() (the short form's corners and the sizing corner):
+    every table the tests here and the hand analysis read is among them."""
+    from adjudo import hand
+    used = set(L_.used_pairs())
+    assert {(c, float(t)) for _, c, t in CASES} <= used and ("tt", 27.0) in used
+    assert {(c, float(t)) for c, t in hand.CORNERS} <= used

@@ -75,9 +75,12 @@ def test_post_layout_bias_starts_and_startup_open_is_dead(out, tmp_path, monkeyp
     assert good != bad
     corners = postplan.corner_args(p)
     monkeypatch.setenv("ADJUDO_BIAS_NETLIST", good)
-    assert startup.main([*corners, "--results", str(tmp_path / "good"), "--bias-netlist", good]) == 0
+    # the fast ramp and the PD release, the two ways the reference is started (the pre-layout bench runs every
+    # case; issue 24: the 130 us slow ramp of the R+C bias is a long deck for CI)
+    cases = ["--cases", "ramp1n", "pdrel"]
+    assert startup.main([*corners, *cases, "--results", str(tmp_path / "good"), "--bias-netlist", good]) == 0
     monkeypatch.setenv("ADJUDO_BIAS_NETLIST", bad)
-    assert startup.main([*corners, "--results", str(tmp_path / "bad"), "--bias-netlist", bad]) == 1
+    assert startup.main([*corners, *cases, "--results", str(tmp_path / "bad"), "--bias-netlist", bad]) == 1
     doc = results.load_all(tmp_path / "bad")["startup"]
     started = [r["value"] for r in doc["records"] if r["row"] == "bias_started"]
     assert started == [0.0] * len(p["corners"]), started

@@ -27,7 +27,8 @@ Cases (families; short form / full form adds):
   incumbent  a decided winner (loser) overtaken by a challenger 1 LSB past it (top; full: and mid-range)
   tie        two inputs tied at the end of the range with the six others at the other end (the far tie,
              WTA and LTA), all eight tied at 0.9 V; full: three tied far, all eight at both ends
-  fullscale  IN1 at 1.3 V, IN8 at 0.5 V, the others at 0.9 V
+  fullscale  IN1 at 1.3 V, IN8 at 0.5 V, the others at 0.9 V (full form only since issue 24: both arrays decide
+             with a 400 mV lead, which the short form's 1-LSB cases at both ends of the range pose at 1 LSB)
   random     fixed-seed vectors of eight distinct 6-bit levels (minimum gap 1 LSB), over the whole range
              and clustered at each end (short: the first of the whole range; full: eight of each); vector k of a set is
              drawn from numpy's default_rng(SEED + 1000 * set + k), so any one replays alone (--case).
@@ -180,9 +181,10 @@ def cases(form: str) -> list[Case]:
         out.append(Case(f"tie{k}_far_l", "tie", v, info=dict(k=k)))
     for L in ((0.9, lo, hi) if form == "full" else (0.9,)):
         out.append(Case(f"tie8_{L:.4f}", "tie", [L] * 8, info=dict(k=8, level=L)))
-    v = [0.9] * 8
-    v[0], v[7] = hi, lo
-    out.append(Case("fullscale", "fullscale", v))
+    if form == "full":       # (the short form's 1-LSB cases at both ends of the range pose the same decisions
+        v = [0.9] * 8        # with a 1-LSB lead instead of 400 mV; issue 24 keeps full scale to the full form)
+        v[0], v[7] = hi, lo
+        out.append(Case("fullscale", "fullscale", v))
     out += random_cases(1, sets=(0,)) if form == "short" else random_cases(RANDOM_EACH)
     return out
 

@@ -77,9 +77,10 @@ def run(a) -> tuple[list[dict], bool]:
     nom = {"ibw": sp["wta_ibias"], "ibl": sp["lta_ibias"]}
     jobs, meta = [], []
     cold = min(corners, key=lambda x: x[1])
+    cases = list(getattr(a, "cases", None) or CASES)
     for c, t in corners:
-        for name in CASES:
-            if name in FULL_ONLY and a.form == "short" and (c, t) != cold:
+        for name in cases:
+            if name in FULL_ONLY and a.form == "short" and (c, t) != cold and not getattr(a, "cases", None):
                 continue
             text, tref = case_deck(name, a.fault, a.load)
             jobs.append(dict(deck=text, name=f"{BENCH}_{name}", corner=c, temp=t))
@@ -109,19 +110,27 @@ def run(a) -> tuple[list[dict], bool]:
                                 + ", ".join(f"{r[0]} {r[2] * 1e6:.2f} us" for r in rows)))
         recs.append(record("bias_started", 1.0 if ok else 0.0, c, t, block="bias",
                            note="; ".join(f"{r[0]} {'ok' if r[1] else 'DEAD'}" for r in rows)))
-        r1u = [r for r in rows if r[0] == "ramp1u"][0]
-        if r1u[5] is not None:
+        r1u = next((r for r in rows if r[0] == "ramp1u"), None)     # (absent when --cases leaves it out)
+        if r1u is not None and r1u[5] is not None:
             recs.append(record("i_startup_residual", r1u[5], c, t, block="bias",
                                note="start-up pull-up current with the loop running (ramp1u, last 2 us)"))
-        recs.append(record("i_bias_on", r1u[6], c, t, block="bias",
-                           note=f"bias block supply current running, code {B.NOMINAL_CODE}, outputs into the arrays' pins (not counting the arrays)"))
+        if r1u is not None:
+            recs.append(record("i_bias_on", r1u[6], c, t, block="bias",
+                               note=f"bias block supply current running, code {B.NOMINAL_CODE}, outputs into the arrays' pins (not counting the arrays)"))
     C.write_results(BENCH, a, recs, dict(cases={k: list(v) for k, v in CASES.items()}, load=a.load,
                                          nominal_code=B.NOMINAL_CODE, tol=0.02, nominal=nom))
     return recs, all_ok
 
 
+def arg_parser(doc: str):
+    ap = B.arg_parser(doc)
+    ap.add_argument("--cases", nargs="+", choices=list(CASES), default=None,
+                    help="run only these cases (default all; the CI's post-layout form runs ramp1n pdrel)")
+    return ap
+
+
 def main(argv=None) -> int:
-    a = B.arg_parser(__doc__).parse_args(argv)
+    a = arg_parser(__doc__).parse_args(argv)
     a.blocks = ["bias"]
     _, ok = run(a)
     if not ok:

@@ -67,25 +67,21 @@
    source: "offset --form short (40 seeds 5001..5040), CI on a clean clone of a12a674; the full form's 200 seeds: 3.095 mV (PASS), sigma 2.839 mV"}
 - {row: offset_sigma_ucb95, block: lta, corner: tt/27C, stage: pre, measured: 4.082e-03, issue: 14, form: short,
    source: "offset --form short (40 seeds 5001..5040), CI on a clean clone of a12a674; the full form's 200 seeds: 2.935 mV (PASS), sigma 2.692 mV"}
-# Post-layout, owned by the post-layout sign-off (issue 15); measured on issue 13's design (make post's step:
-# the R+C arrays fed by the R+C bias block, short form, commit a86c18a) and not re-run on issue 14's (its
-# layouts are DRC and LVS clean, reports/signoff.md; pre-layout the hot decisions below are now right). Then:
-# the WTA kept two winners hot in the runner-up and incumbent patterns, and its 1-LSB step at 0.5 V at ss/-40 C
-# took 1.14 us after extraction.
-- {row: lsb_correct, block: wta, corner: ff/125C, stage: post, measured: 0.6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners"}
-- {row: lsb_correct, block: wta, corner: ss/125C, stage: post, measured: 0.6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners"}
-- {row: lsb_correct, block: wta, corner: tt/125C, stage: post, measured: 0.6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; runnerup_1.3000, incumbent_1.3000 two winners"}
-- {row: delay_1lsb, block: wta, corner: ff/125C, stage: post, measured: 6.0e-6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
-- {row: delay_1lsb, block: wta, corner: ss/125C, stage: post, measured: 6.0e-6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
-- {row: delay_1lsb, block: wta, corner: tt/125C, stage: post, measured: 6.0e-6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; a wrong decision counts its window"}
-- {row: delay_1lsb, block: wta, corner: ss/-40C, stage: post, measured: 1.140e-6, issue: 15,
-   source: "make post (step, pex_rc arrays and bias, short form), commit a86c18a; worst pattern 1lsb_0.5000"}
+# Post-layout, owned by the post-layout sign-off (issue 15); re-made by issue 24 from `make` on a fresh clone of
+# commit 59e9beb (make post: step on the R+C arrays fed by the R+C bias, short form tt/27, ss/-40, ff/125; the
+# results say 59e9beb+dirty only because that `make` regenerated reports/hand-figures.md for the new short form,
+# committed in d1081fb), and at ss/125 and tt/125, which the short form no longer runs, by the same step bench on
+# that run's extractions (`python -m adjudo.benches.step --corners ss/125 tt/125 --netlist-from pex_rc
+# --bias-netlist pex_rc`). Every 1-LSB decision is right after extraction at all five corners (the old entries of
+# two WTA winners hot, measured on issue 13's design at a86c18a, are off); the delays past 1 us:
+- {row: delay_1lsb, block: wta, corner: ss/-40C, stage: post, measured: 1.0166e-6, issue: 15,
+   source: "make post (step, pex_rc arrays and bias, short form), fresh clone of 59e9beb; worst pattern 1lsb_0.5000"}
+- {row: delay_1lsb, block: wta, corner: ff/125C, stage: post, measured: 1.1020e-6, issue: 15,
+   source: "make post (step, pex_rc arrays and bias, short form), fresh clone of 59e9beb; worst pattern 1lsb_0.5000"}
+- {row: delay_1lsb, block: lta, corner: ff/125C, stage: post, measured: 1.0801e-6, issue: 15,
+   source: "make post (step, pex_rc arrays and bias, short form), fresh clone of 59e9beb; worst pattern 1lsb_0.5125"}
+- {row: delay_1lsb, block: wta, corner: tt/125C, stage: post, measured: 1.0067e-6, issue: 15,
+   source: "step --corners ss/125 tt/125 on the pex_rc arrays and bias of the same run (59e9beb); worst pattern 1lsb_0.5000 (ss/125: 961 ns, PASS)"}
 
 # Items of the brief not built yet (adjudo/unmet.py NOT_BUILT): each names the artefact, a path in the
 # repository, that will show it built (an entry whose artefact exists fails CI: take it off), the make target

@@ -44,7 +44,8 @@ core decks per corner. Not done here.
 | target | what it does | output |
 |---|---|---|
 | `make install` | project venv `.venv` with the packages the project imports | |
-| `make lut` | gm/ID lookup tables of nfet/pfet_01v8 (and `_lvt`) swept in ngspice, tt/ss/ff x -40/27/125 C (cached) | `build/lut/`, `reports/lut_*.png` |
+| `make lut` | gm/ID lookup tables of nfet/pfet_01v8 (and `_lvt`) swept in ngspice, tt/ss/ff x -40/27/125 C (cached); L 0.15..10 um (the VT family is drawn at 8 um) | `build/lut/`, `reports/lut_*.png` |
+| `make lut-used` | only the tables the flow's own steps and the tests read: the short form's corners and the sizing corner (what `make size` and `make test` depend on; `make` builds every table first) | `build/lut/` |
 | `make size` | gm/ID sizing of the WTA/LTA cells from `spec/sizing.yaml` | `design/sizes.spice`, `reports/sizing.md` |
 | `make mismatch` | sigma(Vth) against W*L from the kit's `tt_mm` models (Pelgrom A_VT) | `build/results/mismatch.json`, `reports/mismatch.md` |
 | `make hand` | hand-analysis figures from the sized devices and the LUTs | `reports/hand-figures.md` |

@@ -145,30 +145,32 @@ reference with the start-up opened stays dead at ss/-40 (tests/test_post.py).
 ## Pre- against post-layout (`make post`, short form)
 
 <!-- post-layout:begin -->
-Post-layout results of commit(s) 0b001a388e17+dirty; pre-layout of 0b001a388e17+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
+Post-layout results of commit(s) 59e9beb5a2df+dirty; pre-layout of 59e9beb5a2df+dirty. Extracted netlists: core_startup: pex_c; startup: pex_rc; step: build/layout/{arr}/{arr}.pex_rc.spice; ties: build/layout/{arr}/{arr}.pex_c.spice. Each cell: pre / post.
 
 | block | row | tt/27 C | ss/-40 C | ff/125 C |
 |---|---|---|---|---|
 | wta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | 1-LSB correct | 1 / 1 | 1 / 1 | 1 / 1 |
-| wta | 1-LSB delay (ns) | 542 / 738 | 598 / 895 | 642 / 828 |
-| lta | 1-LSB delay (ns) | 592 / 817 | 488 / 722 | 974 / 1352 |
-| wta | 1-LSB rise 10-90 % (ns) | 510 / 693 | 563 / 844 | 597 / 768 |
-| lta | 1-LSB rise 10-90 % (ns) | 557 / 764 | 459 / 673 | 895 / 1239 |
-| wta | full-scale delay (ns) | 63 / 83 | 59 / 80 | 75 / 78 |
-| lta | full-scale delay (ns) | 81 / 105 | 71 / 92 | 95 / 126 |
+| wta | 1-LSB delay (ns) | 614 / 814 | 721 / 1017 | 882 / 1102 |
+| lta | 1-LSB delay (ns) | 500 / 664 | 411 / 573 | 858 / 1080 |
+| wta | 1-LSB rise 10-90 % (ns) | 578 / 762 | 678 / 957 | 813 / 1016 |
+| lta | 1-LSB rise 10-90 % (ns) | 472 / 625 | 387 / 539 | 783 / 993 |
+| wta | full-scale delay (ns) | 95 / 121 | 87 / 112 | 110 / 133 |
+| lta | full-scale delay (ns) | 68 / 90 | 59 / 80 | 81 / 107 |
 | wta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
 | lta | ties: most outputs past VM | 1 / 1 | 1 / 1 | 1 / 1 |
-| bias | bias settling after power-up (us) | 2.87 / 3.17 | 2.71 / 3.16 | 2.90 / 3.17 |
-| core | core: decision valid after power-up (us) | 0.91 / 1.12 | 1.29 / 1.63 | 0.92 / 1.07 |
+| bias | bias settling after power-up (us) | 0.27 / 0.39 | 0.37 / 0.80 | 0.46 / 0.59 |
+| core | core: decision valid after power-up (us) | 1.77 / 1.88 | 2.13 / 2.42 | 1.32 / 1.40 |
 <!-- post-layout:end -->
 
-What the table says (commits 6ec1329 + a006c02: strapped power, the LTA with its M1 well on VDD): every
-decision on the extracted arrays and core is right (one winner and one loser, ties at most one output
-past the buffer threshold, the core valid 1.07-1.63 us after power-up against 5 us). Every post-layout
-1-LSB delay meets 1 us except the LTA's at ff/125 C (1.35 us). The R+C extraction is 1.29-1.50x slower
-than design/ (WTA 1.36x at tt/27, 1.50x at ss/-40 at 0.5 V, 1.29x at ff/125; LTA 1.38x, 1.48x, 1.39x);
-before the power straps it was 1.27-1.96x (below).
+What the table says (the table is generated from the results named on its first line; no figure is typed
+here): every decision on the extracted arrays and core is right at the short form's corners (one winner
+and one loser, ties at most one output past the buffer threshold, the core's power-up decision well inside
+its 5 us). The post-layout 1-LSB delays that pass 1 us are on the list of unmet figures
+(tests/cases/known_failures.yaml, stage post, owned by the post-layout sign-off issue), with the hot
+corners the short form no longer runs (ss/125, tt/125: `python -m adjudo.benches.step --corners ss/125
+tt/125 --netlist-from pex_rc --bias-netlist pex_rc`). An earlier design's ratios of post- to pre-layout
+delay before and after the power straps are in the next section.
 
 ## Supply distribution: the IR drop that slowed the extracted arrays (issue 5)
 

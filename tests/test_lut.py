@@ -23,7 +23,8 @@ NPOINTS = 6          # per case: 36 points in all
 
 @pytest.fixture(scope="session", autouse=True)
 def tables():
-    L_.build(progress=True)
+    """The tables `make test` builds (lut-used: every table the tests read); `make lut` builds the rest."""
+    L_.build(progress=True, pairs=L_.used_pairs())
 
 
 def _off(grid, x, frac=0.15):

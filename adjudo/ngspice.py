@@ -86,11 +86,17 @@ def fast_lib() -> Path:
     -40 / 27 / 125 C; ../shared/KIT-NOTES.md's caution about the pnp at non-tt corners did not hold here,
     tests/test_runner.py holds the equality at ss, ff and ss_mm). Decks at the process Monte Carlo
     section `mc`, which this was not checked at, keep the kit's library.
-    Generated into build/ at run time from the kit, regenerated when the kit's file changes.
+    Its FET models are a copy of the kit's continuous/models_fet.spice holding only the subcircuits of
+    FET_MODELS (the four our circuits and tables use; each subcircuit is self-contained): a deck loads in
+    2.4 s of CPU instead of 3.6 s (8 s with the kit's whole library), and a device of another model is an
+    `unknown subckt` error naming it.
+    Generated into build/ at run time from the kit, regenerated when the kit's files change.
     """
     src = env.combined_lib()
     out = env.BUILD / "pdk" / "sky130_fast.lib.spice"
-    stamp = f"* from {src} mtime {src.stat().st_mtime_ns}\n"
+    fets = src.parent / "continuous" / "models_fet.spice"
+    stamp = (f"* from {src} mtime {src.stat().st_mtime_ns}, {fets.name} mtime {fets.stat().st_mtime_ns}, "
+             f"FETs {' '.join(FET_MODELS)}\n")
     with _FAST_LIB_LOCK:   # run_many's threads all ask for it at once on a fresh tree
         if out.is_file() and out.read_text().startswith(stamp):
             return out
@@ -98,6 +104,27 @@ def fast_lib() -> Path:
 
 
 _FAST_LIB_LOCK = threading.Lock()
+FET_MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+
+
+def _fet_subset(src: Path, out: Path, stamp: str) -> Path:
+    """The kit's models_fet.spice with only the subcircuits of FET_MODELS (and everything outside any
+    subcircuit); an error naming the file when one of them is not in it."""
+    keep = {f"sky130_fd_pr__{m}" for m in FET_MODELS}
+    lines, inside, seen = [stamp.rstrip("\n")], None, set()
+    for ln in src.read_text().splitlines():
+        m = re.match(r"\s*\.subckt\s+(\S+)", ln, re.I)
+        if m:
+            inside = m.group(1).lower()
+            seen.add(inside)
+        if inside is None or inside in keep:
+            lines.append(ln)
+        if re.match(r"\s*\.ends\b", ln, re.I):
+            inside = None
+    missing = sorted(keep - seen)
+    if missing:
+        raise env.KitError(f"{src}: no subcircuit {', '.join(missing)}")
+    return env.write_if_changed(out, "\n".join(lines) + "\n")
 
 
 def _write_fast_lib(src: Path, out: Path, stamp: str) -> Path:
@@ -110,7 +137,10 @@ def _write_fast_lib(src: Path, out: Path, stamp: str) -> Path:
             inc = m.group(1)
             if inc.startswith("corners/"):
                 continue
-            ln = f'.include "{(base / inc).resolve()}"'
+            path = (base / inc).resolve()
+            if inc == "continuous/models_fet.spice":
+                path = _fet_subset(path, out.parent / "models_fet_used.spice", stamp)
+            ln = f'.include "{path}"'
         lines.append(ln)
     return env.write_if_changed(out, "\n".join(lines) + "\n")
 

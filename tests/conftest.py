@@ -54,3 +54,17 @@ def hold_lines(lines, stage: str, tag: str) -> None:
     assert not fixed, f"listed with stage: {stage} in known_failures.yaml but PASS now (take them off the list): {fixed}"
     _, errors = unmet.judge(entries, unmet.as_dicts(lines, stage), spec.load_spec(), "short")
     assert not errors, "the list of unmet figures disagrees with these lines:\n  " + "\n  ".join(errors)
+
+
+# The longest modules first (issue 24): `make test` runs pytest-xdist with --dist loadfile, which hands whole
+# modules to the workers in collection order; starting the long ones first leaves the short ones to fill in
+# at the end instead of one long module running alone on one worker. Measured wall times on 2 cores (clean
+# clone, commit 43464d1): test_core ~1600 s, test_arrays ~1500 s, test_post ~450 s, test_bias ~300 s; the
+# rest follow in file order.
+FIRST = ("test_core.py", "test_arrays.py", "test_post.py", "test_bias.py", "test_pareto.py", "test_window.py",
+         "test_core_layout.py", "test_pex.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    rank = {name: i for i, name in enumerate(FIRST)}
+    items.sort(key=lambda it: rank.get(Path(str(it.fspath)).name, len(FIRST)))    # stable: file order otherwise

@@ -3,6 +3,8 @@ fails it, off-state current of the whole core, the latch holds with PD high; dec
 core with its own bias (issue 13), and the planted bias fault that the power row must see."""
 import json
 
+import pytest
+
 from conftest import hold_lines, known_failures, record_lines
 
 from adjudo import env, spec
@@ -171,3 +173,17 @@ def test_core_off_current_tt27(tmp_path):
     lines = _spec_lines(tmp_path, "offstate")
     record_lines(lines, "pre", "offstate")
     assert [(ln.row, ln.block, ln.corner, ln.status) for ln in lines] == [("i_off", "core", "tt/27C", "PASS")]
+
+
+def test_core_startup_ramp1u_is_core_decides_onelsb_09():
+    """The short form leaves core_startup's ramp1u to core_decide (core_startup.SHORT_ELSEWHERE): the two are the
+    same power-up (VDD, PD and STB waveforms, inputs, trim code), judged from the end of the same ramp, and
+    core_decide's short form runs that case at every short corner."""
+    r, tref = core_startup.case_run("ramp1u")
+    c = next(x for x in core_decide.cases("short") if x.name == "onelsb_0.9000")
+    d = core_decide.run_of(c)
+    nums = lambda s: [float(x) for x in s.split()]  # noqa: E731
+    assert nums(r.vddpwl) == pytest.approx(nums(d.vddpwl)) and nums(r.stbpwl) == pytest.approx(nums(d.stbpwl))
+    assert nums(r.pdpwl) == nums(d.pdpwl) and r.after is None and d.after is None
+    assert r.before == pytest.approx(d.before, abs=1e-9) and tref == pytest.approx(core_decide.T_RAMP_END)
+    assert "ramp1u" in core_startup.SHORT_ELSEWHERE and "ramp1u" in core_startup.CASES

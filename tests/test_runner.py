@@ -174,8 +174,8 @@ echo "@@ done 1"
 
 @pytest.mark.parametrize("corner", ["ss", "ff", "ss_mm"])
 def test_fast_lib_equals_the_kit_library_for_our_devices(corner, monkeypatch):
-    """The trimmed library (ngspice.fast_lib: the kit's combined library less its legacy corners/ includes)
-    gives the kit library's figures bit for bit for every device kind our circuits use, the pnp included,
+    """The trimmed library (ngspice.fast_lib: the kit's combined library less its legacy corners/ includes,
+    with only the FET subcircuits of ngspice.FET_MODELS) gives the kit library's figures bit for bit for every device kind our circuits use, the pnp included,
     at a non-tt corner and in a mismatch section (seeded): every deck may load it. The kit library itself
     is what runs at the process Monte Carlo section `mc`."""
     got, fast, kit = {}, str(ngspice.fast_lib()), str(env.combined_lib())

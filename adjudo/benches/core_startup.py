@@ -7,7 +7,8 @@ DUT: design/adjudo_core.spice with STB high (latches transparent), trim code 4, 
 IN3 one LSB (12.5 mV) above (the winner) and IN6 one LSB below (the loser). Cases, each a transient from
 all nodes at 0 V (`uic`, method=gear; coredeck.py):
   ramp1n / ramp1u / ramp100u: VDD 0 -> 1.8 V in 1 ns / 1 us / 100 us with PD low (the short form runs
-  ramp100u at its coldest corner only, FULL_ONLY);
+  ramp100u at its coldest corner only, FULL_ONLY, and ramp1u not at all: it is core_decide's onelsb_0.9000,
+  which the short form runs at every corner, SHORT_ELSEWHERE);
   pdrel: VDD up in 1 us with PD high (following VDD), PD released at 10 us.
 t_valid per case: from the end of the ramp (or the PD release) until WOUT3 is high alone and LOUT6
 low alone (pins beyond 90 % / 10 % of VDD) and stay so to the end of the run (15 us later). A case
@@ -41,6 +42,10 @@ CASES = {"ramp1n": (1e-9, None), "ramp1u": (1e-6, None), "ramp100u": (100e-6, No
 # the bias starts slowest; the full form at every corner. (Measured from the end of the ramp it decides at
 # 0.000 us at every full-form corner, reports/bias.md, commit b299853: the core starts during the ramp.)
 FULL_ONLY = ("ramp100u",)
+# the 1 us ramp with PD low and this bench's inputs is core_decide's case onelsb_0.9000 (the same ramp, PD, STB
+# and inputs, judged from the end of the ramp the same way, at every short corner): the short form runs it there
+# only (issue 24), the full form here too
+SHORT_ELSEWHERE = ("ramp1u",)
 
 
 def case_run(name: str, dv: float = D.LSB) -> tuple[D.Run, float]:
@@ -69,8 +74,10 @@ def run(a) -> tuple[list[dict], bool]:
     jobs, meta = [], []
     cases = list(getattr(a, "cases", None) or CASES)
     cold = min(corners, key=lambda x: x[1])
+    chosen = bool(getattr(a, "cases", None))
     todo = {(c, t): [n for n in cases
-                     if not (n in FULL_ONLY and a.form == "short" and (c, t) != cold and not getattr(a, "cases", None))]
+                     if chosen or a.form != "short"
+                     or not (n in SHORT_ELSEWHERE or (n in FULL_ONLY and (c, t) != cold))]
             for c, t in corners}
     total = sum(len(v) for v in todo.values())
     for (c, t), names in todo.items():

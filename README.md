@@ -92,8 +92,10 @@ nothing).
   netlist load once: the same figures as a deck per pattern (tests/test_arrays.py holds the waveforms;
   test_core_decide_short a case replayed alone), at about half the CPU of the array benches. Each bench cuts
   its sequences so that every worker still gets two decks (`common.seq_chunks`). Every deck loads the kit's
-  combined library less its legacy `corners/` includes (`ngspice.fast_lib`), which gives the kit's figures
-  bit for bit for every device kind we use, the pnp included (tests/test_runner.py at ss, ff and ss_mm).
+  combined library less its legacy `corners/` includes and with only the four FET subcircuits we use
+  (`ngspice.fast_lib`, generated into build/pdk from the kit: 2.4 s of CPU to load against 8 s), which gives
+  the kit's figures bit for bit for every device kind we use, the pnp included (tests/test_runner.py at ss,
+  ff and ss_mm).
 - Counts, not seconds: ngspice's own iteration limits stop a point that does not converge, and every
   `.control` block gets `stop after N` (`adjudo/ngspice.py` MAX_POINTS accepted points per analysis).
   The wall-clock limit is only a last-resort guard no test relies on.
